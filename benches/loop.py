@@ -1,0 +1,709 @@
+import argparse
+import dataclasses
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+from rawfile import read_raw  # noqa: E402
+
+ROOT = Path.cwd()
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+STDCELLS = PDK_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+BEHAVIOURAL = ROOT / "benches/behavioural"
+LEAVES = ["bias", "ldo", "dco_stage", "inj_switch", "dtc", "dline", "bbpd", "cntwin", "clkdrv"]
+
+F_REF = 50e6
+T_REF = 1 / F_REF
+FCW = 15.25
+F_TARGET = FCW * F_REF
+THIRD = 1 / F_TARGET / 3
+
+REF_DELAY = 4e-9
+SETTLE_AFTER_REF = 3e-9
+HOLD_CYCLES = 20
+SETTLE_CYCLES = 6
+TRANSISTOR_CYCLES = 10
+START_ERROR = 50e-12
+MAX_STEP = 20e-12
+CLOCK_PIN_CAPACITANCE = 1.794e-15
+
+# the behavioural ring's parameters, as written in benches/behavioural/dco_stage.spice
+RING_DRIVE = 1.2e3
+RING_FINE = 0.12e-15
+
+# logic ports, in the order of benches/loop_top.sv, and the analog pins they drive
+LOGIC_OUTPUTS = [
+    ("en", 1, None), ("cnt_rstn", 1, "CNT_RSTN"), ("inj_en", 1, "INJ_EN"),
+    ("coarse", 5, "C"), ("fine", 8, "F"), ("dsm", 4, "D"), ("dtc_code", 9, "DTC"),
+    ("pcw", 6, "PCW"), ("stg", 2, "STG"),
+    ("trim0", 6, "TRIM0"), ("trim1", 6, "TRIM1"), ("trim2", 6, "TRIM2"),
+    ("dith0", 3, "DITH0"), ("dith1", 3, "DITH1"), ("dith2", 3, "DITH2"),
+]
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# top-level nets carry no brackets, which the control language would read as an index
+def bits(name, width):
+    if width == 1:
+        return [name]
+    return [f"{name}_{index}" for index in range(width - 1, -1, -1)]
+
+
+def environment():
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError("missing environment: " + ", ".join(missing))
+    return {
+        "header": Path(os.environ["SIGNOFF_HEADER"]).resolve(),
+        "netlist": Path(os.environ["SIGNOFF_NETLIST"]).resolve(),
+        "dir": Path(os.environ["SIGNOFF_DIR"]).resolve(),
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "corner": os.environ["SIGNOFF_CORNER"],
+    }
+
+
+# logic images
+
+def compile_logic(run_dir, name, top, sources, parameters):
+    overrides = []
+    for key, value in parameters.items():
+        overrides += ["-P", f"{top}.{key}={value}"]
+    output = run_dir / f"{name}.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(output), "-s", top, *overrides,
+                    *[str(source) for source in sources]], check=True)
+    return output
+
+
+def rtl_sources():
+    return sorted((ROOT / "rtl").glob("*.sv")) + [ROOT / "benches/loop_top.sv"]
+
+
+def loop_logic(run_dir, name, presets, behavioural_counter):
+    if behavioural_counter:
+        return compile_logic(run_dir, name, "loop_top_cntwin",
+                             rtl_sources() + [BEHAVIOURAL / "cntwin.sv"], presets)
+    return compile_logic(run_dir, name, "loop_top", rtl_sources(), presets)
+
+
+def char_logic(run_dir, name, schedule, trims):
+    path = run_dir / f"{name}.schedule"
+    path.write_text("".join(f"{at} {band} {fine} {code}\n" for at, band, fine, code in schedule))
+    parameters = {"SCHEDULE": f'"{path}"', "TRIM0_RESET": trims[0], "TRIM1_RESET": trims[1],
+                  "TRIM2_RESET": trims[2]}
+    return compile_logic(run_dir, name, "loop_char", rtl_sources() + [ROOT / "benches/loop_char.sv"],
+                         parameters)
+
+
+def logic_presets(band, fine_word, gain, trims, dither, integral_shift):
+    return {
+        "FCW_RESET": round(FCW * 1024),
+        "LOOP_GAIN_RESET": 0x410 | integral_shift,
+        "DTC_GAIN_RESET": round(gain * 128),
+        "COARSE_RESET": band,
+        "FINE_RESET": round(fine_word * 256),
+        "TRIM0_RESET": trims[0],
+        "TRIM1_RESET": trims[1],
+        "TRIM2_RESET": trims[2],
+        "DITHER_RESET": dither,
+    }
+
+
+def launch_sequence(run_dir, presets, cycles):
+    """Stage, DTC code and injection enable launched before each reference edge, from Icarus."""
+    overrides = ", ".join(f".{key}({value})" for key, value in presets.items())
+    bench = run_dir / "launch_order.sv"
+    bench.write_text(f"""`timescale 1ps/1ps
+module launch_order;
+    logic clk = 1'b0;
+    logic rstn = 1'b1;
+    logic en, cnt_rstn, inj_en;
+    logic [4:0] coarse;
+    logic [7:0] fine;
+    logic [3:0] dsm;
+    logic [8:0] dtc_code;
+    logic [5:0] pcw;
+    logic [1:0] stg;
+    logic [5:0] trim0, trim1, trim2;
+    logic [2:0] dith0, dith1, dith2;
+    loop_top #({overrides}) top (.clk(clk), .rstn(rstn), .det(3'b000), .cnt(6'd0),
+        .snap(6'd0), .*);
+    initial begin
+        #500 rstn = 1'b0;
+        #({round((REF_DELAY - 2e-9) * 1e12)} - 500) rstn = 1'b1;
+    end
+    initial begin
+        #{round(REF_DELAY * 1e12)};
+        repeat ({cycles + 1}) begin
+            $display("edge %0d %0d %0d", stg, dtc_code, inj_en);
+            clk = 1'b1;
+            #{round(T_REF / 2 * 1e12)} clk = 1'b0;
+            #{round(T_REF / 2 * 1e12)};
+        end
+        $finish;
+    end
+endmodule
+""")
+    image = compile_logic(run_dir, "launch_order", "launch_order", rtl_sources() + [bench], {})
+    result = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, check=True)
+    rows = [tuple(int(value) for value in line.split()[1:])
+            for line in result.stdout.splitlines() if line.startswith("edge ")]
+    if len(rows) != cycles + 1:
+        raise BenchError("the launch sequence did not run to the end")
+    return rows
+
+
+# decks
+
+@dataclasses.dataclass
+class Run:
+    title: str
+    vvp: Path
+    stop: float
+    ref_delay: float = REF_DELAY
+    behavioural: tuple = ()
+    fitted_ring: Path = None
+    kit_drivers: bool = True
+
+
+def leaf_netlists(env, run, run_dir):
+    """The leaf netlist with the subcircuits of behavioural leaves taken out, then their stand-ins."""
+    kept = []
+    skipping = False
+    for line in env["netlist"].read_text().splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] in run.behavioural:
+            skipping = True
+        if not skipping:
+            kept.append(line)
+        if skipping and words and words[0].lower() == ".ends":
+            skipping = False
+    path = run_dir / f"{run.title}_leaves.spice"
+    path.write_text("\n".join(kept) + "\n")
+    lines = [f".include {path}"]
+    for leaf in run.behavioural:
+        source = run.fitted_ring if leaf == "dco_stage" and run.fitted_ring else \
+            BEHAVIOURAL / f"{leaf}.spice"
+        lines.append(f".include {source}")
+    return lines
+
+
+def driver(run, vdd, name, source, target):
+    if run.kit_drivers:
+        return f"xb_{name} {source} 0 0 vlog vlog {target} sky130_fd_sc_hd__buf_2"
+    return f"bb_{name} {target} 0 v = {vdd} * (0.5 + 0.5 * tanh((v({source}) - {vdd / 2}) / 0.05))"
+
+
+def write_deck(env, run_dir, run):
+    vdd = env["vdd"]
+    counter_in_logic = "cntwin" in run.behavioural
+    ref_delay = run.ref_delay
+    deck = ["* casinj closed loop, injection mode, 762.5 MHz",
+            f".include {env['header']}"]
+    deck += leaf_netlists(env, run, run_dir)
+    deck += [f".include {ROOT / 'spice/ring.spice'}",
+             f".include {ROOT / 'spice/injpath.spice'}",
+             f".include {ROOT / 'spice/casinj_analog.spice'}",
+             f".include {STDCELLS}",
+             "",
+             "* the IP's supply, measured; the logic's side and the loads have their own",
+             f"vdda vdda 0 {vdd}",
+             f"vlog vlog 0 {vdd}",
+             "ven en_src 0 0",
+             "xen en_src 0 0 vlog vlog en sky130_fd_sc_hd__inv_2",
+             "",
+             "* crystal clock, 200 ps edges, 50 ohm, into the clock input buffer",
+             f"vxtal xtal_src 0 pulse(0 {vdd} {ref_delay:.5e} 200p 200p {T_REF / 2 - 200e-12:.5e}"
+             f" {T_REF:.5e})",
+             "rxtal xtal_src xtal 50",
+             "xrefbuf xtal 0 0 vlog vlog ref sky130_fd_sc_hd__buf_2",
+             "",
+             "* logic reset: a falling edge resets it at once, released before the first reference edge",
+             f"vrstn rstn 0 pwl(0 {vdd} 0.5n {vdd} 0.6n 0 {ref_delay - 2e-9:.5e} 0"
+             f" {ref_delay - 1.9e-9:.5e} {vdd})"]
+
+    analog_in = ["ref", "rstn"]
+    logic_in = ["d_clk", "d_rstn"]
+    for stage in (2, 1, 0):
+        deck.append(driver(run, vdd, f"q{stage}", f"q_a{stage}", f"q_l{stage}"))
+        analog_in.append(f"q_l{stage}")
+        logic_in.append(f"d_det{stage}")
+    if counter_in_logic:
+        for stage in (2, 1, 0):
+            analog_in.append(f"cw_ck{stage}")
+            logic_in.append(f"d_ck{stage}")
+        analog_in.append("cw_refd")
+        logic_in.append("d_refd")
+    else:
+        for name in ("CNT", "SNAP"):
+            for net in bits(name, 6):
+                buffered = "l_" + net.lower()
+                deck.append(driver(run, vdd, buffered, net, buffered))
+                deck.append(f"cw{buffered} {net} 0 10f")
+                analog_in.append(buffered)
+                logic_in.append("d" + buffered[1:])
+
+    logic_out = []
+    analog_out = []
+    for name, width, pin in LOGIC_OUTPUTS:
+        for index, net in enumerate(bits(name, width)):
+            logic_out.append("d_" + net)
+            analog_out.append("a_" + net)
+            if pin is not None:
+                deck.append(driver(run, vdd, net, "a_" + net, bits(pin, width)[index]))
+    if counter_in_logic:
+        for stage in (2, 1, 0):
+            logic_out.append(f"d_win{stage}")
+            analog_out.append(f"cw_win{stage}")
+
+    deck += ["",
+             "* the logic in d_cosim, its inputs read at mid-supply",
+             f"ain [{' '.join(analog_in)}] [{' '.join(logic_in)}] logic_in",
+             f".model logic_in adc_bridge(in_low={vdd / 2 - 0.05:.3f} in_high={vdd / 2 + 0.05:.3f}"
+             " rise_delay=1p fall_delay=1p)",
+             f"alogic [{' '.join(logic_in)}] [{' '.join(logic_out)}] null logic",
+             f".model logic d_cosim simulation=\"ivlng\" sim_args=[\"{run.vvp}\"] delay=1e-12",
+             f"aout [{' '.join(logic_out)}] [{' '.join(analog_out)}] logic_out",
+             f".model logic_out dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)",
+             ""]
+
+    pins = ["vdda", "0", "en", "ref", "clkout"]
+    for name, width, pin in LOGIC_OUTPUTS:
+        if pin in ("C", "F", "D", "DTC"):
+            pins += bits(pin, width)
+    for prefix in ("TRIM0", "TRIM1", "TRIM2"):
+        pins += bits(prefix, 6)
+    for prefix in ("DITH0", "DITH1", "DITH2"):
+        pins += bits(prefix, 3)
+    pins += bits("PCW", 6) + bits("STG", 2) + ["INJ_EN", "CNT_RSTN"]
+    pins += ["q_a2", "q_a1", "q_a0"] + bits("CNT", 6) + bits("SNAP", 6)
+    deck.append("xana " + " ".join(pins) + " casinj_analog")
+
+    deck += ["",
+             "* serializer clock load: eight flip-flop clock pins and 150 fF of wire",
+             "cw_clkout clkout 0 150f"]
+    if run.kit_drivers:
+        for index in range(8):
+            deck.append(f"xload{index} clkout 0 0 0 vlog vlog load_q{index} "
+                        "sky130_fd_sc_hd__dfxtp_1")
+    else:
+        deck.append(f"cloads clkout 0 {8 * CLOCK_PIN_CAPACITANCE:.4e}")
+
+    saved = ["v(ref)", "v(clkout)", "i(vdda)", "v(xana.n0)", "v(xana.n1)", "v(xana.n2)",
+             "v(xana.vreg_o)", "v(xana.vreg_r)", "v(inj_en)", "v(q_l0)", "v(q_l1)", "v(q_l2)"]
+    saved += [f"v({net})" for net in bits("F", 8) + bits("D", 4) + bits("STG", 2) +
+              bits("PCW", 6)]
+    saved += [f"v(xana.xinj{stage}.clk)" for stage in range(3)]
+    if not counter_in_logic:
+        saved += [f"v(l_{net.lower()})" for net in bits("CNT", 6)]
+    deck += ["",
+             "* start the ring from a legal state",
+             ".ic v(xana.n0)=0 v(xana.n1)=1.5 v(xana.n2)=0",
+             ".options method=trap",
+             f".tran 1p {run.stop:.5e} 0 {MAX_STEP:.4e}",
+             ".control",
+             "set filetype=binary",
+             "run",
+             f"write {run_dir / run.title}.raw " + " ".join(saved),
+             ".endc",
+             ".end"]
+    path = run_dir / f"{run.title}.sp"
+    path.write_text("\n".join(deck) + "\n")
+    return path
+
+
+def simulate(env, run_dir, run):
+    deck = write_deck(env, run_dir, run)
+    (run_dir / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+    log = run_dir / f"{run.title}.log"
+    started = time.time()
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir, stdout=handle,
+                                stderr=subprocess.STDOUT)
+    minutes = (time.time() - started) / 60
+    if result.returncode != 0:
+        raise BenchError(f"ngspice exited with {result.returncode}; see {log}")
+    for line in log.read_text(errors="replace").splitlines():
+        lowered = line.lower()
+        if lowered.startswith("error") or "simulation interrupted" in lowered or \
+                "timestep too small" in lowered:
+            raise BenchError(f"ngspice: {line.strip()} (see {log})")
+    print(f"{run.title}_sim_minutes = {minutes:.2f}")
+    return read_raw(run_dir / f"{run.title}.raw")
+
+
+def count_transistors(env, run_dir, run):
+    """MOS transistors in a written deck, through every level of subcircuit."""
+    files = [run_dir / f"{run.title}_leaves.spice", ROOT / "spice/ring.spice",
+             ROOT / "spice/injpath.spice", ROOT / "spice/casinj_analog.spice", STDCELLS]
+    cells = {}
+    for path in files:
+        current = None
+        lines = []
+        for line in path.read_text().splitlines():
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:]
+            else:
+                lines.append(line)
+        for line in lines:
+            words = re.sub(r"'[^']*'", "x", line).split()
+            if not words or words[0].startswith("*"):
+                continue
+            if words[0].lower() == ".subckt":
+                current = words[1].lower()
+                cells[current] = []
+            elif words[0].lower() == ".ends":
+                current = None
+            elif current and words[0][0].lower() == "x":
+                cells[current].append([word for word in words[1:] if "=" not in word][-1].lower())
+
+    def count(name):
+        return sum(1 if "fet" in child else count(child) if child in cells else 0
+                   for child in cells.get(name, []))
+
+    total = count("casinj_analog")
+    for line in (run_dir / f"{run.title}.sp").read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower().startswith("x") and words[-1].lower() in cells:
+            if words[-1].lower() != "casinj_analog":
+                total += count(words[-1].lower())
+    return total
+
+
+# measurements on a run
+
+def sample(time_axis, values, instants):
+    return np.interp(instants, time_axis, values)
+
+
+def word(data, name, width, instants, vdd):
+    total = np.zeros(len(instants))
+    for net in bits(name, width):
+        total = total * 2 + (sample(data["time"], data[f"v({net.lower()})"], instants) > vdd / 2)
+    return total
+
+
+def node_edges(data, stage):
+    level = 0.5 * np.mean(data["v(xana.vreg_o)"])
+    return measure.crossings(data["time"], data[f"v(xana.n{stage})"], level, "rise")
+
+
+def clock_edges(data, stage):
+    level = 0.5 * np.mean(data["v(xana.vreg_r)"])
+    return measure.crossings(data["time"], data[f"v(xana.xinj{stage}.clk)"], level, "rise")
+
+
+def ring_frequency(data, start, stop):
+    return measure.mean_frequency(measure.edges_in(node_edges(data, 0), start, stop))
+
+
+def edge_offsets(data, ref_edges, stages):
+    """Ring edge of the selected stage minus its detector clock, for each reference edge."""
+    offsets = []
+    for edge, stage in zip(ref_edges, stages):
+        clocks = clock_edges(data, stage)
+        clocks = clocks[(clocks > edge) & (clocks < edge + SETTLE_AFTER_REF)]
+        if clocks.size == 0:
+            raise BenchError(f"no detector clock after the reference edge at {edge:.4e} s")
+        nodes = node_edges(data, stage)
+        offsets.append(nodes[np.argmin(np.abs(nodes - clocks[0]))] - clocks[0])
+    return np.array(offsets)
+
+
+def analyse(data, vdd, hold):
+    time_axis = data["time"]
+    ref_edges = measure.crossings(time_axis, data["v(ref)"], vdd / 2, "rise")
+    out_edges = measure.crossings(time_axis, data["v(clkout)"], vdd / 2, "rise")
+    ref_edges = ref_edges[ref_edges + SETTLE_AFTER_REF < out_edges[-1]]
+    if ref_edges.size < hold + 2:
+        raise BenchError(f"only {ref_edges.size} reference edges")
+
+    # each interval starts after the delayed reference has acted, so it holds one injection
+    boundaries = ref_edges + SETTLE_AFTER_REF
+    error_ppm = (measure.cycle_frequencies(out_edges, boundaries) / F_TARGET - 1) * 1e6
+
+    launched = ref_edges[:-1] - 1e-9
+    stages = word(data, "STG", 2, launched, vdd).astype(int)
+    if np.any(stages > 2):
+        raise BenchError("a reference edge went out with no stage selected")
+    read = ref_edges[1:] - 0.5e-9
+    detectors = np.array([sample(time_axis, data[f"v(q_l{stage})"], read) > vdd / 2
+                          for stage in range(3)])
+    decision = np.where(detectors[stages, np.arange(stages.size)], 1, -1)
+    cells = sum(sample(time_axis, data[f"v({net.lower()})"], launched) > vdd / 2
+                for net in bits("D", 4))
+    fine = word(data, "F", 8, launched, vdd) + cells / 4
+    injecting = sample(time_axis, data["v(inj_en)"], ref_edges[:-1]) > vdd / 2
+    if not injecting.any():
+        raise BenchError("injection was never enabled")
+    first = int(np.argmax(injecting))
+
+    result = {
+        "ref_edges": ref_edges,
+        "cycle_error_ppm": error_ppm,
+        "decision": decision,
+        "fine": fine,
+        "stages": stages,
+        "first_injected": first,
+        "offsets": edge_offsets(data, ref_edges[:-1], stages),
+        "lock_error_ppm": measure.frequency_error_ppm(out_edges, boundaries[-1 - hold],
+                                                      boundaries[-1], F_TARGET),
+        "power_mw": 1e3 * measure.mean_power(time_axis, np.full_like(time_axis, vdd),
+                                             -data["i(vdda)"], boundaries[-1 - hold],
+                                             boundaries[-1]),
+    }
+
+    # settled: the mean error over one fractional pattern (four cycles) stays within 200 ppm
+    rolling = np.convolve(error_ppm, np.ones(4) / 4, mode="valid")
+    outside = np.nonzero(np.abs(rolling[first:]) > 200)[0]
+    result["settled_cycle"] = first + (int(outside[-1]) + 4 if outside.size else 0)
+    return result
+
+
+def count_check(data, vdd, result):
+    """Cycles in which the count captured by the delayed reference differs from PCW + 1."""
+    edges = result["ref_edges"]
+    first = result["first_injected"]
+    captured = word(data, "l_CNT", 6, edges[first + 1:] - 0.5e-9, vdd)
+    expected = (word(data, "PCW", 6, edges[first:-1] - 1e-9, vdd) + 1) % 64
+    return int(np.count_nonzero(captured != expected))
+
+
+def sign_check(result):
+    """Injected cycles whose decision disagrees with the measured ring edge, where it is over 2 ps."""
+    first = result["first_injected"]
+    offsets = result["offsets"][first:]
+    decision = result["decision"][first:]
+    clear = np.abs(offsets) > 2e-12
+    wrong = clear & (np.sign(-offsets) != decision)
+    return int(np.count_nonzero(wrong)), int(np.count_nonzero(clear))
+
+
+# characterisation at the corner
+
+def band_search(env, run_dir, trims):
+    """Two coarse bands at mid fine code; the band is then read off 1/f, which is linear in C."""
+    probe = [8, 20]
+    schedule = [(0, probe[0], 128, 0), (2, probe[1], 128, 0)]
+    run = Run("char_bands", char_logic(run_dir, "char_bands", schedule, trims),
+              stop=REF_DELAY + T_REF)
+    data = simulate(env, run_dir, run)
+    change = REF_DELAY + T_REF / 2
+    periods = [1 / ring_frequency(data, 3e-9, change - 0.5e-9),
+               1 / ring_frequency(data, change + 1.5e-9, run.stop)]
+    slope = (periods[1] - periods[0]) / (probe[1] - probe[0])
+    band = int(round(probe[0] + (1 / F_TARGET - periods[0]) / slope))
+    if not 0 <= band <= 31:
+        raise BenchError(f"762.5 MHz lies outside the coarse range (band {band})")
+    return band
+
+
+def transistor_characterisation(env, run_dir, band, trims):
+    """Fine gain, fine word and the reference-to-detector delay at two DTC codes."""
+    low, high = 64, 192
+    schedule = [(0, band, low, 0), (2, band, high, 256)]
+    run = Run("char_fine", char_logic(run_dir, "char_fine", schedule, trims),
+              stop=REF_DELAY + T_REF + SETTLE_AFTER_REF)
+    data = simulate(env, run_dir, run)
+    vdd = env["vdd"]
+    change = REF_DELAY + T_REF / 2
+    f_low = ring_frequency(data, 3e-9, change - 0.5e-9)
+    f_high = ring_frequency(data, change + 1.5e-9, run.stop)
+    fine = low + (1 / F_TARGET - 1 / f_low) / ((1 / f_high - 1 / f_low) / (high - low))
+    if not 4 <= fine <= 251:
+        raise BenchError(f"the fine word {fine:.1f} leaves no margin in band {band}")
+
+    refs = measure.crossings(data["time"], data["v(ref)"], vdd / 2, "rise")
+    delays = []
+    for stage in range(3):
+        clocks = clock_edges(data, stage)
+        delays.append([clocks[clocks > edge][0] - edge for edge in refs[:2]])
+    delays = np.array(delays)
+    lsb = float(np.mean(delays[:, 1] - delays[:, 0])) / 256
+    if lsb <= 0:
+        raise BenchError("the DTC delay does not rise with its code")
+    start_edges = [node_edges(data, stage) for stage in range(3)]
+    return {"f_low": f_low, "f_high": f_high, "fine": fine, "lsb": lsb,
+            "path": delays[:, 0], "starts": [edges[edges > 2e-9][0] for edges in start_edges]}
+
+
+def fit_behavioural_ring(env, run_dir, band, trims, measured):
+    """Drive and fine capacitance of the behavioural ring that give the measured frequencies."""
+    low, high = 64, 192
+    schedule = [(0, band, low, 0), (2, band, high, 0)]
+    trial = write_ring(run_dir, "ring_trial", RING_DRIVE, RING_FINE)
+    run = Run("fit_ring", char_logic(run_dir, "fit_ring", schedule, trims),
+              stop=REF_DELAY + T_REF, behavioural=("dco_stage",), fitted_ring=trial,
+              kit_drivers=False)
+    data = simulate(env, run_dir, run)
+    change = REF_DELAY + T_REF / 2
+    f_low = ring_frequency(data, 3e-9, change - 0.5e-9)
+    f_high = ring_frequency(data, change + 1.5e-9, run.stop)
+
+    # 1/f = k R (C_fixed + F c_fine): scale R to the intercept, then c_fine to the slope
+    slope_trial = (1 / f_high - 1 / f_low) / (high - low)
+    slope_target = (1 / measured["f_high"] - 1 / measured["f_low"]) / (high - low)
+    intercept_trial = 1 / f_low - low * slope_trial
+    intercept_target = 1 / measured["f_low"] - low * slope_target
+    drive = RING_DRIVE * intercept_target / intercept_trial
+    fine = RING_FINE * (slope_target / slope_trial) * (RING_DRIVE / drive)
+    return write_ring(run_dir, "ring_fitted", drive, fine), drive, fine
+
+
+def write_ring(run_dir, name, drive, fine):
+    text = (BEHAVIOURAL / "dco_stage.spice").read_text()
+    replaced, count = re.subn(
+        r"^\.param rdrive=\S+ cbase=(\S+) ccoarse=\S+ cfine=\S+ cdsm=\S+",
+        lambda match: f".param rdrive={drive:.6e} cbase={match.group(1)} ccoarse=0"
+                      f" cfine={fine:.6e} cdsm={fine / 4:.6e}",
+        text, flags=re.MULTILINE)
+    if count != 1:
+        raise BenchError("the behavioural ring's parameter line was not found")
+    path = run_dir / f"{name}.spice"
+    path.write_text(replaced)
+    return path
+
+
+def place_reference(sequence, path, lsb, starts, frequency, target):
+    """Reference delay that puts the first injected ring edge target after its detector clock."""
+    index = next(number for number, row in enumerate(sequence) if row[2])
+    stage, code = sequence[index][0], sequence[index][1]
+    clock = REF_DELAY + index * T_REF + path[stage] + code * lsb
+    period = 1 / frequency
+    edge = starts[stage] + np.round((clock - starts[stage]) / period) * period
+    delay = REF_DELAY + (edge - clock) - target
+    while delay < REF_DELAY:
+        delay += period
+    return delay, index
+
+
+def behavioural_start(env, run_dir, band, fine_word, trims, fitted):
+    """Start phases of the fitted behavioural ring at the preset codes, with the rest in place."""
+    schedule = [(0, band, int(np.floor(fine_word)), 0)]
+    run = Run("char_beh", char_logic(run_dir, "char_beh", schedule, trims), stop=12e-9,
+              behavioural=("dco_stage",), fitted_ring=fitted, kit_drivers=False)
+    data = simulate(env, run_dir, run)
+    starts = []
+    for stage in range(3):
+        edges = node_edges(data, stage)
+        starts.append(edges[edges > 2e-9][0])
+    return starts, ring_frequency(data, 3e-9, 12e-9)
+
+
+def plot(settling, transistor, path, title):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(3, 2, figsize=(10, 6), sharex="col", sharey="row",
+                                gridspec_kw={"width_ratios": [3, 1.4]})
+    for column, (result, name) in enumerate(((settling, "settling run, behavioural ring"),
+                                             (transistor, "transistor run"))):
+        cycles = np.arange(result["cycle_error_ppm"].size)
+        frequency = F_TARGET * (1 + result["cycle_error_ppm"] * 1e-6) / 1e6
+        axes[0, column].plot(cycles, frequency, marker=".")
+        axes[0, column].axhline(F_TARGET / 1e6, color="gray", linewidth=0.8)
+        axes[1, column].step(cycles, result["decision"], where="post")
+        axes[2, column].plot(cycles, result["fine"], marker=".")
+        axes[2, column].set_xlabel("reference cycle")
+        axes[0, column].set_title(name, fontsize=10)
+        for axis in axes[:, column]:
+            axis.axvline(result["first_injected"], color="tab:red", linewidth=0.8)
+    axes[0, 0].set_ylabel("DCO, MHz")
+    axes[1, 0].set_ylabel("detector")
+    axes[1, 0].set_yticks([-1, 1], ["late", "early"])
+    axes[2, 0].set_ylabel("fine code")
+    settled = settling["cycle_error_ppm"].size
+    for axis in axes[:, 0]:
+        axis.axvspan(settled - HOLD_CYCLES, settled, color="tab:green", alpha=0.1)
+    figure.suptitle(title, fontsize=11)
+    figure.tight_layout()
+    figure.savefig(path, dpi=80)
+    plt.close(figure)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--trims", default="32,32,32")
+    parser.add_argument("--dither", type=int, default=2)
+    parser.add_argument("--integral-shift", type=int, default=4,
+                        help="integral step of 2^-k fine LSB a reference cycle")
+    args = parser.parse_args()
+
+    env = environment()
+    run_dir = env["dir"]
+    run_dir.mkdir(parents=True, exist_ok=True)
+    vdd = env["vdd"]
+    trims = [int(value) for value in args.trims.split(",")]
+
+    # presets from the transistors at this corner
+    band = band_search(env, run_dir, trims)
+    measured = transistor_characterisation(env, run_dir, band, trims)
+    gain = THIRD / measured["lsb"]
+    print(f"preset_band = {band}")
+    print(f"preset_fine = {measured['fine']:.3f}")
+    print(f"preset_gain = {gain:.2f}")
+
+    # settling run: behavioural ring and counter fitted here, every other block transistors
+    fitted, drive, fine_capacitance = fit_behavioural_ring(env, run_dir, band, trims, measured)
+    presets = logic_presets(band, measured["fine"], gain, trims, args.dither, args.integral_shift)
+    cycles = HOLD_CYCLES + SETTLE_CYCLES + 6
+    sequence = launch_sequence(run_dir, presets, cycles)
+    starts, frequency = behavioural_start(env, run_dir, band, measured["fine"], trims, fitted)
+    delay, first = place_reference(sequence, measured["path"], measured["lsb"], starts,
+                                   frequency, START_ERROR)
+    settling_run = Run("settling", loop_logic(run_dir, "settling", presets, True),
+                       stop=delay + cycles * T_REF + SETTLE_AFTER_REF + 2e-9, ref_delay=delay,
+                       behavioural=("dco_stage", "cntwin"), fitted_ring=fitted, kit_drivers=False)
+    data = simulate(env, run_dir, settling_run)
+    settling = analyse(data, vdd, HOLD_CYCLES)
+    if settling["first_injected"] != first:
+        raise BenchError("the settling run injected first at another edge than expected")
+    final_word = float(np.mean(settling["fine"][-8:]))
+
+    # transistor run: every block transistors, started in lock from the settled fine word
+    presets = logic_presets(band, final_word, gain, trims, args.dither, args.integral_shift)
+    cycles = first + TRANSISTOR_CYCLES
+    sequence = launch_sequence(run_dir, presets, cycles)
+    delay, _ = place_reference(sequence, measured["path"], measured["lsb"], measured["starts"],
+                               F_TARGET, 0.0)
+    transistor_run = Run("transistor", loop_logic(run_dir, "transistor", presets, False),
+                         stop=delay + cycles * T_REF + SETTLE_AFTER_REF + 2e-9, ref_delay=delay)
+    data = simulate(env, run_dir, transistor_run)
+    transistor = analyse(data, vdd, TRANSISTOR_CYCLES - 1)
+    wrong_sign, judged = sign_check(transistor)
+
+    plot(settling, transistor, run_dir / "lock_transient.png",
+         f"casinj closed loop at {env['corner']}, N = {FCW}, injection mode")
+
+    print(f"ring_drive_ohm = {drive:.1f}")
+    print(f"ring_fine_af = {fine_capacitance * 1e18:.2f}")
+    print(f"settling_start_error_ps = {settling['offsets'][first] * 1e12:.1f}")
+    print(f"settling_settled_cycle = {settling['settled_cycle']}")
+    print(f"settling_cycles = {settling['cycle_error_ppm'].size}")
+    print(f"lock_error_ppm = {settling['lock_error_ppm']:.3f}")
+    print(f"transistor_start_error_ps = {transistor['offsets'][first] * 1e12:.1f}")
+    print(f"transistor_count_errors = {count_check(data, vdd, transistor)}")
+    print(f"transistor_decisions_judged = {judged}")
+    print(f"transistor_wrong_decisions = {wrong_sign}")
+    print(f"transistor_error_ppm = {transistor['lock_error_ppm']:.3f}")
+    print(f"transistors = {count_transistors(env, run_dir, transistor_run)}")
+    print(f"power_mw = {transistor['power_mw']:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, measure.MeasureError, subprocess.CalledProcessError, OSError) as error:
+        print(f"loop bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,141 @@
+Blocks and ports
+================
+
+The analog part of casinj is nine leaf cells drawn in xschem (``xschem/``) and three
+SPICE levels above them (``spice/``). Every leaf is netlisted by ``make netlists`` into
+``build/xschem/CELL.spice``; the SPICE port order is the order of the ports below.
+
+Supplies and levels
+-------------------
+
+=========  ========  =====================================================================
+net        nominal   feeds
+=========  ========  =====================================================================
+VDD        1.8 V     bias, both LDOs, cntwin, clkdrv, level-restoring tap buffers, logic
+VREG_O     1.5 V     the ring (ldo instance ``ldo_osc``)
+VREG_R     1.5 V     DTC, delay lines, pulse generators, detectors (instance ``ldo_ref``)
+VSS        0 V       everything
+=========  ========  =====================================================================
+
+Code bits come from the logic at VDD levels through kit buffers
+(``sky130_fd_sc_hd__buf_2``) and may drive gates in either regulated domain directly.
+Every signal that crosses from a regulated domain into VDD logic passes a
+level-restoring stage on VDD.
+
+Sense of the codes
+------------------
+
+* ``C``, ``F`` and ``D``: a set bit adds capacitance to the ring node, so frequency falls as
+  the code rises. ``C`` and ``F`` are binary weighted; each of the four ``D`` cells is a
+  quarter of the ``F[0]`` step.
+* DTC ``CODE``: delay rises with the code; code 0 is the intrinsic delay.
+* Delay-line ``CODE`` (trim) and ``DITH``: delay rises with the code. ``CODE`` acts on
+  both outputs, ``DITH`` on ``OUTD`` only.
+* ``WIN``, ``INJ_EN``, ``EN`` are active high; ``RSTN`` is active low.
+* Detector ``Q`` is high when the ring node was above its mid level at the rising edge of
+  ``CLK``, that is when the ring edge came early.
+
+Ring phases
+-----------
+
+The ring has three inverting stages; stage *s* drives node ``N<s>``. The rising edges of
+the three nodes fall a third of a period apart in the order 0, 2, 1: with stage 0 rising at
+0, stage 2 rises at T/3 and stage 1 at 2T/3. The reference is always aimed at a rising edge
+of the selected stage, so the DTC spans one third of the period.
+
+Leaf cells
+----------
+
+=============  ==============================================================================
+leaf           ports
+=============  ==============================================================================
+bias           VDD VSS EN VBN VBP VREF
+ldo            VDD VSS EN VREF VBN VOUT
+dco_stage      VREG VSS VDD IN OUT TAPC TAPD C[4:0] F[7:0] D[3:0]
+inj_switch     VREGR VSS TRIG WIN INJ_EN NODE
+dtc            VREGR VSS IN OUT CODE[8:0]
+dline          VREGR VSS IN OUT OUTD CODE[5:0] DITH[2:0]
+bbpd           VREGR VSS CLK NODE EN Q QB
+cntwin         VDD VSS CK[2:0] REF REFD PCW[5:0] STG[1:0] RSTN WIN[2:0] CNT[5:0] SNAP[5:0]
+clkdrv         VDD VSS IN OUT
+=============  ==============================================================================
+
+bias
+   Beta multiplier with a kit poly resistor and a start-up branch. ``VBN`` and ``VBP`` are
+   mirror gate voltages for the LDO amplifiers; ``VREF`` is about 0.75 V.
+
+ldo
+   PMOS pass device with a two-stage Miller error amplifier, poly feedback divider and MIM
+   output capacitor. ``VOUT`` is twice ``VREF``. One instance feeds the ring (about 2 mA),
+   the other the reference path (about 2 mA).
+
+dco_stage
+   One ring inverter (nfet_01v8_lvt and pfet_01v8) with its coarse MIM bank and its fine
+   and delta-sigma banks of small switched MOS capacitors. ``TAPC`` and ``TAPD`` are
+   level-restoring buffers on VDD, one for cntwin and one for clkdrv (or a dummy), so every
+   stage carries the same load.
+
+inj_switch
+   A pulse generator fired by the rising edge of ``TRIG`` when ``WIN`` and ``INJ_EN`` are
+   both high, and a switch that pulls ``NODE`` up for the length of the pulse. ``WIN`` and
+   ``INJ_EN`` are steady around the edge of ``TRIG``.
+
+dtc
+   Inverter into a switched MIM bank with a restoring output. The rising edge of ``IN``
+   gives the rising edge of ``OUT`` after the intrinsic delay plus the code delay.
+
+dline
+   Trimmed switched-load line. After the split, ``OUT`` fires the pulse generator and
+   ``OUTD`` clocks the detector through the dither load and a replica of the pulse
+   generator's firing delay, so that the detector samples the node at the instant the
+   injection switch starts to conduct, before the pulse can move the edge. ``OUT`` carries
+   the same load as ``OUTD`` at mid-dither.
+
+bbpd
+   StrongARM comparator that samples the ring node itself against its mid level on the
+   rising edge of ``CLK`` while ``EN`` is high, then an SR latch that holds ``Q`` and
+   ``QB`` until the next enabled edge.
+
+cntwin
+   TSPC logic on VDD, clocked by the ring through ``CK[2:0]`` (the ``TAPC`` outputs).
+
+   * The 6-bit counter increments on each rising edge of ``CK[0]``.
+   * Window: a flag set on the falling edge of ``CK[0]`` while the count equals ``PCW`` opens
+     ``WIN[s]`` for the stage ``s = STG`` at the next falling edge of ``CK[s]``, for one
+     period. The window is centred on the rising edge of stage ``s`` in the counter cycle
+     ``PCW + 1``.
+   * ``CNT``: the counter value captured at the first falling edge of ``CK[STG]`` after the
+     rising edge of ``REFD`` (the DTC output), whatever the windows do. For ``STG`` 1 and 2
+     the counter is read through a copy held by a latch that is open while ``CK[0]`` is low,
+     so that no capture falls near an increment. In lock ``CNT`` equals ``PCW + 1``.
+   * ``STG`` = 3 opens no window and holds ``CNT``.
+   * ``SNAP``: the counter value at the first falling edge of ``CK[0]`` after the rising
+     edge of ``REF``, for frequency counts.
+   * ``RSTN`` low clears the counter and the windows.
+
+clkdrv
+   Inverter chain into the serializer clock: eight kit flip-flop clock pins and 150 fF of
+   wire.
+
+Levels above
+------------
+
+``spice/ring.spice``
+   Three ``dco_stage`` cells in a loop, the estimated wire loads of the ring nodes, and the
+   dummy loads on the unused ``TAPD`` outputs.
+
+``spice/injpath.spice``
+   One injection path: ``dline``, ``inj_switch`` and ``bbpd`` for one stage.
+
+``spice/casinj_analog.spice``
+   Bias, both LDOs, the ring, the DTC, three injection paths, cntwin and clkdrv, with the
+   estimated wire loads of every net longer than one cell.
+
+Timing of one reference cycle
+-----------------------------
+
+The logic is clocked by the rising edge of ``REF``. It reads the detector outputs and the
+captured counts on that edge and launches every code bound for the analog blocks (DTC code,
+trims, dither, ``F``, ``D``, ``PCW``, ``STG``, ``INJ_EN``) on the falling edge of ``REF``.
+The delayed reference edge travels through the DTC, a line and a detector in about 2 ns
+after the rising edge, so no code moves while an edge it controls is in flight.

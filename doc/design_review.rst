@@ -1,0 +1,129 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed, by reviewers who had no part in it and worked
+concrete cases by hand: headroom, range, stability and start-up at the worst corner, the logic's
+sequences, and the CPU time of the longest run. A second reading of the plan later added R12 to
+R15. Each fault below is one that held for the plan; its fix is in the design. The last column
+names the test or run that covers it and says whether that exists yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 30 19
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - At N = 15.25 a DTC code of g·r delays the reference towards an edge that has already
+       passed (328, 219 and 109 ps in the first three cycles), so no fractional channel locks.
+     - high
+     - Aim at the next third: code = round(g·(1 - r)), code 0 when r = 0; the gain LMS takes the
+       same residue.
+     - Logic known-answer case at 15.25, 15 + 1/1024 and 16.0 (exists).
+   * - R2
+     - The detector sampled a buffered tap while the switch acts on the node after the pulse
+       generator fires, so 3 to 4 gate delays (about 120 ps at ss_cold) and the extra tap load
+       of stage 0 stayed outside the calibration loop: a 50 MHz sawtooth near -26 dBc and a
+       ±13 ps pattern at 762.5 MHz.
+     - high
+     - The detector samples the node itself, clocked through a replica of the pulse generator's
+       firing delay; cntwin and clkdrv get their own tap buffers; every stage carries equal load.
+     - Skew bench (later); offset D measured on the injection path (first cut exists);
+       model term D (later).
+   * - R3
+     - After band search 4 to 17 MHz of error remain; a bang-bang detector pulls in over 0.1 to
+       1.4 ms against the 80 us cold-start row.
+     - high
+     - Count-driven acquisition: the multi-bit count error drives the PI filter and hands over to
+       the bang-bang gains below about 100 kHz.
+     - Model and logic-bench cold starts (later); the count error input and its use for count
+       alignment exist.
+   * - R4
+     - A count sampled after the undelayed reference reads C or C+1 by insertion delay at 1/64
+       and 1/1024, so every window shows an error and lock is never declared.
+     - high
+     - Capture the count on the selected stage's falling edge, half a period from any increment,
+       and compare it exactly; keep a reference snapshot for frequency counts summed over 64
+       cycles within ±1.
+     - cntwin bench at tt (exists); logic and model lock runs at 1/64, 1/4, 1/1024 (later).
+   * - R5
+     - At 15 + 1/1024 one stage stays selected for 341 cycles, so skew calibration random-walks
+       for about 470 us and a stage may never be visited; at 341/1024 the gain LMS learns once
+       per 20.5 us.
+     - high
+     - Calibrate at a companion word within 10 MHz whose thirds increment lies in 0.25 to 0.75,
+       scale g by N_cal/N, keep the trims and move to the channel; each calibration ends on a
+       count of updates per stage.
+     - Model cold starts at near-integer channels (later).
+   * - R6
+     - One MIM unit switches about 2.5 fF (3.3 MHz) where a fine step must be about 0.11 fF, so a
+       MIM fine bank walks 87 ps a cycle (-24 dBc) and adds 25 ps of fallback jitter.
+     - high
+     - MIM for the coarse bank only; fine and delta-sigma cells of small switched MOS capacitors.
+     - dco bench prints the fine LSB and delta-sigma cell in Hz (exists).
+   * - R7
+     - SKY130 gates are slower cold than hot, so the plan's slow-hot and fast-cold corners miss
+       the extremes; the ring needs about 3:1 of range and a DTC sized cold falls short hot.
+     - high
+     - Corners ss_cold (ss, 1.71 V, -40 C) and ff_hot (ff, 1.89 V, 125 C); range at least 3:1; DTC
+       full scale sized at ff_hot; ss hot and ff cold checked as crossings.
+     - dco rows at both temperatures of every corner (exist); dtc rows at ff_hot.
+   * - R8
+     - With the dither after the trim on a line shared by detector and switch, the paper's
+       full-scale dither puts 18 ps rms on the output.
+     - high
+     - Dither only on the detector branch after the split; the injection branch carries the same
+       load at mid-dither; trims frozen in injection mode.
+     - Model at maximum dither, on and off (later).
+   * - R9
+     - With 2.4 % band steps, ±2.5 % fine span and an 8-cycle count, the search can end one band
+       low and the fine code rails; a lock with 0.6 MHz to spare is lost on warming.
+     - high
+     - 64-cycle counts in the last two steps, end on the nearest band centre, fine span at least
+       1.25 band steps, a fine code at its rail hops one band with injection off.
+     - dco band overlap row (exists); model and logic band sweeps (later).
+   * - R10
+     - With stage 0 held at mid-code a (+S, -S/2, -S/2) skew needs 1.5·S of trim; a dither
+       amplitude written directly can wrap a trim by 60 to 120 ps.
+     - medium
+     - Hold the mean of the three trims at mid-code; dither off the line; range-check the
+       amplitude, apply it through the sequencer, saturate every sum.
+     - Logic register cases (exist); skew bench with a planted pattern (later).
+   * - R11
+     - About 1,500 devices at 114k points take 19 minutes or more for the transistor loop, on top
+       of characterisation, against a 30-minute CI aim.
+     - medium
+     - Count devices and time a five-cycle run first; above 30 minutes a corner the two-run form
+       replaces the direct run; bench wall times recorded.
+     - Timed five-cycle run and bench wall times in the README (exist).
+   * - R12
+     - A count captured in a window that the count itself opens always reads zero error, and
+       cntwin had no reference input, so a cold start never acquires.
+     - high
+     - cntwin captures the count on the first falling edge of the selected stage after the
+       delayed reference (REFD), independent of the window; SNAP comes from a REF input.
+     - cntwin bench at tt (exists); count alignment in the logic tests (exists).
+   * - R13
+     - Injection had no enable of its own, so the detectors could not run with injection off;
+       fallback, gain calibration and skew calibration were impossible.
+     - high
+     - inj_switch takes INJ_EN, combined with WIN for the pulse only; the detector enable stays
+       on WIN.
+     - Transistor cycles with INJ_EN low in the loop bench's bring-up (exists).
+   * - R14
+     - Codes clocked by the same reference edge that enters the DTC reach the analog pins about
+       1 ns later, while that edge is still in flight, so an edge can see an old or mixed code.
+     - high
+     - Every analog-bound code is launched on the falling edge of the reference.
+     - Logic test of the launch edge (exists); routed minimum and maximum delays in the loop bench
+       (later, with the flow).
+   * - R15
+     - At N = 14.5 or 15.5 the companion word is the channel itself, the phase alternates between
+       two stages, and calibration waits for ever on the third stage's update count.
+     - high
+     - The companion word's fraction must also lie at least 0.05 from 1/2, and a calibration
+       timeout raises cal_fail.
+     - Model and logic cold start at N = 15.5 (later, with the sequencer).

@@ -1,0 +1,258 @@
+`timescale 1ps/1ps
+
+module casinj_ctrl #(
+    parameter logic [15:0] FCW_RESET       = 16'd15616,
+    parameter logic        MODE_RESET      = 1'b1,
+    parameter logic [15:0] DTC_GAIN_RESET  = 16'h8000,
+    parameter logic [11:0] LOOP_GAIN_RESET = 12'h418,
+    parameter logic [4:0]  COARSE_RESET    = 5'd16,
+    parameter logic [15:0] FINE_RESET      = 16'h8000,
+    parameter logic [5:0]  TRIM0_RESET     = 6'd32,
+    parameter logic [5:0]  TRIM1_RESET     = 6'd32,
+    parameter logic [5:0]  TRIM2_RESET     = 6'd32,
+    parameter logic [1:0]  DITHER_RESET    = 2'd2
+) (
+    input  logic        clk,
+    input  logic        rstn,
+    input  logic [4:0]  addr,
+    input  logic [15:0] wdata,
+    input  logic        we,
+    output logic [15:0] rdata,
+    input  logic [2:0]  det,
+    input  logic [5:0]  cnt,
+    input  logic [5:0]  snap,
+    output logic        en,
+    output logic        cnt_rstn,
+    output logic        inj_en,
+    output logic [4:0]  coarse,
+    output logic [7:0]  fine,
+    output logic [3:0]  dsm,
+    output logic [8:0]  dtc_code,
+    output logic [5:0]  pcw,
+    output logic [1:0]  stg,
+    output logic [5:0]  trim0,
+    output logic [5:0]  trim1,
+    output logic [5:0]  trim2,
+    output logic [2:0]  dith0,
+    output logic [2:0]  dith1,
+    output logic [2:0]  dith2
+);
+
+    // reset: asserted at once, released on a rising edge
+    logic [1:0] reset_pipe;
+    logic       rst_n;
+
+    always_ff @(posedge clk or negedge rstn) begin
+        if (!rstn) reset_pipe <= 2'b00;
+        else reset_pipe <= {reset_pipe[0], 1'b1};
+    end
+
+    assign rst_n = reset_pipe[1];
+
+    // registers
+    logic [15:0] fcw;
+    logic        injection;
+    logic [15:0] dtc_gain;
+    logic [3:0]  ki_shift;
+    logic [3:0]  kp_shift;
+    logic [3:0]  skew_shift;
+    logic [4:0]  coarse_preset;
+    logic [15:0] fine_preset;
+    logic [5:0]  trim0_preset;
+    logic [5:0]  trim1_preset;
+    logic [5:0]  trim2_preset;
+    logic        trim_write;
+    logic [1:0]  dither;
+    logic [15:0] fine_live;
+    logic [5:0]  cnt_live;
+    logic [5:0]  snap_live;
+    logic [5:0]  count_error;
+    logic        aligned;
+    logic        tracking;
+    logic [5:0]  trim0_next;
+    logic [5:0]  trim1_next;
+    logic [5:0]  trim2_next;
+
+    casinj_regs #(
+        .FCW_RESET       (FCW_RESET),
+        .MODE_RESET      (MODE_RESET),
+        .DTC_GAIN_RESET  (DTC_GAIN_RESET),
+        .LOOP_GAIN_RESET (LOOP_GAIN_RESET),
+        .COARSE_RESET    (COARSE_RESET),
+        .FINE_RESET      (FINE_RESET),
+        .TRIM0_RESET     (TRIM0_RESET),
+        .TRIM1_RESET     (TRIM1_RESET),
+        .TRIM2_RESET     (TRIM2_RESET),
+        .DITHER_RESET    (DITHER_RESET)
+    ) regs (
+        .clk         (clk),
+        .rst_n       (rst_n),
+        .addr        (addr),
+        .wdata       (wdata),
+        .we          (we),
+        .rdata       (rdata),
+        .fcw         (fcw),
+        .injection   (injection),
+        .dtc_gain    (dtc_gain),
+        .ki_shift    (ki_shift),
+        .kp_shift    (kp_shift),
+        .skew_shift  (skew_shift),
+        .coarse      (coarse_preset),
+        .fine        (fine_preset),
+        .trim0       (trim0_preset),
+        .trim1       (trim1_preset),
+        .trim2       (trim2_preset),
+        .trim_write  (trim_write),
+        .dither      (dither),
+        .fine_live   (fine_live),
+        .trim0_live  (trim0_next),
+        .trim1_live  (trim1_next),
+        .trim2_live  (trim2_next),
+        .cnt_live    (cnt_live),
+        .snap_live   (snap_live),
+        .count_error (count_error),
+        .aligned     (aligned),
+        .tracking    (tracking)
+    );
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            cnt_live  <= 6'd0;
+            snap_live <= 6'd0;
+        end else begin
+            cnt_live  <= cnt;
+            snap_live <= snap;
+        end
+    end
+
+    // start-up: two cycles of hold, align the count on the third, injection from the fourth,
+    // tracking once the first edge with an aligned window has been read
+    localparam logic [2:0] ALIGN_STEP = 3'd2;
+    localparam logic [2:0] TRACK_STEP = 3'd4;
+
+    logic [2:0] step;
+    logic       align;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) step <= 3'd0;
+        else if (step != TRACK_STEP) step <= step + 3'd1;
+    end
+
+    assign align    = step == ALIGN_STEP;
+    assign aligned  = step > ALIGN_STEP;
+    assign tracking = step == TRACK_STEP;
+
+    // modulator
+    logic [1:0] stage_next;
+    logic [5:0] pcw_next;
+    logic [5:0] expected;
+    logic [8:0] code_next;
+    logic [1:0] flight_stage;
+    logic       early;
+
+    casinj_dsm modulator (
+        .clk          (clk),
+        .rst_n        (rst_n),
+        .fcw          (fcw),
+        .gain         (dtc_gain),
+        .align        (align),
+        .cnt          (cnt),
+        .stage        (stage_next),
+        .pcw          (pcw_next),
+        .expected     (expected),
+        .code         (code_next),
+        .flight_stage (flight_stage),
+        .count_error  (count_error)
+    );
+
+    assign early = det[flight_stage];
+
+    // loop filter and bank dither
+    logic [7:0] fine_next;
+    logic [9:0] fraction;
+    logic [3:0] cells;
+
+    casinj_lf filter (
+        .clk       (clk),
+        .rst_n     (rst_n),
+        .update    (tracking),
+        .early     (early),
+        .injection (injection),
+        .ki_shift  (ki_shift),
+        .kp_shift  (kp_shift),
+        .preset    (fine_preset),
+        .fine      (fine_next),
+        .fraction  (fraction),
+        .word_live (fine_live)
+    );
+
+    casinj_bank_dither #(.WIDTH(10)) bank_dither (
+        .clk      (clk),
+        .rst_n    (rst_n),
+        .fraction (fraction),
+        .cells    (cells)
+    );
+
+    // skew calibration, frozen in injection mode
+    logic [2:0] dith0_next;
+    logic [2:0] dith1_next;
+    logic [2:0] dith2_next;
+
+    casinj_skew_cal skew_cal (
+        .clk        (clk),
+        .rst_n      (rst_n),
+        .load       (!tracking || trim_write),
+        .update     (tracking && !injection),
+        .stage      (flight_stage),
+        .early      (early),
+        .step_shift (skew_shift),
+        .amplitude  (dither),
+        .preset0    (trim0_preset),
+        .preset1    (trim1_preset),
+        .preset2    (trim2_preset),
+        .trim0      (trim0_next),
+        .trim1      (trim1_next),
+        .trim2      (trim2_next),
+        .dith0      (dith0_next),
+        .dith1      (dith1_next),
+        .dith2      (dith2_next)
+    );
+
+    // analog-bound codes move on the falling edge, away from the delayed reference edge
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            en       <= 1'b0;
+            cnt_rstn <= 1'b0;
+            inj_en   <= 1'b0;
+            coarse   <= COARSE_RESET;
+            fine     <= FINE_RESET[15:8];
+            dsm      <= 4'd0;
+            dtc_code <= 9'd0;
+            pcw      <= 6'd0;
+            stg      <= 2'd0;
+            trim0    <= TRIM0_RESET;
+            trim1    <= TRIM1_RESET;
+            trim2    <= TRIM2_RESET;
+            dith0    <= 3'd4;
+            dith1    <= 3'd4;
+            dith2    <= 3'd4;
+        end else begin
+            en       <= 1'b1;
+            cnt_rstn <= 1'b1;
+            inj_en   <= injection && aligned;
+            coarse   <= coarse_preset;
+            fine     <= fine_next;
+            dsm      <= cells;
+            dtc_code <= code_next;
+            pcw      <= pcw_next;
+            stg      <= stage_next;
+            trim0    <= trim0_next;
+            trim1    <= trim1_next;
+            trim2    <= trim2_next;
+            dith0    <= dith0_next;
+            dith1    <= dith1_next;
+            dith2    <= dith2_next;
+        end
+    end
+
+endmodule

@@ -1,0 +1,251 @@
+`timescale 1ps/1ps
+
+module tb_ctrl_loop;
+
+    localparam logic [4:0] ADDR_FCW         = 5'h00;
+    localparam logic [4:0] ADDR_MODE        = 5'h01;
+    localparam logic [4:0] ADDR_STATUS      = 5'h0a;
+    localparam logic [4:0] ADDR_FINE_LIVE   = 5'h10;
+    localparam logic [4:0] ADDR_COUNT_ERROR = 5'h14;
+
+    localparam real T_REF     = 20000.0;
+    localparam real DTC_START = 400.0;
+    localparam real TAP       = 50.0;
+
+    logic        clk = 1'b0;
+    logic        rstn;
+    logic [4:0]  addr;
+    logic [15:0] wdata;
+    logic        we;
+    logic [15:0] rdata;
+    logic [2:0]  det;
+    logic [5:0]  cnt;
+    logic [5:0]  snap;
+    logic        en;
+    logic        cnt_rstn;
+    logic        inj_en;
+    logic [4:0]  coarse;
+    logic [7:0]  fine;
+    logic [3:0]  dsm;
+    logic [8:0]  dtc_code;
+    logic [5:0]  pcw;
+    logic [1:0]  stg;
+    logic [5:0]  trim0;
+    logic [5:0]  trim1;
+    logic [5:0]  trim2;
+    logic [2:0]  dith0;
+    logic [2:0]  dith1;
+    logic [2:0]  dith2;
+    logic [63:0] analog;
+
+    casinj_ctrl dut (.*);
+
+    assign analog = {en, cnt_rstn, inj_en, coarse, fine, dsm, dtc_code, pcw, stg,
+                     trim0, trim1, trim2, dith0, dith1, dith2};
+
+    output_checks checks (
+        .clk    (clk),
+        .rstn   (rstn),
+        .analog (analog),
+        .rdata  (rdata)
+    );
+
+    always #10000 clk = ~clk;
+
+    // settings
+    int  fcw_word = 15616;
+    int  mode = 1;
+    int  error_ps = 20;
+    int  shift = 37;
+    int  offset;
+    int  cycles = 400;
+    real period;
+    real third;
+    real half_code;
+
+    int errors = 0;
+
+    task automatic report(input string name, input int failures);
+        if (failures == 0) $display("PASS %s", name);
+        else $display("FAIL %s (%0d mismatches)", name, failures);
+        errors += failures;
+    endtask
+
+    // ring: stage 0 rises at origin + TAP + m * period, stage 2 a third later, stage 1 two thirds
+    real origin;
+    bit  ring_set = 1'b0;
+
+    function automatic real stage_offset(input logic [1:0] s);
+        case (s)
+            2'd0:    return 0.0;
+            2'd2:    return 1.0 / 3.0;
+            default: return 2.0 / 3.0;
+        endcase
+    endfunction
+
+    function automatic int count_at(input real t);
+        return ((offset + int'($floor((t - origin - TAP) / period))) % 64 + 64) % 64;
+    endfunction
+
+    // count captured after refd: the first falling edge of CK[s]; for stage 1 the copy taken on
+    // the last falling edge of CK[0] before it
+    function automatic int capture(input real refd, input logic [1:0] s);
+        real m;
+        real fall;
+        real copy;
+        m    = $ceil((refd - origin - TAP) / period - stage_offset(s) - 0.5);
+        fall = origin + TAP + (m + stage_offset(s) + 0.5) * period;
+        if (s != 2'd1) return count_at(fall);
+        copy = origin + TAP + ($floor((fall - origin - TAP) / period - 0.5) + 0.5) * period;
+        return count_at(copy);
+    endfunction
+
+    // refd against the nearest rising edge of the selected stage; positive when the ring came first
+    function automatic real landing(input real refd, input logic [1:0] s);
+        real x;
+        x = (refd - origin - TAP) / period - stage_offset(s);
+        return (x - $floor(x + 0.5)) * period;
+    endfunction
+
+    task automatic write(input logic [4:0] a, input logic [15:0] d);
+        addr  = a;
+        wdata = d;
+        we    = 1'b1;
+        @(negedge clk);
+        we = 1'b0;
+    endtask
+
+    task automatic read(input logic [4:0] a, output logic [15:0] d);
+        @(negedge clk);
+        addr = a;
+        @(negedge clk);
+        d = rdata;
+    endtask
+
+    int          edges = 0;
+    int          first_track = -1;
+    int          misaligned_before = 0;
+    int          count_misses = 0;
+    int          aim_misses = 0;
+    int          inj_misses = 0;
+    int          trim_frozen_misses = 0;
+    int          trim_mean_misses = 0;
+    bit          trims_moved = 1'b0;
+    real         worst_aim = 0.0;
+
+    // one reference edge: read the launched codes, place refd, answer with cnt and det
+    always @(posedge clk) begin
+        real        refd;
+        real        aim;
+        int         captured;
+        int         want;
+        logic [1:0] s;
+        logic [8:0] code;
+        logic [5:0] window;
+        logic       injecting;
+        if (rstn === 1'b1 && cnt_rstn === 1'b1) begin
+            s         = stg;
+            code      = dtc_code;
+            window    = pcw;
+            injecting = inj_en;
+            refd      = $realtime + DTC_START + code * third / 256.0;
+            edges++;
+            // edge 1 comes before the settings land, the ring is placed from edge 2 and its counter
+            // set shift counts away from the expected count
+            if (edges == 2) begin
+                origin   = refd - error_ps - TAP - stage_offset(s) * period;
+                offset   = ((int'(window) + 1 + shift) % 64 + 64) % 64;
+                ring_set = 1'b1;
+            end
+            if (ring_set) begin
+                captured = capture(refd, s);
+                want     = (int'(window) + 1) % 64;
+                aim      = landing(refd, s);
+                if (aim - error_ps > worst_aim) worst_aim = aim - error_ps;
+                if (error_ps - aim > worst_aim) worst_aim = error_ps - aim;
+                if (aim - error_ps > half_code || error_ps - aim > half_code) aim_misses++;
+                if (edges <= 3 && captured != want) misaligned_before++;
+                if (edges >= 4 && captured != want) begin
+                    if (count_misses < 5) $display("  edge %0d: cnt %0d, expected %0d", edges, captured, want);
+                    count_misses++;
+                end
+                if (injecting !== (mode == 1 && edges >= 4)) inj_misses++;
+                if (mode == 1 && (trim0 != 6'd32 || trim1 != 6'd32 || trim2 != 6'd32)) trim_frozen_misses++;
+                if (trim0 != 6'd32 || trim1 != 6'd32 || trim2 != 6'd32) trims_moved = 1'b1;
+                if (int'(trim0) + int'(trim1) + int'(trim2) < 95 || int'(trim0) + int'(trim1) + int'(trim2) > 97)
+                    trim_mean_misses++;
+                #3500;
+                cnt  = 6'(captured);
+                snap = 6'(count_at($realtime));
+                // the detector is enabled only by a window on its own stage
+                if (captured == want) det[s] = aim > 0.0;
+            end
+        end
+    end
+
+    initial begin
+        logic [15:0] value;
+        logic [15:0] fine_start;
+        logic [15:0] fine_end;
+        int          failures;
+        int          rise;
+        int          tracked;
+
+        void'($value$plusargs("fcw=%d", fcw_word));
+        void'($value$plusargs("mode=%d", mode));
+        void'($value$plusargs("error_ps=%d", error_ps));
+        void'($value$plusargs("shift=%d", shift));
+        void'($value$plusargs("cycles=%d", cycles));
+        period = T_REF * 1024.0 / fcw_word;
+        third  = period / 3.0;
+        half_code = third / 256.0 / 2.0 + 0.01;
+        $display("run fcw %0d mode %0d error %0d ps count shift %0d", fcw_word, mode, error_ps, shift);
+
+        rstn  = 1'b0;
+        addr  = 5'd0;
+        wdata = 16'd0;
+        we    = 1'b0;
+        det   = 3'b000;
+        cnt   = 6'd0;
+        snap  = 6'd0;
+        #45000;
+        rstn = 1'b1;
+
+        // settings land on the first two rising edges after the launches start
+        @(posedge en);
+        write(ADDR_FCW, 16'(fcw_word));
+        write(ADDR_MODE, 16'(mode));
+        fine_start = 16'h8000;
+
+        repeat (cycles) @(negedge clk);
+        read(ADDR_FINE_LIVE, fine_end);
+        tracked = edges - 5;
+        read(ADDR_COUNT_ERROR, value);
+
+        report("ctrl_count_alignment", count_misses + (value != 16'd0) +
+               (shift % 64 != 0 && misaligned_before == 0));
+        $display("  worst landing error against the ring edge %0.2f ps", worst_aim);
+        report("ctrl_dsm_lands_on_ring_edge", aim_misses);
+        report("ctrl_inj_en", inj_misses);
+
+        // integral step 1/256 LSB, one 8.8 unit, a cycle, plus half an LSB of proportional in fallback
+        rise = int'(fine_end) - int'(fine_start);
+        if (mode == 0) rise = rise - (error_ps > 0 ? 128 : -128);
+        failures = 0;
+        if (error_ps > 0 && (rise < tracked - 2 || rise > tracked + 2)) failures++;
+        if (error_ps < 0 && (rise > 2 - tracked || rise < -tracked - 2)) failures++;
+        if (failures != 0) $display("  fine word moved %0d units in %0d tracked edges", rise, tracked);
+        report("ctrl_fine_sign", failures);
+
+        failures = trim_frozen_misses + trim_mean_misses + (mode == 0 && !trims_moved);
+        report(mode == 1 ? "ctrl_trims_frozen_in_injection" : "ctrl_trims_calibrate_in_fallback", failures);
+
+        read(ADDR_STATUS, value);
+        report("ctrl_status_tracking", value[3:2] != 2'b11 || value[1:0] != 2'b00);
+
+        checks.summary();
+        $display("DONE tb_ctrl_loop errors=%0d", errors);
+        $finish;
+    end
+
+endmodule

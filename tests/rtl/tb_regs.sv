@@ -1,0 +1,223 @@
+`timescale 1ps/1ps
+
+module tb_regs;
+
+    localparam logic [4:0] ADDR_FCW         = 5'h00;
+    localparam logic [4:0] ADDR_MODE        = 5'h01;
+    localparam logic [4:0] ADDR_DTC_GAIN    = 5'h02;
+    localparam logic [4:0] ADDR_LOOP_GAIN   = 5'h03;
+    localparam logic [4:0] ADDR_COARSE      = 5'h04;
+    localparam logic [4:0] ADDR_FINE        = 5'h05;
+    localparam logic [4:0] ADDR_TRIM0       = 5'h06;
+    localparam logic [4:0] ADDR_TRIM1       = 5'h07;
+    localparam logic [4:0] ADDR_TRIM2       = 5'h08;
+    localparam logic [4:0] ADDR_DITHER      = 5'h09;
+    localparam logic [4:0] ADDR_STATUS      = 5'h0a;
+    localparam logic [4:0] ADDR_FINE_LIVE   = 5'h10;
+    localparam logic [4:0] ADDR_TRIM01_LIVE = 5'h11;
+    localparam logic [4:0] ADDR_TRIM2_LIVE  = 5'h12;
+    localparam logic [4:0] ADDR_COUNTS      = 5'h13;
+    localparam logic [4:0] ADDR_COUNT_ERROR = 5'h14;
+
+    logic        clk = 1'b0;
+    logic        rst_n;
+    logic [4:0]  addr;
+    logic [15:0] wdata;
+    logic        we;
+    logic [15:0] rdata;
+    logic [15:0] fcw;
+    logic        injection;
+    logic [15:0] dtc_gain;
+    logic [3:0]  ki_shift;
+    logic [3:0]  kp_shift;
+    logic [3:0]  skew_shift;
+    logic [4:0]  coarse;
+    logic [15:0] fine;
+    logic [5:0]  trim0;
+    logic [5:0]  trim1;
+    logic [5:0]  trim2;
+    logic        trim_write;
+    logic [1:0]  dither;
+
+    casinj_regs dut (
+        .clk         (clk),
+        .rst_n       (rst_n),
+        .addr        (addr),
+        .wdata       (wdata),
+        .we          (we),
+        .rdata       (rdata),
+        .fcw         (fcw),
+        .injection   (injection),
+        .dtc_gain    (dtc_gain),
+        .ki_shift    (ki_shift),
+        .kp_shift    (kp_shift),
+        .skew_shift  (skew_shift),
+        .coarse      (coarse),
+        .fine        (fine),
+        .trim0       (trim0),
+        .trim1       (trim1),
+        .trim2       (trim2),
+        .trim_write  (trim_write),
+        .dither      (dither),
+        .fine_live   (16'h1234),
+        .trim0_live  (6'd5),
+        .trim1_live  (6'd6),
+        .trim2_live  (6'd7),
+        .cnt_live    (6'd9),
+        .snap_live   (6'd10),
+        .count_error (6'd63),
+        .aligned     (1'b1),
+        .tracking    (1'b0)
+    );
+
+    always #10000 clk = ~clk;
+
+    int errors = 0;
+
+    task automatic write(input logic [4:0] a, input logic [15:0] d);
+        @(negedge clk);
+        addr  = a;
+        wdata = d;
+        we    = 1'b1;
+        @(negedge clk);
+        we    = 1'b0;
+    endtask
+
+    task automatic read(input logic [4:0] a, output logic [15:0] d);
+        @(negedge clk);
+        addr = a;
+        we   = 1'b0;
+        @(negedge clk);
+        d = rdata;
+    endtask
+
+    task automatic expect_read(input logic [4:0] a, input logic [15:0] want, inout int failures);
+        logic [15:0] got;
+        read(a, got);
+        if (got !== want) begin
+            $display("  address %h reads %h, want %h", a, got, want);
+            failures++;
+        end
+    endtask
+
+    task automatic report(input string name, input int failures);
+        if (failures == 0) $display("PASS %s", name);
+        else $display("FAIL %s (%0d mismatches)", name, failures);
+        errors += failures;
+    endtask
+
+    initial begin
+        int failures;
+        logic [15:0] status;
+
+        addr  = 5'd0;
+        wdata = 16'd0;
+        we    = 1'b0;
+        rst_n = 1'b0;
+        #25000;
+        rst_n = 1'b1;
+
+        // reset values: 15.25, injection, g = 256.0, ki 8, kp 1, skew 4, band 16, fine 128.0,
+        // trims 32, dither amplitude 2
+        failures = 0;
+        expect_read(ADDR_FCW, 16'd15616, failures);
+        expect_read(ADDR_MODE, 16'd1, failures);
+        expect_read(ADDR_DTC_GAIN, 16'h8000, failures);
+        expect_read(ADDR_LOOP_GAIN, 16'h0418, failures);
+        expect_read(ADDR_COARSE, 16'd16, failures);
+        expect_read(ADDR_FINE, 16'h8000, failures);
+        expect_read(ADDR_TRIM0, 16'd32, failures);
+        expect_read(ADDR_TRIM1, 16'd32, failures);
+        expect_read(ADDR_TRIM2, 16'd32, failures);
+        expect_read(ADDR_DITHER, 16'd2, failures);
+        expect_read(ADDR_STATUS, 16'h0004, failures);
+        report("regs_reset_values", failures);
+
+        // fcw limits are inclusive
+        failures = 0;
+        write(ADDR_FCW, 16'd14336);
+        expect_read(ADDR_FCW, 16'd14336, failures);
+        write(ADDR_FCW, 16'd16384);
+        expect_read(ADDR_FCW, 16'd16384, failures);
+        expect_read(ADDR_STATUS, 16'h0004, failures);
+        report("regs_fcw_limits_accepted", failures);
+
+        // refused above and below, old value kept, flag sticky until cleared
+        failures = 0;
+        write(ADDR_FCW, 16'd15616);
+        write(ADDR_FCW, 16'd16385);
+        expect_read(ADDR_FCW, 16'd15616, failures);
+        expect_read(ADDR_STATUS, 16'h0005, failures);
+        write(ADDR_FCW, 16'd15000);
+        expect_read(ADDR_STATUS, 16'h0005, failures);
+        if (fcw !== 16'd15000) failures++;
+        write(ADDR_STATUS, 16'h0001);
+        expect_read(ADDR_STATUS, 16'h0004, failures);
+        write(ADDR_FCW, 16'd14335);
+        expect_read(ADDR_FCW, 16'd15000, failures);
+        expect_read(ADDR_STATUS, 16'h0005, failures);
+        write(ADDR_FCW, 16'hffff);
+        expect_read(ADDR_FCW, 16'd15000, failures);
+        write(ADDR_FCW, 16'd0);
+        expect_read(ADDR_FCW, 16'd15000, failures);
+        if (fcw !== 16'd15000) failures++;
+        report("regs_fcw_out_of_range_refused", failures);
+
+        // dither amplitude: 3 is the largest, 4 is refused
+        failures = 0;
+        write(ADDR_STATUS, 16'h0003);
+        write(ADDR_DITHER, 16'd3);
+        expect_read(ADDR_DITHER, 16'd3, failures);
+        expect_read(ADDR_STATUS, 16'h0004, failures);
+        write(ADDR_DITHER, 16'd4);
+        expect_read(ADDR_DITHER, 16'd3, failures);
+        expect_read(ADDR_STATUS, 16'h0006, failures);
+        write(ADDR_DITHER, 16'h8001);
+        expect_read(ADDR_DITHER, 16'd3, failures);
+        if (dither !== 2'd3) failures++;
+        write(ADDR_STATUS, 16'h0002);
+        expect_read(ADDR_STATUS, 16'h0004, failures);
+        write(ADDR_DITHER, 16'd0);
+        expect_read(ADDR_DITHER, 16'd0, failures);
+        report("regs_dither_out_of_range_refused", failures);
+
+        // other fields and the live values
+        failures = 0;
+        write(ADDR_MODE, 16'd0);
+        write(ADDR_DTC_GAIN, 16'h4d9b);
+        write(ADDR_LOOP_GAIN, 16'hf5a3);
+        write(ADDR_COARSE, 16'hffe7);
+        write(ADDR_FINE, 16'h1280);
+        expect_read(ADDR_MODE, 16'd0, failures);
+        expect_read(ADDR_DTC_GAIN, 16'h4d9b, failures);
+        expect_read(ADDR_LOOP_GAIN, 16'h05a3, failures);
+        expect_read(ADDR_COARSE, 16'h0007, failures);
+        expect_read(ADDR_FINE, 16'h1280, failures);
+        if (injection !== 1'b0 || ki_shift !== 4'h3 || kp_shift !== 4'ha || skew_shift !== 4'h5 ||
+            coarse !== 5'h07 || fine !== 16'h1280 || dtc_gain !== 16'h4d9b) failures++;
+        expect_read(ADDR_FINE_LIVE, 16'h1234, failures);
+        expect_read(ADDR_TRIM01_LIVE, 16'h0605, failures);
+        expect_read(ADDR_TRIM2_LIVE, 16'h0007, failures);
+        expect_read(ADDR_COUNTS, 16'h0a09, failures);
+        expect_read(ADDR_COUNT_ERROR, 16'h003f, failures);
+        expect_read(5'h1f, 16'h0000, failures);
+        report("regs_fields", failures);
+
+        // a trim write raises one pulse, after the preset has taken the new value
+        failures = 0;
+        @(negedge clk);
+        addr  = ADDR_TRIM1;
+        wdata = 16'd61;
+        we    = 1'b1;
+        @(negedge clk);
+        we = 1'b0;
+        if (trim_write !== 1'b1 || trim1 !== 6'd61) failures++;
+        @(negedge clk);
+        if (trim_write !== 1'b0) failures++;
+        report("regs_trim_write_pulse", failures);
+
+        $display("DONE tb_regs errors=%0d", errors);
+        $finish;
+    end
+
+endmodule

@@ -1,0 +1,57 @@
+import numpy as np
+import pytest
+
+from dco import drift_free_step, figure, overlaps, results_of
+
+
+def test_overlap_of_known_bands():
+    # band 1 spans 750 to 700 MHz and reaches 20 MHz above band 0's bottom of 730
+    top = np.array([800.0, 750.0])
+    bottom = np.array([730.0, 700.0])
+    assert overlaps(top, bottom).tolist() == pytest.approx([40.0])
+
+
+def test_the_least_overlap_is_found_in_either_order():
+    top = np.array([800.0, 750.0, 700.0])
+    bottom = np.array([730.0, 700.0, 660.0])
+    shares = overlaps(top, bottom)
+    assert shares.min() == pytest.approx(100 * (700 - 700) / 40)
+    reordered = overlaps(np.array([800.0, 770.0, 720.0]), np.array([760.0, 700.0, 640.0]))
+    assert np.argmin(reordered) == 0
+    assert reordered.min() == pytest.approx(100 * (770 - 760) / 70)
+
+
+def test_a_band_without_fine_span_fails():
+    with pytest.raises(SystemExit):
+        overlaps(np.array([800.0, 700.0]), np.array([750.0, 700.0]))
+
+
+def test_step_is_found_under_a_quadratic_drift():
+    times = np.linspace(0, 100e-9, 9)
+    stepped = np.arange(9) % 2 == 1
+    values = 762.5 + 0.3 * (times / 100e-9) + 0.2 * (times / 100e-9) ** 2 - 0.12 * stepped
+    assert drift_free_step(times, values, stepped) == pytest.approx(-0.12, abs=1e-9)
+    assert drift_free_step(times, values + 0.24 * stepped, stepped) == pytest.approx(0.12, abs=1e-9)
+
+
+def test_too_few_samples_fail():
+    with pytest.raises(SystemExit):
+        drift_free_step([0.0, 1.0, 2.0], [1.0, 2.0, 3.0], [False, True, False])
+
+
+def test_results_are_read_and_checked():
+    assert results_of("flo[3] = 7.6e+08\nbest = 10\n", "log") == {"flo[3]": 7.6e8, "best": 10.0}
+    with pytest.raises(SystemExit):
+        results_of("flo[3] = 7.6e+08x\n", "log")
+    with pytest.raises(SystemExit):
+        results_of("Error: measure failed\nflo[3] = 7.6e+08\n", "log")
+
+
+def test_a_missing_or_bad_figure_fails():
+    assert figure({"a": 2.0}, "a") == 2.0
+    with pytest.raises(SystemExit):
+        figure({"a": 2.0}, "b")
+    with pytest.raises(SystemExit):
+        figure({"a": float("nan")}, "a")
+    with pytest.raises(SystemExit):
+        figure({"a": -1.0}, "a")
