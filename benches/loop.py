@@ -33,6 +33,7 @@ TRANSISTOR_CYCLES = 10
 START_ERROR = 50e-12
 MAX_STEP = 20e-12
 CLOCK_PIN_CAPACITANCE = 1.794e-15
+INJECTION_LEAD = 400e-12
 
 # the behavioural ring's parameters, as written in benches/behavioural/dco_stage.spice
 RING_DRIVE = 1.2e3
@@ -407,6 +408,17 @@ def ring_frequency(data, start, stop):
     return measure.mean_frequency(measure.edges_in(node_edges(data, 0), start, stop))
 
 
+def segment_frequencies(data, stop):
+    """Ring frequency over the last 5 ns of each half of a two-step characterisation run.
+
+    The codes change at the second reference transition; the ring and its regulator need the
+    first nanoseconds of each step to settle.
+    """
+    change = REF_DELAY + T_REF / 2
+    return ring_frequency(data, change - 5.5e-9, change - 0.5e-9), \
+        ring_frequency(data, stop - 5e-9, stop)
+
+
 def edge_offsets(data, ref_edges, stages):
     """Ring edge of the selected stage minus its detector clock, for each reference edge."""
     offsets = []
@@ -479,28 +491,55 @@ def count_check(data, vdd, result):
     return int(np.count_nonzero(captured != expected))
 
 
-def sign_check(result):
-    """Injected cycles whose decision disagrees with the measured ring edge, where it is over 2 ps."""
+def injection_response(data, result):
+    """Shift of each injected edge against the ring's own edge, and how it follows the error.
+
+    The ring's own edge is extrapolated from the two edges of the selected stage before the
+    injection window. The slope of shift against (own edge - detector clock) is minus the
+    injection strength, so a correction of the right sign gives a positive strength.
+    """
+    first = result["first_injected"]
+    natural = []
+    shift = []
+    for edge, stage in zip(result["ref_edges"][first:-1], result["stages"][first:]):
+        clocks = clock_edges(data, stage)
+        clock = clocks[(clocks > edge) & (clocks < edge + SETTLE_AFTER_REF)][0]
+        nodes = node_edges(data, stage)
+        before = nodes[nodes < clock - INJECTION_LEAD]
+        if before.size < 2:
+            raise BenchError("too few ring edges before an injection")
+        own = 2 * before[-1] - before[-2]
+        actual = nodes[np.argmin(np.abs(nodes - own))]
+        natural.append(own - clock)
+        shift.append(actual - own)
+    natural = np.array(natural)
+    shift = np.array(shift)
+    if np.ptp(natural) < 1e-12:
+        raise BenchError("the ring's own edge did not move enough to judge the injection")
+    strength = -np.polyfit(natural, shift, 1)[0]
+    return strength, natural, shift
+
+
+def decision_split(result):
+    """Mean edge offset of 'late' decisions minus that of 'early' ones; positive is the right sign."""
     first = result["first_injected"]
     offsets = result["offsets"][first:]
     decision = result["decision"][first:]
-    clear = np.abs(offsets) > 2e-12
-    wrong = clear & (np.sign(-offsets) != decision)
-    return int(np.count_nonzero(wrong)), int(np.count_nonzero(clear))
+    if np.all(decision == decision[0]):
+        return None
+    return float(np.mean(offsets[decision < 0]) - np.mean(offsets[decision > 0]))
 
 
 # characterisation at the corner
 
-def band_search(env, run_dir, trims):
+def band_search(env, run_dir, trims, behavioural=()):
     """Two coarse bands at mid fine code; the band is then read off 1/f, which is linear in C."""
     probe = [8, 20]
     schedule = [(0, probe[0], 128, 0), (2, probe[1], 128, 0)]
     run = Run("char_bands", char_logic(run_dir, "char_bands", schedule, trims),
-              stop=REF_DELAY + T_REF)
+              stop=REF_DELAY + T_REF, behavioural=behavioural)
     data = simulate(env, run_dir, run)
-    change = REF_DELAY + T_REF / 2
-    periods = [1 / ring_frequency(data, 3e-9, change - 0.5e-9),
-               1 / ring_frequency(data, change + 1.5e-9, run.stop)]
+    periods = [1 / frequency for frequency in segment_frequencies(data, run.stop)]
     slope = (periods[1] - periods[0]) / (probe[1] - probe[0])
     band = int(round(probe[0] + (1 / F_TARGET - periods[0]) / slope))
     if not 0 <= band <= 31:
@@ -508,17 +547,15 @@ def band_search(env, run_dir, trims):
     return band
 
 
-def transistor_characterisation(env, run_dir, band, trims):
+def transistor_characterisation(env, run_dir, band, trims, behavioural=()):
     """Fine gain, fine word and the reference-to-detector delay at two DTC codes."""
     low, high = 64, 192
     schedule = [(0, band, low, 0), (2, band, high, 256)]
     run = Run("char_fine", char_logic(run_dir, "char_fine", schedule, trims),
-              stop=REF_DELAY + T_REF + SETTLE_AFTER_REF)
+              stop=REF_DELAY + T_REF + SETTLE_AFTER_REF, behavioural=behavioural)
     data = simulate(env, run_dir, run)
     vdd = env["vdd"]
-    change = REF_DELAY + T_REF / 2
-    f_low = ring_frequency(data, 3e-9, change - 0.5e-9)
-    f_high = ring_frequency(data, change + 1.5e-9, run.stop)
+    f_low, f_high = segment_frequencies(data, run.stop)
     fine = low + (1 / F_TARGET - 1 / f_low) / ((1 / f_high - 1 / f_low) / (high - low))
     if not 4 <= fine <= 251:
         raise BenchError(f"the fine word {fine:.1f} leaves no margin in band {band}")
@@ -532,39 +569,41 @@ def transistor_characterisation(env, run_dir, band, trims):
     lsb = float(np.mean(delays[:, 1] - delays[:, 0])) / 256
     if lsb <= 0:
         raise BenchError("the DTC delay does not rise with its code")
-    start_edges = [node_edges(data, stage) for stage in range(3)]
-    return {"f_low": f_low, "f_high": f_high, "fine": fine, "lsb": lsb,
-            "path": delays[:, 0], "starts": [edges[edges > 2e-9][0] for edges in start_edges]}
+    return {"f_low": f_low, "f_high": f_high, "fine": fine, "lsb": lsb, "path": delays[:, 0]}
 
 
 def fit_behavioural_ring(env, run_dir, band, trims, measured):
-    """Drive and fine capacitance of the behavioural ring that give the measured frequencies."""
+    """Drive and fine capacitance of the behavioural ring that give the measured frequencies.
+
+    1/f = k R (C_fixed + F c_fine): R is scaled to the intercept and c_fine to the slope. The
+    loads on the node are not quite linear, so the fit is made twice, the second time from the
+    first fit.
+    """
     low, high = 64, 192
     schedule = [(0, band, low, 0), (2, band, high, 0)]
-    trial = write_ring(run_dir, "ring_trial", RING_DRIVE, RING_FINE)
-    run = Run("fit_ring", char_logic(run_dir, "fit_ring", schedule, trims),
-              stop=REF_DELAY + T_REF, behavioural=("dco_stage",), fitted_ring=trial,
-              kit_drivers=False)
-    data = simulate(env, run_dir, run)
-    change = REF_DELAY + T_REF / 2
-    f_low = ring_frequency(data, 3e-9, change - 0.5e-9)
-    f_high = ring_frequency(data, change + 1.5e-9, run.stop)
-
-    # 1/f = k R (C_fixed + F c_fine): scale R to the intercept, then c_fine to the slope
-    slope_trial = (1 / f_high - 1 / f_low) / (high - low)
     slope_target = (1 / measured["f_high"] - 1 / measured["f_low"]) / (high - low)
-    intercept_trial = 1 / f_low - low * slope_trial
     intercept_target = 1 / measured["f_low"] - low * slope_target
-    drive = RING_DRIVE * intercept_target / intercept_trial
-    fine = RING_FINE * (slope_target / slope_trial) * (RING_DRIVE / drive)
+    drive, fine = RING_DRIVE, RING_FINE
+    for attempt in range(2):
+        trial = write_ring(run_dir, f"ring_trial{attempt}", drive, fine)
+        run = Run(f"fit_ring{attempt}", char_logic(run_dir, f"fit_ring{attempt}", schedule, trims),
+                  stop=REF_DELAY + T_REF, behavioural=("dco_stage",), fitted_ring=trial,
+                  kit_drivers=False)
+        data = simulate(env, run_dir, run)
+        f_low, f_high = segment_frequencies(data, run.stop)
+        slope_trial = (1 / f_high - 1 / f_low) / (high - low)
+        intercept_trial = 1 / f_low - low * slope_trial
+        scaled = drive * intercept_target / intercept_trial
+        fine = fine * (slope_target / slope_trial) * (drive / scaled)
+        drive = scaled
     return write_ring(run_dir, "ring_fitted", drive, fine), drive, fine
 
 
 def write_ring(run_dir, name, drive, fine):
     text = (BEHAVIOURAL / "dco_stage.spice").read_text()
     replaced, count = re.subn(
-        r"^\.param rdrive=\S+ cbase=(\S+) ccoarse=\S+ cfine=\S+ cdsm=\S+",
-        lambda match: f".param rdrive={drive:.6e} cbase={match.group(1)} ccoarse=0"
+        r"^\.param rdrive=\S+ (cbase=\S+ ccoarse=\S+) cfine=\S+ cdsm=\S+",
+        lambda match: f".param rdrive={drive:.6e} {match.group(1)}"
                       f" cfine={fine:.6e} cdsm={fine / 4:.6e}",
         text, flags=re.MULTILINE)
     if count != 1:
@@ -572,6 +611,31 @@ def write_ring(run_dir, name, drive, fine):
     path = run_dir / f"{name}.spice"
     path.write_text(replaced)
     return path
+
+
+def start_phases(env, run_dir, run):
+    """First rising edge of each ring node after 2 ns, from a short run of the same deck.
+
+    Until injection starts the ring runs on its own, so its start does not depend on when the
+    reference comes, and the first edges fix its phase for the whole run.
+    """
+    probe = dataclasses.replace(run, title=f"{run.title}_start", stop=4e-9)
+    data = simulate(env, run_dir, probe)
+    starts = []
+    for stage in range(3):
+        edges = node_edges(data, stage)
+        edges = edges[edges > 2e-9]
+        if edges.size == 0:
+            raise BenchError(f"ring node {stage} has no edge in the first 4 ns")
+        starts.append(edges[0])
+    return starts
+
+
+def interpolate_frequency(measured, fine_word, low=64, high=192):
+    """Frequency at a fine word, from the periods at two fine codes (the period is linear in C)."""
+    period = 1 / measured["f_low"] + (fine_word - low) / (high - low) * \
+        (1 / measured["f_high"] - 1 / measured["f_low"])
+    return 1 / period
 
 
 def place_reference(sequence, path, lsb, starts, frequency, target):
@@ -585,19 +649,6 @@ def place_reference(sequence, path, lsb, starts, frequency, target):
     while delay < REF_DELAY:
         delay += period
     return delay, index
-
-
-def behavioural_start(env, run_dir, band, fine_word, trims, fitted):
-    """Start phases of the fitted behavioural ring at the preset codes, with the rest in place."""
-    schedule = [(0, band, int(np.floor(fine_word)), 0)]
-    run = Run("char_beh", char_logic(run_dir, "char_beh", schedule, trims), stop=12e-9,
-              behavioural=("dco_stage",), fitted_ring=fitted, kit_drivers=False)
-    data = simulate(env, run_dir, run)
-    starts = []
-    for stage in range(3):
-        edges = node_edges(data, stage)
-        starts.append(edges[edges > 2e-9][0])
-    return starts, ring_frequency(data, 3e-9, 12e-9)
 
 
 def plot(settling, transistor, path, title):
@@ -632,15 +683,59 @@ def plot(settling, transistor, path, title):
     plt.close(figure)
 
 
+def bring_up(env, args, trims):
+    """One loop run with some leaves behavioural and the presets given, as used to bring it up."""
+    run_dir = env["dir"]
+    behavioural = tuple(leaf for leaf in args.bring_up.split(",") if leaf)
+    unknown = set(behavioural) - set(LEAVES)
+    if unknown:
+        raise BenchError("no such leaf: " + ", ".join(sorted(unknown)))
+    # characterised with the counter as transistors: the schedule logic has no counter model
+    static = tuple(leaf for leaf in behavioural if leaf != "cntwin")
+    band = band_search(env, run_dir, trims, static)
+    measured = transistor_characterisation(env, run_dir, band, trims, static)
+    presets = logic_presets(band, measured["fine"], THIRD / measured["lsb"], trims, args.dither,
+                            args.integral_shift)
+    print(f"preset_band = {band}")
+    print(f"preset_fine = {measured['fine']:.3f}")
+    vvp = loop_logic(run_dir, "bring_up", presets, "cntwin" in behavioural)
+    sequence = launch_sequence(run_dir, presets, HOLD_CYCLES + SETTLE_CYCLES + 6)
+    first = next(number for number, row in enumerate(sequence) if row[2])
+
+    # the ring runs free until injection starts, so a short run places the reference
+    probe = Run("bring_up_phase", vvp, stop=REF_DELAY + first * T_REF + SETTLE_AFTER_REF,
+                behavioural=behavioural)
+    data = simulate(env, run_dir, probe)
+    refs = measure.crossings(data["time"], data["v(ref)"], env["vdd"] / 2, "rise")
+    offset = edge_offsets(data, refs[first:first + 1], [sequence[first][0]])[0]
+    delay = REF_DELAY + offset - START_ERROR
+    while delay < REF_DELAY:
+        delay += 1 / F_TARGET
+    run = Run("bring_up", vvp, stop=delay + (len(sequence) - 1) * T_REF + SETTLE_AFTER_REF + 2e-9,
+              ref_delay=delay, behavioural=behavioural)
+    result = analyse(simulate(env, run_dir, run), env["vdd"], HOLD_CYCLES)
+    print(f"start_error_ps = {result['offsets'][first] * 1e12:.1f}")
+    print(f"settled_cycle = {result['settled_cycle']}")
+    print(f"lock_error_ppm = {result['lock_error_ppm']:.3f}")
+    print("offsets_ps = " + " ".join(f"{value * 1e12:.0f}" for value in result["offsets"]))
+    print("decisions = " + " ".join(str(value) for value in result["decision"]))
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--trims", default="32,32,32")
     parser.add_argument("--dither", type=int, default=2)
     parser.add_argument("--integral-shift", type=int, default=4,
                         help="integral step of 2^-k fine LSB a reference cycle")
+    parser.add_argument("--bring-up", help="leaves behavioural, comma-separated: one direct run, "
+                        "as used to bring the loop up")
     args = parser.parse_args()
 
     env = environment()
+    if args.bring_up is not None:
+        env["dir"].mkdir(parents=True, exist_ok=True)
+        bring_up(env, args, [int(value) for value in args.trims.split(",")])
+        return
     run_dir = env["dir"]
     run_dir.mkdir(parents=True, exist_ok=True)
     vdd = env["vdd"]
@@ -659,12 +754,13 @@ def main():
     presets = logic_presets(band, measured["fine"], gain, trims, args.dither, args.integral_shift)
     cycles = HOLD_CYCLES + SETTLE_CYCLES + 6
     sequence = launch_sequence(run_dir, presets, cycles)
-    starts, frequency = behavioural_start(env, run_dir, band, measured["fine"], trims, fitted)
-    delay, first = place_reference(sequence, measured["path"], measured["lsb"], starts,
-                                   frequency, START_ERROR)
-    settling_run = Run("settling", loop_logic(run_dir, "settling", presets, True),
-                       stop=delay + cycles * T_REF + SETTLE_AFTER_REF + 2e-9, ref_delay=delay,
+    settling_run = Run("settling", loop_logic(run_dir, "settling", presets, True), stop=0.0,
                        behavioural=("dco_stage", "cntwin"), fitted_ring=fitted, kit_drivers=False)
+    starts = start_phases(env, run_dir, settling_run)
+    delay, first = place_reference(sequence, measured["path"], measured["lsb"], starts, F_TARGET,
+                                   START_ERROR)
+    settling_run.ref_delay = delay
+    settling_run.stop = delay + cycles * T_REF + SETTLE_AFTER_REF + 2e-9
     data = simulate(env, run_dir, settling_run)
     settling = analyse(data, vdd, HOLD_CYCLES)
     if settling["first_injected"] != first:
@@ -675,13 +771,16 @@ def main():
     presets = logic_presets(band, final_word, gain, trims, args.dither, args.integral_shift)
     cycles = first + TRANSISTOR_CYCLES
     sequence = launch_sequence(run_dir, presets, cycles)
-    delay, _ = place_reference(sequence, measured["path"], measured["lsb"], measured["starts"],
-                               F_TARGET, 0.0)
-    transistor_run = Run("transistor", loop_logic(run_dir, "transistor", presets, False),
-                         stop=delay + cycles * T_REF + SETTLE_AFTER_REF + 2e-9, ref_delay=delay)
+    transistor_run = Run("transistor", loop_logic(run_dir, "transistor", presets, False), stop=0.0)
+    starts = start_phases(env, run_dir, transistor_run)
+    delay, _ = place_reference(sequence, measured["path"], measured["lsb"], starts,
+                               interpolate_frequency(measured, final_word), 0.0)
+    transistor_run.ref_delay = delay
+    transistor_run.stop = delay + cycles * T_REF + SETTLE_AFTER_REF + 2e-9
     data = simulate(env, run_dir, transistor_run)
     transistor = analyse(data, vdd, TRANSISTOR_CYCLES - 1)
-    wrong_sign, judged = sign_check(transistor)
+    strength, _, _ = injection_response(data, transistor)
+    split = decision_split(transistor)
 
     plot(settling, transistor, run_dir / "lock_transient.png",
          f"casinj closed loop at {env['corner']}, N = {FCW}, injection mode")
@@ -694,8 +793,12 @@ def main():
     print(f"lock_error_ppm = {settling['lock_error_ppm']:.3f}")
     print(f"transistor_start_error_ps = {transistor['offsets'][first] * 1e12:.1f}")
     print(f"transistor_count_errors = {count_check(data, vdd, transistor)}")
-    print(f"transistor_decisions_judged = {judged}")
-    print(f"transistor_wrong_decisions = {wrong_sign}")
+    print(f"transistor_injection_strength = {strength:.3f}")
+    decisions = transistor["decision"][first:]
+    print(f"transistor_early_decisions = {int(np.count_nonzero(decisions > 0))}")
+    print(f"transistor_late_decisions = {int(np.count_nonzero(decisions < 0))}")
+    if split is not None:
+        print(f"transistor_decision_split_ps = {split * 1e12:.1f}")
     print(f"transistor_error_ppm = {transistor['lock_error_ppm']:.3f}")
     print(f"transistors = {count_transistors(env, run_dir, transistor_run)}")
     print(f"power_mw = {transistor['power_mw']:.3f}")

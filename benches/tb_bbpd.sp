@@ -32,8 +32,8 @@ set num_threads=1
 let ref = -1
 let iq = -1
 let q1 = -1
-let q2 = -1
-let q3 = -1
+let q2 = 9
+let q3 = 9
 let q4 = -1
 let tres = -1
 run
@@ -45,10 +45,10 @@ meas tran q3 find v(q) at=11.5n
 meas tran q4 find v(q) at=15.5n
 meas tran tres trig v(clk) val=0.75 rise=4 targ v(q) val=0.75 rise=1 td=13n
 let iq_ua = -iq * 1e6
-let early = q1 > 0.75
-let late = q2 < 0.75
-let hold = q3 < 0.75
-let again = q4 > 0.75
+let early = q1 gt 0.75
+let late = q2 lt 0.75
+let hold = q3 lt 0.75
+let again = q4 gt 0.75
 let resolve = tres * 1e12
 echo "bbpd_ref_v = $&ref"
 echo "bbpd_static_ua = $&iq_ua"
@@ -56,7 +56,7 @@ echo "bbpd_q_early = $&early"
 echo "bbpd_q_late_low = $&late"
 echo "bbpd_q_held_with_en_low = $&hold"
 echo "bbpd_resolve_ps = $&resolve"
-if early = 0 or late = 0 or hold = 0 or again = 0 or tres < 0 or resolve > 1000 or ref < 0.72 or ref > 0.78
+if early eq 0 or late eq 0 or hold eq 0 or again eq 0 or tres lt 0 or resolve gt 1000 or ref lt 0.72 or ref gt 0.78
   echo "bbpd check failed"
   quit 1
 end

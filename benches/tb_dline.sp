@@ -74,7 +74,7 @@ echo "dline_lsb_ps = $&lsb"
 echo "dline_step_31_32_ps = $&step"
 echo "dline_dither_lsb_ps = $&dither"
 echo "dline_outd_minus_out_ps = $&split"
-if d0 < 0 or d63 < 0 or dd0 < 0 or dd7 < 0 or lsb < 0.7 or lsb > 1.6 or range < 55 or range > 85 or step <= 0 or dither < 0.7 or dither > 2
+if d0 lt 0 or d63 lt 0 or dd0 lt 0 or dd7 lt 0 or lsb lt 0.7 or lsb gt 1.6 or range lt 55 or range gt 85 or step le 0 or dither lt 0.7 or dither gt 2
   echo "dline check failed"
   quit 1
 end

@@ -59,7 +59,7 @@ echo "inj_pullup_ps = $&up_ps"
 echo "inj_gap_ps = $&gap_ps"
 echo "inj_disabled_gate_mv = $&gate_mv"
 echo "inj_disabled_node_mv = $&node_mv"
-if fire < 0 or down < 0 or up < 0 or gdn_off < 0 or down_ps < 60 or down_ps > 250 or up_ps < 60 or up_ps > 250 or gate_mv > 100 or node_mv > 5
+if fire lt 0 or down lt 0 or up lt 0 or gdn_off lt 0 or down_ps lt 60 or down_ps gt 250 or up_ps lt 60 or up_ps gt 250 or gate_mv gt 100 or node_mv gt 5
   echo "inj_switch check failed"
   quit 1
 end

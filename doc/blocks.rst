@@ -76,25 +76,27 @@ dco_stage
    stage carries the same load.
 
 inj_switch
-   A pulse generator fired by the rising edge of ``TRIG`` when ``WIN`` and ``INJ_EN`` are
-   both high, and a switch that pulls ``NODE`` up for the length of the pulse. ``WIN`` and
-   ``INJ_EN`` are steady around the edge of ``TRIG``.
+   Fired by the rising edge of ``TRIG`` when ``WIN`` and ``INJ_EN`` are both high, it pulls
+   ``NODE`` down for a short window before a boundary instant and up for a short window after
+   it, so an early edge is held back and a late one is pulled forward. The boundary comes from
+   a ramp biased near the detector's input level, so that it tracks the detector's sampling
+   delay over the corners. ``WIN`` and ``INJ_EN`` are steady around the edge of ``TRIG``.
 
 dtc
    Inverter into a switched MIM bank with a restoring output. The rising edge of ``IN``
    gives the rising edge of ``OUT`` after the intrinsic delay plus the code delay.
 
 dline
-   Trimmed switched-load line. After the split, ``OUT`` fires the pulse generator and
-   ``OUTD`` clocks the detector through the dither load and a replica of the pulse
-   generator's firing delay, so that the detector samples the node at the instant the
-   injection switch starts to conduct, before the pulse can move the edge. ``OUT`` carries
-   the same load as ``OUTD`` at mid-dither.
+   Trimmed switched-load line. After the split, ``OUT`` fires the injection switch and
+   ``OUTD`` clocks the detector through the dither load and a replica of the switch's firing
+   path, so that the detector samples the node at the injection boundary. ``OUT`` carries the
+   same load as ``OUTD`` at mid-dither.
 
 bbpd
    StrongARM comparator that samples the ring node itself against its mid level on the
    rising edge of ``CLK`` while ``EN`` is high, then an SR latch that holds ``Q`` and
-   ``QB`` until the next enabled edge.
+   ``QB`` until the next enabled edge. ``Q`` is at VREG_R levels; the logic's input cell on
+   VDD restores it.
 
 cntwin
    TSPC logic on VDD, clocked by the ring through ``CK[2:0]`` (the ``TAPC`` outputs).
@@ -105,7 +107,9 @@ cntwin
      period. The window is centred on the rising edge of stage ``s`` in the counter cycle
      ``PCW + 1``.
    * ``CNT``: the counter value captured at the first falling edge of ``CK[STG]`` after the
-     rising edge of ``REFD`` (the DTC output), whatever the windows do. For ``STG`` 1 and 2
+     rising edge of ``REFD``, whatever the windows do. ``REFD`` is the output of stage 0's
+     trimmed line (``TRIG`` of its injection path), which leads the injected ring edge by the
+     switch's firing delay only. For ``STG`` 1 and 2
      the counter is read through a copy held by a latch that is open while ``CK[0]`` is low,
      so that no capture falls near an increment. In lock ``CNT`` equals ``PCW + 1``.
    * ``STG`` = 3 opens no window and holds ``CNT``.
@@ -125,7 +129,8 @@ Levels above
    dummy loads on the unused ``TAPD`` outputs.
 
 ``spice/injpath.spice``
-   One injection path: ``dline``, ``inj_switch`` and ``bbpd`` for one stage.
+   One injection path: ``dline``, ``inj_switch`` and ``bbpd`` for one stage. Its port ``TRIG``
+   brings the line's output out for the counter.
 
 ``spice/casinj_analog.spice``
    Bias, both LDOs, the ring, the DTC, three injection paths, cntwin and clkdrv, with the

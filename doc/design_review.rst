@@ -31,16 +31,16 @@ names the test or run that covers it and says whether that exists yet.
      - high
      - The detector samples the node itself, clocked through a replica of the pulse generator's
        firing delay; cntwin and clkdrv get their own tap buffers; every stage carries equal load.
-     - Skew bench (later); offset D measured on the injection path (first cut exists);
-       model term D (later).
+     - The skew bench and the model's term D (both later). D was measured while the injection
+       path was designed, on a stand-in ring, with no committed bench yet.
    * - R3
      - After band search 4 to 17 MHz of error remain; a bang-bang detector pulls in over 0.1 to
        1.4 ms against the 80 us cold-start row.
      - high
      - Count-driven acquisition: the multi-bit count error drives the PI filter and hands over to
        the bang-bang gains below about 100 kHz.
-     - Model and logic-bench cold starts (later); the count error input and its use for count
-       alignment exist.
+     - Model and logic-bench cold starts (later). The count error exists and is used for the
+       count alignment after reset.
    * - R4
      - A count sampled after the undelayed reference reads C or C+1 by insertion delay at 1/64
        and 1/1024, so every window shows an error and lock is never declared.
@@ -48,7 +48,8 @@ names the test or run that covers it and says whether that exists yet.
      - Capture the count on the selected stage's falling edge, half a period from any increment,
        and compare it exactly; keep a reference snapshot for frequency counts summed over 64
        cycles within ±1.
-     - cntwin bench at tt (exists); logic and model lock runs at 1/64, 1/4, 1/1024 (later).
+     - ``benches/tb_cntwin.sp`` at tt (exists); logic and model lock runs at 1/64, 1/4 and
+       1/1024 (later).
    * - R5
      - At 15 + 1/1024 one stage stays selected for 341 cycles, so skew calibration random-walks
        for about 470 us and a stage may never be visited; at 341/1024 the gain LMS learns once
@@ -63,14 +64,15 @@ names the test or run that covers it and says whether that exists yet.
        MIM fine bank walks 87 ps a cycle (-24 dBc) and adds 25 ps of fallback jitter.
      - high
      - MIM for the coarse bank only; fine and delta-sigma cells of small switched MOS capacitors.
-     - dco bench prints the fine LSB and delta-sigma cell in Hz (exists).
+     - The dco bench prints the fine LSB and delta-sigma cell in Hz (exists).
    * - R7
      - SKY130 gates are slower cold than hot, so the plan's slow-hot and fast-cold corners miss
        the extremes; the ring needs about 3:1 of range and a DTC sized cold falls short hot.
      - high
      - Corners ss_cold (ss, 1.71 V, -40 C) and ff_hot (ff, 1.89 V, 125 C); range at least 3:1; DTC
        full scale sized at ff_hot; ss hot and ff cold checked as crossings.
-     - dco rows at both temperatures of every corner (exist); dtc rows at ff_hot.
+     - The dco rows at both temperatures of every corner and the dtc rows at every corner
+       (exist); the crossings outside CI (later).
    * - R8
      - With the dither after the trim on a line shared by detector and switch, the paper's
        full-scale dither puts 18 ps rms on the output.
@@ -84,42 +86,46 @@ names the test or run that covers it and says whether that exists yet.
      - high
      - 64-cycle counts in the last two steps, end on the nearest band centre, fine span at least
        1.25 band steps, a fine code at its rail hops one band with injection off.
-     - dco band overlap row (exists); model and logic band sweeps (later).
+     - The dco band overlap row (exists); model and logic band sweeps (later).
    * - R10
      - With stage 0 held at mid-code a (+S, -S/2, -S/2) skew needs 1.5·S of trim; a dither
        amplitude written directly can wrap a trim by 60 to 120 ps.
      - medium
      - Hold the mean of the three trims at mid-code; dither off the line; range-check the
        amplitude, apply it through the sequencer, saturate every sum.
-     - Logic register cases (exist); skew bench with a planted pattern (later).
+     - Logic register and skew calibration cases (exist); the skew bench with a planted pattern
+       (later).
    * - R11
      - About 1,500 devices at 114k points take 19 minutes or more for the transistor loop, on top
        of characterisation, against a 30-minute CI aim.
      - medium
      - Count devices and time a five-cycle run first; above 30 minutes a corner the two-run form
        replaces the direct run; bench wall times recorded.
-     - Timed five-cycle run and bench wall times in the README (exist).
+     - The device count and the timed transistor runs that chose the two-run form, and the
+       bench wall times, in the README (exist).
    * - R12
      - A count captured in a window that the count itself opens always reads zero error, and
        cntwin had no reference input, so a cold start never acquires.
      - high
      - cntwin captures the count on the first falling edge of the selected stage after the
        delayed reference (REFD), independent of the window; SNAP comes from a REF input.
-     - cntwin bench at tt (exists); count alignment in the logic tests (exists).
+     - ``benches/tb_cntwin.sp`` at tt and the count alignment in the logic tests (exist); the
+       count check of the loop bench's transistor run (exists).
    * - R13
      - Injection had no enable of its own, so the detectors could not run with injection off;
        fallback, gain calibration and skew calibration were impossible.
      - high
      - inj_switch takes INJ_EN, combined with WIN for the pulse only; the detector enable stays
        on WIN.
-     - Transistor cycles with INJ_EN low in the loop bench's bring-up (exists).
+     - ``benches/tb_inj_switch.sp`` with either enable low, and the first cycles of every loop
+       run, in which windows and detectors work while INJ_EN is still low (exist).
    * - R14
      - Codes clocked by the same reference edge that enters the DTC reach the analog pins about
        1 ns later, while that edge is still in flight, so an edge can see an old or mixed code.
      - high
      - Every analog-bound code is launched on the falling edge of the reference.
-     - Logic test of the launch edge (exists); routed minimum and maximum delays in the loop bench
-       (later, with the flow).
+     - The logic test of the launch edge (exists); routed minimum and maximum delays in the loop
+       bench (later, with the flow).
    * - R15
      - At N = 14.5 or 15.5 the companion word is the channel itself, the phase alternates between
        two stages, and calibration waits for ever on the third stage's update count.

@@ -17,18 +17,23 @@ xring VREG_O VSS VDD N0 N1 N2 TAPC0 TAPC1 TAPC2 TAPD0 TAPD1 TAPD2
 
 * reference path
 xdtc VREG_R VSS REF REFD DTC[8] DTC[7] DTC[6] DTC[5] DTC[4] DTC[3] DTC[2] DTC[1] DTC[0] dtc
-xinj0 VREG_R VSS REFD N0 WIN0 INJ_EN TRIM0[5] TRIM0[4] TRIM0[3] TRIM0[2] TRIM0[1] TRIM0[0] DITH0[2] DITH0[1] DITH0[0] Q[0] QB0 injpath
-xinj1 VREG_R VSS REFD N1 WIN1 INJ_EN TRIM1[5] TRIM1[4] TRIM1[3] TRIM1[2] TRIM1[1] TRIM1[0] DITH1[2] DITH1[1] DITH1[0] Q[1] QB1 injpath
-xinj2 VREG_R VSS REFD N2 WIN2 INJ_EN TRIM2[5] TRIM2[4] TRIM2[3] TRIM2[2] TRIM2[1] TRIM2[0] DITH2[2] DITH2[1] DITH2[0] Q[2] QB2 injpath
+xinj0 VREG_R VSS REFD N0 WIN0 INJ_EN TRIM0[5] TRIM0[4] TRIM0[3] TRIM0[2] TRIM0[1] TRIM0[0] DITH0[2] DITH0[1] DITH0[0] Q[0] QB0 TRIG0 injpath
+xinj1 VREG_R VSS REFD N1 WIN1 INJ_EN TRIM1[5] TRIM1[4] TRIM1[3] TRIM1[2] TRIM1[1] TRIM1[0] DITH1[2] DITH1[1] DITH1[0] Q[1] QB1 TRIG1 injpath
+xinj2 VREG_R VSS REFD N2 WIN2 INJ_EN TRIM2[5] TRIM2[4] TRIM2[3] TRIM2[2] TRIM2[1] TRIM2[0] DITH2[2] DITH2[1] DITH2[0] Q[2] QB2 TRIG2 injpath
 
 * counter, windows and output clock
-xcntwin VDD VSS TAPC2 TAPC1 TAPC0 REF REFD PCW[5] PCW[4] PCW[3] PCW[2] PCW[1] PCW[0] STG[1] STG[0] CNT_RSTN WIN2 WIN1 WIN0
+xcntwin VDD VSS TAPC2 TAPC1 TAPC0 REF TRIG0 PCW[5] PCW[4] PCW[3] PCW[2] PCW[1] PCW[0] STG[1] STG[0] CNT_RSTN WIN2 WIN1 WIN0
 + CNT[5] CNT[4] CNT[3] CNT[2] CNT[1] CNT[0] SNAP[5] SNAP[4] SNAP[3] SNAP[2] SNAP[1] SNAP[0] cntwin
 xclkdrv VDD VSS TAPD0 CLKOUT clkdrv
 
 * wire estimates
 cw_ref REF VSS 20f
-cw_refd REFD VSS 30f
+cw_refd REFD VSS 25f
+* the count is captured against line 0's output, whose lead on the ring edge stays well
+* inside half a period; lines 1 and 2 carry the same wire and input as a dummy
+cw_trig0 TRIG0 VSS 10f
+cw_trig1 TRIG1 VSS 12f
+cw_trig2 TRIG2 VSS 12f
 cw_tapc0 TAPC0 VSS 10f
 cw_tapc1 TAPC1 VSS 10f
 cw_tapc2 TAPC2 VSS 10f

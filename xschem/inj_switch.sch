@@ -186,7 +186,7 @@ C {lab_pin.sym} 1020 1100 0 1 {name=l144 lab=VREGR}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1320 0 0 {name=MSWN L=0.15 W=2.0 nf=2 mult=1 model=nfet_01v8_lvt}
 C {lab_pin.sym} 20 1290 0 1 {name=l145 lab=NODE}
 C {lab_pin.sym} 20 1350 0 1 {name=l146 lab=VSS}
-C {lab_pin.sym} -20 1320 0 0 {name=l147 lab=VSS}
+C {lab_pin.sym} -20 1320 0 0 {name=l147 lab=gdn}
 C {lab_pin.sym} 20 1320 0 1 {name=l148 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 200 1320 0 0 {name=MSWP L=0.15 W=40 nf=8 mult=1 model=pfet_01v8}
 C {lab_pin.sym} 220 1290 0 1 {name=l149 lab=VREGR}
@@ -195,7 +195,7 @@ C {lab_pin.sym} 180 1320 0 0 {name=l151 lab=gup}
 C {lab_pin.sym} 220 1320 0 1 {name=l152 lab=VREGR}
 T {minimum: enables are static} -20 45 0 0 0.2 0.2 {}
 T {g1 3u: fans out to s1, gd, tap} -20 265 0 0 0.2 0.2 {}
-T {4u/8u: pull-down gate in 40 ps} -20 485 0 0 0.2 0.2 {}
+T {4u/8u: drives the pull-down gate} -20 485 0 0 0.2 0.2 {}
 T {same load as the replica clock tap} 780 485 0 0 0.2 0.2 {}
 T {ramp precharge} -20 705 0 0 0.2 0.2 {}
 T {24u x 0.5u lvt near the detector input bias, so the window tracks its sampling delay} 380 705 0 0 0.2 0.2 {}

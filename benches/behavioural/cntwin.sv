@@ -16,7 +16,7 @@ module cntwin_model (
     logic [5:0] count;
     logic [5:0] count_half;
     logic       hit;
-    logic [2:0] seen;
+    logic       seen;
     logic       seen_ref;
 
     always_ff @(posedge ck[0] or negedge rstn)
@@ -28,35 +28,30 @@ module cntwin_model (
             hit        <= 1'b0;
             count_half <= '0;
             win[0]     <= 1'b0;
-            seen[0]    <= 1'b0;
             seen_ref   <= 1'b0;
         end else begin
             hit        <= count == pcw;
             count_half <= count;
             win[0]     <= count == pcw && stg == 2'd0;
-            seen[0]    <= refd && stg == 2'd0;
             seen_ref   <= ref_clk;
         end
 
     always_ff @(negedge ck[1] or negedge rstn)
-        if (!rstn) begin
-            win[1]  <= 1'b0;
-            seen[1] <= 1'b0;
-        end else begin
-            win[1]  <= hit && stg == 2'd1;
-            seen[1] <= refd && stg == 2'd1;
-        end
+        if (!rstn) win[1] <= 1'b0;
+        else win[1] <= hit && stg == 2'd1;
 
     always_ff @(negedge ck[2] or negedge rstn)
-        if (!rstn) begin
-            win[2]  <= 1'b0;
-            seen[2] <= 1'b0;
-        end else begin
-            win[2]  <= hit && stg == 2'd2;
-            seen[2] <= refd && stg == 2'd2;
-        end
+        if (!rstn) win[2] <= 1'b0;
+        else win[2] <= hit && stg == 2'd2;
 
-    always_ff @(posedge (|seen) or negedge rstn)
+    // one flag sampled by the selected stage's clock, as the leaf's clock mux does: the stage
+    // may change while REFD is still high, and the flag must not rise a second time then
+    always @(negedge rstn) seen <= 1'b0;
+    always @(negedge ck[0]) if (rstn && stg == 2'd0) seen <= refd;
+    always @(negedge ck[1]) if (rstn && stg == 2'd1) seen <= refd;
+    always @(negedge ck[2]) if (rstn && stg == 2'd2) seen <= refd;
+
+    always_ff @(posedge seen or negedge rstn)
         if (!rstn) cnt <= '0;
         else cnt <= stg == 2'd1 ? count_half : count;
 

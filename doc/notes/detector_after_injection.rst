@@ -1,17 +1,21 @@
 Detector sampling after the injection
 =====================================
 
-Seen in the closed loop with behavioural blocks at tt (``benches/loop.py`` with every leaf
-behavioural, runs ``beh5`` and ``beh6`` of the bring-up, not kept).
+In injection mode the detector samples a node that the injection switch has already moved, so
+its decision is biased by the injection itself and the integral path settles away from the
+ring's own lock point.
 
-The detector clock was timed, through the replica in the delay line, to the centre of the
-injection pulse. In injection mode the detector then samples a node that the pulse has already
-pulled up, so it reported "early" in every cycle although the ring ran 3700 ppm slow. The integral
-path moved the fine code the wrong way, and the loop would have walked off the channel.
+The loop with behavioural blocks at tt (bring-up runs, not kept) first showed it. The switch
+there only pulled up, and the detector clock was timed to the centre of the pulse. The detector
+reported "early" in every cycle although the ring ran 3700 ppm slow, and the integral path moved
+the fine code the wrong way. With the detector clock moved to the instant the pull-up starts,
+the same run reported "late" in every cycle and the fine code moved towards the channel.
 
-A pull-up switch only moves an edge that is late, so a correctly timed ring edge must coincide
-with the instant the switch starts to conduct. The replica now matches the firing delay from
-``TRIG`` to the turn-on of the switch, and the detector sees the ring's own edge before the pulse
-acts. With injection off (skew calibration) the same timing aligns the start of the pulse with
-the node's crossing. After the change the detector reported "late" in every cycle of the same run
-and the fine code moved down, towards the channel.
+The transistor injection switch pulls down before the boundary and up after it, which keeps the
+injection strength near 0.35 for early and late edges and moves an on-time edge by about 1 ps at
+tt. The detector samples at the boundary, after the pull-down has acted. On a stand-in ring at
+tt the detector balances when the ring's own edge is 29 ps early, and the injection then moves the
+edge about 9 ps every cycle. The loop still locks, but that 9 ps pattern is a reference spur that
+the calibration cannot see. The fix is not built yet: the detector has to see the edge before
+the pull-down acts (a sampling instant at the start of the pull-down window, or a detector cycle
+without injection). The skew bench and the model's injection term carry it.

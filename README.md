@@ -27,6 +27,31 @@ faults are in [doc/design_review.rst](doc/design_review.rst).
 
 RESULTS_TABLE
 
+### How the closed loop is run
+
+The transistor loop has about TRANSISTORS MOS transistors (the nine leaves, the logic's 80 kit
+buffers and the clock load's eight kit flip-flops). Timed transistor runs took about
+SECONDS_PER_CYCLE s of wall time a reference cycle at tt, so a direct settling run from preset codes
+with 20 cycles held would take about DIRECT_MINUTES minutes, over the 30 allowed a corner. The loop
+bench (`benches/loop.py`) therefore uses the two-run form of the specification:
+
+1. **Characterisation**, transistors: two short runs with static codes find the coarse band, the
+   fine gain and word for 762.5 MHz, the DTC's gain and the delay from REF to each detector
+   clock. The preset DTC gain g is the number of codes in a third of the period.
+2. **Settling run**: the ring and the counter are behavioural, fitted here to the transistor
+   ring's frequency at two fine codes; every other block is transistors (the logic's output
+   drivers and the clock load aside, which are behavioural in this run only). It starts from
+   the preset codes with the first injected edge 50 ps late, runs until settled and holds 20
+   reference cycles. It gives `lock_error_ppm`.
+3. **Transistor run**: every block transistors, started in lock from the settled fine word, for
+   ten reference cycles after injection starts. It shows the count captured by the delayed
+   reference against the expected one, the injection's correction and the detector's decisions,
+   and gives `power_mw`.
+
+The loop was first closed with every leaf behavioural (`benches/behavioural/`, with the logic in
+d_cosim), and the leaves were then swapped for their transistors one at a time with
+`benches/loop.py --bring-up`. The swaps that broke the loop have notes in `doc/notes/`.
+
 ## Tools
 
 The project needs, on PATH: ngspice (45, with d_cosim and Icarus support), xschem, Icarus Verilog,
