@@ -36,7 +36,7 @@ CLOCK_PIN_CAPACITANCE = 1.794e-15
 INJECTION_LEAD = 400e-12
 
 # the behavioural ring's parameters, as written in benches/behavioural/dco_stage.spice
-RING_DRIVE = 1.2e3
+RING_DRIVE = 1e-3
 RING_FINE = 0.12e-15
 
 # logic ports, in the order of benches/loop_top.sv, and the analog pins they drive
@@ -569,13 +569,23 @@ def transistor_characterisation(env, run_dir, band, trims, behavioural=()):
     lsb = float(np.mean(delays[:, 1] - delays[:, 0])) / 256
     if lsb <= 0:
         raise BenchError("the DTC delay does not rise with its code")
-    return {"f_low": f_low, "f_high": f_high, "fine": fine, "lsb": lsb, "path": delays[:, 0]}
+    # the edges of a ring node, 20 to 80 % of its regulator, over the first step
+    change = REF_DELAY + T_REF / 2
+    window = (data["time"] > change - 5.5e-9) & (data["time"] < change - 0.5e-9)
+    level = np.mean(data["v(xana.vreg_o)"][window])
+    node = data["v(xana.n0)"][window]
+    rise = measure.transition_times(data["time"][window], node, 0.2 * level, 0.8 * level, "rise")
+    fall = measure.transition_times(data["time"][window], node, 0.2 * level, 0.8 * level, "fall")
+    return {"f_low": f_low, "f_high": f_high, "fine": fine, "lsb": lsb, "path": delays[:, 0],
+            "edge_ratio": float(np.mean(rise) / np.mean(fall))}
 
 
 def fit_behavioural_ring(env, run_dir, band, trims, measured):
-    """Drive and fine capacitance of the behavioural ring that give the measured frequencies.
+    """Drive current and fine capacitance of the behavioural ring that give the measured frequencies.
 
-    1/f = k R (C_fixed + F c_fine): R is scaled to the intercept and c_fine to the slope. The
+    The pull-down is stronger than the pull-up by the ratio of the transistor ring's rise and fall
+    times, so the node's edges, and with them the injection's grip, are like the leaf's.
+    1/f = k (C_fixed + F c_fine) / I: I is scaled to the intercept and c_fine to the slope. The
     loads on the node are not quite linear, so the fit is made twice, the second time from the
     first fit.
     """
@@ -583,9 +593,10 @@ def fit_behavioural_ring(env, run_dir, band, trims, measured):
     schedule = [(0, band, low, 0), (2, band, high, 0)]
     slope_target = (1 / measured["f_high"] - 1 / measured["f_low"]) / (high - low)
     intercept_target = 1 / measured["f_low"] - low * slope_target
+    ratio = measured["edge_ratio"]
     drive, fine = RING_DRIVE, RING_FINE
     for attempt in range(2):
-        trial = write_ring(run_dir, f"ring_trial{attempt}", drive, fine)
+        trial = write_ring(run_dir, f"ring_trial{attempt}", drive, ratio, fine)
         run = Run(f"fit_ring{attempt}", char_logic(run_dir, f"fit_ring{attempt}", schedule, trims),
                   stop=REF_DELAY + T_REF, behavioural=("dco_stage",), fitted_ring=trial,
                   kit_drivers=False)
@@ -593,17 +604,17 @@ def fit_behavioural_ring(env, run_dir, band, trims, measured):
         f_low, f_high = segment_frequencies(data, run.stop)
         slope_trial = (1 / f_high - 1 / f_low) / (high - low)
         intercept_trial = 1 / f_low - low * slope_trial
-        scaled = drive * intercept_target / intercept_trial
-        fine = fine * (slope_target / slope_trial) * (drive / scaled)
+        scaled = drive * intercept_trial / intercept_target
+        fine = fine * (slope_target / slope_trial) * (scaled / drive)
         drive = scaled
-    return write_ring(run_dir, "ring_fitted", drive, fine), drive, fine
+    return write_ring(run_dir, "ring_fitted", drive, ratio, fine), drive, fine
 
 
-def write_ring(run_dir, name, drive, fine):
+def write_ring(run_dir, name, drive, ratio, fine):
     text = (BEHAVIOURAL / "dco_stage.spice").read_text()
     replaced, count = re.subn(
-        r"^\.param rdrive=\S+ (cbase=\S+ ccoarse=\S+) cfine=\S+ cdsm=\S+",
-        lambda match: f".param rdrive={drive:.6e} {match.group(1)}"
+        r"^\.param idrive=\S+ ratio=\S+ (vsat=\S+ vw=\S+ cbase=\S+ ccoarse=\S+) cfine=\S+ cdsm=\S+",
+        lambda match: f".param idrive={drive:.6e} ratio={ratio:.4f} {match.group(1)}"
                       f" cfine={fine:.6e} cdsm={fine / 4:.6e}",
         text, flags=re.MULTILINE)
     if count != 1:
@@ -611,6 +622,27 @@ def write_ring(run_dir, name, drive, fine):
     path = run_dir / f"{name}.spice"
     path.write_text(replaced)
     return path
+
+
+def place_reference(env, run_dir, run, sequence, target):
+    """Reference delay that puts the first injected ring edge target after its detector clock.
+
+    Until injection starts the ring runs on its own, so a run of the same deck up to the first
+    injected edge shows where that edge falls against its detector clock; the reference is then
+    moved by the difference.
+    """
+    first = next(number for number, row in enumerate(sequence) if row[2])
+    probe = dataclasses.replace(run, title=f"{run.title}_phase",
+                                stop=REF_DELAY + first * T_REF + SETTLE_AFTER_REF)
+    data = simulate(env, run_dir, probe)
+    refs = measure.crossings(data["time"], data["v(ref)"], env["vdd"] / 2, "rise")
+    if refs.size <= first:
+        raise BenchError("the phase probe ended before the first injected reference edge")
+    offset = edge_offsets(data, refs[first:first + 1], [sequence[first][0]])[0]
+    delay = REF_DELAY + offset - target
+    while delay < REF_DELAY:
+        delay += 1 / F_TARGET
+    return delay, first
 
 
 def start_phases(env, run_dir, run):
@@ -638,8 +670,12 @@ def interpolate_frequency(measured, fine_word, low=64, high=192):
     return 1 / period
 
 
-def place_reference(sequence, path, lsb, starts, frequency, target):
-    """Reference delay that puts the first injected ring edge target after its detector clock."""
+def extrapolate_reference(sequence, path, lsb, starts, frequency, target):
+    """Reference delay for the first injected edge, from the ring's first edges and its frequency.
+
+    Cheaper than a run up to that edge, which the transistor deck makes slow; the ring's drift
+    over the first cycles goes into the start error, which the run prints.
+    """
     index = next(number for number, row in enumerate(sequence) if row[2])
     stage, code = sequence[index][0], sequence[index][1]
     clock = REF_DELAY + index * T_REF + path[stage] + code * lsb
@@ -700,23 +736,18 @@ def bring_up(env, args, trims):
     print(f"preset_fine = {measured['fine']:.3f}")
     vvp = loop_logic(run_dir, "bring_up", presets, "cntwin" in behavioural)
     sequence = launch_sequence(run_dir, presets, HOLD_CYCLES + SETTLE_CYCLES + 6)
-    first = next(number for number, row in enumerate(sequence) if row[2])
 
     # the ring runs free until injection starts, so a short run places the reference
-    probe = Run("bring_up_phase", vvp, stop=REF_DELAY + first * T_REF + SETTLE_AFTER_REF,
-                behavioural=behavioural)
-    data = simulate(env, run_dir, probe)
-    refs = measure.crossings(data["time"], data["v(ref)"], env["vdd"] / 2, "rise")
-    offset = edge_offsets(data, refs[first:first + 1], [sequence[first][0]])[0]
-    delay = REF_DELAY + offset - START_ERROR
-    while delay < REF_DELAY:
-        delay += 1 / F_TARGET
+    delay, first = place_reference(env, run_dir, Run("bring_up", vvp, stop=0.0,
+                                                     behavioural=behavioural),
+                                   sequence, START_ERROR)
     run = Run("bring_up", vvp, stop=delay + (len(sequence) - 1) * T_REF + SETTLE_AFTER_REF + 2e-9,
               ref_delay=delay, behavioural=behavioural)
     result = analyse(simulate(env, run_dir, run), env["vdd"], HOLD_CYCLES)
     print(f"start_error_ps = {result['offsets'][first] * 1e12:.1f}")
     print(f"settled_cycle = {result['settled_cycle']}")
-    print(f"lock_error_ppm = {result['lock_error_ppm']:.3f}")
+    print(f"lock_error_ppm = {abs(result['lock_error_ppm']):.3f}")
+    print(f"lock_error_signed_ppm = {result['lock_error_ppm']:.3f}")
     print("offsets_ps = " + " ".join(f"{value * 1e12:.0f}" for value in result["offsets"]))
     print("decisions = " + " ".join(str(value) for value in result["decision"]))
 
@@ -725,7 +756,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--trims", default="32,32,32")
     parser.add_argument("--dither", type=int, default=2)
-    parser.add_argument("--integral-shift", type=int, default=4,
+    parser.add_argument("--integral-shift", type=int, default=3,
                         help="integral step of 2^-k fine LSB a reference cycle")
     parser.add_argument("--bring-up", help="leaves behavioural, comma-separated: one direct run, "
                         "as used to bring the loop up")
@@ -756,9 +787,7 @@ def main():
     sequence = launch_sequence(run_dir, presets, cycles)
     settling_run = Run("settling", loop_logic(run_dir, "settling", presets, True), stop=0.0,
                        behavioural=("dco_stage", "cntwin"), fitted_ring=fitted, kit_drivers=False)
-    starts = start_phases(env, run_dir, settling_run)
-    delay, first = place_reference(sequence, measured["path"], measured["lsb"], starts, F_TARGET,
-                                   START_ERROR)
+    delay, first = place_reference(env, run_dir, settling_run, sequence, START_ERROR)
     settling_run.ref_delay = delay
     settling_run.stop = delay + cycles * T_REF + SETTLE_AFTER_REF + 2e-9
     data = simulate(env, run_dir, settling_run)
@@ -773,8 +802,8 @@ def main():
     sequence = launch_sequence(run_dir, presets, cycles)
     transistor_run = Run("transistor", loop_logic(run_dir, "transistor", presets, False), stop=0.0)
     starts = start_phases(env, run_dir, transistor_run)
-    delay, _ = place_reference(sequence, measured["path"], measured["lsb"], starts,
-                               interpolate_frequency(measured, final_word), 0.0)
+    delay, _ = extrapolate_reference(sequence, measured["path"], measured["lsb"], starts,
+                                     interpolate_frequency(measured, final_word), 0.0)
     transistor_run.ref_delay = delay
     transistor_run.stop = delay + cycles * T_REF + SETTLE_AFTER_REF + 2e-9
     data = simulate(env, run_dir, transistor_run)
@@ -785,12 +814,15 @@ def main():
     plot(settling, transistor, run_dir / "lock_transient.png",
          f"casinj closed loop at {env['corner']}, N = {FCW}, injection mode")
 
-    print(f"ring_drive_ohm = {drive:.1f}")
+    print(f"ring_drive_ua = {drive * 1e6:.1f}")
+    print(f"ring_edge_ratio = {measured['edge_ratio']:.3f}")
     print(f"ring_fine_af = {fine_capacitance * 1e18:.2f}")
     print(f"settling_start_error_ps = {settling['offsets'][first] * 1e12:.1f}")
     print(f"settling_settled_cycle = {settling['settled_cycle']}")
     print(f"settling_cycles = {settling['cycle_error_ppm'].size}")
-    print(f"lock_error_ppm = {settling['lock_error_ppm']:.3f}")
+    # the row bounds the size of the error; its sign is printed beside it
+    print(f"lock_error_ppm = {abs(settling['lock_error_ppm']):.3f}")
+    print(f"lock_error_signed_ppm = {settling['lock_error_ppm']:.3f}")
     print(f"transistor_start_error_ps = {transistor['offsets'][first] * 1e12:.1f}")
     print(f"transistor_count_errors = {count_check(data, vdd, transistor)}")
     print(f"transistor_injection_strength = {strength:.3f}")

@@ -35,6 +35,34 @@ def crossings(time, values, level, edge="rise"):
     return time[index] + share * (time[index + 1] - time[index])
 
 
+def transition_times(time, values, low, high, edge="rise"):
+    """Duration of each whole transition between the levels low and high, in the given direction.
+
+    A rising transition runs from a rising crossing of low to the next rising crossing of high;
+    a falling one from a falling crossing of high to the next falling crossing of low. A start
+    whose end comes after the next start, or never, is dropped.
+    """
+    if not low < high:
+        raise MeasureError("the low level must lie below the high level")
+    if edge == "rise":
+        starts = crossings(time, values, low, "rise")
+        ends = crossings(time, values, high, "rise")
+    elif edge == "fall":
+        starts = crossings(time, values, high, "fall")
+        ends = crossings(time, values, low, "fall")
+    else:
+        raise MeasureError(f"unknown edge {edge!r}")
+    durations = []
+    for index, start in enumerate(starts):
+        later = ends[ends > start]
+        limit = starts[index + 1] if index + 1 < starts.size else np.inf
+        if later.size and later[0] < limit:
+            durations.append(later[0] - start)
+    if not durations:
+        raise MeasureError("no whole transition between the levels")
+    return np.array(durations)
+
+
 def edges_in(edges, start, stop):
     edges = np.asarray(edges, dtype=float)
     return edges[(edges >= start) & (edges <= stop)]

@@ -90,12 +90,15 @@ dline
    Trimmed switched-load line. After the split, ``OUT`` fires the injection switch and
    ``OUTD`` clocks the detector through the dither load and a replica of the switch's firing
    path, so that the detector samples the node at the injection boundary. ``OUT`` carries the
-   same load as ``OUTD`` at mid-dither.
+   same load as ``OUTD`` at mid-dither. ``OUTD`` is a pulse of about 1 ns, so the detector
+   returns to reset, and loads the ring node as it does in reset, for the rest of the cycle
+   (``doc/notes/detector_loads_the_ring.rst``).
 
 bbpd
    StrongARM comparator that samples the ring node itself against its mid level on the
    rising edge of ``CLK`` while ``EN`` is high, then an SR latch that holds ``Q`` and
-   ``QB`` until the next enabled edge. ``Q`` is at VREG_R levels; the logic's input cell on
+   ``QB`` until the next enabled edge. It evaluates while ``CLK`` is high and is in reset
+   while it is low. ``Q`` is at VREG_R levels; the logic's input cell on
    VDD restores it.
 
 cntwin

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from measure import (MeasureError, crossings, cycle_frequencies, frequency_error_ppm,
-                     mean_frequency, mean_power)
+                     mean_frequency, mean_power, transition_times)
 
 
 def square(frequency, duration, step=1e-12, delay=0.0):
@@ -134,3 +134,41 @@ def test_mean_power_window_outside_samples_fails():
         mean_power(time, np.ones(11), np.ones(11), 0.0, 2e-9)
     with pytest.raises(MeasureError):
         mean_power(time, np.ones(11), np.ones(10), 0.0, 1e-9)
+
+
+def trapezoid(rise, fall, high=1.5, period=1.3e-9, duration=10e-9, step=1e-13):
+    """A wave that rises linearly over rise, holds, falls linearly over fall and holds."""
+    time = np.arange(0.0, duration, step)
+    phase = time % period
+    flat = (period - rise - fall) / 2
+    values = np.interp(phase, [0, rise, rise + flat, rise + flat + fall, period],
+                       [0, high, high, 0, 0])
+    return time, values
+
+
+def test_transition_times_of_unequal_edges():
+    time, volts = trapezoid(400e-12, 120e-12)
+    rise = transition_times(time, volts, 0.3, 1.2, "rise")
+    fall = transition_times(time, volts, 0.3, 1.2, "fall")
+    # 20 to 80 % of a linear edge takes 60 % of it
+    assert rise == pytest.approx(np.full(rise.size, 240e-12), abs=0.5e-12)
+    assert fall == pytest.approx(np.full(fall.size, 72e-12), abs=0.5e-12)
+    assert rise.size >= 7 and fall.size >= 7
+
+
+def test_transition_times_swapped_edges_swap_the_answer():
+    time, volts = trapezoid(120e-12, 400e-12)
+    assert np.mean(transition_times(time, volts, 0.3, 1.2, "rise")) == pytest.approx(72e-12, abs=0.5e-12)
+    assert np.mean(transition_times(time, volts, 0.3, 1.2, "fall")) == pytest.approx(240e-12, abs=0.5e-12)
+
+
+def test_transition_times_need_ordered_levels_and_whole_edges():
+    time, volts = trapezoid(400e-12, 120e-12)
+    with pytest.raises(MeasureError):
+        transition_times(time, volts, 1.2, 0.3, "rise")
+    with pytest.raises(MeasureError):
+        transition_times(time, volts, 0.3, 1.6, "rise")
+    with pytest.raises(MeasureError):
+        transition_times(time, volts, 0.3, 1.2, "up")
+    with pytest.raises(MeasureError):
+        transition_times(time[:10], volts[:5], 0.3, 1.2, "rise")

@@ -421,19 +421,19 @@ C {lab_pin.sym} 1220 2390 0 1 {name=l332 lab=VREGR}
 C {lab_pin.sym} 1220 2450 0 1 {name=l333 lab=VREGR}
 C {lab_pin.sym} 1180 2420 0 0 {name=l334 lab=Rs1}
 C {lab_pin.sym} 1220 2420 0 1 {name=l335 lab=VREGR}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 2420 0 0 {name=MNR3 L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 2420 0 0 {name=MNR3 L=0.15 W=3.0 nf=1 mult=1 model=nfet_01v8}
 C {lab_pin.sym} 1420 2390 0 1 {name=l336 lab=ck0}
 C {lab_pin.sym} 1420 2450 0 1 {name=l337 lab=VSS}
 C {lab_pin.sym} 1380 2420 0 0 {name=l338 lab=Rtb}
 C {lab_pin.sym} 1420 2420 0 1 {name=l339 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 2420 0 0 {name=MPR3 L=0.15 W=3.0 nf=1 mult=1 model=pfet_01v8}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 2420 0 0 {name=MPR3 L=0.15 W=6.0 nf=1 mult=1 model=pfet_01v8}
 C {lab_pin.sym} 1620 2390 0 1 {name=l340 lab=VREGR}
 C {lab_pin.sym} 1620 2450 0 1 {name=l341 lab=ck0}
 C {lab_pin.sym} 1580 2420 0 0 {name=l342 lab=Rtb}
 C {lab_pin.sym} 1620 2420 0 1 {name=l343 lab=VREGR}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 2420 0 0 {name=MNR4 L=0.15 W=2.0 nf=1 mult=1 model=nfet_01v8}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 2420 0 0 {name=MNR4 L=0.15 W=6.0 nf=1 mult=1 model=nfet_01v8}
 C {lab_pin.sym} 1820 2390 0 1 {name=l344 lab=ck1}
-C {lab_pin.sym} 1820 2450 0 1 {name=l345 lab=VSS}
+C {lab_pin.sym} 1820 2450 0 1 {name=l345 lab=r4_0}
 C {lab_pin.sym} 1780 2420 0 0 {name=l346 lab=ck0}
 C {lab_pin.sym} 1820 2420 0 1 {name=l347 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 0 2640 0 0 {name=MPR4 L=0.15 W=4.0 nf=1 mult=1 model=pfet_01v8}
@@ -441,16 +441,56 @@ C {lab_pin.sym} 20 2610 0 1 {name=l348 lab=VREGR}
 C {lab_pin.sym} 20 2670 0 1 {name=l349 lab=ck1}
 C {lab_pin.sym} -20 2640 0 0 {name=l350 lab=ck0}
 C {lab_pin.sym} 20 2640 0 1 {name=l351 lab=VREGR}
-C {sky130_fd_pr/nfet_01v8.sym} 200 2640 0 0 {name=MNR5 L=0.15 W=3.0 nf=1 mult=1 model=nfet_01v8}
-C {lab_pin.sym} 220 2610 0 1 {name=l352 lab=OUTD}
-C {lab_pin.sym} 220 2670 0 1 {name=l353 lab=VSS}
-C {lab_pin.sym} 180 2640 0 0 {name=l354 lab=ck1}
-C {lab_pin.sym} 220 2640 0 1 {name=l355 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 400 2640 0 0 {name=MPR5 L=0.15 W=6.0 nf=1 mult=1 model=pfet_01v8}
-C {lab_pin.sym} 420 2610 0 1 {name=l356 lab=VREGR}
-C {lab_pin.sym} 420 2670 0 1 {name=l357 lab=OUTD}
-C {lab_pin.sym} 380 2640 0 0 {name=l358 lab=ck1}
-C {lab_pin.sym} 420 2640 0 1 {name=l359 lab=VREGR}
+C {sky130_fd_pr/nfet_01v8.sym} 200 2640 0 0 {name=MNR5 L=0.15 W=4.0 nf=1 mult=1 model=nfet_01v8}
+C {lab_pin.sym} 220 2610 0 1 {name=lp900 lab=OUTD}
+C {lab_pin.sym} 220 2670 0 1 {name=lp901 lab=VSS}
+C {lab_pin.sym} 180 2640 0 0 {name=lp902 lab=ck1}
+C {lab_pin.sym} 220 2640 0 1 {name=lp903 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 800 2640 0 0 {name=MPR5 L=0.15 W=8.0 nf=1 mult=1 model=pfet_01v8}
+C {lab_pin.sym} 820 2610 0 1 {name=lp912 lab=VREGR}
+C {lab_pin.sym} 820 2670 0 1 {name=lp913 lab=OUTD}
+C {lab_pin.sym} 780 2640 0 0 {name=lp914 lab=ck1}
+C {lab_pin.sym} 820 2640 0 1 {name=lp915 lab=VREGR}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 2640 0 0 {name=MNR4E L=0.15 W=6.0 nf=1 mult=1 model=nfet_01v8}
+C {lab_pin.sym} 1820 2610 0 1 {name=lp990 lab=r4_0}
+C {lab_pin.sym} 1820 2670 0 1 {name=lp991 lab=VSS}
+C {lab_pin.sym} 1780 2640 0 0 {name=lp992 lab=dl3}
+C {lab_pin.sym} 1820 2640 0 1 {name=lp993 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 2640 0 0 {name=MPR4E L=0.15 W=2.0 nf=1 mult=1 model=pfet_01v8}
+C {lab_pin.sym} 2020 2610 0 1 {name=lp994 lab=VREGR}
+C {lab_pin.sym} 2020 2670 0 1 {name=lp995 lab=ck1}
+C {lab_pin.sym} 1980 2640 0 0 {name=lp996 lab=dl3}
+C {lab_pin.sym} 2020 2640 0 1 {name=lp997 lab=VREGR}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2860 0 0 {name=MNDL1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8}
+C {lab_pin.sym} 20 2830 0 1 {name=lp916 lab=dl1}
+C {lab_pin.sym} 20 2890 0 1 {name=lp917 lab=VSS}
+C {lab_pin.sym} -20 2860 0 0 {name=lp918 lab=ck0}
+C {lab_pin.sym} 20 2860 0 1 {name=lp919 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 2860 0 0 {name=MPDL1 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8}
+C {lab_pin.sym} 1020 2830 0 1 {name=lp920 lab=VREGR}
+C {lab_pin.sym} 1020 2890 0 1 {name=lp921 lab=dl1}
+C {lab_pin.sym} 980 2860 0 0 {name=lp922 lab=ck0}
+C {lab_pin.sym} 1020 2860 0 1 {name=lp923 lab=VREGR}
+C {sky130_fd_pr/nfet_01v8.sym} 200 2860 0 0 {name=MNDL2 L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8}
+C {lab_pin.sym} 220 2830 0 1 {name=lp924 lab=dl2}
+C {lab_pin.sym} 220 2890 0 1 {name=lp925 lab=VSS}
+C {lab_pin.sym} 180 2860 0 0 {name=lp926 lab=dl1}
+C {lab_pin.sym} 220 2860 0 1 {name=lp927 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 2860 0 0 {name=MPDL2 L=0.5 W=0.84 nf=1 mult=1 model=pfet_01v8}
+C {lab_pin.sym} 1220 2830 0 1 {name=lp928 lab=VREGR}
+C {lab_pin.sym} 1220 2890 0 1 {name=lp929 lab=dl2}
+C {lab_pin.sym} 1180 2860 0 0 {name=lp930 lab=dl1}
+C {lab_pin.sym} 1220 2860 0 1 {name=lp931 lab=VREGR}
+C {sky130_fd_pr/nfet_01v8.sym} 400 2860 0 0 {name=MNDL3 L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8}
+C {lab_pin.sym} 420 2830 0 1 {name=lp932 lab=dl3}
+C {lab_pin.sym} 420 2890 0 1 {name=lp933 lab=VSS}
+C {lab_pin.sym} 380 2860 0 0 {name=lp934 lab=dl2}
+C {lab_pin.sym} 420 2860 0 1 {name=lp935 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 2860 0 0 {name=MPDL3 L=0.5 W=0.84 nf=1 mult=1 model=pfet_01v8}
+C {lab_pin.sym} 1420 2830 0 1 {name=lp936 lab=VREGR}
+C {lab_pin.sym} 1420 2890 0 1 {name=lp937 lab=dl3}
+C {lab_pin.sym} 1380 2860 0 0 {name=lp938 lab=dl2}
+C {lab_pin.sym} 1420 2860 0 1 {name=lp939 lab=VREGR}
 T {1u/2u: same driver for a and b} -20 45 0 0 0.2 0.2 {}
 T {0.5u unit: 1.15 ps a step} -20 265 0 0 0.2 0.2 {}
 T {bottom plate high when off, never floating} 380 265 0 0 0.2 0.2 {}
@@ -464,4 +504,6 @@ T {replica of the firing path} -20 2245 0 0 0.2 0.2 {}
 T {pull-down gate load} 780 2465 0 0 0.2 0.2 {}
 T {window ramp as load} 980 2465 0 0 0.2 0.2 {}
 T {same size as the tap load in inj_switch} 1380 2465 0 0 0.2 0.2 {}
-T {r4, r5 set the sampling instant on the boundary} 180 2685 0 0 0.2 0.2 {}
+T {r3, r4 (a NAND, 6u in series) and r5 set the sampling instant on the boundary} 180 2685 0 0 0.2 0.2 {}
+T {r4 is a NAND with ck0 delayed: OUTD is a pulse of about 1 ns, so the detector is reset, and loads the ring node the same, for the rest of the cycle} 180 2705 0 0 0.2 0.2 {}
+T {dl1 minimum size, to spare ck0; dl2, dl3 0.5u channels: a pulse of 0.94 ns at tt, 1.33 ns at ss cold, 0.75 ns at ff hot, past the comparator's regeneration} -20 2905 0 0 0.2 0.2 {}

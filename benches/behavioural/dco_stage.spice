@@ -1,8 +1,16 @@
-* behavioural stand-in for dco_stage: a switched-resistor inverter into a node whose banks
-* are ideal switches to fixed capacitors; a set bit adds capacitance, as in the leaf
+* behavioural stand-in for dco_stage: an inverter of two saturating current sources into a
+* node whose banks are ideal switches to fixed capacitors; a set bit adds capacitance, as in the
+* leaf. The pull-down is stronger than the pull-up, as in the leaf; both fade out within vsat of
+* their rail, so the node swings from rail to rail like the transistor stage. The switching
+* current is not drawn from VREG: the regulator sees a steady load of iavg a stage instead, the
+* transistor ring's mean current (2.18 mW from 1.49 V in the dco bench at tt), so that it starts
+* settled and does not drift while the loop settles.
 .subckt dco_stage VREG VSS VDD IN OUT TAPC TAPD c4 c3 c2 c1 c0 f7 f6 f5 f4 f3 f2 f1 f0 d3 d2 d1 d0
-.param rdrive=1.2k cbase=215f ccoarse=8f cfine=0.12f cdsm=0.03f
-bdrive OUT VSS i = -(v(VREG,VSS) * (0.5 - 0.5 * tanh((v(IN,VSS) - 0.5 * v(VREG,VSS)) / 0.04)) - v(OUT,VSS)) / rdrive
+.param idrive=1m ratio=2.5 vsat=0.3 vw=0.1 cbase=215f ccoarse=8f cfine=0.12f cdsm=0.03f
+.param iavg=0.49m
+bup VSS OUT i = idrive * (0.5 - 0.5 * tanh((v(IN,VSS) - 0.5 * v(VREG,VSS)) / vw)) * tanh(v(VREG,OUT) / vsat)
+bdn OUT VSS i = idrive * ratio * (0.5 + 0.5 * tanh((v(IN,VSS) - 0.5 * v(VREG,VSS)) / vw)) * tanh(v(OUT,VSS) / vsat)
+iavg VREG VSS {iavg}
 cbase OUT VSS {cbase}
 cc0 OUT c0_b {ccoarse * 1}
 sc0 c0_b VSS c0 VSS bank_switch

@@ -1,0 +1,23 @@
+Detector clock ahead of the injection boundary
+==============================================
+
+Seen in the loop bench's settling run at tt (behavioural ring and counter, every other block
+transistors), once the ring held its frequency between injections.
+
+The ring injection-locks: from the first injected edge on, the selected node's rising edge
+crosses mid-supply 330 to 370 ps after its detector's clock in every cycle, and the frequency
+error over the last 20 cycles is 121.7 ppm, against 100. The push-pull switch holds the node
+low until about 200 to 250 ps after the detector clock and then pulls it up, so the injected
+edge sits on the switch's boundary, not on the detector's sampling instant. The detector
+therefore reads "late" in every cycle, and the integral keeps raising the ring's frequency by
+its step (1/8 fine LSB a cycle) without ever balancing; the lock error is that pull-in. Left
+alone, the ring's own edge would end well ahead of the boundary and the injection would
+correct a large error every cycle.
+
+The line's detector branch was built to reach the boundary through a replica of the switch's
+firing path, and the injection path bench, on a stand-in ring, had the two within 29 ps. On
+the loop's ring the boundary comes about 250 ps later than that replica. The fix is to
+bring the detector's clock onto the boundary that the switch makes on the real ring (a
+longer detector branch in ``dline``, or a boundary earlier in ``inj_switch``), measured with
+the ring's own load; it is not made yet (``signoff/pending``: ``lock_tt``,
+``detector_bias_in_injection``).

@@ -25,32 +25,70 @@ faults are in [doc/design_review.rst](doc/design_review.rst).
 
 ## Results
 
-RESULTS_TABLE
+All figures below are from the schematic (no layout is drawn yet), from one run of
+`signoff run signoff/casinj.toml` in `.ci/run` on a clean clone (RUN_NAME). Worst over the corners
+and temperatures that each row names. Rows not met, and the parts not built yet, are on
+[signoff/pending](signoff/pending) with their reasons.
+
+| row | limit | figure | source | status |
+|---|---|---|---|---|
+| tuning_low: lowest frequency | at most 700 MHz | TUNING_LOW | dco bench, schematic, 3 corners x 2 temperatures | met |
+| tuning_high: highest frequency | at least 800 MHz | TUNING_HIGH | dco bench, schematic, 3 corners x 2 temperatures | met |
+| band_overlap | at least 20 % | BAND_OVERLAP | dco bench, schematic, 3 corners x 2 temperatures | met |
+| dtc_range | at least 540 ps | DTC_RANGE | dtc bench, schematic, 3 corners | met |
+| dtc_inl | at most 4 ps | DTC_INL | dtc bench, schematic, 3 corners | met |
+| dtc_inl_mismatch | at most 4 ps | DTC_INL_MM | dtc bench, schematic, 12 mismatch samples | met |
+| lock_tt: frequency error, last 20 cycles | at most 100 ppm | LOCK_TT | loop bench at tt, settling run (behavioural ring and counter, the rest schematic) | **unmet** |
+| power_inj: analog power, locked, injection | at most 20 mW | POWER_INJ | loop bench at tt, transistor run (schematic) | met |
+| logic_reset: unknown outputs after reset | 0 | 0 | logic bench, Icarus | met |
+| lock at ss_cold and ff_hot | at most 100 ppm | LOCK_CORNERS | loop bench | **unmet** |
+| skew_residual, jitter_inj, jitter_fallback, fallback_bandwidth, spur, coldstart, model_agreement, logic_bench, flow_violations, slack_slow, slack_fast | | not measured | skew bench, loop model, logic bench and flow not built yet | **unmet** |
+| goal total_power_mw; stretch rows logic_power, jitter_inj_stretch, ripple_jitter | | not measured | flow, model and ripple bench not built yet | **unmet** |
+
+The loop bench also prints, in the same run: the transistor count (`transistors`), the count
+check, the injection's correction and the detector's decisions of the transistor run; they are
+quoted in the closed-loop section below.
+
+![lock transient](doc/lock_transient.png)
+
+The plot is the same run's lock transient at tt: DCO frequency a reference cycle, the selected
+detector's decision and the fine word, for the settling run (left) and the transistor run
+(right).
 
 ### How the closed loop is run
 
-The transistor loop has about TRANSISTORS MOS transistors (the nine leaves, the logic's 80 kit
-buffers and the clock load's eight kit flip-flops). Timed transistor runs took about
-SECONDS_PER_CYCLE s of wall time a reference cycle at tt, so a direct settling run from preset codes
-with 20 cycles held would take about DIRECT_MINUTES minutes, over the 30 allowed a corner. The loop
-bench (`benches/loop.py`) therefore uses the two-run form of the specification:
+The transistor loop has TRANSISTORS MOS transistors (the nine leaves, the kit buffers
+between the logic and the analog pins, the clock input buffer and the clock load's eight kit flip-flops). Before the bench was
+written, timed runs of the whole transistor deck at tt took about 4.3 s of wall time a
+nanosecond with static codes, about 90 s a reference cycle, so a direct settling run from
+preset codes, with the cycles before injection starts, the settling and 20 cycles held (32
+reference cycles), would take about 45 minutes at tt, over the 30 allowed a corner. The loop
+bench (`benches/loop.py`) therefore uses the two-run form of the specification. In the run
+named below, TRANSISTOR_RUN.
 
 1. **Characterisation**, transistors: two short runs with static codes find the coarse band, the
-   fine gain and word for 762.5 MHz, the DTC's gain and the delay from REF to each detector
-   clock. The preset DTC gain g is the number of codes in a third of the period.
-2. **Settling run**: the ring and the counter are behavioural, fitted here to the transistor
-   ring's frequency at two fine codes; every other block is transistors (the logic's output
-   drivers and the clock load aside, which are behavioural in this run only). It starts from
-   the preset codes with the first injected edge 50 ps late, runs until settled and holds 20
-   reference cycles. It gives `lock_error_ppm`.
-3. **Transistor run**: every block transistors, started in lock from the settled fine word, for
-   ten reference cycles after injection starts. It shows the count captured by the delayed
-   reference against the expected one, the injection's correction and the detector's decisions,
-   and gives `power_mw`.
+   fine gain and word for 762.5 MHz, the DTC's gain, the delay from REF to each detector
+   clock, and the ratio of the ring node's rise and fall times. The preset DTC gain g is the
+   number of codes in a third of the period.
+2. **Settling run**: the ring and the counter are behavioural. The ring's stages are saturating
+   current sources whose pull-down to pull-up ratio is the transistor ring's, and whose current
+   and fine capacitance are fitted here to the transistor ring's frequency at two fine codes;
+   the regulator sees the transistor ring's mean current as a steady load. Every other block is
+   transistors (the logic's output drivers and the clock load aside, which are behavioural in
+   this run only). A run of the same deck up to the first injected edge places the reference
+   so that this edge starts 50 ps late; the run then starts from the preset codes, settles and
+   holds 20 reference cycles. It gives `lock_error_ppm`, the size of the mean frequency error
+   over those 20 cycles (its sign is printed beside it).
+3. **Transistor run**: every block transistors, started in lock from the settled fine word,
+   for ten reference cycles after injection starts. A run up to the first injected edge would
+   take a quarter of an hour here, so the reference is placed from the ring's first edges and
+   its characterised frequency, aiming at no phase error; the start error is printed. It shows the count captured by the delayed reference against the expected one, the
+   injection's correction and the detector's decisions, and gives `power_mw`.
 
 The loop was first closed with every leaf behavioural (`benches/behavioural/`, with the logic in
 d_cosim), and the leaves were then swapped for their transistors one at a time with
-`benches/loop.py --bring-up`. The swaps that broke the loop have notes in `doc/notes/`.
+`benches/loop.py --bring-up`. The failures met on the way, in the swaps and in the loop bench,
+have notes in `doc/notes/`.
 
 ## Tools
 
