@@ -564,7 +564,11 @@ def transistor_characterisation(env, run_dir, band, trims, behavioural=()):
     delays = []
     for stage in range(3):
         clocks = clock_edges(data, stage)
-        delays.append([clocks[clocks > edge][0] - edge for edge in refs[:2]])
+        later = [clocks[clocks > edge] for edge in refs[:2]]
+        if len(later) < 2 or any(edges.size == 0 for edges in later):
+            raise BenchError(f"no detector clock of stage {stage} after a reference edge of the "
+                             "characterisation run")
+        delays.append([edges[0] - edge for edges, edge in zip(later, refs[:2])])
     delays = np.array(delays)
     lsb = float(np.mean(delays[:, 1] - delays[:, 0])) / 256
     if lsb <= 0:

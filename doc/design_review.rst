@@ -32,7 +32,10 @@ names the test or run that covers it and says whether that exists yet.
      - The detector samples the node itself, clocked through a replica of the pulse generator's
        firing delay; cntwin and clkdrv get their own tap buffers; every stage carries equal load.
      - The skew bench and the model's term D (both later). D was measured while the injection
-       path was designed, on a stand-in ring, with no committed bench yet.
+       path was designed, on a stand-in ring, with no committed bench yet. The loop bench's
+       settling run at tt holds the injected edge about 330 ps after the detector clock, so the
+       detector and the boundary do not yet coincide on the loop's ring (open, in
+       ``signoff/pending``).
    * - R3
      - After band search 4 to 17 MHz of error remain; a bang-bang detector pulls in over 0.1 to
        1.4 ms against the 80 us cold-start row.

@@ -16,8 +16,13 @@ correct a large error every cycle.
 
 The line's detector branch was built to reach the boundary through a replica of the switch's
 firing path, and the injection path bench, on a stand-in ring, had the two within 29 ps. On
-the loop's ring the boundary comes about 250 ps later than that replica. The fix is to
-bring the detector's clock onto the boundary that the switch makes on the real ring (a
-longer detector branch in ``dline``, or a boundary earlier in ``inj_switch``), measured with
-the ring's own load; it is not made yet (``signoff/pending``: ``lock_tt``,
-``detector_bias_in_injection``).
+the loop's ring the boundary comes about 250 ps later than that replica.
+
+One trial, not a design: the same settling run with the detector branch 272 ps longer (a
+280 fF load inside the line, 488 ps from ``OUT`` to ``OUTD`` in ``benches/tb_dline.sp``) gave
+340 ppm. The detectors then read "early" until the injected edge lay 160 to 200 ps after the
+new clock, and "late" after that, and the integral swung the ring between the two over the
+whole run. So on this ring the detector's effective sampling instant lies well after its clock
+edge, and the alignment has to be set on the detector's decision against the injected edge,
+with the ring's own load, not on clock edges. The fix is not made yet (``signoff/pending``:
+``lock_tt``, ``detector_bias_in_injection``).

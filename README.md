@@ -25,25 +25,33 @@ faults are in [doc/design_review.rst](doc/design_review.rst).
 
 ## Results
 
-All figures below are from the schematic (no layout is drawn yet), from one run of
-`signoff run signoff/casinj.toml` in `.ci/run` on a clean clone (RUN_NAME). Worst over the corners
-and temperatures that each row names. Rows not met, and the parts not built yet, are on
-[signoff/pending](signoff/pending) with their reasons.
+All figures below are from the schematic (no layout is drawn yet), from one run of `.ci/run`
+(`signoff run signoff/casinj.toml`) on a clean clone, on 2026-12-20, of commit 47eae78; the
+commit after it changed documents, the pending list's reasons and one error message of the
+loop bench. Each figure is the worst over the corners and temperatures that its row names.
+Rows not met, and the parts not built yet, are on [signoff/pending](signoff/pending) with
+their reasons.
 
 | row | limit | figure | source | status |
 |---|---|---|---|---|
-| tuning_low: lowest frequency | at most 700 MHz | TUNING_LOW | dco bench, schematic, 3 corners x 2 temperatures | met |
-| tuning_high: highest frequency | at least 800 MHz | TUNING_HIGH | dco bench, schematic, 3 corners x 2 temperatures | met |
-| band_overlap | at least 20 % | BAND_OVERLAP | dco bench, schematic, 3 corners x 2 temperatures | met |
-| dtc_range | at least 540 ps | DTC_RANGE | dtc bench, schematic, 3 corners | met |
-| dtc_inl | at most 4 ps | DTC_INL | dtc bench, schematic, 3 corners | met |
-| dtc_inl_mismatch | at most 4 ps | DTC_INL_MM | dtc bench, schematic, 12 mismatch samples | met |
-| lock_tt: frequency error, last 20 cycles | at most 100 ppm | LOCK_TT | loop bench at tt, settling run (behavioural ring and counter, the rest schematic) | **unmet** |
-| power_inj: analog power, locked, injection | at most 20 mW | POWER_INJ | loop bench at tt, transistor run (schematic) | met |
+| tuning_low: lowest frequency | at most 700 MHz | 664.9 MHz (ff_hot, 125 C) | dco bench, schematic, 3 corners x 2 temperatures | met |
+| tuning_high: highest frequency | at least 800 MHz | 902.6 MHz (ss_cold, -40 C) | dco bench, schematic, 3 corners x 2 temperatures | met |
+| band_overlap | at least 20 % | 28.7 % (ss_cold, -40 C) | dco bench, schematic, 3 corners x 2 temperatures | met |
+| dtc_range | at least 540 ps | 577.1 ps (ff_hot) | dtc bench, schematic, 3 corners | met |
+| dtc_inl | at most 4 ps | 2.09 ps (ff_hot) | dtc bench, schematic, 3 corners | met |
+| dtc_inl_mismatch | at most 4 ps | 1.65 ps (tt, sample 10) | dtc bench, schematic, 12 mismatch samples | met |
+| lock_tt: frequency error, last 20 cycles | at most 100 ppm | 121.7 ppm (+121.7) | loop bench at tt, settling run (behavioural ring and counter, the rest schematic) | **unmet** |
+| power_inj: analog power, locked, injection | at most 20 mW | 5.78 mW | loop bench at tt, transistor run (schematic) | met |
 | logic_reset: unknown outputs after reset | 0 | 0 | logic bench, Icarus | met |
-| lock at ss_cold and ff_hot | at most 100 ppm | LOCK_CORNERS | loop bench | **unmet** |
+| lock: the same at every corner | at most 100 ppm | tt 121.7 ppm; ff_hot 17.1 ppm; ss_cold none, the bench stops in its characterisation | loop bench, settling run | **unmet** |
 | skew_residual, jitter_inj, jitter_fallback, fallback_bandwidth, spur, coldstart, model_agreement, logic_bench, flow_violations, slack_slow, slack_fast | | not measured | skew bench, loop model, logic bench and flow not built yet | **unmet** |
-| goal total_power_mw; stretch rows logic_power, jitter_inj_stretch, ripple_jitter | | not measured | flow, model and ripple bench not built yet | **unmet** |
+| goal total_power_mw; stretch rows logic_power, jitter_inj_stretch, ripple_jitter | | not measured | flow, model and ripple bench not built yet | goal open; stretch rows gate nothing |
+
+lock_tt is not met. The ring injection-locks, but the injected edge sits about 330 ps after
+its detector's clock, where the push-pull switch's boundary lies, so the detector always reads
+late and the integral is still pulling in at the end of the settling run; at ff_hot the
+injection holds the edge still and the error is small. The detector has to be brought onto
+the boundary ([doc/notes/detector_clock_before_boundary.rst](doc/notes/detector_clock_before_boundary.rst)).
 
 The loop bench also prints, in the same run: the transistor count (`transistors`), the count
 check, the injection's correction and the detector's decisions of the transistor run; they are
@@ -57,14 +65,18 @@ detector's decision and the fine word, for the settling run (left) and the trans
 
 ### How the closed loop is run
 
-The transistor loop has TRANSISTORS MOS transistors (the nine leaves, the kit buffers
-between the logic and the analog pins, the clock input buffer and the clock load's eight kit flip-flops). Before the bench was
-written, timed runs of the whole transistor deck at tt took about 4.3 s of wall time a
+The transistor loop has 1944 MOS transistors (the nine leaves, the kit buffers between the
+logic and the analog pins, the clock input buffer and the clock load's eight kit flip-flops).
+Before the bench was written, timed runs of the whole transistor deck at tt took about 4.3 s of wall time a
 nanosecond with static codes, about 90 s a reference cycle, so a direct settling run from
 preset codes, with the cycles before injection starts, the settling and 20 cycles held (32
 reference cycles), would take about 45 minutes at tt, over the 30 allowed a corner. The loop
-bench (`benches/loop.py`) therefore uses the two-run form of the specification. In the run
-named below, TRANSISTOR_RUN.
+bench (`benches/loop.py`) therefore uses the two-run form of the specification. In the CI run
+named above, at tt, the transistor run found no count error (the count captured by the delayed
+reference equalled PCW + 1 in all ten injected cycles) and drew 5.78 mW, but it started 244 ps
+early, its ring drifted 0.3 % slow over the run (`transistor_error_ppm` = -3550) while its
+regulator was still settling, and the injection's fitted correction was -0.011, about none:
+it does not yet show a correction of the right sign (`signoff/pending`: `regulator_settling`).
 
 1. **Characterisation**, transistors: two short runs with static codes find the coarse band, the
    fine gain and word for 762.5 MHz, the DTC's gain, the delay from REF to each detector
@@ -84,6 +96,11 @@ named below, TRANSISTOR_RUN.
    take a quarter of an hour here, so the reference is placed from the ring's first edges and
    its characterised frequency, aiming at no phase error; the start error is printed. It shows the count captured by the delayed reference against the expected one, the
    injection's correction and the detector's decisions, and gives `power_mw`.
+
+Wall times in the same CI run, with eight simulations at a time on an eight-core machine: the
+dco bench 220 to 242 s for each corner and temperature, the dtc bench 139 to 177 s for each
+corner or mismatch sample, the logic bench a few seconds, and the loop bench 77 minutes at tt (settling run 27 minutes, transistor run 32 minutes) and
+75 minutes at ff_hot; at ss_cold it stopped after 7 minutes (see the lock row).
 
 The loop was first closed with every leaf behavioural (`benches/behavioural/`, with the logic in
 d_cosim), and the leaves were then swapped for their transistors one at a time with
@@ -107,7 +124,8 @@ make loop     # the closed loop at tt; writes doc/lock_transient.png
 make test     # the unit and logic tests
 ```
 
-`make dco` runs the oscillator bench at tt. `.ci/run` builds everything, runs `make test`, prints
+`make dco` runs the oscillator bench at tt. A whole `.ci/run` took about 90 minutes on 2026-12-20,
+over the 30 that CI aims at, because the loop bench runs 77 minutes at tt. `.ci/run` builds everything, runs `make test`, prints
 signoff/pending and runs `signoff run signoff/casinj.toml`.
 
 ## Layout of the repository
