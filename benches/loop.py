@@ -408,15 +408,19 @@ def ring_frequency(data, start, stop):
     return measure.mean_frequency(measure.edges_in(node_edges(data, 0), start, stop))
 
 
-def segment_frequencies(data, stop):
-    """Ring frequency over the last 5 ns of each half of a two-step characterisation run.
+def first_step():
+    """The last 5 ns of the first step of a two-step characterisation run.
 
     The codes change at the second reference transition; the ring and its regulator need the
     first nanoseconds of each step to settle.
     """
     change = REF_DELAY + T_REF / 2
-    return ring_frequency(data, change - 5.5e-9, change - 0.5e-9), \
-        ring_frequency(data, stop - 5e-9, stop)
+    return change - 5.5e-9, change - 0.5e-9
+
+
+def segment_frequencies(data, stop):
+    """Ring frequency over the last 5 ns of each step of a two-step characterisation run."""
+    return ring_frequency(data, *first_step()), ring_frequency(data, stop - 5e-9, stop)
 
 
 def edge_offsets(data, ref_edges, stages):
@@ -574,8 +578,8 @@ def transistor_characterisation(env, run_dir, band, trims, behavioural=()):
     if lsb <= 0:
         raise BenchError("the DTC delay does not rise with its code")
     # the edges of a ring node, 20 to 80 % of its regulator, over the first step
-    change = REF_DELAY + T_REF / 2
-    window = (data["time"] > change - 5.5e-9) & (data["time"] < change - 0.5e-9)
+    start, stop = first_step()
+    window = (data["time"] > start) & (data["time"] < stop)
     level = np.mean(data["v(xana.vreg_o)"][window])
     node = data["v(xana.n0)"][window]
     rise = measure.transition_times(data["time"][window], node, 0.2 * level, 0.8 * level, "rise")
@@ -628,6 +632,11 @@ def write_ring(run_dir, name, drive, ratio, fine):
     return path
 
 
+def first_injected(sequence):
+    """Index of the first reference edge launched with injection enabled."""
+    return next(number for number, row in enumerate(sequence) if row[2])
+
+
 def place_reference(env, run_dir, run, sequence, target):
     """Reference delay that puts the first injected ring edge target after its detector clock.
 
@@ -635,7 +644,7 @@ def place_reference(env, run_dir, run, sequence, target):
     injected edge shows where that edge falls against its detector clock; the reference is then
     moved by the difference.
     """
-    first = next(number for number, row in enumerate(sequence) if row[2])
+    first = first_injected(sequence)
     probe = dataclasses.replace(run, title=f"{run.title}_phase",
                                 stop=REF_DELAY + first * T_REF + SETTLE_AFTER_REF)
     data = simulate(env, run_dir, probe)
@@ -680,7 +689,7 @@ def extrapolate_reference(sequence, path, lsb, starts, frequency, target):
     Cheaper than a run up to that edge, which the transistor deck makes slow; the ring's drift
     over the first cycles goes into the start error, which the run prints.
     """
-    index = next(number for number, row in enumerate(sequence) if row[2])
+    index = first_injected(sequence)
     stage, code = sequence[index][0], sequence[index][1]
     clock = REF_DELAY + index * T_REF + path[stage] + code * lsb
     period = 1 / frequency
