@@ -72,6 +72,13 @@ module casinj_ctrl #(
     logic [5:0]  trim0_next;
     logic [5:0]  trim1_next;
     logic [5:0]  trim2_next;
+    logic        skew_start;
+    logic        skew_inject;
+    logic        skew_busy;
+    logic        skew_done;
+    logic        skew_fail;
+    logic [2:0]  skew_failed;
+    logic        skew_timed_out;
 
     casinj_regs #(
         .FCW_RESET       (FCW_RESET),
@@ -85,34 +92,40 @@ module casinj_ctrl #(
         .TRIM2_RESET     (TRIM2_RESET),
         .DITHER_RESET    (DITHER_RESET)
     ) regs (
-        .clk         (clk),
-        .rst_n       (rst_n),
-        .addr        (addr),
-        .wdata       (wdata),
-        .we          (we),
-        .rdata       (rdata),
-        .fcw         (fcw),
-        .injection   (injection),
-        .dtc_gain    (dtc_gain),
-        .ki_shift    (ki_shift),
-        .kp_shift    (kp_shift),
-        .skew_shift  (skew_shift),
-        .coarse      (coarse_preset),
-        .fine        (fine_preset),
-        .trim0       (trim0_preset),
-        .trim1       (trim1_preset),
-        .trim2       (trim2_preset),
-        .trim_write  (trim_write),
-        .dither      (dither),
-        .fine_live   (fine_live),
-        .trim0_live  (trim0_next),
-        .trim1_live  (trim1_next),
-        .trim2_live  (trim2_next),
-        .cnt_live    (cnt_live),
-        .snap_live   (snap_live),
-        .count_error (count_error),
-        .aligned     (aligned),
-        .tracking    (tracking)
+        .clk            (clk),
+        .rst_n          (rst_n),
+        .addr           (addr),
+        .wdata          (wdata),
+        .we             (we),
+        .rdata          (rdata),
+        .fcw            (fcw),
+        .injection      (injection),
+        .dtc_gain       (dtc_gain),
+        .ki_shift       (ki_shift),
+        .kp_shift       (kp_shift),
+        .skew_shift     (skew_shift),
+        .coarse         (coarse_preset),
+        .fine           (fine_preset),
+        .trim0          (trim0_preset),
+        .trim1          (trim1_preset),
+        .trim2          (trim2_preset),
+        .trim_write     (trim_write),
+        .skew_start     (skew_start),
+        .dither         (dither),
+        .fine_live      (fine_live),
+        .trim0_live     (trim0_next),
+        .trim1_live     (trim1_next),
+        .trim2_live     (trim2_next),
+        .skew_busy      (skew_busy),
+        .skew_done      (skew_done),
+        .skew_fail      (skew_fail),
+        .skew_failed    (skew_failed),
+        .skew_timed_out (skew_timed_out),
+        .cnt_live       (cnt_live),
+        .snap_live      (snap_live),
+        .count_error    (count_error),
+        .aligned        (aligned),
+        .tracking       (tracking)
     );
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -193,29 +206,39 @@ module casinj_ctrl #(
         .cells    (cells)
     );
 
-    // skew calibration, frozen in injection mode
+    // skew calibration: started by software, runs while tracking in fallback mode
     logic [2:0] dith0_next;
     logic [2:0] dith1_next;
     logic [2:0] dith2_next;
 
-    casinj_skew_cal skew_cal (
-        .clk        (clk),
-        .rst_n      (rst_n),
-        .load       (!tracking || trim_write),
-        .update     (tracking && !injection),
-        .stage      (flight_stage),
-        .early      (early),
-        .step_shift (skew_shift),
-        .amplitude  (dither),
-        .preset0    (trim0_preset),
-        .preset1    (trim1_preset),
-        .preset2    (trim2_preset),
-        .trim0      (trim0_next),
-        .trim1      (trim1_next),
-        .trim2      (trim2_next),
-        .dith0      (dith0_next),
-        .dith1      (dith1_next),
-        .dith2      (dith2_next)
+    casinj_skew_cal #(
+        .TRIM0_RESET (TRIM0_RESET),
+        .TRIM1_RESET (TRIM1_RESET),
+        .TRIM2_RESET (TRIM2_RESET)
+    ) skew_cal (
+        .clk       (clk),
+        .rst_n     (rst_n),
+        .load      (!tracking || trim_write),
+        .start     (skew_start),
+        .enable    (tracking && !injection),
+        .stage     (stage_next),
+        .early     (early),
+        .amplitude (dither),
+        .preset0   (trim0_preset),
+        .preset1   (trim1_preset),
+        .preset2   (trim2_preset),
+        .trim0     (trim0_next),
+        .trim1     (trim1_next),
+        .trim2     (trim2_next),
+        .dith0     (dith0_next),
+        .dith1     (dith1_next),
+        .dith2     (dith2_next),
+        .inject    (skew_inject),
+        .busy      (skew_busy),
+        .done      (skew_done),
+        .cal_fail  (skew_fail),
+        .failed    (skew_failed),
+        .timed_out (skew_timed_out)
     );
 
     // analog-bound codes move on the falling edge, away from the delayed reference edge
@@ -239,7 +262,7 @@ module casinj_ctrl #(
         end else begin
             en       <= 1'b1;
             cnt_rstn <= 1'b1;
-            inj_en   <= injection && aligned;
+            inj_en   <= (injection && aligned) || skew_inject;
             coarse   <= coarse_preset;
             fine     <= fine_next;
             dsm      <= cells;

@@ -31,12 +31,18 @@ module casinj_regs #(
     output logic [5:0]  trim1,
     output logic [5:0]  trim2,
     output logic        trim_write,
+    output logic        skew_start,
     output logic [1:0]  dither,
 
     input  logic [15:0] fine_live,
     input  logic [5:0]  trim0_live,
     input  logic [5:0]  trim1_live,
     input  logic [5:0]  trim2_live,
+    input  logic        skew_busy,
+    input  logic        skew_done,
+    input  logic        skew_fail,
+    input  logic [2:0]  skew_failed,
+    input  logic        skew_timed_out,
     input  logic [5:0]  cnt_live,
     input  logic [5:0]  snap_live,
     input  logic [5:0]  count_error,
@@ -55,6 +61,7 @@ module casinj_regs #(
     localparam logic [4:0] ADDR_TRIM2       = 5'h08;
     localparam logic [4:0] ADDR_DITHER      = 5'h09;
     localparam logic [4:0] ADDR_STATUS      = 5'h0a;
+    localparam logic [4:0] ADDR_SKEW_CAL    = 5'h0b;
     localparam logic [4:0] ADDR_FINE_LIVE   = 5'h10;
     localparam logic [4:0] ADDR_TRIM01_LIVE = 5'h11;
     localparam logic [4:0] ADDR_TRIM2_LIVE  = 5'h12;
@@ -84,12 +91,14 @@ module casinj_regs #(
             trim1          <= TRIM1_RESET;
             trim2          <= TRIM2_RESET;
             trim_write     <= 1'b0;
+            skew_start     <= 1'b0;
             dither         <= DITHER_RESET;
             fcw_refused    <= 1'b0;
             dither_refused <= 1'b0;
             rdata          <= 16'd0;
         end else begin
             trim_write <= 1'b0;
+            skew_start <= 1'b0;
             if (we) begin
                 case (addr)
                     ADDR_FCW:
@@ -119,6 +128,7 @@ module casinj_regs #(
                         if (wdata[0]) fcw_refused <= 1'b0;
                         if (wdata[1]) dither_refused <= 1'b0;
                     end
+                    ADDR_SKEW_CAL:  skew_start <= wdata[0];
                     default: ;
                 endcase
             end
@@ -139,6 +149,7 @@ module casinj_regs #(
             ADDR_TRIM2:       read_value = {10'd0, trim2};
             ADDR_DITHER:      read_value = {14'd0, dither};
             ADDR_STATUS:      read_value = {12'd0, tracking, aligned, dither_refused, fcw_refused};
+            ADDR_SKEW_CAL:    read_value = {9'd0, skew_timed_out, skew_failed, skew_fail, skew_done, skew_busy};
             ADDR_FINE_LIVE:   read_value = fine_live;
             ADDR_TRIM01_LIVE: read_value = {2'd0, trim1_live, 2'd0, trim0_live};
             ADDR_TRIM2_LIVE:  read_value = {10'd0, trim2_live};

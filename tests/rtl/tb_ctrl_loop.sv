@@ -5,6 +5,7 @@ module tb_ctrl_loop;
     localparam logic [4:0] ADDR_FCW         = 5'h00;
     localparam logic [4:0] ADDR_MODE        = 5'h01;
     localparam logic [4:0] ADDR_STATUS      = 5'h0a;
+    localparam logic [4:0] ADDR_SKEW_CAL    = 5'h0b;
     localparam logic [4:0] ADDR_FINE_LIVE   = 5'h10;
     localparam logic [4:0] ADDR_COUNT_ERROR = 5'h14;
 
@@ -129,8 +130,11 @@ module tb_ctrl_loop;
     int          aim_misses = 0;
     int          inj_misses = 0;
     int          trim_frozen_misses = 0;
-    int          trim_mean_misses = 0;
+    int          trim_wraps = 0;
     bit          trims_moved = 1'b0;
+    int          injected_visits = 0;
+    int          skipped_visits = 0;
+    logic [5:0]  last_trims[3] = '{6'd32, 6'd32, 6'd32};
     real         worst_aim = 0.0;
 
     // one reference edge: read the launched codes, place refd, answer with cnt and det
@@ -169,12 +173,24 @@ module tb_ctrl_loop;
                     if (count_misses < 5) $display("  edge %0d: cnt %0d, expected %0d", edges, captured, want);
                     count_misses++;
                 end
-                if (injecting !== (mode == 1 && edges >= 4)) inj_misses++;
+                if (mode == 1 && injecting !== (edges >= 4)) inj_misses++;
+                // in fallback INJ_EN is the calibration's bit for this very visit
+                #1;
+                if (mode == 0 && (injecting !== dut.skew_cal.visit_injected[0] ||
+                                  s !== dut.skew_cal.visit_stage[0])) inj_misses++;
+                if (mode == 0 && dut.skew_cal.visit_valid[0]) begin
+                    if (injecting) injected_visits++;
+                    else skipped_visits++;
+                end
                 if (mode == 1 && (trim0 != 6'd32 || trim1 != 6'd32 || trim2 != 6'd32)) trim_frozen_misses++;
                 if (trim0 != 6'd32 || trim1 != 6'd32 || trim2 != 6'd32) trims_moved = 1'b1;
-                if (int'(trim0) + int'(trim1) + int'(trim2) < 95 || int'(trim0) + int'(trim1) + int'(trim2) > 97)
-                    trim_mean_misses++;
-                #3500;
+                foreach (last_trims[i]) begin
+                    logic [5:0] now;
+                    now = i == 0 ? trim0 : (i == 1 ? trim1 : trim2);
+                    if (int'(now) - int'(last_trims[i]) > 32 || int'(last_trims[i]) - int'(now) > 32) trim_wraps++;
+                    last_trims[i] = now;
+                end
+                #3499;
                 cnt  = 6'(captured);
                 snap = 6'(count_at($realtime));
                 // the detector is enabled only by a window on its own stage
@@ -195,6 +211,8 @@ module tb_ctrl_loop;
         void'($value$plusargs("mode=%d", mode));
         void'($value$plusargs("error_ps=%d", error_ps));
         void'($value$plusargs("shift=%d", shift));
+        // in fallback the calibration lets the loop settle 128 cycles before its first pairs count
+        if (mode == 0) cycles = 1000;
         void'($value$plusargs("cycles=%d", cycles));
         period = T_REF * 1024.0 / fcw_word;
         third  = period / 3.0;
@@ -215,6 +233,9 @@ module tb_ctrl_loop;
         @(posedge en);
         write(ADDR_FCW, 16'(fcw_word));
         write(ADDR_MODE, 16'(mode));
+        // calibration start once tracking; ignored in injection mode
+        repeat (6) @(negedge clk);
+        write(ADDR_SKEW_CAL, 16'd1);
         fine_start = 16'h8000;
 
         repeat (cycles) @(negedge clk);
@@ -226,6 +247,10 @@ module tb_ctrl_loop;
                (shift % 64 != 0 && misaligned_before == 0));
         $display("  worst landing error against the ring edge %0.2f ps", worst_aim);
         report("ctrl_dsm_lands_on_ring_edge", aim_misses);
+        if (mode == 0 && (injected_visits < 20 || skipped_visits < 20)) begin
+            $display("  calibrating: %0d injected and %0d skipped visits", injected_visits, skipped_visits);
+            inj_misses++;
+        end
         report("ctrl_inj_en", inj_misses);
 
         // integral step 1/256 LSB, one 8.8 unit, a cycle, plus half an LSB of proportional in fallback
@@ -237,7 +262,13 @@ module tb_ctrl_loop;
         if (failures != 0) $display("  fine word moved %0d units in %0d tracked edges", rise, tracked);
         report("ctrl_fine_sign", failures);
 
-        failures = trim_frozen_misses + trim_mean_misses + (mode == 0 && !trims_moved);
+        read(ADDR_SKEW_CAL, value);
+        // the stages step together, so the trims move within the run only at a word whose thirds
+        // increment lies in 0.25..0.75, where every stage is visited often
+        failures = trim_frozen_misses + trim_wraps;
+        if (mode == 0 && (3 * fcw_word) % 1024 >= 256 && (3 * fcw_word) % 1024 <= 768 && !trims_moved) failures++;
+        if (mode == 1 && value[1:0] != 2'b00) failures++;
+        if (mode == 0 && value[1:0] == 2'b00) failures++;
         report(mode == 1 ? "ctrl_trims_frozen_in_injection" : "ctrl_trims_calibrate_in_fallback", failures);
 
         read(ADDR_STATUS, value);

@@ -13,6 +13,7 @@ module tb_regs;
     localparam logic [4:0] ADDR_TRIM2       = 5'h08;
     localparam logic [4:0] ADDR_DITHER      = 5'h09;
     localparam logic [4:0] ADDR_STATUS      = 5'h0a;
+    localparam logic [4:0] ADDR_SKEW_CAL    = 5'h0b;
     localparam logic [4:0] ADDR_FINE_LIVE   = 5'h10;
     localparam logic [4:0] ADDR_TRIM01_LIVE = 5'h11;
     localparam logic [4:0] ADDR_TRIM2_LIVE  = 5'h12;
@@ -37,37 +38,49 @@ module tb_regs;
     logic [5:0]  trim1;
     logic [5:0]  trim2;
     logic        trim_write;
+    logic        skew_start;
+    logic        skew_busy;
+    logic        skew_done;
+    logic        skew_fail;
+    logic [2:0]  skew_failed;
+    logic        skew_timed_out;
     logic [1:0]  dither;
 
     casinj_regs dut (
-        .clk         (clk),
-        .rst_n       (rst_n),
-        .addr        (addr),
-        .wdata       (wdata),
-        .we          (we),
-        .rdata       (rdata),
-        .fcw         (fcw),
-        .injection   (injection),
-        .dtc_gain    (dtc_gain),
-        .ki_shift    (ki_shift),
-        .kp_shift    (kp_shift),
-        .skew_shift  (skew_shift),
-        .coarse      (coarse),
-        .fine        (fine),
-        .trim0       (trim0),
-        .trim1       (trim1),
-        .trim2       (trim2),
-        .trim_write  (trim_write),
-        .dither      (dither),
-        .fine_live   (16'h1234),
-        .trim0_live  (6'd5),
-        .trim1_live  (6'd6),
-        .trim2_live  (6'd7),
-        .cnt_live    (6'd9),
-        .snap_live   (6'd10),
-        .count_error (6'd63),
-        .aligned     (1'b1),
-        .tracking    (1'b0)
+        .clk            (clk),
+        .rst_n          (rst_n),
+        .addr           (addr),
+        .wdata          (wdata),
+        .we             (we),
+        .rdata          (rdata),
+        .fcw            (fcw),
+        .injection      (injection),
+        .dtc_gain       (dtc_gain),
+        .ki_shift       (ki_shift),
+        .kp_shift       (kp_shift),
+        .skew_shift     (skew_shift),
+        .coarse         (coarse),
+        .fine           (fine),
+        .trim0          (trim0),
+        .trim1          (trim1),
+        .trim2          (trim2),
+        .trim_write     (trim_write),
+        .skew_start     (skew_start),
+        .dither         (dither),
+        .fine_live      (16'h1234),
+        .trim0_live     (6'd5),
+        .trim1_live     (6'd6),
+        .trim2_live     (6'd7),
+        .skew_busy      (skew_busy),
+        .skew_done      (skew_done),
+        .skew_fail      (skew_fail),
+        .skew_failed    (skew_failed),
+        .skew_timed_out (skew_timed_out),
+        .cnt_live       (6'd9),
+        .snap_live      (6'd10),
+        .count_error    (6'd63),
+        .aligned        (1'b1),
+        .tracking       (1'b0)
     );
 
     always #10000 clk = ~clk;
@@ -113,6 +126,7 @@ module tb_regs;
         addr  = 5'd0;
         wdata = 16'd0;
         we    = 1'b0;
+        {skew_timed_out, skew_failed, skew_fail, skew_done, skew_busy} = 7'd0;
         rst_n = 1'b0;
         #25000;
         rst_n = 1'b1;
@@ -131,6 +145,8 @@ module tb_regs;
         expect_read(ADDR_TRIM2, 16'd32, failures);
         expect_read(ADDR_DITHER, 16'd2, failures);
         expect_read(ADDR_STATUS, 16'h0004, failures);
+        expect_read(ADDR_SKEW_CAL, 16'h0000, failures);
+        if (skew_start !== 1'b0) failures++;
         report("regs_reset_values", failures);
 
         // fcw limits are inclusive
@@ -215,6 +231,27 @@ module tb_regs;
         @(negedge clk);
         if (trim_write !== 1'b0) failures++;
         report("regs_trim_write_pulse", failures);
+
+        // calibration start: one pulse on bit 0, nothing on other bits; status read back
+        failures = 0;
+        @(negedge clk);
+        addr  = ADDR_SKEW_CAL;
+        wdata = 16'hfffe;
+        we    = 1'b1;
+        @(negedge clk);
+        if (skew_start !== 1'b0) failures++;
+        wdata = 16'd1;
+        @(negedge clk);
+        we = 1'b0;
+        if (skew_start !== 1'b1) failures++;
+        @(negedge clk);
+        if (skew_start !== 1'b0) failures++;
+        {skew_timed_out, skew_failed, skew_fail, skew_done, skew_busy} = 7'b0000001;
+        expect_read(ADDR_SKEW_CAL, 16'h0001, failures);
+        {skew_timed_out, skew_failed, skew_fail, skew_done, skew_busy} = 7'b1101110;
+        expect_read(ADDR_SKEW_CAL, 16'h006e, failures);
+        {skew_timed_out, skew_failed, skew_fail, skew_done, skew_busy} = 7'd0;
+        report("regs_skew_cal_start_and_status", failures);
 
         $display("DONE tb_regs errors=%0d", errors);
         $finish;
