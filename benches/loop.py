@@ -5,12 +5,15 @@ import re
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import measure  # noqa: E402
+from model import decks, injection, supplies  # noqa: E402
 from rawfile import read_raw  # noqa: E402
 
 ROOT = Path.cwd()
@@ -26,14 +29,15 @@ F_TARGET = FCW * F_REF
 THIRD = 1 / F_TARGET / 3
 
 REF_DELAY = 4e-9
-SETTLE_AFTER_REF = 3e-9
+CHAR_WINDOW = 6e-9
 HOLD_CYCLES = 20
 SETTLE_CYCLES = 6
 TRANSISTOR_CYCLES = 10
 START_ERROR = 50e-12
 MAX_STEP = 20e-12
 CLOCK_PIN_CAPACITANCE = 1.794e-15
-INJECTION_LEAD = 400e-12
+TRIGGER_LEAD = 50e-12
+TRIM_PROBE = (0, 63, 32)
 
 # the behavioural ring's parameters, as written in benches/behavioural/dco_stage.spice
 RING_DRIVE = 1e-3
@@ -120,10 +124,10 @@ def logic_presets(band, fine_word, gain, trims, dither, integral_shift):
     }
 
 
-def launch_sequence(run_dir, presets, cycles):
+def launch_sequence(run_dir, presets, cycles, title="launch_order"):
     """Stage, DTC code and injection enable launched before each reference edge, from Icarus."""
     overrides = ", ".join(f".{key}({value})" for key, value in presets.items())
-    bench = run_dir / "launch_order.sv"
+    bench = run_dir / f"{title}.sv"
     bench.write_text(f"""`timescale 1ps/1ps
 module launch_order;
     logic clk = 1'b0;
@@ -155,7 +159,7 @@ module launch_order;
     end
 endmodule
 """)
-    image = compile_logic(run_dir, "launch_order", "launch_order", rtl_sources() + [bench], {})
+    image = compile_logic(run_dir, title, "launch_order", rtl_sources() + [bench], {})
     result = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, check=True)
     rows = [tuple(int(value) for value in line.split()[1:])
             for line in result.stdout.splitlines() if line.startswith("edge ")]
@@ -175,6 +179,7 @@ class Run:
     behavioural: tuple = ()
     fitted_ring: Path = None
     kit_drivers: bool = True
+    state: tuple = ()
 
 
 def leaf_netlists(env, run, run_dir):
@@ -300,17 +305,19 @@ def write_deck(env, run_dir, run):
     else:
         deck.append(f"cloads clkout 0 {8 * CLOCK_PIN_CAPACITANCE:.4e}")
 
-    saved = ["v(ref)", "v(clkout)", "i(vdda)", "v(xana.n0)", "v(xana.n1)", "v(xana.n2)",
-             "v(xana.vreg_o)", "v(xana.vreg_r)", "v(inj_en)", "v(q_l0)", "v(q_l1)", "v(q_l2)"]
+    saved = ["v(ref)", "v(clkout)", "i(vdda)", "v(xana.xcore.n0)", "v(xana.xcore.n1)",
+             "v(xana.xcore.n2)", "v(xana.xcore.vreg_o)", "v(xana.xcore.vreg_r)", "v(inj_en)", "v(q_l0)", "v(q_l1)", "v(q_l2)"]
     saved += [f"v({net})" for net in bits("F", 8) + bits("D", 4) + bits("STG", 2) +
               bits("PCW", 6)]
-    saved += [f"v(xana.xinj{stage}.clk)" for stage in range(3)]
+    saved += [f"v(xana.xcore.xinj{stage}.clk)" for stage in range(3)]
+    saved += [trigger_net(stage) for stage in range(3)]
     if not counter_in_logic:
         saved += [f"v(l_{net.lower()})" for net in bits("CNT", 6)]
     deck += ["",
              "* start the ring from a legal state",
-             ".ic v(xana.n0)=0 v(xana.n1)=1.5 v(xana.n2)=0",
-             ".options method=trap",
+             ".ic v(xana.xcore.n0)=0 v(xana.xcore.n1)=1.5 v(xana.xcore.n2)=0",
+             *run.state,
+             decks.OPTIONS,
              f".tran 1p {run.stop:.5e} 0 {MAX_STEP:.4e}",
              ".control",
              "set filetype=binary",
@@ -325,7 +332,7 @@ def write_deck(env, run_dir, run):
 
 def simulate(env, run_dir, run):
     deck = write_deck(env, run_dir, run)
-    (run_dir / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+    (run_dir / ".spiceinit").write_text(decks.SPICEINIT)
     log = run_dir / f"{run.title}.log"
     started = time.time()
     with open(log, "w") as handle:
@@ -395,13 +402,13 @@ def word(data, name, width, instants, vdd):
 
 
 def node_edges(data, stage):
-    level = 0.5 * np.mean(data["v(xana.vreg_o)"])
-    return measure.crossings(data["time"], data[f"v(xana.n{stage})"], level, "rise")
+    level = 0.5 * np.mean(data["v(xana.xcore.vreg_o)"])
+    return measure.crossings(data["time"], data[f"v(xana.xcore.n{stage})"], level, "rise")
 
 
 def clock_edges(data, stage):
-    level = 0.5 * np.mean(data["v(xana.vreg_r)"])
-    return measure.crossings(data["time"], data[f"v(xana.xinj{stage}.clk)"], level, "rise")
+    level = 0.5 * np.mean(data["v(xana.xcore.vreg_r)"])
+    return measure.crossings(data["time"], data[f"v(xana.xcore.xinj{stage}.clk)"], level, "rise")
 
 
 def ring_frequency(data, start, stop):
@@ -423,12 +430,22 @@ def segment_frequencies(data, stop):
     return ring_frequency(data, *first_step()), ring_frequency(data, stop - 5e-9, stop)
 
 
-def edge_offsets(data, ref_edges, stages):
+def trigger_net(stage):
+    """Line output of a stage; line 0's leaves the core for the counter, so it has that name."""
+    return "v(xana.trig0)" if stage == 0 else f"v(xana.xcore.trig{stage})"
+
+
+def trigger_edges(data, stage):
+    level = 0.5 * np.mean(data["v(xana.xcore.vreg_r)"])
+    return measure.crossings(data["time"], data[trigger_net(stage)], level, "rise")
+
+
+def edge_offsets(data, ref_edges, stages, window):
     """Ring edge of the selected stage minus its detector clock, for each reference edge."""
     offsets = []
     for edge, stage in zip(ref_edges, stages):
         clocks = clock_edges(data, stage)
-        clocks = clocks[(clocks > edge) & (clocks < edge + SETTLE_AFTER_REF)]
+        clocks = clocks[(clocks > edge) & (clocks < edge + window)]
         if clocks.size == 0:
             raise BenchError(f"no detector clock after the reference edge at {edge:.4e} s")
         nodes = node_edges(data, stage)
@@ -436,16 +453,16 @@ def edge_offsets(data, ref_edges, stages):
     return np.array(offsets)
 
 
-def analyse(data, vdd, hold):
+def analyse(data, vdd, hold, window):
     time_axis = data["time"]
     ref_edges = measure.crossings(time_axis, data["v(ref)"], vdd / 2, "rise")
     out_edges = measure.crossings(time_axis, data["v(clkout)"], vdd / 2, "rise")
-    ref_edges = ref_edges[ref_edges + SETTLE_AFTER_REF < out_edges[-1]]
+    ref_edges = ref_edges[ref_edges + window < out_edges[-1]]
     if ref_edges.size < hold + 2:
         raise BenchError(f"only {ref_edges.size} reference edges")
 
     # each interval starts after the delayed reference has acted, so it holds one injection
-    boundaries = ref_edges + SETTLE_AFTER_REF
+    boundaries = ref_edges + window
     error_ppm = (measure.cycle_frequencies(out_edges, boundaries) / F_TARGET - 1) * 1e6
 
     launched = ref_edges[:-1] - 1e-9
@@ -471,7 +488,7 @@ def analyse(data, vdd, hold):
         "fine": fine,
         "stages": stages,
         "first_injected": first,
-        "offsets": edge_offsets(data, ref_edges[:-1], stages),
+        "offsets": edge_offsets(data, ref_edges[:-1], stages, window),
         "lock_error_ppm": measure.frequency_error_ppm(out_edges, boundaries[-1 - hold],
                                                       boundaries[-1], F_TARGET),
         "power_mw": 1e3 * measure.mean_power(time_axis, np.full_like(time_axis, vdd),
@@ -495,11 +512,11 @@ def count_check(data, vdd, result):
     return int(np.count_nonzero(captured != expected))
 
 
-def injection_response(data, result):
+def injection_response(data, result, window):
     """Shift of each injected edge against the ring's own edge, and how it follows the error.
 
     The ring's own edge is extrapolated from the two edges of the selected stage before the
-    injection window. The slope of shift against (own edge - detector clock) is minus the
+    pulse generator fires. The slope of shift against (own edge - detector clock) is minus the
     injection strength, so a correction of the right sign gives a positive strength.
     """
     first = result["first_injected"]
@@ -507,9 +524,11 @@ def injection_response(data, result):
     shift = []
     for edge, stage in zip(result["ref_edges"][first:-1], result["stages"][first:]):
         clocks = clock_edges(data, stage)
-        clock = clocks[(clocks > edge) & (clocks < edge + SETTLE_AFTER_REF)][0]
+        triggers = trigger_edges(data, stage)
+        clock = clocks[(clocks > edge) & (clocks < edge + window)][0]
+        trigger = triggers[(triggers > edge) & (triggers < edge + window)][0]
         nodes = node_edges(data, stage)
-        before = nodes[nodes < clock - INJECTION_LEAD]
+        before = nodes[nodes < trigger - TRIGGER_LEAD]
         if before.size < 2:
             raise BenchError("too few ring edges before an injection")
         own = 2 * before[-1] - before[-2]
@@ -551,12 +570,16 @@ def band_search(env, run_dir, trims, behavioural=()):
     return band
 
 
-def transistor_characterisation(env, run_dir, band, trims, behavioural=()):
-    """Fine gain, fine word and the reference-to-detector delay at two DTC codes."""
+def transistor_characterisation(env, run_dir, band, behavioural=()):
+    """Fine gain, fine word, the reference-to-detector delay at two DTC codes and the trim's step.
+
+    The three lines carry trims 0, 63 and 32, so the first two give the trim's step from their
+    triggers; the detector clocks do not move with the trim.
+    """
     low, high = 64, 192
     schedule = [(0, band, low, 0), (2, band, high, 256)]
-    run = Run("char_fine", char_logic(run_dir, "char_fine", schedule, trims),
-              stop=REF_DELAY + T_REF + SETTLE_AFTER_REF, behavioural=behavioural)
+    run = Run("char_fine", char_logic(run_dir, "char_fine", schedule, TRIM_PROBE),
+              stop=REF_DELAY + T_REF + CHAR_WINDOW, behavioural=behavioural)
     data = simulate(env, run_dir, run)
     vdd = env["vdd"]
     f_low, f_high = segment_frequencies(data, run.stop)
@@ -577,25 +600,38 @@ def transistor_characterisation(env, run_dir, band, trims, behavioural=()):
     lsb = float(np.mean(delays[:, 1] - delays[:, 0])) / 256
     if lsb <= 0:
         raise BenchError("the DTC delay does not rise with its code")
+    triggers = []
+    for stage in (0, 1):
+        edges = trigger_edges(data, stage)
+        edges = edges[edges > refs[0]]
+        if edges.size == 0:
+            raise BenchError(f"no trigger of line {stage} in the characterisation run")
+        triggers.append(edges[0])
+    trim_lsb = (triggers[1] - triggers[0]) / (TRIM_PROBE[1] - TRIM_PROBE[0])
+    if trim_lsb <= 0:
+        raise BenchError("the line's delay does not rise with its trim")
     # the edges of a ring node, 20 to 80 % of its regulator, over the first step
     start, stop = first_step()
-    window = (data["time"] > start) & (data["time"] < stop)
-    level = np.mean(data["v(xana.vreg_o)"][window])
-    node = data["v(xana.n0)"][window]
-    rise = measure.transition_times(data["time"][window], node, 0.2 * level, 0.8 * level, "rise")
-    fall = measure.transition_times(data["time"][window], node, 0.2 * level, 0.8 * level, "fall")
+    span = (data["time"] > start) & (data["time"] < stop)
+    level = np.mean(data["v(xana.xcore.vreg_o)"][span])
+    node = data["v(xana.xcore.n0)"][span]
+    rise = measure.transition_times(data["time"][span], node, 0.2 * level, 0.8 * level, "rise")
+    fall = measure.transition_times(data["time"][span], node, 0.2 * level, 0.8 * level, "fall")
+    # windows follow the slowest detector clock at the largest code a third can need
+    window = float(np.max(delays[:, 0])) + THIRD + 1.5e-9
     return {"f_low": f_low, "f_high": f_high, "fine": fine, "lsb": lsb, "path": delays[:, 0],
+            "trim_lsb": trim_lsb, "window": window,
             "edge_ratio": float(np.mean(rise) / np.mean(fall))}
 
 
-def fit_behavioural_ring(env, run_dir, band, trims, measured):
+def fit_behavioural_ring(env, run_dir, band, trims, measured, current):
     """Drive current and fine capacitance of the behavioural ring that give the measured frequencies.
 
     The pull-down is stronger than the pull-up by the ratio of the transistor ring's rise and fall
     times, so the node's edges, and with them the injection's grip, are like the leaf's.
     1/f = k (C_fixed + F c_fine) / I: I is scaled to the intercept and c_fine to the slope. The
     loads on the node are not quite linear, so the fit is made twice, the second time from the
-    first fit.
+    first fit. Its steady load on the regulator is the transistor ring's measured mean current.
     """
     low, high = 64, 192
     schedule = [(0, band, low, 0), (2, band, high, 0)]
@@ -604,7 +640,7 @@ def fit_behavioural_ring(env, run_dir, band, trims, measured):
     ratio = measured["edge_ratio"]
     drive, fine = RING_DRIVE, RING_FINE
     for attempt in range(2):
-        trial = write_ring(run_dir, f"ring_trial{attempt}", drive, ratio, fine)
+        trial = write_ring(run_dir, f"ring_trial{attempt}", drive, ratio, fine, current)
         run = Run(f"fit_ring{attempt}", char_logic(run_dir, f"fit_ring{attempt}", schedule, trims),
                   stop=REF_DELAY + T_REF, behavioural=("dco_stage",), fitted_ring=trial,
                   kit_drivers=False)
@@ -615,18 +651,20 @@ def fit_behavioural_ring(env, run_dir, band, trims, measured):
         scaled = drive * intercept_trial / intercept_target
         fine = fine * (slope_target / slope_trial) * (scaled / drive)
         drive = scaled
-    return write_ring(run_dir, "ring_fitted", drive, ratio, fine), drive, fine
+    return write_ring(run_dir, "ring_fitted", drive, ratio, fine, current), drive, fine
 
 
-def write_ring(run_dir, name, drive, ratio, fine):
+def write_ring(run_dir, name, drive, ratio, fine, current):
     text = (BEHAVIOURAL / "dco_stage.spice").read_text()
     replaced, count = re.subn(
         r"^\.param idrive=\S+ ratio=\S+ (vsat=\S+ vw=\S+ cbase=\S+ ccoarse=\S+) cfine=\S+ cdsm=\S+",
         lambda match: f".param idrive={drive:.6e} ratio={ratio:.4f} {match.group(1)}"
                       f" cfine={fine:.6e} cdsm={fine / 4:.6e}",
         text, flags=re.MULTILINE)
-    if count != 1:
-        raise BenchError("the behavioural ring's parameter line was not found")
+    replaced, loads = re.subn(r"^\.param iavg=\S+", f".param iavg={current / 3:.6e}", replaced,
+                              flags=re.MULTILINE)
+    if count != 1 or loads != 1:
+        raise BenchError("the behavioural ring's parameter lines were not found")
     path = run_dir / f"{name}.spice"
     path.write_text(replaced)
     return path
@@ -637,7 +675,7 @@ def first_injected(sequence):
     return next(number for number, row in enumerate(sequence) if row[2])
 
 
-def place_reference(env, run_dir, run, sequence, target):
+def place_reference(env, run_dir, run, sequence, target, window):
     """Reference delay that puts the first injected ring edge target after its detector clock.
 
     Until injection starts the ring runs on its own, so a run of the same deck up to the first
@@ -646,12 +684,12 @@ def place_reference(env, run_dir, run, sequence, target):
     """
     first = first_injected(sequence)
     probe = dataclasses.replace(run, title=f"{run.title}_phase",
-                                stop=REF_DELAY + first * T_REF + SETTLE_AFTER_REF)
+                                stop=REF_DELAY + first * T_REF + window)
     data = simulate(env, run_dir, probe)
     refs = measure.crossings(data["time"], data["v(ref)"], env["vdd"] / 2, "rise")
     if refs.size <= first:
         raise BenchError("the phase probe ended before the first injected reference edge")
-    offset = edge_offsets(data, refs[first:first + 1], [sequence[first][0]])[0]
+    offset = edge_offsets(data, refs[first:first + 1], [sequence[first][0]], window)[0]
     delay = REF_DELAY + offset - target
     while delay < REF_DELAY:
         delay += 1 / F_TARGET
@@ -732,6 +770,35 @@ def plot(settling, transistor, path, title):
     plt.close(figure)
 
 
+def includes(env, run_dir, title, behavioural=(), fitted_ring=None):
+    """Header and leaf netlists of a deck, for the characterisation benches."""
+    run = Run(title, None, 0.0, behavioural=behavioural, fitted_ring=fitted_ring)
+    return [f".include {env['header']}"] + leaf_netlists(env, run, run_dir)
+
+
+def calibrated_trim(characteristic, trim_lsb):
+    """Trim that brings the zero-correction point onto the detector's balance point.
+
+    The trim delays the injection branch alone, so it moves the zero-correction point by its
+    own step; this is where the skew calibration settles when it nulls D.
+    """
+    code = 32 - characteristic["d_ps"] * 1e-12 / trim_lsb
+    return int(np.clip(np.round(code), 0, 63)), bool(code < -0.5 or code > 63.5)
+
+
+def print_characteristic(characteristic):
+    """The injection characteristic on the loop's ring, with corrections of both signs."""
+    for key in ("beta", "hold_range_ppm", "d_ps", "zero_ps", "balance_ps", "correction_max_ps",
+                "correction_min_ps"):
+        print(f"{key} = {characteristic[key]:.3f}")
+    print(f"injection_misread_points = {characteristic['misread']}")
+    print(f"injection_runs = {characteristic['runs']}")
+    print(f"injection_minutes = {characteristic['minutes']:.2f}")
+    print("injection_points = " + " ".join(f"{offset:.0f}:{correction:+.1f}:{'E' if early else 'L'}"
+                                           for offset, correction, early, _ in
+                                           characteristic["points"]))
+
+
 def bring_up(env, args, trims):
     """One loop run with some leaves behavioural and the presets given, as used to bring it up."""
     run_dir = env["dir"]
@@ -742,7 +809,8 @@ def bring_up(env, args, trims):
     # characterised with the counter as transistors: the schedule logic has no counter model
     static = tuple(leaf for leaf in behavioural if leaf != "cntwin")
     band = band_search(env, run_dir, trims, static)
-    measured = transistor_characterisation(env, run_dir, band, trims, static)
+    measured = transistor_characterisation(env, run_dir, band, static)
+    window = measured["window"]
     presets = logic_presets(band, measured["fine"], THIRD / measured["lsb"], trims, args.dither,
                             args.integral_shift)
     print(f"preset_band = {band}")
@@ -753,16 +821,66 @@ def bring_up(env, args, trims):
     # the ring runs free until injection starts, so a short run places the reference
     delay, first = place_reference(env, run_dir, Run("bring_up", vvp, stop=0.0,
                                                      behavioural=behavioural),
-                                   sequence, START_ERROR)
-    run = Run("bring_up", vvp, stop=delay + (len(sequence) - 1) * T_REF + SETTLE_AFTER_REF + 2e-9,
+                                   sequence, START_ERROR, window)
+    run = Run("bring_up", vvp, stop=delay + (len(sequence) - 1) * T_REF + window + 2e-9,
               ref_delay=delay, behavioural=behavioural)
-    result = analyse(simulate(env, run_dir, run), env["vdd"], HOLD_CYCLES)
+    result = analyse(simulate(env, run_dir, run), env["vdd"], HOLD_CYCLES, window)
     print(f"start_error_ps = {result['offsets'][first] * 1e12:.1f}")
     print(f"settled_cycle = {result['settled_cycle']}")
     print(f"lock_error_ppm = {abs(result['lock_error_ppm']):.3f}")
     print(f"lock_error_signed_ppm = {result['lock_error_ppm']:.3f}")
     print("offsets_ps = " + " ".join(f"{value * 1e12:.0f}" for value in result["offsets"]))
     print("decisions = " + " ".join(str(value) for value in result["decision"]))
+
+
+def started(env, run_dir, run, presets, measured, target, cycles):
+    """The run with its reference placed for the first injected edge, and that edge's index.
+
+    Both runs start with the ring's regulator at its operating point under the running ring,
+    so the ring's first edges and its characterised frequency place the reference for the
+    first injected edge to come target after its detector clock.
+    """
+    sequence = launch_sequence(run_dir, presets, cycles, f"{run.title}_order")
+    first = first_injected(sequence)
+    starts = start_phases(env, run_dir, run)
+    delay, _ = extrapolate_reference(sequence, measured["path"], measured["lsb"], starts,
+                                     interpolate_frequency(measured, presets["FINE_RESET"] / 256),
+                                     target)
+    run.ref_delay = delay
+    return first
+
+
+def settling(env, run_dir, presets, measured, fitted, target, state):
+    """Settling run: behavioural ring and counter, from the presets and a 50 ps phase error."""
+    window = measured["window"]
+    cycles = HOLD_CYCLES + SETTLE_CYCLES + 6
+    run = Run("settling", loop_logic(run_dir, "settling", presets, True), stop=0.0,
+              behavioural=("dco_stage", "cntwin"), fitted_ring=fitted, kit_drivers=False,
+              state=state)
+    first = started(env, run_dir, run, presets, measured, target, cycles)
+    run.stop = run.ref_delay + cycles * T_REF + window + 2e-9
+    result = analyse(simulate(env, run_dir, run), env["vdd"], HOLD_CYCLES, window)
+    if result["first_injected"] != first:
+        raise BenchError("the settling run injected first at another edge than expected")
+    return result, first
+
+
+def transistor(env, run_dir, presets, measured, target, state):
+    """Transistor run: every block transistors, started settled and in lock, ten cycles."""
+    window = measured["window"]
+    run = Run("transistor", loop_logic(run_dir, "transistor", presets, False), stop=0.0,
+              state=state)
+    first = started(env, run_dir, run, presets, measured, target, 8 + TRANSISTOR_CYCLES)
+    run.stop = run.ref_delay + (first + TRANSISTOR_CYCLES) * T_REF + window + 2e-9
+    data = simulate(env, run_dir, run)
+    result = analyse(data, env["vdd"], TRANSISTOR_CYCLES - 1, window)
+    if result["first_injected"] != first:
+        raise BenchError("the transistor run injected first at another edge than expected")
+    result["strength"], _, _ = injection_response(data, result, window)
+    result["split"] = decision_split(result)
+    result["count_errors"] = count_check(data, env["vdd"], result)
+    result["transistors"] = count_transistors(env, run_dir, run)
+    return result, first
 
 
 def main():
@@ -773,6 +891,8 @@ def main():
                         help="integral step of 2^-k fine LSB a reference cycle")
     parser.add_argument("--bring-up", help="leaves behavioural, comma-separated: one direct run, "
                         "as used to bring the loop up")
+    parser.add_argument("--model", action="store_true",
+                        help="stop after the block characterisation that the model takes")
     args = parser.parse_args()
 
     env = environment()
@@ -787,71 +907,84 @@ def main():
 
     # presets from the transistors at this corner
     band = band_search(env, run_dir, trims)
-    measured = transistor_characterisation(env, run_dir, band, trims)
+    measured = transistor_characterisation(env, run_dir, band)
     gain = THIRD / measured["lsb"]
+    window = measured["window"]
     print(f"preset_band = {band}")
     print(f"preset_fine = {measured['fine']:.3f}")
     print(f"preset_gain = {gain:.2f}")
+    print(f"trim_lsb_ps = {measured['trim_lsb'] * 1e12:.3f}")
+    print(f"window_ns = {window * 1e9:.3f}")
 
-    # settling run: behavioural ring and counter fitted here, every other block transistors
-    fitted, drive, fine_capacitance = fit_behavioural_ring(env, run_dir, band, trims, measured)
-    presets = logic_presets(band, measured["fine"], gain, trims, args.dither, args.integral_shift)
-    cycles = HOLD_CYCLES + SETTLE_CYCLES + 6
-    sequence = launch_sequence(run_dir, presets, cycles)
-    settling_run = Run("settling", loop_logic(run_dir, "settling", presets, True), stop=0.0,
-                       behavioural=("dco_stage", "cntwin"), fitted_ring=fitted, kit_drivers=False)
-    delay, first = place_reference(env, run_dir, settling_run, sequence, START_ERROR)
-    settling_run.ref_delay = delay
-    settling_run.stop = delay + cycles * T_REF + SETTLE_AFTER_REF + 2e-9
-    data = simulate(env, run_dir, settling_run)
-    settling = analyse(data, vdd, HOLD_CYCLES)
-    if settling["first_injected"] != first:
-        raise BenchError("the settling run injected first at another edge than expected")
-    final_word = float(np.mean(settling["fine"][-8:]))
+    # the ring's regulator at its operating point under the running ring
+    (run_dir / "supplies").mkdir(exist_ok=True)
+    current = supplies.ring_current(run_dir / "supplies", includes(env, run_dir, "supplies"), vdd,
+                                    band, measured["fine"])
+    state = supplies.settled_state(run_dir / "supplies", includes(env, run_dir, "supplies"), vdd,
+                                   current)
+    print(f"ring_current_ma = {current * 1e3:.4f}")
+    print(f"vreg_o_settled_v = {state['vreg_o']:.4f}")
 
-    # transistor run: every block transistors, started in lock from the settled fine word
-    presets = logic_presets(band, final_word, gain, trims, args.dither, args.integral_shift)
-    cycles = first + TRANSISTOR_CYCLES
-    sequence = launch_sequence(run_dir, presets, cycles)
-    transistor_run = Run("transistor", loop_logic(run_dir, "transistor", presets, False), stop=0.0)
-    starts = start_phases(env, run_dir, transistor_run)
-    delay, _ = extrapolate_reference(sequence, measured["path"], measured["lsb"], starts,
-                                     interpolate_frequency(measured, final_word), 0.0)
-    transistor_run.ref_delay = delay
-    transistor_run.stop = delay + cycles * T_REF + SETTLE_AFTER_REF + 2e-9
-    data = simulate(env, run_dir, transistor_run)
-    transistor = analyse(data, vdd, TRANSISTOR_CYCLES - 1)
-    strength, _, _ = injection_response(data, transistor)
-    split = decision_split(transistor)
+    # the behavioural ring of the settling run, and the injection on the transistor ring
+    with ThreadPoolExecutor(2) as pool:
+        fit_job = pool.submit(fit_behavioural_ring, env, run_dir, band, trims, measured, current)
+        characteristic = injection.characterise(
+            run_dir / "injection",
+            includes(env, run_dir, "injection") + supplies.initial_conditions(state, "xcore."),
+            vdd, band, measured["fine"], (32, 32, 32), 4, "injection")
+        fitted, drive, fine_capacitance = fit_job.result()
+    print_characteristic(characteristic)
+    trim, railed = calibrated_trim(characteristic, measured["trim_lsb"])
+    print(f"calibrated_trim = {trim}")
+    print(f"calibrated_trim_railed = {int(railed)}")
+    if args.model:
+        return
 
-    plot(settling, transistor, run_dir / "lock_transient.png",
+    # settling run and transistor run side by side, from the calibrated trims
+    presets = logic_presets(band, measured["fine"], gain, (trim, trim, trim), args.dither,
+                            args.integral_shift)
+    balance = characteristic["balance_ps"] * 1e-12
+    target = balance + START_ERROR
+    loop_state = tuple(supplies.initial_conditions(state, "xana.xcore."))
+    with ThreadPoolExecutor(2) as pool:
+        settling_job = pool.submit(settling, env, run_dir, presets, measured, fitted, target,
+                                   loop_state)
+        transistor_job = pool.submit(transistor, env, run_dir, presets, measured, target,
+                                     loop_state)
+        settled, first = settling_job.result()
+        locked, transistor_first = transistor_job.result()
+
+    plot(settled, locked, run_dir / "lock_transient.png",
          f"casinj closed loop at {env['corner']}, N = {FCW}, injection mode")
 
     print(f"ring_drive_ua = {drive * 1e6:.1f}")
     print(f"ring_edge_ratio = {measured['edge_ratio']:.3f}")
     print(f"ring_fine_af = {fine_capacitance * 1e18:.2f}")
-    print(f"settling_start_error_ps = {settling['offsets'][first] * 1e12:.1f}")
-    print(f"settling_settled_cycle = {settling['settled_cycle']}")
-    print(f"settling_cycles = {settling['cycle_error_ppm'].size}")
+    print(f"settling_start_error_ps = {(settled['offsets'][first] - balance) * 1e12:.1f}")
+    print(f"settling_settled_cycle = {settled['settled_cycle']}")
+    print(f"settling_cycles = {settled['cycle_error_ppm'].size}")
     # the row bounds the size of the error; its sign is printed beside it
-    print(f"lock_error_ppm = {abs(settling['lock_error_ppm']):.3f}")
-    print(f"lock_error_signed_ppm = {settling['lock_error_ppm']:.3f}")
-    print(f"transistor_start_error_ps = {transistor['offsets'][first] * 1e12:.1f}")
-    print(f"transistor_count_errors = {count_check(data, vdd, transistor)}")
-    print(f"transistor_injection_strength = {strength:.3f}")
-    decisions = transistor["decision"][first:]
+    print(f"lock_error_ppm = {abs(settled['lock_error_ppm']):.3f}")
+    print(f"lock_error_signed_ppm = {settled['lock_error_ppm']:.3f}")
+    print(f"transistor_start_error_ps = "
+          f"{(locked['offsets'][transistor_first] - balance) * 1e12:.1f}")
+    print(f"transistor_count_errors = {locked['count_errors']}")
+    print(f"transistor_counted_cycles = {TRANSISTOR_CYCLES}")
+    print(f"transistor_injection_strength = {locked['strength']:.3f}")
+    decisions = locked["decision"][transistor_first:]
     print(f"transistor_early_decisions = {int(np.count_nonzero(decisions > 0))}")
     print(f"transistor_late_decisions = {int(np.count_nonzero(decisions < 0))}")
-    if split is not None:
-        print(f"transistor_decision_split_ps = {split * 1e12:.1f}")
-    print(f"transistor_error_ppm = {transistor['lock_error_ppm']:.3f}")
-    print(f"transistors = {count_transistors(env, run_dir, transistor_run)}")
-    print(f"power_mw = {transistor['power_mw']:.3f}")
+    if locked["split"] is not None:
+        print(f"transistor_decision_split_ps = {locked['split'] * 1e12:.1f}")
+    print(f"transistor_drift_ppm = {locked['lock_error_ppm']:.3f}")
+    print(f"transistors = {locked['transistors']}")
+    print(f"power_mw = {locked['power_mw']:.3f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, measure.MeasureError, subprocess.CalledProcessError, OSError) as error:
+    except (BenchError, measure.MeasureError, decks.DeckError, subprocess.CalledProcessError,
+            OSError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -30,7 +30,7 @@ Sense of the codes
   quarter of the ``F[0]`` step.
 * DTC ``CODE``: delay rises with the code; code 0 is the intrinsic delay.
 * Delay-line ``CODE`` (trim) and ``DITH``: delay rises with the code. ``CODE`` acts on
-  both outputs, ``DITH`` on ``OUTD`` only.
+  ``OUT`` only, ``DITH`` on ``OUTD`` only.
 * ``WIN``, ``INJ_EN``, ``EN`` are active high; ``RSTN`` is active low.
 * Detector ``Q`` is high when the ring node was above its mid level at the rising edge of
   ``CLK``, that is when the ring edge came early.
@@ -87,12 +87,14 @@ dtc
    gives the rising edge of ``OUT`` after the intrinsic delay plus the code delay.
 
 dline
-   Trimmed switched-load line. After the split, ``OUT`` fires the injection switch and
-   ``OUTD`` clocks the detector through the dither load and a replica of the switch's firing
-   path, so that the detector samples the node at the injection boundary. ``OUT`` carries the
-   same load as ``OUTD`` at mid-dither. ``OUTD`` is a pulse of about 1 ns, so the detector
-   returns to reset, and loads the ring node as it does in reset, for the rest of the cycle
-   (``doc/notes/detector_loads_the_ring.rst``).
+   Switched-load line split after its input inverter. ``OUT`` fires the injection switch
+   through the 6-bit trim (about 1.6 ps a step at tt), so the trim moves the injection against
+   the detector and skew calibration can null the offset D between the injection's
+   zero-correction point and the detector's balance point. ``OUTD`` clocks the detector
+   through a fixed replica delay (373 ps after ``OUT`` at trim 32, dither 4, at tt), the
+   3-bit dither load and a replica of the switch's firing path. ``OUTD`` is a pulse of about
+   1 ns, so the detector returns to reset, and loads the ring node as it does in reset, for
+   the rest of the cycle (``doc/notes/detector_loads_the_ring.rst``).
 
 bbpd
    StrongARM comparator that samples the ring node itself against its mid level on the
@@ -136,8 +138,10 @@ Levels above
    brings the line's output out for the counter.
 
 ``spice/casinj_analog.spice``
-   Bias, both LDOs, the ring, the DTC, three injection paths, cntwin and clkdrv, with the
-   estimated wire loads of every net longer than one cell.
+   ``casinj_core`` (bias, both LDOs, the ring, the DTC, three injection paths and clkdrv) and
+   cntwin, with the estimated wire loads of every net longer than one cell. The core brings
+   the windows out, so the injection characterisation can drive them while cntwin stays
+   attached as the ring's load.
 
 Timing of one reference cycle
 -----------------------------

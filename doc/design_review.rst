@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before any circuit existed, by reviewers who had no part in it and worked
 concrete cases by hand: headroom, range, stability and start-up at the worst corner, the logic's
 sequences, and the CPU time of the longest run. A second reading of the plan later added R12 to
-R15. Each fault below is one that held for the plan; its fix is in the design. The last column
-names the test or run that covers it and says whether that exists yet.
+R15. A review of the first closed loop at tt added R16 to R21, and a review of R16's fix added
+R22 to R26. Each fault below is one that held; its fix is in the design or in the plan. The last
+column names the test or run that covers it and says whether that exists yet.
 
 .. list-table::
    :header-rows: 1
@@ -136,3 +137,93 @@ names the test or run that covers it and says whether that exists yet.
      - The companion word's fraction must also lie at least 0.05 from 1/2, and a calibration
        timeout raises cal_fail.
      - Model and logic cold start at N = 15.5 (later, with the sequencer).
+   * - R16
+     - The detector's clock and the injection switch's boundary came from different circuits
+       after a trimmed split, so a trim moved both and no loop saw their offset D. On the loop's
+       ring at tt the injected edge sat 330 to 370 ps after the detector clock, the detector
+       read late in every cycle and lock_tt read 121.7 ppm.
+     - high
+     - The trim acts on the injection branch alone; the detector branch carries the dither and
+       a fixed replica. The loop bench characterises the injection on the loop's own ring
+       (correction and decision against the ring edge's offset: beta, hold range, D) and
+       starts from the trim that nulls D, which is where the skew calibration settles.
+       casinj_skew_cal measures the injection's own effect on the detector decisions.
+     - The injection characteristic printed by the loop bench at every corner (exists); the
+       calibration's logic cases (exist, with listed misses); the skew bench (later).
+   * - R17
+     - The transistor run started from the operating point with one ring stage held, so the
+       ring's regulator drifted 1.8 mV over 280 ns and the ring 0.3 to 0.5 %, beyond what the
+       injection holds; the fitted strength read -0.011.
+     - high
+     - The ring's mean current is measured on its own regulator, the regulator's operating
+       point under that current is solved, and every run of the loop bench starts from it with
+       the ring running; the reference is placed from the settled ring.
+     - The transistor run prints its drift over ten cycles, the fitted strength and the count
+       check (exists).
+   * - R18
+     - At ss_cold the reference reaches the detectors 2.5 ns after REF and, at 256 DTC codes,
+       after the loop bench's window closes, so the lock row stopped in characterisation.
+     - high
+     - The bench's windows follow the measured reference path (the slowest detector clock plus a
+       third of a period plus 1.5 ns).
+     - The lock row at ss_cold (exists).
+   * - R19
+     - At ff_hot the transistor run's count check missed in 6 of 10 cycles.
+     - high
+     - The count capture is checked with the insertion delay swept over a DCO period at every
+       corner.
+     - ``benches/cntwin.py`` at tt, ss_cold and ff_hot, and the lock row at ff_hot (exist).
+   * - R20
+     - One CI run took 74.5 minutes on one machine and 121 on another of the same kind, with half
+       the benches still missing.
+     - high
+     - The transistor run starts settled and in lock (ten cycles), so it runs beside the settling
+       run after one characterisation; each bench's wall time is recorded.
+     - CI's wall time and the table of bench wall times in the README (exist).
+   * - R21
+     - 1.8 mV on VREG_O moves the ring by 0.3 to 0.5 %, more than the injection holds in a cycle.
+     - medium
+     - The dco bench prints the ring's supply gain; the model carries each regulator's noise and
+       rejection through it; the ripple bench shows what remains.
+     - The dco bench's supply gain, the model and the ripple bench (later).
+   * - R22
+     - Alternating a stage's visits on and off locks to the modulator's pattern: at 15.25 stage 0
+       always injects at 328 ps and skips at 0 ps, so a DTC gain error moves the null by 1.7
+       times its delay error.
+     - high
+     - Each stage's own xorshift bit decides injection, and skew calibration starts after the DTC
+       gain has settled.
+     - The calibration's logic cases at 15.25 (exist); the logic bench with a planted DTC gain
+       error (later).
+   * - R23
+     - A kick is still whole at the next two decisions, which belong to other stages; at 15.25
+       skews of +20 and -10 ps leave stage 2 about 10 ps off.
+     - high
+     - Independent bits per stage turn the cross terms into noise, which R25's pair count covers.
+     - The logic case with skews of opposite sign on two stages at 15.25 (exists).
+   * - R24
+     - The visit's own decision sees only the pulse before its sample, so from D = +30 ps on the
+       difference has zero mean, and a blind search misses a dead pulse generator 97 % of the
+       time.
+     - high
+     - Tally the two decisions after the visit; end by finding differences of opposite sign 2
+       LSB either side of the result, else cal_fail.
+     - The logic cases with a dead pulse generator and with D beyond the trim's range (exist,
+       with listed misses).
+   * - R25
+     - 32 to 64 pairs a bit leave 3 ps of estimate noise against a 1.5 ps share, and 64 pairs a
+       bit take 61 us at 15.25.
+     - high
+     - Sum the two decisions after a visit, give the last two steps 85 pairs or more behind one
+       redundant step, and budget the search at the companion word's visit rate.
+     - The logic case that counts pairs per step (exists); model cold start and skew residual
+       (later).
+   * - R26
+     - Six bits of 1 ps span 63 ps, while D was 330 to 370 ps, mostly the ring node's own
+       response, and a replica on VREG_R moves about 80 ps over temperature at ss.
+     - high
+     - A fixed replica on the detector branch brings D near the middle of the trim at tt; the trim
+       step is about 1.6 ps; no mid-code mean of the three trims; a coarse trim where the skew
+       bench needs one.
+     - D at every corner in the loop bench (exists); the skew bench at three corners and both
+       temperatures (later).

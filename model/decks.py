@@ -1,0 +1,36 @@
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+from rawfile import read_raw  # noqa: E402
+
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+
+# klu solves these decks about twice as fast as the default solver, with the same edges to
+# 1e-7 ps; without rshunt the operating point at ss_cold finds the resistor dividers singular
+# under gmin stepping and falls back to a transient op of several minutes (1 Tohm a node)
+OPTIONS = ".options method=trap klu rshunt=1e12"
+
+
+class DeckError(RuntimeError):
+    pass
+
+
+def run(path, lines):
+    """Write a deck, run it in its own folder with one thread, and read the raw file it wrote."""
+    path.write_text("\n".join(lines) + "\n")
+    (path.parent / ".spiceinit").write_text(SPICEINIT)
+    log = path.with_suffix(".log")
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, stdout=handle,
+                                stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        raise DeckError(f"ngspice exited with {result.returncode}; see {log}")
+    for line in log.read_text(errors="replace").splitlines():
+        lowered = line.lower()
+        if lowered.startswith("error") or "timestep too small" in lowered or \
+                "simulation interrupted" in lowered:
+            raise DeckError(f"ngspice: {line.strip()} (see {log})")
+    return read_raw(path.with_suffix(".raw"))

@@ -1,0 +1,367 @@
+import os
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import measure  # noqa: E402
+from model import decks  # noqa: E402
+
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+STDCELLS = PDK_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+T_REF = 20e-9
+EVENT_SPACING = 5e-9
+FIRST_EVENT = 3.5e-9
+REF_HIGH = 2e-9
+WINDOW_LEAD = 0.3e-9
+AFTER_LAST = 5e-9
+DECISION_READ = 1e-9
+STAGE_ORDER = (0, 2, 1)
+DTC_CODE = 128
+DITHER = 4
+COARSE_SPAN = 280e-12
+COARSE_RUNS = 4
+FINE_RUNS = 2
+
+
+class InjectionError(decks.DeckError):
+    pass
+
+
+# reference and code pins of casinj_core, in its port order
+def core_pins():
+    pins = [f"c_{index}" for index in range(4, -1, -1)]
+    pins += [f"f_{index}" for index in range(7, -1, -1)]
+    pins += [f"d_{index}" for index in range(3, -1, -1)]
+    pins += [f"dtc_{index}" for index in range(8, -1, -1)]
+    for stage in range(3):
+        pins += [f"trim{stage}_{index}" for index in range(5, -1, -1)]
+    for stage in range(3):
+        pins += [f"dith{stage}_{index}" for index in range(2, -1, -1)]
+    return pins
+
+
+def code_levels(band, fine, trims, vdd):
+    """Static level of every code pin: band, fine word, DTC mid-code, trims, mid-dither."""
+    values = {"c": (band, 5), "f": (int(round(fine)), 8), "d": (0, 4), "dtc": (DTC_CODE, 9)}
+    for stage in range(3):
+        values[f"trim{stage}"] = (trims[stage], 6)
+        values[f"dith{stage}"] = (DITHER, 3)
+    levels = {}
+    for name, (value, width) in values.items():
+        if not 0 <= value < 2 ** width:
+            raise InjectionError(f"code {name} = {value} does not fit {width} bits")
+        for index in range(width):
+            levels[f"{name}_{index}"] = vdd if (value >> index) & 1 else 0.0
+    return levels
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{at:.5e} {level:.4g}" for at, level in points) + ")"
+
+
+def pulses(starts, width, vdd, edge=50e-12):
+    points = [(0.0, 0.0)]
+    for start in starts:
+        points += [(start, 0.0), (start + edge, vdd), (start + width, vdd),
+                   (start + width + edge, 0.0)]
+    return pwl(points)
+
+
+def write_deck(path, includes, vdd, codes, events, stop, inject):
+    """The core with every block attached, REF edges at the event times, windows from the bench.
+
+    The counter is attached as the load it is in the loop but opens no window (STG = 3); each
+    event's window comes from a kit buffer, so the reference edge can be put anywhere against
+    the ring.
+    """
+    deck = ["* casinj injection characterisation"] + includes
+    deck += [f".include {ROOT / 'spice/ring.spice'}",
+             f".include {ROOT / 'spice/injpath.spice'}",
+             f".include {ROOT / 'spice/casinj_analog.spice'}",
+             f".include {STDCELLS}",
+             "",
+             f"vdda vdda 0 {vdd}",
+             f"vlog vlog 0 {vdd}",
+             "ven en_src 0 0",
+             "xen en_src 0 0 vlog vlog en sky130_fd_sc_hd__inv_2",
+             "",
+             "* crystal clock, 200 ps edges, 50 ohm, into the clock input buffer",
+             f"vxtal xtal_src 0 {pulses([at for _, at in events], REF_HIGH, vdd, 200e-12)}",
+             "rxtal xtal_src xtal 50",
+             "xrefbuf xtal 0 0 vlog vlog ref sky130_fd_sc_hd__buf_2",
+             "",
+             "* static codes through kit buffers"]
+    for net, level in codes.items():
+        deck += [f"v_{net} s_{net} 0 {level}",
+                 f"x_{net} s_{net} 0 0 vlog vlog {net} sky130_fd_sc_hd__buf_2",
+                 f"cw_{net} {net} 0 10f"]
+    deck += ["", "* one window an event, through kit buffers"]
+    for stage in range(3):
+        starts = [at - WINDOW_LEAD for chosen, at in events if chosen == stage and inject]
+        deck += [f"vwin{stage} swin{stage} 0 {pulses(starts, EVENT_SPACING - 2 * WINDOW_LEAD, vdd)}",
+                 f"xwin{stage} swin{stage} 0 0 vlog vlog win{stage} sky130_fd_sc_hd__buf_2"]
+    deck += ["vinj sinj 0 0" if not inject else f"vinj sinj 0 {vdd}",
+             "xinj sinj 0 0 vlog vlog inj_en sky130_fd_sc_hd__buf_2",
+             "",
+             "xcore vdda 0 en ref clkout " + " ".join(core_pins()) +
+             " inj_en win2 win1 win0 q2 q1 q0 tapc2 tapc1 tapc0 trig0 casinj_core",
+             "",
+             "* the counter as the loop's load, its windows closed",
+             "vstg sstg 0 " + str(vdd),
+             "xstg sstg 0 0 vlog vlog stg sky130_fd_sc_hd__buf_2",
+             "vpcw spcw 0 0",
+             "xpcw spcw 0 0 vlog vlog pcw sky130_fd_sc_hd__buf_2",
+             "xcntwin vdda 0 tapc2 tapc1 tapc0 ref trig0 pcw pcw pcw pcw pcw pcw stg stg vdda "
+             "cwin2 cwin1 cwin0 " + " ".join(f"cnt{index}" for index in range(6)) + " " +
+             " ".join(f"snap{index}" for index in range(6)) + " cntwin"]
+    for net in ["cwin0", "cwin1", "cwin2"] + [f"cnt{index}" for index in range(6)] + \
+            [f"snap{index}" for index in range(6)]:
+        deck.append(f"cw_{net} {net} 0 10f")
+    deck += ["",
+             "* serializer clock load: eight flip-flop clock pins and 150 fF of wire",
+             "cw_clkout clkout 0 150f"]
+    deck += [f"xload{index} clkout 0 0 0 vlog vlog load_q{index} sky130_fd_sc_hd__dfxtp_1"
+             for index in range(8)]
+    saved = ["v(ref)", "v(q0)", "v(q1)", "v(q2)", "v(xcore.vreg_o)", "v(xcore.vreg_r)"]
+    saved += [f"v(xcore.n{stage})" for stage in range(3)]
+    saved += [f"v(xcore.xinj{stage}.clk)" for stage in range(3)]
+    saved += [trigger(stage) for stage in range(3)]
+    deck += ["",
+             ".ic v(xcore.n0)=0 v(xcore.n1)=1.5 v(xcore.n2)=0",
+             decks.OPTIONS,
+             f".tran 1p {stop:.5e} 0 20p",
+             ".control",
+             "set filetype=binary",
+             "run",
+             f"write {path.with_suffix('.raw')} " + " ".join(saved),
+             ".endc",
+             ".end"]
+    return deck
+
+
+def trigger(stage):
+    """Line output of a stage; line 0's leaves the core for the counter, so it has the top name."""
+    return "v(trig0)" if stage == 0 else f"v(xcore.trig{stage})"
+
+
+# measurements on one run
+
+def rising(data, name, supply):
+    level = 0.5 * np.mean(data[f"v(xcore.{supply})"])
+    return measure.crossings(data["time"], data[name], level, "rise")
+
+
+def event_record(data, stage, ref_edge):
+    """Natural edge offset against the detector clock, the correction and the decision."""
+    clocks = rising(data, f"v(xcore.xinj{stage}.clk)", "vreg_r")
+    clocks = clocks[clocks > ref_edge]
+    triggers = rising(data, trigger(stage), "vreg_r")
+    triggers = triggers[triggers > ref_edge]
+    if clocks.size == 0 or triggers.size == 0:
+        raise InjectionError(f"no detector clock or trigger of stage {stage} after {ref_edge:.4e} s")
+    clock, fired = clocks[0], triggers[0]
+    nodes = rising(data, f"v(xcore.n{stage})", "vreg_o")
+    before = nodes[nodes < fired - 50e-12]
+    if before.size < 3:
+        raise InjectionError("too few ring edges before an event")
+    period = float(np.mean(np.diff(before[-3:])))
+    own = before[-1] + period
+    # the edge the injection moved is the first after the last clean one
+    after = nodes[nodes > before[-1] + 0.5 * period]
+    if after.size == 0:
+        raise InjectionError("no ring edge after an event")
+    actual = after[0]
+    read = clock + DECISION_READ
+    level = 0.5 * np.mean(data["v(xcore.vreg_r)"])
+    early = bool(np.interp(read, data["time"], data[f"v(q{stage})"]) > level)
+    return {"stage": stage, "offset": own - clock, "correction": actual - own, "early": early,
+            "period": period, "clock_delay": clock - ref_edge,
+            "trigger_delay": fired - ref_edge}
+
+
+def free_edges(data, stage):
+    return rising(data, f"v(xcore.n{stage})", "vreg_o")
+
+
+# the characteristic from the records
+
+def zero_correction(offsets, corrections):
+    """Injection strength and the offset at which the injection corrects nothing.
+
+    A straight line through the points within 120 ps of the first sign change of the
+    correction; the strength is minus its slope.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    corrections = np.asarray(corrections, dtype=float)
+    order = np.argsort(offsets)
+    offsets, corrections = offsets[order], corrections[order]
+    change = np.nonzero((corrections[:-1] > 0) & (corrections[1:] <= 0))[0]
+    if change.size == 0:
+        raise InjectionError("the correction never changes sign from later to earlier")
+    index = change[0]
+    share = corrections[index] / (corrections[index] - corrections[index + 1])
+    guess = offsets[index] + share * (offsets[index + 1] - offsets[index])
+    near = np.abs(offsets - guess) < 120e-12
+    if np.count_nonzero(near) < 3:
+        raise InjectionError("fewer than three points near the zero-correction point")
+    slope, intercept = np.polyfit(offsets[near], corrections[near], 1)
+    if slope >= 0:
+        raise InjectionError("the injection does not pull the edge toward its zero point")
+    return float(-slope), float(-intercept / slope)
+
+
+def decision_threshold(offsets, early):
+    """Offset at which the detector turns from early to late, fewest misread points.
+
+    An edge before its detector's balance point reads early; the threshold is the midpoint
+    between neighbouring points that misclassifies fewest.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    early = np.asarray(early, dtype=bool)
+    if early.all() or not early.any():
+        raise InjectionError("the detector reads one way over the whole sweep")
+    order = np.argsort(offsets)
+    offsets, early = offsets[order], early[order]
+    candidates = (offsets[:-1] + offsets[1:]) / 2
+    misread = [np.count_nonzero(~early[offsets < cut]) + np.count_nonzero(early[offsets > cut])
+               for cut in candidates]
+    best = int(np.argmin(misread))
+    return float(candidates[best]), int(misread[best])
+
+
+def hold_range_ppm(corrections, t_ref=T_REF):
+    """Largest frequency error held, from the smaller of the largest corrections of each sign."""
+    corrections = np.asarray(corrections, dtype=float)
+    later = corrections.max()
+    earlier = -corrections.min()
+    if later <= 0 or earlier <= 0:
+        raise InjectionError("the injection corrects in one direction only")
+    return float(min(later, earlier) / t_ref * 1e6)
+
+
+# the sweep
+
+class Sweep:
+    def __init__(self, run_dir, includes, vdd, band, fine, trims, workers=4, title="inj"):
+        self.run_dir = Path(run_dir)
+        self.run_dir.mkdir(parents=True, exist_ok=True)
+        self.includes = includes
+        self.vdd = vdd
+        self.codes = code_levels(band, fine, trims, vdd)
+        self.workers = workers
+        self.title = title
+        self.records = []
+        self.count = 0
+        self.seconds = 0.0
+
+    def run(self, events, inject=True):
+        name = f"{self.title}_{self.count:02d}"
+        self.count += 1
+        folder = self.run_dir / name
+        folder.mkdir(exist_ok=True)
+        path = folder / f"{name}.sp"
+        stop = max(at for _, at in events) + AFTER_LAST
+        return decks.run(path, write_deck(path, self.includes, self.vdd, self.codes, events, stop,
+                                          inject))
+
+    def probe(self):
+        """A run without injection: the ring's free edges and each path's delays."""
+        events = [(stage, FIRST_EVENT + index * EVENT_SPACING)
+                  for index, stage in enumerate(STAGE_ORDER)]
+        started = time.time()
+        data = self.run(events, inject=False)
+        self.seconds += time.time() - started
+        self.free = {stage: free_edges(data, stage) for stage in range(3)}
+        records = [event_record(data, stage, at) for stage, at in events]
+        self.delays = {record["stage"]: record["clock_delay"] for record in records}
+        self.trigger_delays = {record["stage"]: record["trigger_delay"] for record in records}
+        self.period = float(np.mean([record["period"] for record in records]))
+
+    def place(self, targets, predicted):
+        """Reference times that put each event's natural edge at its target offset.
+
+        Each injection moves the ring for good, so later events in a run are placed after the
+        corrections that the earlier ones are predicted to make.
+        """
+        events = []
+        shift = 0.0
+        for index, (stage, target) in enumerate(zip(STAGE_ORDER, targets)):
+            nominal = FIRST_EVENT + index * EVENT_SPACING
+            edges = self.free[stage] + shift
+            clock = nominal + self.delays[stage]
+            edge = edges[np.argmin(np.abs(edges - clock - target))]
+            at = edge - target - self.delays[stage]
+            events.append((stage, at))
+            shift += predicted(target)
+        return events
+
+    def sweep(self, offsets, predicted=lambda offset: 0.0):
+        """Three target offsets a run, one a stage, runs side by side.
+
+        Run k takes the offsets k, k + runs and k + 2 runs of the list, so each run spans the
+        whole sweep and the runs interleave.
+        """
+        runs = len(offsets) // 3
+        if len(offsets) != 3 * runs:
+            raise InjectionError("a sweep needs three offsets a run")
+        jobs = [self.place(offsets[index::runs], predicted) for index in range(runs)]
+        started = time.time()
+        with ThreadPoolExecutor(self.workers) as pool:
+            results = list(pool.map(self.run, jobs))
+        self.seconds += time.time() - started
+        for events, data in zip(jobs, results):
+            for stage, at in events:
+                self.records.append(event_record(data, stage, at))
+
+    def table(self):
+        offsets = np.array([record["offset"] for record in self.records])
+        corrections = np.array([record["correction"] for record in self.records])
+        early = np.array([record["early"] for record in self.records])
+        return offsets, corrections, early
+
+
+def characterise(run_dir, includes, vdd, band, fine, trims, workers=4, title="inj"):
+    """Injection characteristic on the loop's ring: strength, zero point, detector balance, D.
+
+    A coarse sweep over the ring edge's offset from its detector clock finds both points; a
+    fine sweep around each then fixes them to a few ps.
+    """
+    sweep = Sweep(run_dir, includes, vdd, band, fine, trims, workers, title)
+    sweep.probe()
+    sweep.sweep(np.linspace(-COARSE_SPAN, COARSE_SPAN, 3 * COARSE_RUNS))
+    offsets, corrections, early = sweep.table()
+    beta, zero = zero_correction(offsets, corrections)
+    balance, _ = decision_threshold(offsets, early)
+
+    def predicted(offset):
+        return -beta * (offset - zero)
+
+    step = 2 * COARSE_SPAN / (3 * COARSE_RUNS - 1)
+    sweep.sweep(np.concatenate([np.linspace(centre - step, centre + step, 3 * FINE_RUNS)
+                                for centre in (zero, balance)]), predicted)
+    offsets, corrections, early = sweep.table()
+    beta, zero = zero_correction(offsets, corrections)
+    balance, misread = decision_threshold(offsets, early)
+    return {
+        "beta": beta,
+        "zero_ps": zero * 1e12,
+        "balance_ps": balance * 1e12,
+        "d_ps": (zero - balance) * 1e12,
+        "misread": misread,
+        "hold_range_ppm": hold_range_ppm(corrections),
+        "correction_max_ps": float(corrections.max() * 1e12),
+        "correction_min_ps": float(corrections.min() * 1e12),
+        "period_ps": sweep.period * 1e12,
+        "clock_delay_ps": [sweep.delays[stage] * 1e12 for stage in range(3)],
+        "trigger_delay_ps": [sweep.trigger_delays[stage] * 1e12 for stage in range(3)],
+        "points": sorted((record["offset"] * 1e12, record["correction"] * 1e12, record["early"],
+                          record["stage"]) for record in sweep.records),
+        "runs": sweep.count,
+        "minutes": sweep.seconds / 60,
+    }

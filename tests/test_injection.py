@@ -1,0 +1,86 @@
+import numpy as np
+import pytest
+
+from model import injection
+
+
+def line(offsets, beta, zero):
+    return -beta * (np.asarray(offsets) - zero)
+
+
+def test_zero_correction_known_line():
+    offsets = np.linspace(-200e-12, 200e-12, 9)
+    beta, zero = injection.zero_correction(offsets, line(offsets, 0.37, 40e-12))
+    assert beta == pytest.approx(0.37, rel=1e-6)
+    assert zero == pytest.approx(40e-12, abs=1e-15)
+
+
+def test_zero_correction_order_does_not_matter():
+    offsets = np.linspace(-200e-12, 200e-12, 9)
+    corrections = line(offsets, 0.2, -30e-12)
+    order = np.array([4, 0, 8, 2, 6, 1, 7, 3, 5])
+    beta, zero = injection.zero_correction(offsets[order], corrections[order])
+    assert beta == pytest.approx(0.2, rel=1e-6)
+    assert zero == pytest.approx(-30e-12, abs=1e-15)
+
+
+def test_zero_correction_uses_points_near_zero_only():
+    # saturated corrections far from the zero point must not bend the fitted line
+    offsets = np.linspace(-300e-12, 300e-12, 13)
+    corrections = np.clip(line(offsets, 0.4, 0.0), -50e-12, 50e-12)
+    beta, zero = injection.zero_correction(offsets, corrections)
+    assert beta == pytest.approx(0.4, rel=1e-6)
+    assert zero == pytest.approx(0.0, abs=1e-15)
+
+
+def test_zero_correction_wrong_sign_fails():
+    offsets = np.linspace(-200e-12, 200e-12, 9)
+    with pytest.raises(injection.InjectionError):
+        injection.zero_correction(offsets, -line(offsets, 0.3, 0.0))
+
+
+def test_zero_correction_one_sign_fails():
+    offsets = np.linspace(-200e-12, 200e-12, 9)
+    with pytest.raises(injection.InjectionError):
+        injection.zero_correction(offsets, np.full(9, 10e-12))
+
+
+def test_decision_threshold_known():
+    offsets = np.arange(-100, 101, 20) * 1e-12
+    threshold, misread = injection.decision_threshold(offsets, offsets < 35e-12)
+    assert threshold == pytest.approx(30e-12)
+    assert misread == 0
+
+
+def test_decision_threshold_sign():
+    # an edge before the balance point reads early; the reverse pattern is a swapped detector
+    offsets = np.arange(-100, 101, 20) * 1e-12
+    early, _ = injection.decision_threshold(offsets, offsets < -45e-12)
+    assert early == pytest.approx(-50e-12)
+    _, misread = injection.decision_threshold(offsets, offsets > -45e-12)
+    assert misread > 0
+
+
+def test_decision_threshold_one_way_fails():
+    offsets = np.arange(-100, 101, 20) * 1e-12
+    with pytest.raises(injection.InjectionError):
+        injection.decision_threshold(offsets, np.ones(offsets.size, dtype=bool))
+
+
+def test_hold_range_takes_the_smaller_side():
+    assert injection.hold_range_ppm([60e-12, -20e-12, 0.0]) == pytest.approx(1000.0)
+    assert injection.hold_range_ppm([20e-12, -60e-12, 0.0]) == pytest.approx(1000.0)
+
+
+def test_hold_range_one_direction_fails():
+    with pytest.raises(injection.InjectionError):
+        injection.hold_range_ppm([10e-12, 20e-12])
+
+
+def test_code_levels_bits():
+    levels = injection.code_levels(5, 93.6, (0, 63, 32), 1.8)
+    assert [levels[f"c_{index}"] for index in range(5)] == [1.8, 0.0, 1.8, 0.0, 0.0]
+    assert sum(levels[f"f_{index}"] / 1.8 * 2 ** index for index in range(8)) == 94
+    assert sum(levels[f"trim1_{index}"] / 1.8 * 2 ** index for index in range(6)) == 63
+    with pytest.raises(injection.InjectionError):
+        injection.code_levels(32, 10, (0, 0, 0), 1.8)
