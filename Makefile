@@ -10,7 +10,7 @@ RTL := $(sort $(wildcard rtl/*.sv))
 XSCHEM := HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile xschem/xschemrc \
 	--tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all setup netlists rtl test dco loop clean
+.PHONY: all setup netlists rtl test dco cntwin loop clean
 .DELETE_ON_ERROR:
 
 all: netlists rtl
@@ -49,6 +49,9 @@ test: setup netlists rtl
 
 dco: setup netlists
 	signoff sim signoff/casinj.toml dco --corner tt
+
+cntwin: setup netlists
+	$(PYTHON) benches/cntwin.py --all
 
 loop: setup netlists rtl
 	signoff sim signoff/casinj.toml loop --corner tt

@@ -95,7 +95,7 @@ def deck(paths, vdd, supply, control):
     for stage, level in enumerate(NODE_START):
         lines.append('.ic ' + ' '.join('v(xring.xstage%d.cp%d)=%g' % (stage, k, level - PLATE_BELOW_NODE)
                                        for k in range(COARSE_BITS)))
-    lines += ['.options method=trap',
+    lines += ['.options method=trap klu',
               '.save v(n0) v(vreg) v(vreg_ring) i(vring)',
               '',
               '.control',

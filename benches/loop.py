@@ -939,6 +939,12 @@ def main():
     print(f"calibrated_trim_railed = {int(railed)}")
     if args.model:
         return
+    # skew calibration ends in cal_fail on a railed trim and keeps fallback mode, so there is
+    # no injection-mode lock to measure at this corner
+    if railed:
+        raise BenchError(f"D = {characteristic['d_ps']:.1f} ps at trim 32 lies beyond the trim's "
+                         f"reach ({measured['trim_lsb'] * 1e12:.2f} ps a code); calibration would "
+                         "fail and injection mode is not available")
 
     # settling run and transistor run side by side, from the calibrated trims
     presets = logic_presets(band, measured["fine"], gain, (trim, trim, trim), args.dither,

@@ -1,0 +1,241 @@
+import numpy as np
+import pytest
+
+from cntwin import (FIRST_REF, INSERTION, RING_START, T_DCO, T_REF, BenchError, accepted_edges,
+                    capture_margin, count_at, deck, held_count, ideal_fall, kit_setup, last_before,
+                    next_after, ring_rises, schedule, signoff_setup, summary, word)
+from measure import MeasureError
+
+NS = 1e-9
+PS = 1e-12
+
+
+def test_ring_rises_of_each_stage():
+    assert ring_rises(0, 0.0, 3 * NS) == pytest.approx([0.2 * NS, 0.2 * NS + T_DCO, 0.2 * NS + 2 * T_DCO])
+    assert ring_rises(2, 0.0, 3 * NS) == pytest.approx([0.2 * NS + T_DCO / 3, 0.2 * NS + 4 * T_DCO / 3])
+    assert ring_rises(1, 0.0, 3 * NS) == pytest.approx([0.2 * NS + 2 * T_DCO / 3, 0.2 * NS + 5 * T_DCO / 3])
+    # start is in, stop is out
+    assert ring_rises(0, RING_START, RING_START + T_DCO) == pytest.approx([RING_START])
+
+
+def test_ring_rises_of_no_stage_fail():
+    with pytest.raises(BenchError):
+        ring_rises(3, 0.0, 3 * NS)
+    with pytest.raises(BenchError):
+        ring_rises(0, np.nan, 3 * NS)
+
+
+def test_count_starts_at_the_first_rise_after_reset_and_wraps():
+    first = RING_START + 2 * T_DCO
+    assert count_at(first - 10 * PS) == 0
+    assert count_at(first + 10 * PS) == 1
+    assert count_at(first + 3 * T_DCO + 10 * PS) == 4
+    assert count_at(first + 63 * T_DCO + 10 * PS) == 0
+    assert count_at(first + 64 * T_DCO + 10 * PS) == 1
+
+
+def test_held_count_is_the_value_at_the_last_falling_edge():
+    first = RING_START + 2 * T_DCO
+    assert held_count(first + T_DCO / 2 + 10 * PS) == 1
+    assert held_count(first + T_DCO / 2 - 10 * PS) == 0
+    # after the next rise the counter reads 2, the capture still 1
+    assert count_at(first + T_DCO + 10 * PS) == 2
+    assert held_count(first + T_DCO + 10 * PS) == 1
+
+
+def test_held_count_before_any_falling_edge_fails():
+    with pytest.raises(BenchError):
+        held_count(RING_START + T_DCO / 2 - 10 * PS)
+
+
+def test_ideal_fall_precedes_the_pin_edge_at_the_stage_phase():
+    assert ideal_fall(0, RING_START + 10.5 * T_DCO + 300 * PS) == pytest.approx(RING_START + 10.5 * T_DCO)
+    assert ideal_fall(0, RING_START + 10.5 * T_DCO - 10 * PS) == pytest.approx(RING_START + 9.5 * T_DCO)
+    assert ideal_fall(2, RING_START + 10.9 * T_DCO) == pytest.approx(RING_START + (10 + 5 / 6) * T_DCO)
+    assert ideal_fall(1, RING_START + 10.9 * T_DCO) == pytest.approx(RING_START + (10 + 1 / 6) * T_DCO)
+
+
+def test_ideal_fall_of_no_stage_fails():
+    with pytest.raises(BenchError):
+        ideal_fall(3, 5 * NS)
+    with pytest.raises(BenchError):
+        ideal_fall(0, np.nan)
+
+
+def test_schedule_sweeps_each_stage_over_the_span():
+    cycles = schedule(4)
+    assert len(cycles) == 13
+    assert cycles[0]["stage"] == 3 and cycles[0]["ref"] == FIRST_REF
+    assert [cycle["stage"] for cycle in cycles[1:]] == [0, 2, 1] * 4
+    for stage in (0, 1, 2):
+        offsets = [cycle["offset"] for cycle in cycles[1:] if cycle["stage"] == stage]
+        assert offsets == pytest.approx(np.array([-3, -1, 1, 3]) * T_DCO / 8)
+    phase = {0: 0.0, 2: 1 / 3, 1: 2 / 3}
+    for index, cycle in enumerate(cycles[1:], start=1):
+        assert cycle["ref"] == pytest.approx(FIRST_REF + index * T_REF)
+        assert cycle["refd"] - cycle["target"] == pytest.approx(cycle["offset"])
+        turns = (cycle["target"] - RING_START) / T_DCO - phase[cycle["stage"]]
+        assert turns == pytest.approx(round(turns), abs=1e-6)
+        assert 0 <= cycle["target"] - cycle["ref"] - INSERTION < T_DCO
+        # stage 0 has risen k - 1 times since the reset at its k-th edge
+        rises = int(np.floor((cycle["target"] - RING_START) / T_DCO + 1e-6)) - 1
+        assert cycle["pcw"] == (rises - 1) % 64
+
+
+def test_schedule_of_nothing_fails():
+    with pytest.raises(BenchError):
+        schedule(0)
+    with pytest.raises(BenchError):
+        schedule(4, 100 * PS, -100 * PS)
+    with pytest.raises(BenchError):
+        schedule(4, stages=(0, 3))
+
+
+def test_next_after_and_last_before_are_strict():
+    edges = np.array([1.0, 2.0, 3.0]) * NS
+    assert next_after(edges, 2 * NS) == 3 * NS
+    assert last_before(edges, 2 * NS) == 1 * NS
+    with pytest.raises(MeasureError):
+        next_after(edges, 3 * NS)
+    with pytest.raises(MeasureError):
+        last_before(edges, 1 * NS)
+    with pytest.raises(MeasureError):
+        next_after(np.array([1.0, 3.0, 2.0]) * NS, 0.0)
+
+
+def test_accepted_edges_near_setup_and_ambiguity():
+    # setup 200 ps, ambiguity 60 ps
+    falls = np.array([1.0, 2.0, 3.0, 4.0]) * NS
+    assert accepted_edges(falls, 2.5 * NS) == pytest.approx([3 * NS])
+    assert accepted_edges(falls, 3 * NS - 150 * PS) == pytest.approx([3 * NS, 4 * NS])
+    assert accepted_edges(falls, 3 * NS - 250 * PS) == pytest.approx([3 * NS])
+    assert accepted_edges(falls, 2 * NS + 45 * PS) == pytest.approx([3 * NS, 2 * NS])
+    assert accepted_edges(falls, 2 * NS + 80 * PS) == pytest.approx([3 * NS])
+
+
+def test_accepted_edges_of_missing_or_garbled_falls_fail():
+    with pytest.raises(MeasureError):
+        accepted_edges(np.array([1.0, 2.0]) * NS, 2.5 * NS)
+    with pytest.raises(MeasureError):
+        accepted_edges(np.array([1.0, 3.0, 2.0, 4.0]) * NS, 1.5 * NS)
+    with pytest.raises(MeasureError):
+        accepted_edges(np.array([1.0, np.nan, 3.0]) * NS, 1.5 * NS)
+
+
+def test_capture_margin_is_the_nearest_change_on_either_side():
+    changes = np.array([1.0, 1.3, 2.0]) * NS
+    assert capture_margin(1.2 * NS, changes) == pytest.approx(100 * PS)
+    assert capture_margin(1.12 * NS, changes) == pytest.approx(120 * PS)
+    assert capture_margin(2.5 * NS, changes) == pytest.approx(500 * PS)
+
+
+def test_capture_margin_without_changes_fails():
+    with pytest.raises(MeasureError):
+        capture_margin(1.0 * NS, np.array([]))
+    with pytest.raises(MeasureError):
+        capture_margin(1.0 * NS, np.array([0.5, np.nan]) * NS)
+
+
+def words(values, vdd=1.8, prefix="cnt"):
+    """Bits of each value in turn, 5 ns each, at a third and two thirds of vdd."""
+    time = np.linspace(0.0, 5 * NS * len(values), 100 * len(values) + 1)
+    slot = np.minimum((time // (5 * NS)).astype(int), len(values) - 1)
+    data = {"time": time}
+    for bit in range(6):
+        data[f"v({prefix}{bit})"] = np.where((np.array(values)[slot] >> bit) & 1, 2 * vdd / 3, vdd / 3)
+    return data
+
+
+def test_word_reads_the_bits_in_order():
+    data = words([37, 26])
+    assert word(data, "cnt", [2 * NS, 8 * NS], 1.8).tolist() == [37, 26]
+
+
+def test_word_of_a_missing_or_garbled_bit_fails():
+    data = words([37, 26])
+    with pytest.raises(MeasureError):
+        word(data, "snap", [2 * NS], 1.8)
+    with pytest.raises(MeasureError):
+        word(data, "cnt", [12 * NS], 1.8)
+    del data["v(cnt3)"]
+    with pytest.raises(MeasureError):
+        word(data, "cnt", [2 * NS], 1.8)
+    data = words([37, 26])
+    data["v(cnt1)"][50] = np.nan
+    with pytest.raises(MeasureError):
+        word(data, "cnt", [2 * NS], 1.8)
+
+
+def row(stage, margin=None, increment=None, cnt=5, cnt_expected=(5,), snap=4, snap_expected=(4,),
+        next_edge=False, window_ok=True):
+    return {"stage": stage, "cnt": cnt, "cnt_expected": list(cnt_expected), "snap": snap,
+            "snap_expected": list(snap_expected), "margin_ps": margin, "increment_ps": increment,
+            "next_edge": next_edge, "window_ok": window_ok}
+
+
+def test_summary_counts_errors_and_picks_the_worst_margins_in_either_order():
+    rows = [row(3), row(0, 300.0, 90.0, next_edge=True), row(0, 200.0, 250.0, cnt=6),
+            row(2, 150.0, 120.0, snap=7, snap_expected=(5, 6)), row(1, 400.0, 110.0, window_ok=False)]
+    for order in (rows, rows[::-1]):
+        result = summary(order)
+        assert (result["count_errors"], result["snap_errors"], result["window_errors"]) == (1, 1, 1)
+        assert result["next_edge"] == 1
+        assert result["margin_ps"] == 150.0
+        assert result["increment_margin_ps"] == 90.0
+        assert result["margin_stage0_ps"] == 200.0
+        assert result["margin_stage1_ps"] == 400.0
+        assert result["margin_stage2_ps"] == 150.0
+
+
+def test_summary_of_one_stage_leaves_the_others_unmeasured():
+    result = summary([row(3), row(2, 150.0, 120.0)])
+    assert np.isnan(result["margin_stage0_ps"]) and result["margin_stage2_ps"] == 150.0
+
+
+def test_summary_without_captures_or_with_a_garbled_row_fails():
+    with pytest.raises(MeasureError):
+        summary([row(3)])
+    with pytest.raises(MeasureError):
+        summary([row(0, np.nan, 100.0)])
+    broken = row(0, 100.0, 100.0)
+    del broken["snap_expected"]
+    with pytest.raises(KeyError):
+        summary([broken])
+
+
+def signoff_environment(tmp_path, **changes):
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n")
+    environ = {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(tmp_path / "cntwin.spice"),
+               "SIGNOFF_DIR": str(tmp_path / "run"), "SIGNOFF_VDD": "1.71", "SIGNOFF_CORNER": "ss_cold"}
+    environ.update(changes)
+    return {key: value for key, value in environ.items() if value is not None}
+
+
+def test_signoff_setup_reads_the_environment(tmp_path):
+    setup = signoff_setup(signoff_environment(tmp_path))
+    assert setup["vdd"] == 1.71 and setup["corner"] == "ss_cold"
+    assert setup["header"] == tmp_path / "header.spice" and setup["dir"] == tmp_path / "run"
+
+
+def test_signoff_setup_with_a_missing_or_garbled_variable_fails(tmp_path):
+    for changes in ({"SIGNOFF_VDD": None}, {"SIGNOFF_VDD": "high"}, {"SIGNOFF_VDD": "1.8e3"},
+                    {"SIGNOFF_NETLIST": ""}, {"SIGNOFF_HEADER": str(tmp_path / "none.spice")}):
+        with pytest.raises(BenchError):
+            signoff_setup(signoff_environment(tmp_path, **changes))
+
+
+def test_the_deck_takes_models_and_temperature_from_the_header_alone(tmp_path):
+    setup = signoff_setup(signoff_environment(tmp_path))
+    text = deck(setup, schedule(16), 50 * PS, "cntwin.raw")
+    assert f".include {tmp_path / 'header.spice'}\n" in text
+    assert f".include {tmp_path / 'cntwin.spice'}\n" in text
+    assert ".options klu\n" in text and "vdut vdut 0 1.71\n" in text
+    assert ".temp" not in text and ".lib" not in text and "sky130.lib.spice" not in text
+
+
+def test_a_corner_by_hand_writes_the_kit_section_and_temperature(tmp_path):
+    setup = kit_setup("ss_cold", tmp_path)
+    header = setup["header"].read_text()
+    assert "parameters_fet_ss.spice" in header and "res_high__cap_high.spice" in header
+    assert header.endswith(".temp -40\n") and setup["vdd"] == 1.71
