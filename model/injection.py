@@ -194,17 +194,19 @@ def free_edges(data, stage):
 def zero_correction(offsets, corrections):
     """Injection strength and the offset at which the injection corrects nothing.
 
-    A straight line through the points within 120 ps of the first sign change of the
-    correction; the strength is minus its slope.
+    An edge far ahead of the pulse is not moved at all, so the zero point is the first sign
+    change after the largest correction towards later; a straight line through the points
+    within 120 ps of it gives the strength as minus its slope.
     """
     offsets = np.asarray(offsets, dtype=float)
     corrections = np.asarray(corrections, dtype=float)
     order = np.argsort(offsets)
     offsets, corrections = offsets[order], corrections[order]
-    change = np.nonzero((corrections[:-1] > 0) & (corrections[1:] <= 0))[0]
-    if change.size == 0:
+    peak = int(np.argmax(corrections))
+    change = np.nonzero((corrections[peak:-1] > 0) & (corrections[peak + 1:] <= 0))[0]
+    if corrections[peak] <= 0 or change.size == 0:
         raise InjectionError("the correction never changes sign from later to earlier")
-    index = change[0]
+    index = peak + change[0]
     share = corrections[index] / (corrections[index] - corrections[index + 1])
     guess = offsets[index] + share * (offsets[index + 1] - offsets[index])
     near = np.abs(offsets - guess) < 120e-12

@@ -33,6 +33,16 @@ def test_zero_correction_uses_points_near_zero_only():
     assert zero == pytest.approx(0.0, abs=1e-15)
 
 
+def test_zero_correction_ignores_the_untouched_edges():
+    # far ahead of the pulse the edge is not moved, and the tiny corrections there change sign
+    offsets = np.linspace(-300e-12, 300e-12, 13)
+    corrections = np.clip(line(offsets, 0.5, 20e-12), -60e-12, 60e-12)
+    corrections[:3] = [0.3e-12, -0.2e-12, 0.1e-12]
+    beta, zero = injection.zero_correction(offsets, corrections)
+    assert beta == pytest.approx(0.5, rel=1e-6)
+    assert zero == pytest.approx(20e-12, abs=1e-15)
+
+
 def test_zero_correction_wrong_sign_fails():
     offsets = np.linspace(-200e-12, 200e-12, 9)
     with pytest.raises(injection.InjectionError):

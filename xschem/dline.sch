@@ -41,7 +41,7 @@ C {lab_pin.sym} 1020 -30 0 1 {name=l28 lab=VREGR}
 C {lab_pin.sym} 1020 30 0 1 {name=l29 lab=b}
 C {lab_pin.sym} 980 0 0 0 {name=l30 lab=a2}
 C {lab_pin.sym} 1020 0 0 1 {name=l31 lab=VREGR}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MCA0 L=0.15 W=0.7 nf=1 mult=1 model=nfet_01v8}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MCA0 L=0.15 W=0.85 nf=1 mult=1 model=nfet_01v8}
 C {lab_pin.sym} 1220 -30 0 1 {name=l32 lab=bA0}
 C {lab_pin.sym} 1220 30 0 1 {name=l33 lab=bA0}
 C {lab_pin.sym} 1180 0 0 0 {name=l34 lab=b}
@@ -56,7 +56,7 @@ C {lab_pin.sym} 1620 -30 0 1 {name=l40 lab=VREGR}
 C {lab_pin.sym} 1620 30 0 1 {name=l41 lab=bA0}
 C {lab_pin.sym} 1580 0 0 0 {name=l42 lab=CODE[0]}
 C {lab_pin.sym} 1620 0 0 1 {name=l43 lab=VREGR}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=MCA1 L=0.15 W=0.7 nf=1 mult=1 model=nfet_01v8}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=MCA1 L=0.15 W=0.85 nf=1 mult=1 model=nfet_01v8}
 C {lab_pin.sym} 1820 -30 0 1 {name=l44 lab=bA1}
 C {lab_pin.sym} 1820 30 0 1 {name=l45 lab=bA1}
 C {lab_pin.sym} 1780 0 0 0 {name=l46 lab=b}
@@ -71,7 +71,7 @@ C {lab_pin.sym} 220 190 0 1 {name=l52 lab=VREGR}
 C {lab_pin.sym} 220 250 0 1 {name=l53 lab=bA1}
 C {lab_pin.sym} 180 220 0 0 {name=l54 lab=CODE[1]}
 C {lab_pin.sym} 220 220 0 1 {name=l55 lab=VREGR}
-C {sky130_fd_pr/nfet_01v8.sym} 400 220 0 0 {name=MCA2 L=0.15 W=0.7 nf=1 mult=2 model=nfet_01v8}
+C {sky130_fd_pr/nfet_01v8.sym} 400 220 0 0 {name=MCA2 L=0.15 W=0.85 nf=1 mult=2 model=nfet_01v8}
 C {lab_pin.sym} 420 190 0 1 {name=l56 lab=bA2}
 C {lab_pin.sym} 420 250 0 1 {name=l57 lab=bA2}
 C {lab_pin.sym} 380 220 0 0 {name=l58 lab=b}
@@ -86,7 +86,7 @@ C {lab_pin.sym} 820 190 0 1 {name=l64 lab=VREGR}
 C {lab_pin.sym} 820 250 0 1 {name=l65 lab=bA2}
 C {lab_pin.sym} 780 220 0 0 {name=l66 lab=CODE[2]}
 C {lab_pin.sym} 820 220 0 1 {name=l67 lab=VREGR}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 220 0 0 {name=MCA3 L=0.15 W=0.7 nf=1 mult=4 model=nfet_01v8}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 220 0 0 {name=MCA3 L=0.15 W=0.85 nf=1 mult=4 model=nfet_01v8}
 C {lab_pin.sym} 1020 190 0 1 {name=l68 lab=bA3}
 C {lab_pin.sym} 1020 250 0 1 {name=l69 lab=bA3}
 C {lab_pin.sym} 980 220 0 0 {name=l70 lab=b}
@@ -101,7 +101,7 @@ C {lab_pin.sym} 1420 190 0 1 {name=l76 lab=VREGR}
 C {lab_pin.sym} 1420 250 0 1 {name=l77 lab=bA3}
 C {lab_pin.sym} 1380 220 0 0 {name=l78 lab=CODE[3]}
 C {lab_pin.sym} 1420 220 0 1 {name=l79 lab=VREGR}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 220 0 0 {name=MCA4 L=0.15 W=0.7 nf=1 mult=8 model=nfet_01v8}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 220 0 0 {name=MCA4 L=0.15 W=0.85 nf=1 mult=8 model=nfet_01v8}
 C {lab_pin.sym} 1620 190 0 1 {name=l80 lab=bA4}
 C {lab_pin.sym} 1620 250 0 1 {name=l81 lab=bA4}
 C {lab_pin.sym} 1580 220 0 0 {name=l82 lab=b}
@@ -116,7 +116,7 @@ C {lab_pin.sym} 20 410 0 1 {name=l88 lab=VREGR}
 C {lab_pin.sym} 20 470 0 1 {name=l89 lab=bA4}
 C {lab_pin.sym} -20 440 0 0 {name=l90 lab=CODE[4]}
 C {lab_pin.sym} 20 440 0 1 {name=l91 lab=VREGR}
-C {sky130_fd_pr/nfet_01v8.sym} 200 440 0 0 {name=MCA5 L=0.15 W=0.7 nf=1 mult=16 model=nfet_01v8}
+C {sky130_fd_pr/nfet_01v8.sym} 200 440 0 0 {name=MCA5 L=0.15 W=0.85 nf=1 mult=16 model=nfet_01v8}
 C {lab_pin.sym} 220 410 0 1 {name=l92 lab=bA5}
 C {lab_pin.sym} 220 470 0 1 {name=l93 lab=bA5}
 C {lab_pin.sym} 180 440 0 0 {name=l94 lab=b}
@@ -151,7 +151,7 @@ C {lab_pin.sym} 1420 410 0 1 {name=l116 lab=VREGR}
 C {lab_pin.sym} 1420 470 0 1 {name=l117 lab=o}
 C {lab_pin.sym} 1380 440 0 0 {name=l118 lab=x}
 C {lab_pin.sym} 1420 440 0 1 {name=l119 lab=VREGR}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 440 0 0 {name=MCB1 L=0.15 W=0.7 nf=1 mult=1 model=nfet_01v8}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 440 0 0 {name=MCB1 L=0.15 W=0.85 nf=1 mult=1 model=nfet_01v8}
 C {lab_pin.sym} 1620 410 0 1 {name=l120 lab=bB1}
 C {lab_pin.sym} 1620 470 0 1 {name=l121 lab=bB1}
 C {lab_pin.sym} 1580 440 0 0 {name=l122 lab=o}
@@ -166,7 +166,7 @@ C {lab_pin.sym} 20 630 0 1 {name=l128 lab=VREGR}
 C {lab_pin.sym} 20 690 0 1 {name=l129 lab=bB1}
 C {lab_pin.sym} -20 660 0 0 {name=l130 lab=CODE[1]}
 C {lab_pin.sym} 20 660 0 1 {name=l131 lab=VREGR}
-C {sky130_fd_pr/nfet_01v8.sym} 200 660 0 0 {name=MCB2 L=0.15 W=0.7 nf=1 mult=2 model=nfet_01v8}
+C {sky130_fd_pr/nfet_01v8.sym} 200 660 0 0 {name=MCB2 L=0.15 W=0.85 nf=1 mult=2 model=nfet_01v8}
 C {lab_pin.sym} 220 630 0 1 {name=l132 lab=bB2}
 C {lab_pin.sym} 220 690 0 1 {name=l133 lab=bB2}
 C {lab_pin.sym} 180 660 0 0 {name=l134 lab=o}
@@ -181,7 +181,7 @@ C {lab_pin.sym} 620 630 0 1 {name=l140 lab=VREGR}
 C {lab_pin.sym} 620 690 0 1 {name=l141 lab=bB2}
 C {lab_pin.sym} 580 660 0 0 {name=l142 lab=CODE[2]}
 C {lab_pin.sym} 620 660 0 1 {name=l143 lab=VREGR}
-C {sky130_fd_pr/nfet_01v8.sym} 800 660 0 0 {name=MCB3 L=0.15 W=0.7 nf=1 mult=4 model=nfet_01v8}
+C {sky130_fd_pr/nfet_01v8.sym} 800 660 0 0 {name=MCB3 L=0.15 W=0.85 nf=1 mult=4 model=nfet_01v8}
 C {lab_pin.sym} 820 630 0 1 {name=l144 lab=bB3}
 C {lab_pin.sym} 820 690 0 1 {name=l145 lab=bB3}
 C {lab_pin.sym} 780 660 0 0 {name=l146 lab=o}
@@ -196,7 +196,7 @@ C {lab_pin.sym} 1220 630 0 1 {name=l152 lab=VREGR}
 C {lab_pin.sym} 1220 690 0 1 {name=l153 lab=bB3}
 C {lab_pin.sym} 1180 660 0 0 {name=l154 lab=CODE[3]}
 C {lab_pin.sym} 1220 660 0 1 {name=l155 lab=VREGR}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 660 0 0 {name=MCB4 L=0.15 W=0.7 nf=1 mult=8 model=nfet_01v8}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 660 0 0 {name=MCB4 L=0.15 W=0.85 nf=1 mult=8 model=nfet_01v8}
 C {lab_pin.sym} 1420 630 0 1 {name=l156 lab=bB4}
 C {lab_pin.sym} 1420 690 0 1 {name=l157 lab=bB4}
 C {lab_pin.sym} 1380 660 0 0 {name=l158 lab=o}
@@ -211,7 +211,7 @@ C {lab_pin.sym} 1820 630 0 1 {name=l164 lab=VREGR}
 C {lab_pin.sym} 1820 690 0 1 {name=l165 lab=bB4}
 C {lab_pin.sym} 1780 660 0 0 {name=l166 lab=CODE[4]}
 C {lab_pin.sym} 1820 660 0 1 {name=l167 lab=VREGR}
-C {sky130_fd_pr/nfet_01v8.sym} 0 880 0 0 {name=MCB5 L=0.15 W=0.7 nf=1 mult=16 model=nfet_01v8}
+C {sky130_fd_pr/nfet_01v8.sym} 0 880 0 0 {name=MCB5 L=0.15 W=0.85 nf=1 mult=16 model=nfet_01v8}
 C {lab_pin.sym} 20 850 0 1 {name=l168 lab=bB5}
 C {lab_pin.sym} 20 910 0 1 {name=l169 lab=bB5}
 C {lab_pin.sym} -20 880 0 0 {name=l170 lab=o}
@@ -226,7 +226,7 @@ C {lab_pin.sym} 420 850 0 1 {name=l176 lab=VREGR}
 C {lab_pin.sym} 420 910 0 1 {name=l177 lab=bB5}
 C {lab_pin.sym} 380 880 0 0 {name=l178 lab=CODE[5]}
 C {lab_pin.sym} 420 880 0 1 {name=l179 lab=VREGR}
-C {sky130_fd_pr/nfet_01v8.sym} 600 880 0 0 {name=MCBX L=0.15 W=0.7 nf=1 mult=1 model=nfet_01v8}
+C {sky130_fd_pr/nfet_01v8.sym} 600 880 0 0 {name=MCBX L=0.15 W=0.85 nf=1 mult=1 model=nfet_01v8}
 C {lab_pin.sym} 620 850 0 1 {name=l180 lab=bBX}
 C {lab_pin.sym} 620 910 0 1 {name=l181 lab=bBX}
 C {lab_pin.sym} 580 880 0 0 {name=l182 lab=o}
@@ -261,7 +261,7 @@ C {lab_pin.sym} 1820 850 0 1 {name=l204 lab=VREGR}
 C {lab_pin.sym} 1820 910 0 1 {name=l205 lab=p1}
 C {lab_pin.sym} 1780 880 0 0 {name=l206 lab=a}
 C {lab_pin.sym} 1820 880 0 1 {name=l207 lab=VREGR}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1100 0 0 {name=MQ1 L=0.15 W=2.5 nf=1 mult=4 model=nfet_01v8}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1100 0 0 {name=MQ1 L=0.15 W=2.4 nf=1 mult=5 model=nfet_01v8}
 C {lab_pin.sym} 20 1070 0 1 {name=l208 lab=VSS}
 C {lab_pin.sym} 20 1130 0 1 {name=l209 lab=VSS}
 C {lab_pin.sym} -20 1100 0 0 {name=l210 lab=p1}
@@ -494,17 +494,18 @@ C {lab_pin.sym} 1020 1980 0 1 {name=l391 lab=VREGR}
 T {1u/2u: one load on IN, drives both branches} -20 45 0 0 0.2 0.2 {}
 T {1u/2u buffer: trim one stage after a moved OUTD 0.3 ps through this gate} 380 45 0 0 0.2 0.2 {}
 T {1u/2u: sets the step of trim a} 780 45 0 0 0.2 0.2 {}
-T {0.7u unit: 1.57 ps a step} 1180 45 0 0 0.2 0.2 {}
+T {0.85u unit: 1.90 ps a step, 1.96 at ss cold} 1180 45 0 0 0.2 0.2 {}
 T {minimum switch} 1380 45 0 0 0.2 0.2 {}
 T {bottom plate high when off, never floating} 1580 45 0 0 0.2 0.2 {}
 T {b and o both fall on a rising edge: a unit is worth the same on either} 180 485 0 0 0.2 0.2 {}
 T {1u/2u: little fixed load on b} 780 485 0 0 0.2 0.2 {}
 T {1u/2u: trim b steps as trim a} 1180 485 0 0 0.2 0.2 {}
+T {0.85u as a0} 1580 485 0 0 0.2 0.2 {}
 T {each bit split over b and o, so the step stays smooth} -20 925 0 0 0.2 0.2 {}
 T {off unit: b and o carry 32 each} 580 925 0 0 0.2 0.2 {}
 T {2u/4u: 55 ps edges on TRIG and the REFD wire} 1180 925 0 0 0.2 0.2 {}
 T {1u/2u as i3, so the branches track} 1580 925 0 0 0.2 0.2 {}
-T {2.5u unit: 21 ps at tt; with p2's, OUTD - OUT 238 ps at trim 32, dither 4: zero point less detector delay} -20 1145 0 0 0.2 0.2 {}
+T {2.4u unit: 21 ps at tt; five, with p2's seven: OUTD - OUT 215 ps at trim 32, dither 4, zero point less detector delay} -20 1145 0 0 0.2 0.2 {}
 T {1u/2u as i4} 180 1145 0 0 0.2 0.2 {}
 T {2.5u unit: 14 ps at tt} 580 1145 0 0 0.2 0.2 {}
 T {1u/2u as i5} 780 1145 0 0 0.2 0.2 {}
