@@ -14,7 +14,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import measure  # noqa: E402
 from model import decks, injection, supplies  # noqa: E402
-from rawfile import read_raw  # noqa: E402
 
 ROOT = Path.cwd()
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -325,29 +324,14 @@ def write_deck(env, run_dir, run):
              f"write {run_dir / run.title}.raw " + " ".join(saved),
              ".endc",
              ".end"]
-    path = run_dir / f"{run.title}.sp"
-    path.write_text("\n".join(deck) + "\n")
-    return path
+    return deck
 
 
 def simulate(env, run_dir, run):
-    deck = write_deck(env, run_dir, run)
-    (run_dir / ".spiceinit").write_text(decks.SPICEINIT)
-    log = run_dir / f"{run.title}.log"
     started = time.time()
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir, stdout=handle,
-                                stderr=subprocess.STDOUT)
-    minutes = (time.time() - started) / 60
-    if result.returncode != 0:
-        raise BenchError(f"ngspice exited with {result.returncode}; see {log}")
-    for line in log.read_text(errors="replace").splitlines():
-        lowered = line.lower()
-        if lowered.startswith("error") or "simulation interrupted" in lowered or \
-                "timestep too small" in lowered:
-            raise BenchError(f"ngspice: {line.strip()} (see {log})")
-    print(f"{run.title}_sim_minutes = {minutes:.2f}")
-    return read_raw(run_dir / f"{run.title}.raw")
+    data = decks.run(run_dir / f"{run.title}.sp", write_deck(env, run_dir, run))
+    print(f"{run.title}_sim_minutes = {(time.time() - started) / 60:.2f}")
+    return data
 
 
 def count_transistors(env, run_dir, run):
