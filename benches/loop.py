@@ -761,19 +761,21 @@ def includes(env, run_dir, title, behavioural=(), fitted_ring=None):
 
 
 def calibrated_trim(characteristic, trim_lsb):
-    """Trim that brings the zero-correction point onto the detector's balance point.
+    """Trim that brings the zero-correction point onto the detector's sampling instant.
 
     The trim delays the injection branch alone, so it moves the zero-correction point by its
-    own step; this is where the skew calibration settles when it nulls D.
+    own step against the detector. Once that point meets the sampling instant, an edge there
+    is neither moved nor read off balance, so D is nulled; this is where skew calibration
+    settles, since an injection then leaves the later decisions unchanged.
     """
-    code = 32 - characteristic["d_ps"] * 1e-12 / trim_lsb
+    code = 32 - (characteristic["zero_ps"] - characteristic["sampling_ps"]) * 1e-12 / trim_lsb
     return int(np.clip(np.round(code), 0, 63)), bool(code < -0.5 or code > 63.5)
 
 
 def print_characteristic(characteristic):
     """The injection characteristic on the loop's ring, with corrections of both signs."""
-    for key in ("beta", "hold_range_ppm", "d_ps", "zero_ps", "balance_ps", "correction_max_ps",
-                "correction_min_ps"):
+    for key in ("beta", "hold_range_ppm", "d_ps", "zero_ps", "balance_ps", "sampling_ps",
+                "correction_max_ps", "correction_min_ps"):
         print(f"{key} = {characteristic[key]:.3f}")
     print(f"injection_misread_points = {characteristic['misread']}")
     print(f"injection_runs = {characteristic['runs']}")
@@ -933,7 +935,8 @@ def main():
     # settling run and transistor run side by side, from the calibrated trims
     presets = logic_presets(band, measured["fine"], gain, (trim, trim, trim), args.dither,
                             args.integral_shift)
-    balance = characteristic["balance_ps"] * 1e-12
+    # once calibrated, the detector balances where it samples
+    balance = characteristic["sampling_ps"] * 1e-12
     target = balance + START_ERROR
     loop_state = tuple(supplies.initial_conditions(state, "xana.xcore."))
     with ThreadPoolExecutor(2) as pool:

@@ -110,7 +110,7 @@ echo "dline_out_rise_ps = $&rise"
 echo "dline_out_fall_ps = $&fall"
 * trim moves OUT only, dither OUTD only
 let still = 0.1 * lsb
-if bad gt 0 or lsb lt 1.8 or lsb gt 2.0 or step le 0 or abs(outd_move) gt still or abs(out_move) gt still or dither lt 0.7 or dither gt 2 or split lt 180 or split gt 260 or pulse lt 600 or pulse gt 1500
+if bad gt 0 or lsb lt 1.8 or lsb gt 2.0 or step le 0 or abs(outd_move) gt still or abs(out_move) gt still or dither lt 0.7 or dither gt 2 or split lt 253 or split gt 333 or pulse lt 600 or pulse gt 1500
   echo "dline check failed"
   quit 1
 end

@@ -88,10 +88,10 @@ dtc
 
 dline
    Switched-load line split after its input inverter. ``OUT`` fires the injection switch
-   through the 6-bit trim (about 1.6 ps a step at tt), so the trim moves the injection against
+   through the 6-bit trim (about 1.9 ps a step at tt), so the trim moves the injection against
    the detector and skew calibration can null the offset D between the injection's
    zero-correction point and the detector's balance point. ``OUTD`` clocks the detector
-   through a fixed replica delay (238 ps after ``OUT`` at trim 32, dither 4, at tt), the
+   through a fixed replica delay (293 ps after ``OUT`` at trim 32, dither 4, at tt), the
    3-bit dither load and a replica of the switch's firing path. ``OUTD`` is a pulse of about
    1 ns, so the detector returns to reset, and loads the ring node as it does in reset, for
    the rest of the cycle (``doc/notes/detector_loads_the_ring.rst``).

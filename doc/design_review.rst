@@ -145,8 +145,10 @@ column names the test or run that covers it and says whether that exists yet.
      - high
      - The trim acts on the injection branch alone; the detector branch carries the dither and
        a fixed replica. The loop bench characterises the injection on the loop's own ring
-       (correction and decision against the ring edge's offset: beta, hold range, D) and
-       starts from the trim that nulls D, which is where the skew calibration settles.
+       (correction and decision against the ring edge's offset: beta, hold range, D, and the
+       detector's sampling instant on the moved edge) and starts from the trim that puts the
+       zero-correction point on that instant, which nulls D and is where the skew calibration
+       settles.
        casinj_skew_cal measures the injection's own effect on the detector decisions.
      - The injection characteristic printed by the loop bench at every corner (exists); the
        calibration's logic cases (exist, with listed misses); the skew bench (later).
@@ -222,8 +224,9 @@ column names the test or run that covers it and says whether that exists yet.
      - Six bits of 1 ps span 63 ps, while D was 330 to 370 ps, mostly the ring node's own
        response, and a replica on VREG_R moves about 80 ps over temperature at ss.
      - high
-     - A fixed replica on the detector branch brings D near the middle of the trim at tt; the trim
-       step is about 1.6 ps; no mid-code mean of the three trims; a coarse trim where the skew
-       bench needs one.
+     - A fixed replica on the detector branch puts the zero-correction point near the
+       detector's sampling instant at trim 32 at tt; the trim step is about 1.9 ps (2.0 at
+       ss_cold); no mid-code mean of the three trims; a coarse trim where the skew bench needs
+       one.
      - D at every corner in the loop bench (exists); the skew bench at three corners and both
        temperatures (later).

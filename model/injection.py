@@ -237,6 +237,22 @@ def decision_threshold(offsets, early):
     return float(candidates[best]), int(misread[best])
 
 
+def sampling_instant(offsets, corrections, balance):
+    """Where the detector samples the node, against its clock.
+
+    The detector reads the edge after the injection has moved it, so its balance point on the
+    natural edge lies where the moved edge, balance plus its correction, meets the sampling
+    instant. Without injection the detector balances there, and a trim that puts the
+    zero-correction point on it nulls D.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    corrections = np.asarray(corrections, dtype=float)
+    order = np.argsort(offsets)
+    if not offsets[order][0] <= balance <= offsets[order][-1]:
+        raise InjectionError("the balance point lies outside the sweep")
+    return float(balance + np.interp(balance, offsets[order], corrections[order]))
+
+
 def hold_range_ppm(corrections, t_ref=T_REF):
     """Largest frequency error held, from the smaller of the largest corrections of each sign."""
     corrections = np.asarray(corrections, dtype=float)
@@ -350,10 +366,12 @@ def characterise(run_dir, includes, vdd, band, fine, trims, workers=4, title="in
     offsets, corrections, early = sweep.table()
     beta, zero = zero_correction(offsets, corrections)
     balance, misread = decision_threshold(offsets, early)
+    sampling = sampling_instant(offsets, corrections, balance)
     return {
         "beta": beta,
         "zero_ps": zero * 1e12,
         "balance_ps": balance * 1e12,
+        "sampling_ps": sampling * 1e12,
         "d_ps": (zero - balance) * 1e12,
         "misread": misread,
         "hold_range_ppm": hold_range_ppm(corrections),

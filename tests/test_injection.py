@@ -94,3 +94,17 @@ def test_code_levels_bits():
     assert sum(levels[f"trim1_{index}"] / 1.8 * 2 ** index for index in range(6)) == 63
     with pytest.raises(injection.InjectionError):
         injection.code_levels(32, 10, (0, 0, 0), 1.8)
+
+
+def test_sampling_instant_adds_the_correction_at_balance():
+    offsets = np.array([0.0, 100e-12, 200e-12])
+    corrections = np.array([40e-12, 20e-12, -20e-12])
+    assert injection.sampling_instant(offsets, corrections, 150e-12) == pytest.approx(150e-12)
+    assert injection.sampling_instant(offsets, corrections, 50e-12) == pytest.approx(80e-12)
+    assert injection.sampling_instant(offsets[::-1], corrections[::-1], 50e-12) == \
+        pytest.approx(80e-12)
+
+
+def test_sampling_instant_outside_the_sweep_fails():
+    with pytest.raises(injection.InjectionError):
+        injection.sampling_instant([0.0, 100e-12], [10e-12, -10e-12], 150e-12)

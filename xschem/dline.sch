@@ -261,7 +261,7 @@ C {lab_pin.sym} 1820 850 0 1 {name=l204 lab=VREGR}
 C {lab_pin.sym} 1820 910 0 1 {name=l205 lab=p1}
 C {lab_pin.sym} 1780 880 0 0 {name=l206 lab=a}
 C {lab_pin.sym} 1820 880 0 1 {name=l207 lab=VREGR}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1100 0 0 {name=MQ1 L=0.15 W=2.4 nf=1 mult=5 model=nfet_01v8}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1100 0 0 {name=MQ1 L=0.15 W=2.4 nf=1 mult=8 model=nfet_01v8}
 C {lab_pin.sym} 20 1070 0 1 {name=l208 lab=VSS}
 C {lab_pin.sym} 20 1130 0 1 {name=l209 lab=VSS}
 C {lab_pin.sym} -20 1100 0 0 {name=l210 lab=p1}
@@ -276,7 +276,7 @@ C {lab_pin.sym} 420 1070 0 1 {name=l216 lab=VREGR}
 C {lab_pin.sym} 420 1130 0 1 {name=l217 lab=p2}
 C {lab_pin.sym} 380 1100 0 0 {name=l218 lab=p1}
 C {lab_pin.sym} 420 1100 0 1 {name=l219 lab=VREGR}
-C {sky130_fd_pr/nfet_01v8.sym} 600 1100 0 0 {name=MQ2 L=0.15 W=2.5 nf=1 mult=7 model=nfet_01v8}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1100 0 0 {name=MQ2 L=0.15 W=2.5 nf=1 mult=8 model=nfet_01v8}
 C {lab_pin.sym} 620 1070 0 1 {name=l220 lab=VSS}
 C {lab_pin.sym} 620 1130 0 1 {name=l221 lab=VSS}
 C {lab_pin.sym} 580 1100 0 0 {name=l222 lab=p2}
@@ -505,7 +505,7 @@ T {each bit split over b and o, so the step stays smooth} -20 925 0 0 0.2 0.2 {}
 T {off unit: b and o carry 32 each} 580 925 0 0 0.2 0.2 {}
 T {2u/4u: 55 ps edges on TRIG and the REFD wire} 1180 925 0 0 0.2 0.2 {}
 T {1u/2u as i3, so the branches track} 1580 925 0 0 0.2 0.2 {}
-T {2.4u unit: 21 ps at tt; five, with p2's seven: OUTD - OUT 215 ps at trim 32, dither 4, zero point less detector delay} -20 1145 0 0 0.2 0.2 {}
+T {2.4u unit: 21 ps at tt; eight, with p2's eight: OUTD - OUT 293 ps at trim 32, dither 4, the zero point less the detector's sampling delay} -20 1145 0 0 0.2 0.2 {}
 T {1u/2u as i4} 180 1145 0 0 0.2 0.2 {}
 T {2.5u unit: 14 ps at tt} 580 1145 0 0 0.2 0.2 {}
 T {1u/2u as i5} 780 1145 0 0 0.2 0.2 {}

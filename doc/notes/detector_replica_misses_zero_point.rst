@@ -1,15 +1,29 @@
-A replica on VREG_R misses the injection's zero point at ff hot
-===============================================================
+The detector reads the edge the injection has moved
+===================================================
 
-Seen in ``benches/tb_dline.sp`` at three corners: with ``OUTD`` - ``OUT`` set to 238 ps at
-tt (trim 32, dither 4), where the loop bench's offset D is nulled, it reads 213 ps at ff hot
-against the 151 ps needed there, so D stays near -62 ps, past the trim's +-50 ps. Between
-those corners the zero-correction point moves 87 ps against ``OUT``, but the switch's
-boundary (``TRIG`` to ``gdn`` falling, in a copy of ``benches/tb_inj_switch.sp``) moves
-only 57 ps (336 ps at tt, 278 at ff hot, 464 at ss cold); the rest is the ring node's own
-response. A copy of the switch's ramp in the detector branch, tried in a scratch netlist,
-follows the boundary, but ``OUT``'s own chain shrinks 78 ps between tt and ff hot as well:
-it gave 231, 193 and 359 ps at tt, ff hot and ss cold, against 238, 213 and 304 for the
-fixed replica, and let the trim move ``OUTD`` by 0.18 ps at ss cold. Not fixed in
-``dline``: the clock's ring-facing delay has to track the ring on VREG_O, or a coarse trim
-has to cover about +-70 ps.
+Seen in the loop bench's injection characteristic (``model/injection.py``) at tt, ss cold and
+ff hot, over three settings of the line's fixed replica (``OUTD`` - ``OUT`` at trim 32,
+dither 4: 373, 215 and 293 ps at tt).
+
+The first setting put the injection's zero-correction point 135 ps (tt) and 172 ps (ff hot)
+before the detector's balance point. Shortening the replica by the same amounts, on the
+assumption that D moves one for one with the replica and the trim, overshot: at 215 ps D
+read +148 ps at tt and +222 ps at ss cold, and every trim railed. The detector samples the
+ring node after the pulse has acted, so it reads the moved edge, and its balance point on
+the natural edge lies where that edge (offset plus correction) meets its sampling instant.
+In the linear part of the correction, D is then the distance from the zero point to the
+sampling instant divided by 1 - beta, about twice what the replica moves. The sampling
+instant itself held still against the clock: 133 ps after it at tt and 119 ps at ff hot,
+from both settings.
+
+The bench now finds the sampling instant from the balance point and the correction there,
+and takes the trim that puts the zero-correction point on it; D is then nulled. From the
+zero point (438 ps after ``OUT`` at tt, 350 at ff hot, 571 at ss cold) less the sampling
+instant, the replica is set to 293 ps at tt, which leaves the zero point inside the trim's
+reach at every corner: about 14 codes to spare at ss cold and ff hot by these figures.
+
+A fixed replica on VREG_R still moves less than the zero point between corners (1.10 times
+from ff hot to tt against 1.32). A copy of the switch's ramp in the detector branch, tried
+in a scratch netlist, tracked the switch's boundary (336 ps at tt, 278 at ff hot, 464 at ss
+cold, from ``TRIG``) but not the ring node's own response, and was not kept. A coarse trim
+or a replica that tracks the ring remains the way to more margin.
