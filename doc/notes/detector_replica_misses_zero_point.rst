@@ -19,8 +19,10 @@ from both settings.
 The bench now finds the sampling instant from the balance point and the correction there,
 and takes the trim that puts the zero-correction point on it; D is then nulled. From the
 zero point (438 ps after ``OUT`` at tt, 350 at ff hot, 571 at ss cold) less the sampling
-instant, the replica is set to 293 ps at tt, which leaves the zero point inside the trim's
-reach at every corner: about 14 codes to spare at ss cold and ff hot by these figures.
+instant, the replica is set to 293 ps at tt. The characteristic on that line (the loop
+bench's model stage, run by hand at each corner) gives the calibrated trims 29 (tt), 21 (ss
+cold) and 40 (ff hot), with D at trim 32 of +19, +52 and -27 ps: at least 21 codes to
+spare at every corner, before mismatch.
 
 A fixed replica on VREG_R still moves less than the zero point between corners (1.10 times
 from ff hot to tt against 1.32). A copy of the switch's ramp in the detector branch, tried
