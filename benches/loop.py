@@ -554,16 +554,17 @@ def band_search(env, run_dir, trims, behavioural=()):
     return band
 
 
-def transistor_characterisation(env, run_dir, band, behavioural=()):
+def transistor_characterisation(env, run_dir, band, behavioural=(), state=()):
     """Fine gain, fine word, the reference-to-detector delay at two DTC codes and the trim's step.
 
     The three lines carry trims 0, 63 and 32, so the first two give the trim's step from their
-    triggers; the detector clocks do not move with the trim.
+    triggers; the detector clocks do not move with the trim. The ring moves 0.3 to 0.5 % for
+    2 mV of its regulator, so the frequencies are taken with the regulator settled.
     """
     low, high = 64, 192
     schedule = [(0, band, low, 0), (2, band, high, 256)]
     run = Run("char_fine", char_logic(run_dir, "char_fine", schedule, TRIM_PROBE),
-              stop=REF_DELAY + T_REF + CHAR_WINDOW, behavioural=behavioural)
+              stop=REF_DELAY + T_REF + CHAR_WINDOW, behavioural=behavioural, state=state)
     data = simulate(env, run_dir, run)
     vdd = env["vdd"]
     f_low, f_high = segment_frequencies(data, run.stop)
@@ -772,6 +773,21 @@ def calibrated_trim(characteristic, trim_lsb):
     return int(np.clip(np.round(code), 0, 63)), bool(code < -0.5 or code > 63.5)
 
 
+def checked_trim(characteristic, measured):
+    trim, railed = calibrated_trim(characteristic, measured["trim_lsb"])
+    if railed:
+        raise BenchError(f"D = {characteristic['d_ps']:.1f} ps at trim 32 lies beyond the trim's "
+                         f"reach ({measured['trim_lsb'] * 1e12:.2f} ps a code); calibration would "
+                         "fail and injection mode is not available")
+    return trim
+
+
+def print_trim(characteristic, measured):
+    trim, railed = calibrated_trim(characteristic, measured["trim_lsb"])
+    print(f"calibrated_trim = {trim}")
+    print(f"calibrated_trim_railed = {int(railed)}")
+
+
 def print_characteristic(characteristic):
     """The injection characteristic on the loop's ring, with corrections of both signs."""
     for key in ("beta", "hold_range_ppm", "d_ps", "zero_ps", "balance_ps", "sampling_ps",
@@ -891,9 +907,19 @@ def main():
     vdd = env["vdd"]
     trims = [int(value) for value in args.trims.split(",")]
 
-    # presets from the transistors at this corner
+    # the ring's regulator at its operating point under the running ring, from the band
     band = band_search(env, run_dir, trims)
-    measured = transistor_characterisation(env, run_dir, band)
+    (run_dir / "supplies").mkdir(exist_ok=True)
+    current = supplies.ring_current(run_dir / "supplies", includes(env, run_dir, "supplies"), vdd,
+                                    band, 128)
+    state = supplies.settled_state(run_dir / "supplies", includes(env, run_dir, "supplies"), vdd,
+                                   current)
+    loop_state = tuple(supplies.initial_conditions(state, "xana.xcore."))
+    print(f"ring_current_ma = {current * 1e3:.4f}")
+    print(f"vreg_o_settled_v = {state['vreg_o']:.4f}")
+
+    # presets from the transistors at this corner, the regulator settled
+    measured = transistor_characterisation(env, run_dir, band, state=loop_state)
     gain = THIRD / measured["lsb"]
     window = measured["window"]
     print(f"preset_band = {band}")
@@ -902,62 +928,66 @@ def main():
     print(f"trim_lsb_ps = {measured['trim_lsb'] * 1e12:.3f}")
     print(f"window_ns = {window * 1e9:.3f}")
 
-    # the ring's regulator at its operating point under the running ring
-    (run_dir / "supplies").mkdir(exist_ok=True)
-    current = supplies.ring_current(run_dir / "supplies", includes(env, run_dir, "supplies"), vdd,
-                                    band, measured["fine"])
-    state = supplies.settled_state(run_dir / "supplies", includes(env, run_dir, "supplies"), vdd,
-                                   current)
-    print(f"ring_current_ma = {current * 1e3:.4f}")
-    print(f"vreg_o_settled_v = {state['vreg_o']:.4f}")
+    def injection_on(name, lines, workers):
+        return injection.characterise(
+            run_dir / f"injection_{name}", lines + supplies.initial_conditions(state, "xcore."),
+            vdd, band, measured["fine"], (32, 32, 32), workers, name)
 
-    # the behavioural ring of the settling run, and the injection on the transistor ring
-    with ThreadPoolExecutor(2) as pool:
-        fit_job = pool.submit(fit_behavioural_ring, env, run_dir, band, trims, measured, current)
-        characteristic = injection.characterise(
-            run_dir / "injection",
-            includes(env, run_dir, "injection") + supplies.initial_conditions(state, "xcore."),
-            vdd, band, measured["fine"], (32, 32, 32), 4, "injection")
-        fitted, drive, fine_capacitance = fit_job.result()
-    print_characteristic(characteristic)
-    trim, railed = calibrated_trim(characteristic, measured["trim_lsb"])
-    print(f"calibrated_trim = {trim}")
-    print(f"calibrated_trim_railed = {int(railed)}")
     if args.model:
+        characteristic = injection_on("transistor", includes(env, run_dir, "injection"), 4)
+        print_characteristic(characteristic)
+        print_trim(characteristic, measured)
         return
-    # skew calibration ends in cal_fail on a railed trim and keeps fallback mode, so there is
-    # no injection-mode lock to measure at this corner
-    if railed:
-        raise BenchError(f"D = {characteristic['d_ps']:.1f} ps at trim 32 lies beyond the trim's "
-                         f"reach ({measured['trim_lsb'] * 1e12:.2f} ps a code); calibration would "
-                         "fail and injection mode is not available")
 
-    # settling run and transistor run side by side, from the calibrated trims
-    presets = logic_presets(band, measured["fine"], gain, (trim, trim, trim), args.dither,
-                            args.integral_shift)
-    # once calibrated, the detector balances where it samples
-    balance = characteristic["sampling_ps"] * 1e-12
-    target = balance + START_ERROR
-    loop_state = tuple(supplies.initial_conditions(state, "xana.xcore."))
+    # each run starts from the trim that calibration reaches on its own ring, and the fitted
+    # ring's injection is not quite the leaf's; a railed trim ends the bench, since
+    # calibration would end in cal_fail and keep fallback mode
+    def settling_branch():
+        fitted, drive, fine_capacitance = fit_behavioural_ring(env, run_dir, band, trims,
+                                                               measured, current)
+        characteristic = injection_on("fitted", includes(env, run_dir, "injection_fitted",
+                                                         ("dco_stage",), fitted), 2)
+        trim = checked_trim(characteristic, measured)
+        presets = logic_presets(band, measured["fine"], gain, (trim,) * 3, args.dither,
+                                args.integral_shift)
+        target = characteristic["sampling_ps"] * 1e-12 + START_ERROR
+        result, first = settling(env, run_dir, presets, measured, fitted, target, loop_state)
+        return result, first, characteristic, (drive, fine_capacitance)
+
+    def transistor_branch():
+        characteristic = injection_on("transistor", includes(env, run_dir, "injection"), 3)
+        trim = checked_trim(characteristic, measured)
+        presets = logic_presets(band, measured["fine"], gain, (trim,) * 3, args.dither,
+                                args.integral_shift)
+        target = characteristic["sampling_ps"] * 1e-12 + START_ERROR
+        result, first = transistor(env, run_dir, presets, measured, target, loop_state)
+        return result, first, characteristic
+
     with ThreadPoolExecutor(2) as pool:
-        settling_job = pool.submit(settling, env, run_dir, presets, measured, fitted, target,
-                                   loop_state)
-        transistor_job = pool.submit(transistor, env, run_dir, presets, measured, target,
-                                     loop_state)
-        settled, first = settling_job.result()
-        locked, transistor_first = transistor_job.result()
+        settling_job = pool.submit(settling_branch)
+        transistor_job = pool.submit(transistor_branch)
+        settled, first, fitted_characteristic, fit = settling_job.result()
+        locked, transistor_first, characteristic = transistor_job.result()
 
+    # the injection on the transistor ring is the model's; the fitted ring's set the settling run
+    print_characteristic(characteristic)
+    print_trim(characteristic, measured)
+    print(f"fitted_d_ps = {fitted_characteristic['d_ps']:.3f}")
+    print(f"fitted_beta = {fitted_characteristic['beta']:.3f}")
+    print(f"fitted_sampling_ps = {fitted_characteristic['sampling_ps']:.3f}")
+    print(f"fitted_trim = {calibrated_trim(fitted_characteristic, measured['trim_lsb'])[0]}")
+    balance = characteristic["sampling_ps"] * 1e-12
+    settling_balance = fitted_characteristic["sampling_ps"] * 1e-12
     plot(settled, locked, run_dir / "lock_transient.png",
          f"casinj closed loop at {env['corner']}, N = {FCW}, injection mode")
 
-    print(f"ring_drive_ua = {drive * 1e6:.1f}")
+    print(f"ring_drive_ua = {fit[0] * 1e6:.1f}")
     print(f"ring_edge_ratio = {measured['edge_ratio']:.3f}")
-    print(f"ring_fine_af = {fine_capacitance * 1e18:.2f}")
-    print(f"settling_start_error_ps = {(settled['offsets'][first] - balance) * 1e12:.1f}")
+    print(f"ring_fine_af = {fit[1] * 1e18:.2f}")
+    print(f"settling_start_error_ps = "
+          f"{(settled['offsets'][first] - settling_balance) * 1e12:.1f}")
     print(f"settling_settled_cycle = {settled['settled_cycle']}")
     print(f"settling_cycles = {settled['cycle_error_ppm'].size}")
-    # the row bounds the size of the error; its sign is printed beside it
-    print(f"lock_error_ppm = {abs(settled['lock_error_ppm']):.3f}")
     print(f"lock_error_signed_ppm = {settled['lock_error_ppm']:.3f}")
     print(f"transistor_start_error_ps = "
           f"{(locked['offsets'][transistor_first] - balance) * 1e12:.1f}")
@@ -972,6 +1002,14 @@ def main():
     print(f"transistor_drift_ppm = {locked['lock_error_ppm']:.3f}")
     print(f"transistors = {locked['transistors']}")
     print(f"power_mw = {locked['power_mw']:.3f}")
+
+    # the settling run's figure stands only where the transistor run shows the right count and
+    # a correction of the right sign; the row bounds the error's size, its sign is above
+    if locked["count_errors"] or locked["strength"] <= 0:
+        print("lock_error_ppm not given: the transistor run does not show the right count and a "
+              "correction of the right sign", file=sys.stderr)
+    else:
+        print(f"lock_error_ppm = {abs(settled['lock_error_ppm']):.3f}")
 
 
 if __name__ == "__main__":
