@@ -216,23 +216,10 @@ def write_deck(env, run_dir, run):
     deck = ["* casinj closed loop, injection mode, 762.5 MHz",
             f".include {env['header']}"]
     deck += leaf_netlists(env, run, run_dir)
-    deck += [f".include {ROOT / 'spice/ring.spice'}",
-             f".include {ROOT / 'spice/injpath.spice'}",
-             f".include {ROOT / 'spice/casinj_analog.spice'}",
-             f".include {STDCELLS}",
-             "",
-             "* the IP's supply, measured; the logic's side and the loads have their own",
-             f"vdda vdda 0 {vdd}",
-             f"vlog vlog 0 {vdd}",
-             "ven en_src 0 0",
-             "xen en_src 0 0 vlog vlog en sky130_fd_sc_hd__inv_2",
-             "",
-             "* crystal clock, 200 ps edges, 50 ohm, into the clock input buffer",
-             f"vxtal xtal_src 0 pulse(0 {vdd} {ref_delay:.5e} 200p 200p {T_REF / 2 - 200e-12:.5e}"
-             f" {T_REF:.5e})",
-             "rxtal xtal_src xtal 50",
-             "xrefbuf xtal 0 0 vlog vlog ref sky130_fd_sc_hd__buf_2",
-             "",
+    deck += decks.levels_and_clock(ROOT, STDCELLS, vdd,
+                                   f"pulse(0 {vdd} {ref_delay:.5e} 200p 200p "
+                                   f"{T_REF / 2 - 200e-12:.5e} {T_REF:.5e})")
+    deck += ["",
              "* logic reset: a falling edge resets it at once, released before the first reference edge",
              f"vrstn rstn 0 pwl(0 {vdd} 0.5n {vdd} 0.6n 0 {ref_delay - 2e-9:.5e} 0"
              f" {ref_delay - 1.9e-9:.5e} {vdd})"]

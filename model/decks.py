@@ -18,6 +18,27 @@ class DeckError(RuntimeError):
     pass
 
 
+def levels_and_clock(root, stdcells, vdd, crystal):
+    """The levels above the leaves, the supplies, the enable and the crystal clock into its buffer.
+
+    vdda feeds the IP and is the one measured; vlog feeds the logic's side and the loads.
+    """
+    return [f".include {root / 'spice/ring.spice'}",
+            f".include {root / 'spice/injpath.spice'}",
+            f".include {root / 'spice/casinj_analog.spice'}",
+            f".include {stdcells}",
+            "",
+            f"vdda vdda 0 {vdd}",
+            f"vlog vlog 0 {vdd}",
+            "ven en_src 0 0",
+            "xen en_src 0 0 vlog vlog en sky130_fd_sc_hd__inv_2",
+            "",
+            "* crystal clock, 200 ps edges, 50 ohm, into the clock input buffer",
+            f"vxtal xtal_src 0 {crystal}",
+            "rxtal xtal_src xtal 50",
+            "xrefbuf xtal 0 0 vlog vlog ref sky130_fd_sc_hd__buf_2"]
+
+
 def run(path, lines):
     """Write a deck, run it in its own folder with one thread, and read the raw file it wrote."""
     path.write_text("\n".join(lines) + "\n")

@@ -81,21 +81,9 @@ def write_deck(path, includes, vdd, codes, events, stop, inject):
     the ring.
     """
     deck = ["* casinj injection characterisation"] + includes
-    deck += [f".include {ROOT / 'spice/ring.spice'}",
-             f".include {ROOT / 'spice/injpath.spice'}",
-             f".include {ROOT / 'spice/casinj_analog.spice'}",
-             f".include {STDCELLS}",
-             "",
-             f"vdda vdda 0 {vdd}",
-             f"vlog vlog 0 {vdd}",
-             "ven en_src 0 0",
-             "xen en_src 0 0 vlog vlog en sky130_fd_sc_hd__inv_2",
-             "",
-             "* crystal clock, 200 ps edges, 50 ohm, into the clock input buffer",
-             f"vxtal xtal_src 0 {pulses([at for _, at in events], REF_HIGH, vdd, 200e-12)}",
-             "rxtal xtal_src xtal 50",
-             "xrefbuf xtal 0 0 vlog vlog ref sky130_fd_sc_hd__buf_2",
-             "",
+    deck += decks.levels_and_clock(ROOT, STDCELLS, vdd,
+                                   pulses([at for _, at in events], REF_HIGH, vdd, 200e-12))
+    deck += ["",
              "* static codes through kit buffers"]
     for net, level in codes.items():
         deck += [f"v_{net} s_{net} 0 {level}",

@@ -16,6 +16,7 @@ injection strength near 0.35 for early and late edges and moves an on-time edge 
 tt. The detector samples at the boundary, after the pull-down has acted. On a stand-in ring at
 tt the detector balances when the ring's own edge is 29 ps early, and the injection then moves the
 edge about 9 ps every cycle. The loop still locks, but that 9 ps pattern is a reference spur that
-the calibration cannot see. The fix is not built yet: the detector has to see the edge before
-the pull-down acts (a sampling instant at the start of the pull-down window, or a detector cycle
-without injection). The skew bench and the model's injection term carry it.
+the calibration could not see. The calibration now sees it: the trim moves the injection
+branch alone, and skew calibration tallies the detector's decisions after injected and skipped
+visits, so it settles where the injection's zero-correction point meets the detector's
+sampling instant on the moved edge (``doc/notes/detector_replica_misses_zero_point.rst``).

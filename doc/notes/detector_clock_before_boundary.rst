@@ -24,5 +24,10 @@ One trial, not a design: the same settling run with the detector branch 272 ps l
 new clock, and "late" after that, and the integral swung the ring between the two over the
 whole run. So on this ring the detector's effective sampling instant lies well after its clock
 edge, and the alignment has to be set on the detector's decision against the injected edge,
-with the ring's own load, not on clock edges. The fix is not made yet (``signoff/pending``:
-``lock_tt``, ``detector_bias_in_injection``).
+with the ring's own load, not on clock edges.
+
+The fix puts that offset inside a loop. The line's trim now moves the injection branch
+alone, with the dither and a fixed replica on the detector branch, so skew calibration can
+null the offset D; the loop bench measures the injection's correction and the detector's
+decision against the ring edge's offset on the loop's own ring, and starts each run from the
+trim that nulls D (``doc/notes/detector_replica_misses_zero_point.rst``).

@@ -5,8 +5,10 @@ link, on SKY130 at 1.8 V. It multiplies a 50 MHz crystal clock by 14.0 to 16.0 i
 (48.8 kHz) and delivers 700 to 800 MHz to a half-rate serializer. A three-stage ring DCO is
 re-aligned every reference cycle by a DTC-delayed reference edge injected at the stage whose rising
 edge comes next, so the DTC spans only a third of the DCO period. Each stage's injection path has
-its own trimmed delay line and bang-bang detector; skew calibration trims the lines, and a uniform
-xorshift dither on the detector branch breaks up the periodic pattern. With injection off, the same
+its own delay line and bang-bang detector. The line's trim moves the injection branch alone, and
+skew calibration sets it where an injection leaves the detector's later decisions unchanged, so
+the injection's offset D from the detector lies inside a loop; a uniform xorshift dither on the
+detector branch breaks up the periodic pattern. With injection off, the same
 DTC, detectors and PI filter close a bang-bang loop, kept as a fallback mode.
 
 ```
@@ -67,40 +69,39 @@ detector's decision and the fine word, for the settling run (left) and the trans
 
 The transistor loop has 1944 MOS transistors (the nine leaves, the kit buffers between the
 logic and the analog pins, the clock input buffer and the clock load's eight kit flip-flops).
-Before the bench was written, timed runs of the whole transistor deck at tt took about 4.3 s of wall time a
-nanosecond with static codes, about 90 s a reference cycle, so a direct settling run from
-preset codes, with the cycles before injection starts, the settling and 20 cycles held (32
-reference cycles), would take about 45 minutes at tt, over the 30 allowed a corner. The loop
-bench (`benches/loop.py`) therefore uses the two-run form of the specification. In the CI run
-named above, at tt, the transistor run found no count error (the count captured by the delayed
-reference equalled PCW + 1 in all ten injected cycles) and drew 5.78 mW, but it started 244 ps
-early, its ring drifted 0.3 % slow over the run (`transistor_error_ppm` = -3550) while its
-regulator was still settling, and the injection's fitted correction was -0.011, about none:
-it does not yet show a correction of the right sign (`signoff/pending`: `regulator_settling`).
+At about 4 s of wall time a nanosecond, a direct settling run from preset codes (about 32
+reference cycles) would take over 40 minutes a corner, so the loop bench (`benches/loop.py`)
+uses the two-run form of the specification. At each corner it runs:
 
-1. **Characterisation**, transistors: two short runs with static codes find the coarse band, the
-   fine gain and word for 762.5 MHz, the DTC's gain, the delay from REF to each detector
-   clock, and the ratio of the ring node's rise and fall times. The preset DTC gain g is the
-   number of codes in a third of the period.
-2. **Settling run**: the ring and the counter are behavioural. The ring's stages are saturating
-   current sources whose pull-down to pull-up ratio is the transistor ring's, and whose current
-   and fine capacitance are fitted here to the transistor ring's frequency at two fine codes;
-   the regulator sees the transistor ring's mean current as a steady load. Every other block is
-   transistors (the logic's output drivers and the clock load aside, which are behavioural in
-   this run only). A run of the same deck up to the first injected edge places the reference
-   so that this edge starts 50 ps late; the run then starts from the preset codes, settles and
-   holds 20 reference cycles. It gives `lock_error_ppm`, the size of the mean frequency error
-   over those 20 cycles (its sign is printed beside it).
-3. **Transistor run**: every block transistors, started in lock from the settled fine word,
-   for ten reference cycles after injection starts. A run up to the first injected edge would
-   take a quarter of an hour here, so the reference is placed from the ring's first edges and
-   its characterised frequency, aiming at no phase error; the start error is printed. It shows the count captured by the delayed reference against the expected one, the
-   injection's correction and the detector's decisions, and gives `power_mw`.
+1. **Characterisation**, transistors, static codes: the coarse band and fine word for
+   762.5 MHz, the DTC's gain (codes in a third of the period), the delay from REF to each
+   detector clock, and the lines' trim step (the three lines carry trims 0, 63 and 32). The
+   bench's windows follow the slowest detector clock.
+2. **Regulator state**: the running ring's mean current from its regulator (ring, regulator,
+   bias and the idle injection paths, with an ammeter of the bench), and the regulator's
+   operating point under that current as a direct-current load. Every later run starts from
+   that point with the ring running, so the ring does not drift while its regulator's slow
+   loop settles.
+3. **Injection characteristic** (`model/injection.py`), on the loop's own ring with cntwin,
+   clkdrv and all three paths attached, the windows driven through kit buffers: the shift
+   that one injection gives a ring edge, and the detector's decision, against the edge's
+   natural offset from its detector clock, over a coarse sweep and a fine one around the two
+   points. It prints `beta`, `hold_range_ppm` and `d_ps` (the offset D between the
+   injection's zero-correction point and the detector's balance point, at trim 32), the
+   largest corrections of both signs, and every point. The trim that nulls D is where skew
+   calibration settles, and both runs below start from it; where D lies beyond the trim's
+   reach the bench stops, since calibration would end in cal_fail.
+4. **Settling run** (behavioural ring and counter, every other block transistors; the ring's
+   current and fine capacitance fitted to the transistor ring's frequency at two fine codes,
+   its steady load the measured current) and **transistor run** (every block transistors,
+   ten reference cycles after the first injected edge), side by side. Both place the
+   reference from the ring's first edges and its characterised frequency, so that the first
+   injected edge comes 50 ps after the detector's balance point. The settling run gives
+   `lock_error_ppm`, the size of the mean frequency error over its last 20 cycles. The
+   transistor run gives the count check, the fitted injection strength (positive for a
+   correction of the right sign), its drift over the ten cycles and `power_mw`.
 
-Wall times in the same CI run, with eight simulations at a time on an eight-core machine: the
-dco bench 220 to 242 s for each corner and temperature, the dtc bench 139 to 177 s for each
-corner or mismatch sample, the logic bench a few seconds, and the loop bench 77 minutes at tt (settling run 27 minutes, transistor run 32 minutes) and
-75 minutes at ff_hot; at ss_cold it stopped after 7 minutes (see the lock row).
+WALLTIMES
 
 The loop was first closed with every leaf behavioural (`benches/behavioural/`, with the logic in
 d_cosim), and the leaves were then swapped for their transistors one at a time with
@@ -133,9 +134,10 @@ signoff/pending and runs `signoff run signoff/casinj.toml`.
 | folder | contents |
 |---|---|
 | `xschem/` | the nine leaf cells |
-| `spice/` | the levels above: ring, injpath, casinj_analog |
+| `spice/` | the levels above: ring, injpath, casinj_core and casinj_analog |
 | `rtl/` | the logic that acts during the run |
 | `benches/` | bench scripts and decks, measurement code, behavioural stand-ins used to bring the loop up |
+| `model/` | the injection characteristic and the regulator's settled state, which the loop bench takes and the loop model will |
 | `tests/` | unit tests, logic testbenches |
 | `signoff/` | sign-off configuration, the equal copy of the locked limits, the pending list |
 | `doc/` | block reference, design review, design notes, plots |
