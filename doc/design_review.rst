@@ -174,7 +174,9 @@ column names the test or run that covers it and says whether that exists yet.
      - high
      - The count capture is checked with the insertion delay swept over a DCO period at every
        corner.
-     - ``benches/cntwin.py`` at tt, ss_cold and ff_hot, and the lock row at ff_hot (exist).
+     - ``benches/cntwin.py`` at tt, ss_cold and ff_hot, as the row count_capture (exists; one
+       capture of 48 misses at ss_cold, listed in ``signoff/pending``), and the lock row at
+       ff_hot (exists).
    * - R20
      - One CI run took 74.5 minutes on one machine and 121 on another of the same kind, with half
        the benches still missing.

@@ -179,7 +179,7 @@ def free_edges(data, stage):
 
 # the characteristic from the records
 
-def zero_correction(offsets, corrections):
+def zero_correction(offsets, corrections, least=3):
     """Injection strength and the offset at which the injection corrects nothing.
 
     An edge far ahead of the pulse is not moved at all, so the zero point is the first sign
@@ -198,8 +198,8 @@ def zero_correction(offsets, corrections):
     share = corrections[index] / (corrections[index] - corrections[index + 1])
     guess = offsets[index] + share * (offsets[index + 1] - offsets[index])
     near = np.abs(offsets - guess) < 120e-12
-    if np.count_nonzero(near) < 3:
-        raise InjectionError("fewer than three points near the zero-correction point")
+    if np.count_nonzero(near) < least:
+        raise InjectionError(f"fewer than {least} points near the zero-correction point")
     slope, intercept = np.polyfit(offsets[near], corrections[near], 1)
     if slope >= 0:
         raise InjectionError("the injection does not pull the edge toward its zero point")
@@ -342,7 +342,9 @@ def characterise(run_dir, includes, vdd, band, fine, trims, workers=4, title="in
     sweep.probe()
     sweep.sweep(np.linspace(-COARSE_SPAN, COARSE_SPAN, 3 * COARSE_RUNS))
     offsets, corrections, early = sweep.table()
-    beta, zero = zero_correction(offsets, corrections)
+    # a strong injection throws the later events of each coarse run off their targets, so the
+    # two points either side of the zero may be all there is to aim the fine sweep with
+    beta, zero = zero_correction(offsets, corrections, least=2)
     balance, _ = decision_threshold(offsets, early)
 
     def predicted(offset):

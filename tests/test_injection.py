@@ -108,3 +108,13 @@ def test_sampling_instant_adds_the_correction_at_balance():
 def test_sampling_instant_outside_the_sweep_fails():
     with pytest.raises(injection.InjectionError):
         injection.sampling_instant([0.0, 100e-12], [10e-12, -10e-12], 150e-12)
+
+
+def test_zero_correction_two_points_only_when_allowed():
+    offsets = np.array([-280e-12, -230e-12, 90e-12, 244e-12, 314e-12])
+    corrections = np.array([0.1e-12, 0.4e-12, 56.7e-12, -52.0e-12, -95.5e-12])
+    with pytest.raises(injection.InjectionError):
+        injection.zero_correction(offsets, corrections)
+    beta, zero = injection.zero_correction(offsets, corrections, least=2)
+    assert zero == pytest.approx(90e-12 + 56.7 / (56.7 + 52.0) * 154e-12, rel=1e-6)
+    assert beta == pytest.approx((56.7 + 52.0) / 154, rel=1e-6)

@@ -28,11 +28,16 @@ faults are in [doc/design_review.rst](doc/design_review.rst).
 ## Results
 
 All figures below are from the schematic (no layout is drawn yet), from one run of `.ci/run`
-(`signoff run signoff/casinj.toml`) on a clean clone, on 2026-12-20, of commit 47eae78; the
-commit after it changed documents, the pending list's reasons and one error message of the
-loop bench. Each figure is the worst over the corners and temperatures that its row names.
-Rows not met, and the parts not built yet, are on [signoff/pending](signoff/pending) with
-their reasons.
+(`signoff run signoff/casinj.toml`) on a clean clone, on 2026-12-21, of commit 71de88b,
+unless a line names another run. The commits after it changed documents, the pending list,
+one deck comment (the loop and injection decks now share their head) and the coarse sweep of
+the injection characteristic (the first, coarse estimate of the zero-correction point may
+now rest on two points, which the fitted ring at tt needed). The loop bench at tt stopped in
+that estimate in the CI run, so its figures below come from a run by hand of the last commit
+with sign-off's tt header and netlist; the CI run's tt transistor run, read from its files,
+gives the same count, strength and power. Each figure is the worst over the corners and
+temperatures that its row names. Rows not met, and the parts not built yet, are on
+[signoff/pending](signoff/pending) with their reasons.
 
 | row | limit | figure | source | status |
 |---|---|---|---|---|
@@ -42,28 +47,41 @@ their reasons.
 | dtc_range | at least 540 ps | 577.1 ps (ff_hot) | dtc bench, schematic, 3 corners | met |
 | dtc_inl | at most 4 ps | 2.09 ps (ff_hot) | dtc bench, schematic, 3 corners | met |
 | dtc_inl_mismatch | at most 4 ps | 1.65 ps (tt, sample 10) | dtc bench, schematic, 12 mismatch samples | met |
-| lock_tt: frequency error, last 20 cycles | at most 100 ppm | 121.7 ppm (+121.7) | loop bench at tt, settling run (behavioural ring and counter, the rest schematic) | **unmet** |
-| power_inj: analog power, locked, injection | at most 20 mW | 5.78 mW | loop bench at tt, transistor run (schematic) | met |
+| count_capture (the project's own row): wrong counts | 0 | tt 0, ff_hot 0, ss_cold 1 of 48 | cntwin bench, schematic, 3 corners, 16 insertion delays a stage | **unmet** |
 | logic_reset: unknown outputs after reset | 0 | 0 | logic bench, Icarus | met |
-| lock: the same at every corner | at most 100 ppm | tt 121.7 ppm; ff_hot 17.1 ppm; ss_cold none, the bench stops in its characterisation | loop bench, settling run | **unmet** |
+| lock_tt: frequency error, last 20 cycles | at most 100 ppm | 906.7 ppm (-906.7) | loop bench at tt, settling run (behavioural ring and counter, the rest schematic), run by hand | **unmet** |
+| power_inj: analog power, locked, injection | at most 20 mW | 5.82 mW | loop bench at tt, transistor run (schematic), run by hand | met |
+| lock: the same at every corner | at most 100 ppm | tt 906.7 ppm; ff_hot 706.5 ppm; ss_cold none, the bench stops after its fine characterisation | loop bench, settling run | **unmet** |
 | skew_residual, jitter_inj, jitter_fallback, fallback_bandwidth, spur, coldstart, model_agreement, logic_bench, flow_violations, slack_slow, slack_fast | | not measured | skew bench, loop model, logic bench and flow not built yet | **unmet** |
 | goal total_power_mw; stretch rows logic_power, jitter_inj_stretch, ripple_jitter | | not measured | flow, model and ripple bench not built yet | goal open; stretch rows gate nothing |
 
-lock_tt is not met. The ring injection-locks, but the injected edge sits about 330 ps after
-its detector's clock, where the push-pull switch's boundary lies, so the detector always reads
-late and the integral is still pulling in at the end of the settling run; at ff_hot the
-injection holds the edge still and the error is small. The detector has to be brought onto
-the boundary ([doc/notes/detector_clock_before_boundary.rst](doc/notes/detector_clock_before_boundary.rst)).
+lock_tt is not met. Both runs place the crystal source without the clock input buffer's
+297 ps, so the first injected edge comes about 310 to 340 ps ahead of the detector's sampling
+instant, where the injection does not reach; the settling run pulls in for 28 of its 32
+cycles, and the transistor run, which counts right in all ten cycles, holds its edge there with
+a fitted strength of +0.000 ([doc/notes/reference_placed_without_input_buffer.rst](doc/notes/reference_placed_without_input_buffer.rst)).
+At ss_cold the band is searched before the ring's regulator settles and the fine word falls out
+of range; at ff_hot the operating point puts VREG_R near 3.0 V once the ring regulator's nodes
+are held, so every preset there is off (notes in `doc/notes/`).
 
-The loop bench also prints, in the same run: the transistor count (`transistors`), the count
-check, the injection's correction and the detector's decisions of the transistor run; they are
-quoted in the closed-loop section below.
+The injection characteristic on the loop's own ring (`model/injection.py`), which sets the
+trims, was met at tt: the offset D between the injection's zero-correction point and the
+detector's balance point is +0.3 ps at trim 32, so calibration settles at trim 32.
+
+| corner | run | beta | hold range | D at trim 32 | sampling instant after the detector clock | calibrated trim |
+|---|---|---|---|---|---|---|
+| tt | by hand, last commit | 0.566 | 2735 ppm | +0.3 ps | 147.0 ps | 32 |
+| ff_hot | CI run of 71de88b (VREG_R start off, see above) | 0.479 | 1624 ppm | -27.1 ps | 107.3 ps | 44 |
+| ss_cold | `--model` by hand on commit 016c0c0, fine word from the unsettled regulator | 0.582 | 2391 ppm | +51.7 ps | 171.0 ps | 21 |
+
+The same characterisation on the settling run's fitted ring gives D = +98.1 ps and beta 0.733
+at tt: its injection grips harder than the leaf's, so it gets its own trim (19).
 
 ![lock transient](doc/lock_transient.png)
 
-The plot is the same run's lock transient at tt: DCO frequency a reference cycle, the selected
-detector's decision and the fine word, for the settling run (left) and the transistor run
-(right).
+The plot is the lock transient at tt of the run by hand named above: DCO frequency a reference
+cycle, the selected detector's decision and the fine word, for the settling run (left) and the
+transistor run (right).
 
 ### How the closed loop is run
 
@@ -73,35 +91,58 @@ At about 4 s of wall time a nanosecond, a direct settling run from preset codes 
 reference cycles) would take over 40 minutes a corner, so the loop bench (`benches/loop.py`)
 uses the two-run form of the specification. At each corner it runs:
 
-1. **Characterisation**, transistors, static codes: the coarse band and fine word for
-   762.5 MHz, the DTC's gain (codes in a third of the period), the delay from REF to each
-   detector clock, and the lines' trim step (the three lines carry trims 0, 63 and 32). The
-   bench's windows follow the slowest detector clock.
+1. **Band**, transistors, static codes: the ring's frequency at two coarse bands gives the
+   band for 762.5 MHz.
 2. **Regulator state**: the running ring's mean current from its regulator (ring, regulator,
    bias and the idle injection paths, with an ammeter of the bench), and the regulator's
    operating point under that current as a direct-current load. Every later run starts from
-   that point with the ring running, so the ring does not drift while its regulator's slow
-   loop settles.
-3. **Injection characteristic** (`model/injection.py`), on the loop's own ring with cntwin,
+   that point with the ring running, since the ring moves 0.3 to 0.5 % for 2 mV of its
+   regulator and the regulator's own loop takes about 300 ns to settle.
+3. **Characterisation**, transistors, static codes, regulator settled: the fine word for
+   762.5 MHz, the DTC's gain (codes in a third of the period), the delay from REF to each
+   detector clock, and the lines' trim step (the three lines carry trims 0, 63 and 32). The
+   bench's windows follow the slowest detector clock.
+4. **Injection characteristic** (`model/injection.py`), on the loop's own ring with cntwin,
    clkdrv and all three paths attached, the windows driven through kit buffers: the shift
    that one injection gives a ring edge, and the detector's decision, against the edge's
    natural offset from its detector clock, over a coarse sweep and a fine one around the two
-   points. It prints `beta`, `hold_range_ppm` and `d_ps` (the offset D between the
-   injection's zero-correction point and the detector's balance point, at trim 32), the
-   largest corrections of both signs, and every point. The trim that nulls D is where skew
-   calibration settles, and both runs below start from it; where D lies beyond the trim's
-   reach the bench stops, since calibration would end in cal_fail.
-4. **Settling run** (behavioural ring and counter, every other block transistors; the ring's
+   points. The detector reads the edge after the injection has moved it, so the balance point
+   and the correction there give the detector's sampling instant. It prints `beta`,
+   `hold_range_ppm` and `d_ps` (the offset D between the injection's zero-correction point
+   and the detector's balance point, at trim 32), the largest corrections of both signs, and
+   every point. The trim that puts the zero-correction point on the sampling instant nulls D;
+   it is where skew calibration settles. Where it lies beyond the trim's reach the bench
+   stops, since calibration would end in cal_fail and keep fallback mode.
+5. **Settling run** (behavioural ring and counter, every other block transistors; the ring's
    current and fine capacitance fitted to the transistor ring's frequency at two fine codes,
-   its steady load the measured current) and **transistor run** (every block transistors,
-   ten reference cycles after the first injected edge), side by side. Both place the
-   reference from the ring's first edges and its characterised frequency, so that the first
-   injected edge comes 50 ps after the detector's balance point. The settling run gives
-   `lock_error_ppm`, the size of the mean frequency error over its last 20 cycles. The
-   transistor run gives the count check, the fitted injection strength (positive for a
+   its steady load the measured current, its own injection characterised as in step 4 for its
+   trim) and **transistor run** (every block transistors, ten reference cycles after the
+   first injected edge), side by side. Both place the reference from the ring's first edges
+   and its characterised frequency, so that the first injected edge comes 50 ps after the
+   sampling instant. The settling run gives the mean frequency error over its last 20 cycles.
+   The transistor run gives the count check, the fitted injection strength (positive for a
    correction of the right sign), its drift over the ten cycles and `power_mw`.
+   `lock_error_ppm` is printed only where the transistor run shows no count error and a
+   positive strength.
 
-WALLTIMES
+Wall times of the same CI run on this eight-core machine, with signoff running up to eight
+simulations at a time. signoff starts the benches in the order of the specification's rows,
+so the loop bench's corners start only once the dco and dtc runs have left slots free, about
+ten minutes in.
+
+| bench | runs | wall time a run |
+|---|---|---|
+| dco | 3 corners x 2 temperatures | 284 to 314 s |
+| dtc | 3 corners and 12 mismatch samples | 198 to 277 s |
+| cntwin | 3 corners | 400 to 430 s |
+| logic | 1 | 1 s |
+| loop | tt, ss_cold, ff_hot | 2815 s (tt, stopped after its transistor run), 424 s (ss_cold, stopped after the fine characterisation), 3085 s (ff_hot, whole) |
+| faults | 2, each on its row's corners | 220 s in all |
+| `make test` | 91 tests | 142 s |
+
+The whole `.ci/run` took 4033 s (67 minutes), over the 60 minutes it has to stay under; the
+loop bench is the critical path. Inside it, at ff_hot, the transistor run took 30 minutes and
+the settling run 31.
 
 The loop was first closed with every leaf behavioural (`benches/behavioural/`, with the logic in
 d_cosim), and the leaves were then swapped for their transistors one at a time with
@@ -125,9 +166,11 @@ make loop     # the closed loop at tt; writes doc/lock_transient.png
 make test     # the unit and logic tests
 ```
 
-`make dco` runs the oscillator bench at tt. A whole `.ci/run` took about 90 minutes on 2026-12-20,
-over the 30 that CI aims at, because the loop bench runs 77 minutes at tt. `.ci/run` builds everything, runs `make test`, prints
-signoff/pending and runs `signoff run signoff/casinj.toml`.
+`make dco` runs the oscillator bench at tt and `make cntwin` the counter bench at all three
+corners side by side. `benches/loop.py --model`, run with signoff's variables, stops the loop
+bench after the characterisation and prints the injection characteristic. `.ci/run` builds
+everything, runs `make test`, prints signoff/pending and runs `signoff run
+signoff/casinj.toml`; its wall time is given under Results.
 
 ## Layout of the repository
 
