@@ -108,7 +108,7 @@ module tb_skew_cal;
     // on the falling edge after it, so half of it acts on each of the next two cycles; 1 ps a
     // cycle keeps the linearised bandwidth near 2 MHz and the integral has the default ratio 1/128.
     // An injected visit pulls the edge beta of the way to its zero-correction point, 1.5 ps a code
-    // from the null, and the kick stays in the lead until the loop or later injections remove it
+    // from the null, and the kick stays in the phase lead until the loop or later injections remove it
     localparam real BETA         = 0.35;
     localparam real LSB          = 1.5;
     localparam real PROPORTIONAL = 1.0;
