@@ -79,6 +79,20 @@ module casinj_ctrl #(
     logic        skew_fail;
     logic [2:0]  skew_failed;
     logic        skew_timed_out;
+    logic        dtc_gain_write;
+    logic        dtc_cal_start;
+    logic [15:0] dtc_gain_live;
+    logic        dtc_cal_busy;
+    logic        dtc_cal_done;
+    logic        dtc_cal_converged;
+    logic        dtc_cal_railed;
+    logic        dtc_cal_timed_out;
+    logic        locked;
+    logic        lock_lost;
+    logic        frequency_ok;
+    logic        phase_ok;
+    logic [7:0]  frequency_error;
+    logic [7:0]  balance;
 
     casinj_regs #(
         .FCW_RESET       (FCW_RESET),
@@ -92,40 +106,54 @@ module casinj_ctrl #(
         .TRIM2_RESET     (TRIM2_RESET),
         .DITHER_RESET    (DITHER_RESET)
     ) regs (
-        .clk            (clk),
-        .rst_n          (rst_n),
-        .addr           (addr),
-        .wdata          (wdata),
-        .we             (we),
-        .rdata          (rdata),
-        .fcw            (fcw),
-        .injection      (injection),
-        .dtc_gain       (dtc_gain),
-        .ki_shift       (ki_shift),
-        .kp_shift       (kp_shift),
-        .skew_shift     (skew_shift),
-        .coarse         (coarse_preset),
-        .fine           (fine_preset),
-        .trim0          (trim0_preset),
-        .trim1          (trim1_preset),
-        .trim2          (trim2_preset),
-        .trim_write     (trim_write),
-        .skew_start     (skew_start),
-        .dither         (dither),
-        .fine_live      (fine_live),
-        .trim0_live     (trim0_next),
-        .trim1_live     (trim1_next),
-        .trim2_live     (trim2_next),
-        .skew_busy      (skew_busy),
-        .skew_done      (skew_done),
-        .skew_fail      (skew_fail),
-        .skew_failed    (skew_failed),
-        .skew_timed_out (skew_timed_out),
-        .cnt_live       (cnt_live),
-        .snap_live      (snap_live),
-        .count_error    (count_error),
-        .aligned        (aligned),
-        .tracking       (tracking)
+        .clk               (clk),
+        .rst_n             (rst_n),
+        .addr              (addr),
+        .wdata             (wdata),
+        .we                (we),
+        .rdata             (rdata),
+        .fcw               (fcw),
+        .injection         (injection),
+        .dtc_gain          (dtc_gain),
+        .ki_shift          (ki_shift),
+        .kp_shift          (kp_shift),
+        .skew_shift        (skew_shift),
+        .coarse            (coarse_preset),
+        .fine              (fine_preset),
+        .trim0             (trim0_preset),
+        .trim1             (trim1_preset),
+        .trim2             (trim2_preset),
+        .trim_write        (trim_write),
+        .skew_start        (skew_start),
+        .dtc_gain_write    (dtc_gain_write),
+        .dtc_cal_start     (dtc_cal_start),
+        .dither            (dither),
+        .fine_live         (fine_live),
+        .trim0_live        (trim0_next),
+        .trim1_live        (trim1_next),
+        .trim2_live        (trim2_next),
+        .skew_busy         (skew_busy),
+        .skew_done         (skew_done),
+        .skew_fail         (skew_fail),
+        .skew_failed       (skew_failed),
+        .skew_timed_out    (skew_timed_out),
+        .dtc_gain_live     (dtc_gain_live),
+        .dtc_cal_busy      (dtc_cal_busy),
+        .dtc_cal_done      (dtc_cal_done),
+        .dtc_cal_converged (dtc_cal_converged),
+        .dtc_cal_railed    (dtc_cal_railed),
+        .dtc_cal_timed_out (dtc_cal_timed_out),
+        .locked            (locked),
+        .lock_lost         (lock_lost),
+        .frequency_ok      (frequency_ok),
+        .phase_ok          (phase_ok),
+        .frequency_error   (frequency_error),
+        .balance           (balance),
+        .cnt_live          (cnt_live),
+        .snap_live         (snap_live),
+        .count_error       (count_error),
+        .aligned           (aligned),
+        .tracking          (tracking)
     );
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -160,6 +188,7 @@ module casinj_ctrl #(
     logic [5:0] pcw_next;
     logic [5:0] expected;
     logic [8:0] code_next;
+    logic [9:0] residue;
     logic [1:0] flight_stage;
     logic       early;
 
@@ -167,18 +196,69 @@ module casinj_ctrl #(
         .clk          (clk),
         .rst_n        (rst_n),
         .fcw          (fcw),
-        .gain         (dtc_gain),
+        .gain         (dtc_gain_live),
         .align        (align),
         .cnt          (cnt),
         .stage        (stage_next),
         .pcw          (pcw_next),
         .expected     (expected),
         .code         (code_next),
+        .residue      (residue),
         .flight_stage (flight_stage),
         .count_error  (count_error)
     );
 
     assign early = det[flight_stage];
+
+    // DTC gain: the register's value until tracking, then calibrated in fallback and held in injection
+    // mode; a write of the register reloads it and ends a calibration under way
+    casinj_dtc_cal #(.GAIN_RESET(DTC_GAIN_RESET)) dtc_cal (
+        .clk       (clk),
+        .rst_n     (rst_n),
+        .load      (!tracking || dtc_gain_write),
+        .preset    (dtc_gain),
+        .start     (dtc_cal_start),
+        .enable    (tracking && !injection),
+        .residue   (residue),
+        .early     (early),
+        .gain      (dtc_gain_live),
+        .busy      (dtc_cal_busy),
+        .done      (dtc_cal_done),
+        .converged (dtc_cal_converged),
+        .railed    (dtc_cal_railed),
+        .timed_out (dtc_cal_timed_out)
+    );
+
+    // lock detection
+    // snap_live holds SNAP from the edge before last, so the expected count is delayed two cycles to
+    // match and rebased at alignment as the modulator's own is
+    logic [5:0] expected_flight;
+    logic [5:0] expected_snap;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            expected_flight <= 6'd0;
+            expected_snap   <= 6'd0;
+        end else begin
+            expected_flight <= expected + (align ? count_error : 6'd0);
+            expected_snap   <= expected_flight;
+        end
+    end
+
+    casinj_lock lock_detect (
+        .clk             (clk),
+        .rst_n           (rst_n),
+        .enable          (tracking),
+        .snap            (snap_live),
+        .expected        (expected_snap),
+        .early           (early),
+        .locked          (locked),
+        .lost            (lock_lost),
+        .frequency_ok    (frequency_ok),
+        .phase_ok        (phase_ok),
+        .frequency_error (frequency_error),
+        .balance         (balance)
+    );
 
     // loop filter and bank dither
     logic [7:0] fine_next;

@@ -11,6 +11,7 @@ module casinj_dsm (
     output logic [5:0]  pcw,
     output logic [5:0]  expected,
     output logic [8:0]  code,
+    output logic [9:0]  residue,
     output logic [1:0]  flight_stage,
     output logic [5:0]  count_error
 );
@@ -18,7 +19,6 @@ module casinj_dsm (
     // phase in thirds of a DCO period: counter cycle, third within it, residue
     logic [5:0]  cycle;
     logic [1:0]  third;
-    logic [9:0]  residue;
     logic [5:0]  flight_expected;
 
     // advance by 3*fcw thirds

@@ -32,6 +32,8 @@ module casinj_regs #(
     output logic [5:0]  trim2,
     output logic        trim_write,
     output logic        skew_start,
+    output logic        dtc_gain_write,
+    output logic        dtc_cal_start,
     output logic [1:0]  dither,
 
     input  logic [15:0] fine_live,
@@ -43,6 +45,18 @@ module casinj_regs #(
     input  logic        skew_fail,
     input  logic [2:0]  skew_failed,
     input  logic        skew_timed_out,
+    input  logic [15:0] dtc_gain_live,
+    input  logic        dtc_cal_busy,
+    input  logic        dtc_cal_done,
+    input  logic        dtc_cal_converged,
+    input  logic        dtc_cal_railed,
+    input  logic        dtc_cal_timed_out,
+    input  logic        locked,
+    input  logic        lock_lost,
+    input  logic        frequency_ok,
+    input  logic        phase_ok,
+    input  logic [7:0]  frequency_error,
+    input  logic [7:0]  balance,
     input  logic [5:0]  cnt_live,
     input  logic [5:0]  snap_live,
     input  logic [5:0]  count_error,
@@ -62,6 +76,10 @@ module casinj_regs #(
     localparam logic [4:0] ADDR_DITHER      = 5'h09;
     localparam logic [4:0] ADDR_STATUS      = 5'h0a;
     localparam logic [4:0] ADDR_SKEW_CAL    = 5'h0b;
+    localparam logic [4:0] ADDR_LOCK        = 5'h0c;
+    localparam logic [4:0] ADDR_LOCK_ERROR  = 5'h0d;
+    localparam logic [4:0] ADDR_DTC_CAL     = 5'h0e;
+    localparam logic [4:0] ADDR_GAIN_LIVE   = 5'h0f;
     localparam logic [4:0] ADDR_FINE_LIVE   = 5'h10;
     localparam logic [4:0] ADDR_TRIM01_LIVE = 5'h11;
     localparam logic [4:0] ADDR_TRIM2_LIVE  = 5'h12;
@@ -75,6 +93,7 @@ module casinj_regs #(
 
     logic        fcw_refused;
     logic        dither_refused;
+    logic        lost_seen;
     logic [15:0] read_value;
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -92,20 +111,28 @@ module casinj_regs #(
             trim2          <= TRIM2_RESET;
             trim_write     <= 1'b0;
             skew_start     <= 1'b0;
+            dtc_gain_write <= 1'b0;
+            dtc_cal_start  <= 1'b0;
             dither         <= DITHER_RESET;
             fcw_refused    <= 1'b0;
             dither_refused <= 1'b0;
+            lost_seen      <= 1'b0;
             rdata          <= 16'd0;
         end else begin
-            trim_write <= 1'b0;
-            skew_start <= 1'b0;
+            trim_write     <= 1'b0;
+            skew_start     <= 1'b0;
+            dtc_gain_write <= 1'b0;
+            dtc_cal_start  <= 1'b0;
             if (we) begin
                 case (addr)
                     ADDR_FCW:
                         if (wdata >= FCW_MIN && wdata <= FCW_MAX) fcw <= wdata;
                         else fcw_refused <= 1'b1;
                     ADDR_MODE:      injection <= wdata[0];
-                    ADDR_DTC_GAIN:  dtc_gain <= wdata;
+                    ADDR_DTC_GAIN: begin
+                        dtc_gain <= wdata;
+                        dtc_gain_write <= 1'b1;
+                    end
                     ADDR_LOOP_GAIN: {skew_shift, kp_shift, ki_shift} <= wdata[11:0];
                     ADDR_COARSE:    coarse <= wdata[4:0];
                     ADDR_FINE:      fine <= wdata;
@@ -129,9 +156,14 @@ module casinj_regs #(
                         if (wdata[1]) dither_refused <= 1'b0;
                     end
                     ADDR_SKEW_CAL:  skew_start <= wdata[0];
+                    // lost is cleared by writing one: a read carries no strobe, as rdata follows addr
+                    ADDR_LOCK:      if (wdata[1]) lost_seen <= 1'b0;
+                    ADDR_DTC_CAL:   dtc_cal_start <= wdata[0];
                     default: ;
                 endcase
             end
+            // a loss in the same cycle as the clearing write wins
+            if (lock_lost) lost_seen <= 1'b1;
             rdata <= read_value;
         end
     end
@@ -150,6 +182,11 @@ module casinj_regs #(
             ADDR_DITHER:      read_value = {14'd0, dither};
             ADDR_STATUS:      read_value = {12'd0, tracking, aligned, dither_refused, fcw_refused};
             ADDR_SKEW_CAL:    read_value = {9'd0, skew_timed_out, skew_failed, skew_fail, skew_done, skew_busy};
+            ADDR_LOCK:        read_value = {12'd0, phase_ok, frequency_ok, lost_seen, locked};
+            ADDR_LOCK_ERROR:  read_value = {balance, frequency_error};
+            ADDR_DTC_CAL:     read_value = {11'd0, dtc_cal_timed_out, dtc_cal_railed, dtc_cal_converged,
+                                            dtc_cal_done, dtc_cal_busy};
+            ADDR_GAIN_LIVE:   read_value = dtc_gain_live;
             ADDR_FINE_LIVE:   read_value = fine_live;
             ADDR_TRIM01_LIVE: read_value = {2'd0, trim1_live, 2'd0, trim0_live};
             ADDR_TRIM2_LIVE:  read_value = {10'd0, trim2_live};

@@ -38,7 +38,11 @@ EXPECTED = {
         "regs_dither_out_of_range_refused",
         "regs_fields",
         "regs_trim_write_pulse",
+        "regs_dtc_gain_write_pulse",
         "regs_skew_cal_start_and_status",
+        "regs_dtc_cal_start_and_status",
+        "regs_lock_status",
+        "regs_lock_lost_sticky",
     ],
     "tb_lf": [
         "lf_integral_sign_early_rises",
@@ -149,7 +153,26 @@ def loop_expected(mode):
         "ctrl_fine_sign",
         trims,
         "ctrl_status_tracking",
+        "ctrl_lock_status",
+        "ctrl_dtc_gain_preset",
     ] + OUTPUT_CHECKS
+
+# closed ring at a calibration word: fcw word, DTC step error in percent, landing error in ps,
+# counter shift, seed
+CLOSED_RUNS = {
+    "15_25": (15616, -7, 20, 37, 1),
+    "15_204_1024": (15564, 6, -15, 5, 2),
+    "14_100_1024": (14436, -10, 25, 1, 5),
+}
+
+CLOSED_EXPECTED = [
+    "ctrl_closed_loop_locks",
+    "ctrl_dtc_cal_converges",
+    "ctrl_dtc_gain_frozen_in_injection",
+    "ctrl_lock_held_in_injection",
+    "ctrl_lock_lost_sticky",
+    "ctrl_count_alignment",
+] + OUTPUT_CHECKS
 
 
 def compile_bench(bench, tmp_path):
@@ -215,3 +238,12 @@ def test_loop(run, tmp_path):
     image = compile_bench("tb_ctrl_loop", tmp_path)
     plusargs = [f"+fcw={fcw}", f"+mode={mode}", f"+error_ps={error_ps}", f"+shift={shift}"]
     run_bench(image, loop_expected(mode), plusargs)
+
+
+@pytest.mark.parametrize("run", sorted(CLOSED_RUNS))
+def test_closed_loop(run, tmp_path):
+    fcw, dtc_error, error_ps, shift, seed = CLOSED_RUNS[run]
+    image = compile_bench("tb_ctrl_loop", tmp_path)
+    plusargs = ["+closed=1", "+mode=0", f"+fcw={fcw}", f"+dtc_error={dtc_error}", f"+error_ps={error_ps}",
+                f"+shift={shift}", f"+seed={seed}"]
+    run_bench(image, CLOSED_EXPECTED, plusargs)

@@ -12,6 +12,7 @@ module tb_dsm;
     logic [5:0]  pcw;
     logic [5:0]  expected;
     logic [8:0]  code;
+    logic [9:0]  residue;
     logic [1:0]  flight_stage;
     logic [5:0]  count_error;
 
@@ -26,6 +27,7 @@ module tb_dsm;
         .pcw          (pcw),
         .expected     (expected),
         .code         (code),
+        .residue      (residue),
         .flight_stage (flight_stage),
         .count_error  (count_error)
     );
@@ -114,7 +116,8 @@ module tb_dsm;
             step();
             reference(n, f, g, 0, ref_stage, ref_expected, ref_code);
             if (stage != ref_stage || expected != ref_expected || code != ref_code ||
-                pcw != 6'(ref_expected - 1) || (last_stage >= 0 && flight_stage != last_stage)) begin
+                residue != 10'(longint'(n) * 3 * f % 1024) || pcw != 6'(ref_expected - 1) ||
+                (last_stage >= 0 && flight_stage != last_stage)) begin
                 if (failures < 5)
                     $display("  %s cycle %0d: stage %0d expected %0d code %0d, want %0d %0d %0d",
                              name, n, stage, expected, code, ref_stage, ref_expected, ref_code);

@@ -65,6 +65,7 @@ module tb_dtc_cal;
     logic [5:0]  pcw;
     logic [5:0]  expected;
     logic [8:0]  code;
+    logic [9:0]  loop_residue;
     logic [1:0]  flight_stage;
     logic [5:0]  count_error;
 
@@ -79,6 +80,7 @@ module tb_dtc_cal;
         .pcw          (pcw),
         .expected     (expected),
         .code         (code),
+        .residue      (loop_residue),
         .flight_stage (flight_stage),
         .count_error  (count_error)
     );
@@ -89,7 +91,7 @@ module tb_dtc_cal;
     logic       manual_early = 1'b0;
     logic       loop_early;
 
-    assign residue = manual ? manual_residue : modulator.residue;
+    assign residue = manual ? manual_residue : loop_residue;
     assign early   = manual ? manual_early : loop_early;
 
     always #10000 clk = ~clk;
@@ -130,7 +132,7 @@ module tb_dtc_cal;
 
     always @(negedge clk) begin
         launched_code    = code;
-        launched_residue = modulator.residue;
+        launched_residue = loop_residue;
     end
 
     always @(posedge clk) begin
@@ -168,12 +170,12 @@ module tb_dtc_cal;
                 wraps++;
             if (!enable && gain !== last_gain) frozen_moves++;
             // the residue wraps when it falls; updates may follow within the spread window only
-            if (modulator.residue < last_residue) since_wrap = 0;
+            if (loop_residue < last_residue) since_wrap = 0;
             else since_wrap++;
             if (busy && dut.phase == 2'd0 && gain !== last_gain && since_wrap > 20) moves_away_from_wrap++;
         end
         last_gain    = gain;
-        last_residue = modulator.residue;
+        last_residue = loop_residue;
     end
 
     task automatic restart(input int word, input int start_gain, input int run_seed);

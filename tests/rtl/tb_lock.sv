@@ -49,6 +49,7 @@ module tb_lock;
         .pcw          (pcw),
         .expected     (expected),
         .code         (code),
+        .residue      (),
         .flight_stage (flight_stage),
         .count_error  (count_error)
     );

@@ -14,6 +14,10 @@ module tb_regs;
     localparam logic [4:0] ADDR_DITHER      = 5'h09;
     localparam logic [4:0] ADDR_STATUS      = 5'h0a;
     localparam logic [4:0] ADDR_SKEW_CAL    = 5'h0b;
+    localparam logic [4:0] ADDR_LOCK        = 5'h0c;
+    localparam logic [4:0] ADDR_LOCK_ERROR  = 5'h0d;
+    localparam logic [4:0] ADDR_DTC_CAL     = 5'h0e;
+    localparam logic [4:0] ADDR_GAIN_LIVE   = 5'h0f;
     localparam logic [4:0] ADDR_FINE_LIVE   = 5'h10;
     localparam logic [4:0] ADDR_TRIM01_LIVE = 5'h11;
     localparam logic [4:0] ADDR_TRIM2_LIVE  = 5'h12;
@@ -44,43 +48,71 @@ module tb_regs;
     logic        skew_fail;
     logic [2:0]  skew_failed;
     logic        skew_timed_out;
+    logic        dtc_gain_write;
+    logic        dtc_cal_start;
+    logic [15:0] dtc_gain_live;
+    logic        dtc_cal_busy;
+    logic        dtc_cal_done;
+    logic        dtc_cal_converged;
+    logic        dtc_cal_railed;
+    logic        dtc_cal_timed_out;
+    logic        locked;
+    logic        lock_lost;
+    logic        frequency_ok;
+    logic        phase_ok;
+    logic [7:0]  frequency_error;
+    logic [7:0]  balance;
     logic [1:0]  dither;
 
     casinj_regs dut (
-        .clk            (clk),
-        .rst_n          (rst_n),
-        .addr           (addr),
-        .wdata          (wdata),
-        .we             (we),
-        .rdata          (rdata),
-        .fcw            (fcw),
-        .injection      (injection),
-        .dtc_gain       (dtc_gain),
-        .ki_shift       (ki_shift),
-        .kp_shift       (kp_shift),
-        .skew_shift     (skew_shift),
-        .coarse         (coarse),
-        .fine           (fine),
-        .trim0          (trim0),
-        .trim1          (trim1),
-        .trim2          (trim2),
-        .trim_write     (trim_write),
-        .skew_start     (skew_start),
-        .dither         (dither),
-        .fine_live      (16'h1234),
-        .trim0_live     (6'd5),
-        .trim1_live     (6'd6),
-        .trim2_live     (6'd7),
-        .skew_busy      (skew_busy),
-        .skew_done      (skew_done),
-        .skew_fail      (skew_fail),
-        .skew_failed    (skew_failed),
-        .skew_timed_out (skew_timed_out),
-        .cnt_live       (6'd9),
-        .snap_live      (6'd10),
-        .count_error    (6'd63),
-        .aligned        (1'b1),
-        .tracking       (1'b0)
+        .clk               (clk),
+        .rst_n             (rst_n),
+        .addr              (addr),
+        .wdata             (wdata),
+        .we                (we),
+        .rdata             (rdata),
+        .fcw               (fcw),
+        .injection         (injection),
+        .dtc_gain          (dtc_gain),
+        .ki_shift          (ki_shift),
+        .kp_shift          (kp_shift),
+        .skew_shift        (skew_shift),
+        .coarse            (coarse),
+        .fine              (fine),
+        .trim0             (trim0),
+        .trim1             (trim1),
+        .trim2             (trim2),
+        .trim_write        (trim_write),
+        .skew_start        (skew_start),
+        .dtc_gain_write    (dtc_gain_write),
+        .dtc_cal_start     (dtc_cal_start),
+        .dither            (dither),
+        .fine_live         (16'h1234),
+        .trim0_live        (6'd5),
+        .trim1_live        (6'd6),
+        .trim2_live        (6'd7),
+        .skew_busy         (skew_busy),
+        .skew_done         (skew_done),
+        .skew_fail         (skew_fail),
+        .skew_failed       (skew_failed),
+        .skew_timed_out    (skew_timed_out),
+        .dtc_gain_live     (dtc_gain_live),
+        .dtc_cal_busy      (dtc_cal_busy),
+        .dtc_cal_done      (dtc_cal_done),
+        .dtc_cal_converged (dtc_cal_converged),
+        .dtc_cal_railed    (dtc_cal_railed),
+        .dtc_cal_timed_out (dtc_cal_timed_out),
+        .locked            (locked),
+        .lock_lost         (lock_lost),
+        .frequency_ok      (frequency_ok),
+        .phase_ok          (phase_ok),
+        .frequency_error   (frequency_error),
+        .balance           (balance),
+        .cnt_live          (6'd9),
+        .snap_live         (6'd10),
+        .count_error       (6'd63),
+        .aligned           (1'b1),
+        .tracking          (1'b0)
     );
 
     always #10000 clk = ~clk;
@@ -122,11 +154,17 @@ module tb_regs;
     initial begin
         int failures;
         logic [15:0] status;
+        logic [4:0]  writes[];
 
         addr  = 5'd0;
         wdata = 16'd0;
         we    = 1'b0;
         {skew_timed_out, skew_failed, skew_fail, skew_done, skew_busy} = 7'd0;
+        {dtc_cal_timed_out, dtc_cal_railed, dtc_cal_converged, dtc_cal_done, dtc_cal_busy} = 5'd0;
+        dtc_gain_live = 16'h8000;
+        {locked, lock_lost, frequency_ok, phase_ok} = 4'd0;
+        frequency_error = 8'd0;
+        balance = 8'd0;
         rst_n = 1'b0;
         #25000;
         rst_n = 1'b1;
@@ -146,7 +184,11 @@ module tb_regs;
         expect_read(ADDR_DITHER, 16'd2, failures);
         expect_read(ADDR_STATUS, 16'h0004, failures);
         expect_read(ADDR_SKEW_CAL, 16'h0000, failures);
-        if (skew_start !== 1'b0) failures++;
+        expect_read(ADDR_LOCK, 16'h0000, failures);
+        expect_read(ADDR_LOCK_ERROR, 16'h0000, failures);
+        expect_read(ADDR_DTC_CAL, 16'h0000, failures);
+        expect_read(ADDR_GAIN_LIVE, 16'h8000, failures);
+        if (skew_start !== 1'b0 || dtc_cal_start !== 1'b0 || dtc_gain_write !== 1'b0) failures++;
         report("regs_reset_values", failures);
 
         // fcw limits are inclusive
@@ -216,6 +258,7 @@ module tb_regs;
         expect_read(ADDR_TRIM2_LIVE, 16'h0007, failures);
         expect_read(ADDR_COUNTS, 16'h0a09, failures);
         expect_read(ADDR_COUNT_ERROR, 16'h003f, failures);
+        expect_read(5'h15, 16'h0000, failures);
         expect_read(5'h1f, 16'h0000, failures);
         report("regs_fields", failures);
 
@@ -231,6 +274,31 @@ module tb_regs;
         @(negedge clk);
         if (trim_write !== 1'b0) failures++;
         report("regs_trim_write_pulse", failures);
+
+        // a DTC gain write raises one pulse, after the preset has taken the new value; other writes none
+        failures = 0;
+        @(negedge clk);
+        addr  = ADDR_DTC_GAIN;
+        wdata = 16'h7654;
+        we    = 1'b1;
+        @(negedge clk);
+        we = 1'b0;
+        if (dtc_gain_write !== 1'b1 || dtc_gain !== 16'h7654) failures++;
+        @(negedge clk);
+        if (dtc_gain_write !== 1'b0) failures++;
+        writes = '{ADDR_FCW, ADDR_MODE, ADDR_LOOP_GAIN, ADDR_TRIM0, ADDR_SKEW_CAL, ADDR_DTC_CAL, ADDR_GAIN_LIVE};
+        foreach (writes[i]) begin
+            @(negedge clk);
+            addr  = writes[i];
+            wdata = 16'd0;
+            we    = 1'b1;
+            @(negedge clk);
+            we = 1'b0;
+            if (dtc_gain_write !== 1'b0) failures++;
+        end
+        write(ADDR_FCW, 16'd15616);
+        write(ADDR_LOOP_GAIN, 16'h0418);
+        report("regs_dtc_gain_write_pulse", failures);
 
         // calibration start: one pulse on bit 0, nothing on other bits; status read back
         failures = 0;
@@ -252,6 +320,77 @@ module tb_regs;
         expect_read(ADDR_SKEW_CAL, 16'h006e, failures);
         {skew_timed_out, skew_failed, skew_fail, skew_done, skew_busy} = 7'd0;
         report("regs_skew_cal_start_and_status", failures);
+
+        // gain calibration start: one pulse on bit 0, none from the skew calibration's address;
+        // status and live gain read back
+        failures = 0;
+        @(negedge clk);
+        addr  = ADDR_DTC_CAL;
+        wdata = 16'hfffe;
+        we    = 1'b1;
+        @(negedge clk);
+        if (dtc_cal_start !== 1'b0) failures++;
+        wdata = 16'd1;
+        @(negedge clk);
+        we = 1'b0;
+        if (dtc_cal_start !== 1'b1 || skew_start !== 1'b0) failures++;
+        @(negedge clk);
+        if (dtc_cal_start !== 1'b0) failures++;
+        write(ADDR_SKEW_CAL, 16'd1);
+        if (dtc_cal_start !== 1'b0) failures++;
+        {dtc_cal_timed_out, dtc_cal_railed, dtc_cal_converged, dtc_cal_done, dtc_cal_busy} = 5'b00001;
+        expect_read(ADDR_DTC_CAL, 16'h0001, failures);
+        {dtc_cal_timed_out, dtc_cal_railed, dtc_cal_converged, dtc_cal_done, dtc_cal_busy} = 5'b00110;
+        expect_read(ADDR_DTC_CAL, 16'h0006, failures);
+        {dtc_cal_timed_out, dtc_cal_railed, dtc_cal_converged, dtc_cal_done, dtc_cal_busy} = 5'b11010;
+        expect_read(ADDR_DTC_CAL, 16'h001a, failures);
+        {dtc_cal_timed_out, dtc_cal_railed, dtc_cal_converged, dtc_cal_done, dtc_cal_busy} = 5'd0;
+        dtc_gain_live = 16'h8b3f;
+        expect_read(ADDR_GAIN_LIVE, 16'h8b3f, failures);
+        expect_read(ADDR_DTC_GAIN, 16'h7654, failures);
+        report("regs_dtc_cal_start_and_status", failures);
+
+        // lock status and both signed sums
+        failures = 0;
+        {locked, frequency_ok, phase_ok} = 3'b111;
+        frequency_error = -8'sd1;
+        balance = 8'sd37;
+        expect_read(ADDR_LOCK, 16'h000d, failures);
+        expect_read(ADDR_LOCK_ERROR, 16'h25ff, failures);
+        {locked, frequency_ok, phase_ok} = 3'b010;
+        frequency_error = 8'sd127;
+        balance = -8'sd64;
+        expect_read(ADDR_LOCK, 16'h0004, failures);
+        expect_read(ADDR_LOCK_ERROR, 16'hc07f, failures);
+        report("regs_lock_status", failures);
+
+        // a one-cycle loss is kept through reads and other writes until a one is written to bit 1,
+        // and a loss in the cycle of that write is kept
+        failures = 0;
+        {locked, frequency_ok, phase_ok} = 3'b000;
+        @(negedge clk);
+        lock_lost = 1'b1;
+        @(negedge clk);
+        lock_lost = 1'b0;
+        for (int n = 0; n < 4; n++) expect_read(ADDR_LOCK, 16'h0002, failures);
+        write(ADDR_LOCK, 16'hfffd);
+        expect_read(ADDR_LOCK, 16'h0002, failures);
+        write(ADDR_STATUS, 16'h0003);
+        expect_read(ADDR_LOCK, 16'h0002, failures);
+        write(ADDR_LOCK, 16'h0002);
+        expect_read(ADDR_LOCK, 16'h0000, failures);
+        @(negedge clk);
+        addr      = ADDR_LOCK;
+        wdata     = 16'h0002;
+        we        = 1'b1;
+        lock_lost = 1'b1;
+        @(negedge clk);
+        we        = 1'b0;
+        lock_lost = 1'b0;
+        expect_read(ADDR_LOCK, 16'h0002, failures);
+        write(ADDR_LOCK, 16'h0002);
+        expect_read(ADDR_LOCK, 16'h0000, failures);
+        report("regs_lock_lost_sticky", failures);
 
         $display("DONE tb_regs errors=%0d", errors);
         $finish;
