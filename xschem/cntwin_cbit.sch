@@ -42,7 +42,7 @@ C {lab_pin.sym} 20 335 0 0 {name=l20 lab=CK}
 C {lab_pin.sym} 20 355 0 0 {name=l21 lab=RSTN}
 C {lab_pin.sym} 180 275 0 1 {name=l22 lab=QB}
 T {count output} -40 445 0 0 0.3 0.3 {}
-T {0.84/1.68: compare, carry and snapshot loads} -40 485 0 0 0.2 0.2 {}
+T {0.84/1.68: compare, carry, snapshot and count latch loads} -40 485 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 60 570 0 0 {name=MNq L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8}
 C {lab_pin.sym} 40 570 0 0 {name=l23 lab=QB}
 C {lab_pin.sym} 80 540 0 1 {name=l24 lab=Q}
