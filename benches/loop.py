@@ -37,6 +37,9 @@ MAX_STEP = 20e-12
 CLOCK_PIN_CAPACITANCE = 1.794e-15
 TRIGGER_LEAD = 50e-12
 TRIM_PROBE = (0, 63, 32)
+# the band whose regulator state the band search starts from, and the fine word's margin
+SEARCH_STATE_BAND = 14
+FINE_MARGIN = 4
 
 # the behavioural ring's parameters, as written in benches/behavioural/dco_stage.spice
 RING_DRIVE = 1e-3
@@ -297,6 +300,7 @@ def write_deck(env, run_dir, run):
               bits("PCW", 6)]
     saved += [f"v(xana.xcore.xinj{stage}.clk)" for stage in range(3)]
     saved += [trigger_net(stage) for stage in range(3)]
+    saved += [f"v(xana.win{stage})" for stage in range(3)]
     if not counter_in_logic:
         saved += [f"v(l_{net.lower()})" for net in bits("CNT", 6)]
     deck += ["",
@@ -526,12 +530,12 @@ def decision_split(result):
 
 # characterisation at the corner
 
-def band_search(env, run_dir, trims, behavioural=()):
+def band_search(env, run_dir, trims, behavioural=(), state=()):
     """Two coarse bands at mid fine code; the band is then read off 1/f, which is linear in C."""
     probe = [8, 20]
     schedule = [(0, probe[0], 128, 0), (2, probe[1], 128, 0)]
     run = Run("char_bands", char_logic(run_dir, "char_bands", schedule, trims),
-              stop=REF_DELAY + T_REF, behavioural=behavioural)
+              stop=REF_DELAY + T_REF, behavioural=behavioural, state=state)
     data = simulate(env, run_dir, run)
     periods = [1 / frequency for frequency in segment_frequencies(data, run.stop)]
     slope = (periods[1] - periods[0]) / (probe[1] - probe[0])
@@ -556,8 +560,6 @@ def transistor_characterisation(env, run_dir, band, behavioural=(), state=()):
     vdd = env["vdd"]
     f_low, f_high = segment_frequencies(data, run.stop)
     fine = low + (1 / F_TARGET - 1 / f_low) / ((1 / f_high - 1 / f_low) / (high - low))
-    if not 4 <= fine <= 251:
-        raise BenchError(f"the fine word {fine:.1f} leaves no margin in band {band}")
 
     refs = measure.crossings(data["time"], data["v(ref)"], vdd / 2, "rise")
     delays = []
@@ -580,6 +582,8 @@ def transistor_characterisation(env, run_dir, band, behavioural=(), state=()):
             raise BenchError(f"no trigger of line {stage} in the characterisation run")
         triggers.append(edges[0])
     trim_lsb = (triggers[1] - triggers[0]) / (TRIM_PROBE[1] - TRIM_PROBE[0])
+    # the clock input buffer's delay from the crystal source, which the placement moves
+    ref_lag = float(refs[0]) - run.ref_delay
     if trim_lsb <= 0:
         raise BenchError("the line's delay does not rise with its trim")
     # the edges of a ring node, 20 to 80 % of its regulator, over the first step
@@ -592,7 +596,7 @@ def transistor_characterisation(env, run_dir, band, behavioural=(), state=()):
     # windows follow the slowest detector clock at the largest code a third can need
     window = float(np.max(delays[:, 0])) + THIRD + 1.5e-9
     return {"f_low": f_low, "f_high": f_high, "fine": fine, "lsb": lsb, "path": delays[:, 0],
-            "trim_lsb": trim_lsb, "window": window,
+            "trim_lsb": trim_lsb, "window": window, "ref_lag": ref_lag,
             "edge_ratio": float(np.mean(rise) / np.mean(fall))}
 
 
@@ -693,15 +697,17 @@ def interpolate_frequency(measured, fine_word, low=64, high=192):
     return 1 / period
 
 
-def extrapolate_reference(sequence, path, lsb, starts, frequency, target):
-    """Reference delay for the first injected edge, from the ring's first edges and its frequency.
+def extrapolate_reference(sequence, measured, starts, frequency, target):
+    """Crystal source delay for the first injected edge, from the ring's first edges and its frequency.
 
     Cheaper than a run up to that edge, which the transistor deck makes slow; the ring's drift
-    over the first cycles goes into the start error, which the run prints.
+    over the first cycles goes into the start error, which the run prints. The detector clock
+    follows the buffered reference, which lags the crystal source by the input buffer's delay.
     """
     index = first_injected(sequence)
     stage, code = sequence[index][0], sequence[index][1]
-    clock = REF_DELAY + index * T_REF + path[stage] + code * lsb
+    clock = REF_DELAY + measured["ref_lag"] + index * T_REF + measured["path"][stage] + \
+        code * measured["lsb"]
     period = 1 / frequency
     edge = starts[stage] + np.round((clock - starts[stage]) / period) * period
     delay = REF_DELAY + (edge - clock) - target
@@ -799,6 +805,8 @@ def bring_up(env, args, trims):
     static = tuple(leaf for leaf in behavioural if leaf != "cntwin")
     band = band_search(env, run_dir, trims, static)
     measured = transistor_characterisation(env, run_dir, band, static)
+    if not FINE_MARGIN <= measured["fine"] <= 255 - FINE_MARGIN:
+        raise BenchError(f"the fine word {measured['fine']:.1f} leaves no margin in band {band}")
     window = measured["window"]
     presets = logic_presets(band, measured["fine"], THIRD / measured["lsb"], trims, args.dither,
                             args.integral_shift)
@@ -832,7 +840,7 @@ def started(env, run_dir, run, presets, measured, target, cycles):
     sequence = launch_sequence(run_dir, presets, cycles, f"{run.title}_order")
     first = first_injected(sequence)
     starts = start_phases(env, run_dir, run)
-    delay, _ = extrapolate_reference(sequence, measured["path"], measured["lsb"], starts,
+    delay, _ = extrapolate_reference(sequence, measured, starts,
                                      interpolate_frequency(measured, presets["FINE_RESET"] / 256),
                                      target)
     run.ref_delay = delay
@@ -894,19 +902,40 @@ def main():
     vdd = env["vdd"]
     trims = [int(value) for value in args.trims.split(",")]
 
-    # the ring's regulator at its operating point under the running ring, from the band
-    band = band_search(env, run_dir, trims)
+    # the regulators at their operating point under the running ring: the ring moves 0.3 to
+    # 0.5 % for 2 mV of its regulator, so the band is searched from a middle band's state and
+    # the fine word is taken from the chosen band's
     (run_dir / "supplies").mkdir(exist_ok=True)
-    current = supplies.ring_current(run_dir / "supplies", includes(env, run_dir, "supplies"), vdd,
-                                    band, 128)
-    state = supplies.settled_state(run_dir / "supplies", includes(env, run_dir, "supplies"), vdd,
-                                   current)
-    loop_state = tuple(supplies.initial_conditions(state, "xana.xcore."))
-    print(f"ring_current_ma = {current * 1e3:.4f}")
-    print(f"vreg_o_settled_v = {state['vreg_o']:.4f}")
 
-    # presets from the transistors at this corner, the regulator settled
+    def settle(band):
+        loads = supplies.regulator_loads(run_dir / "supplies", includes(env, run_dir, "supplies"),
+                                         vdd, band, 128)
+        state = supplies.settled_state(run_dir / "supplies", includes(env, run_dir, "supplies"),
+                                       vdd, *loads)
+        return loads, state, tuple(supplies.initial_conditions(state, "xana.xcore."))
+
+    _, _, search_state = settle(SEARCH_STATE_BAND)
+    band = band_search(env, run_dir, trims, state=search_state)
+    loads, state, loop_state = settle(band)
     measured = transistor_characterisation(env, run_dir, band, state=loop_state)
+    # a fine word at its rail takes the next band, as the sequencer's band hop does
+    if not FINE_MARGIN <= measured["fine"] <= 255 - FINE_MARGIN:
+        step = -1 if measured["fine"] < FINE_MARGIN else 1
+        print(f"fine word {measured['fine']:.1f} in band {band}: band {band + step} taken")
+        band += step
+        if not 0 <= band <= 31:
+            raise BenchError("762.5 MHz lies outside the coarse range")
+        loads, state, loop_state = settle(band)
+        measured = transistor_characterisation(env, run_dir, band, state=loop_state)
+        if not FINE_MARGIN <= measured["fine"] <= 255 - FINE_MARGIN:
+            raise BenchError(f"the fine word {measured['fine']:.1f} leaves no margin in band "
+                             f"{band}")
+    current = loads[0]
+    print(f"ring_current_ma = {current * 1e3:.4f}")
+    print(f"reference_path_current_ma = {loads[1] * 1e3:.4f}")
+    print(f"vreg_o_settled_v = {state['vreg_o']:.4f}")
+    print(f"vreg_r_settled_v = {state['vreg_r']:.4f}")
+    print(f"ref_lag_ps = {measured['ref_lag'] * 1e12:.1f}")
     gain = THIRD / measured["lsb"]
     window = measured["window"]
     print(f"preset_band = {band}")
@@ -992,7 +1021,8 @@ def main():
 
     # the settling run's figure stands only where the transistor run shows the right count and
     # a correction of the right sign; the row bounds the error's size, its sign is above
-    if locked["count_errors"] or locked["strength"] <= 0:
+    # the strength is judged as printed: one that rounds to 0.000 shows no correction
+    if locked["count_errors"] or round(locked["strength"], 3) <= 0:
         print("lock_error_ppm not given: the transistor run does not show the right count and a "
               "correction of the right sign", file=sys.stderr)
     else:

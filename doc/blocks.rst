@@ -111,12 +111,14 @@ cntwin
      ``WIN[s]`` for the stage ``s = STG`` at the next falling edge of ``CK[s]``, for one
      period. The window is centred on the rising edge of stage ``s`` in the counter cycle
      ``PCW + 1``.
-   * ``CNT``: the counter value captured at the first falling edge of ``CK[STG]`` after the
-     rising edge of ``REFD``, whatever the windows do. ``REFD`` is the output of stage 0's
-     trimmed line (``TRIG`` of its injection path), which leads the injected ring edge by the
-     switch's firing delay only. For ``STG`` 1 and 2
-     the counter is read through a copy held by a latch that is open while ``CK[0]`` is low,
-     so that no capture falls near an increment. In lock ``CNT`` equals ``PCW + 1``.
+   * ``CNT``: the counter value at the first falling edge of ``CK[STG]`` after the rising
+     edge of ``REFD``, whatever the windows do. ``REFD`` is the output of stage 0's trimmed
+     line (``TRIG`` of its injection path), which leads the injected ring edge by the
+     switch's firing delay only. For ``STG`` 1 and 2 the counter is read through a latch that
+     is open while ``CK[0]`` is low, so that no capture falls near an increment. A copy
+     register takes the count on every falling edge of ``CK[STG]``, an arm flip-flop samples ``REFD`` on the same
+     edge, and its output, retimed on the next rising edge of ``CK[STG]``, loads ``CNT`` from
+     the copy. The arm so has half a period to settle. In lock ``CNT`` equals ``PCW + 1``.
    * ``STG`` = 3 opens no window and holds ``CNT``.
    * ``SNAP``: the counter value at the first falling edge of ``CK[0]`` after the rising
      edge of ``REF``, for frequency counts.

@@ -23,7 +23,9 @@ column names the test or run that covers it and says whether that exists yet.
      - high
      - Aim at the next third: code = round(g·(1 - r)), code 0 when r = 0; the gain LMS takes the
        same residue.
-     - Logic known-answer case at 15.25, 15 + 1/1024 and 16.0 (exists).
+     - Logic known-answer case at 15.25, 15 + 1/1024 and 16.0 (exists). The gain LMS on the
+       same residue: ``tests/rtl/tb_dtc_cal.sv`` and the closed mode of
+       ``tests/rtl/tb_ctrl_loop.sv`` (exist).
    * - R2
      - The detector sampled a buffered tap while the switch acts on the node after the pulse
        generator fires, so 3 to 4 gate delays (about 120 ps at ss_cold) and the extra tap load
@@ -52,8 +54,9 @@ column names the test or run that covers it and says whether that exists yet.
      - Capture the count on the selected stage's falling edge, half a period from any increment,
        and compare it exactly; keep a reference snapshot for frequency counts summed over 64
        cycles within ±1.
-     - ``benches/tb_cntwin.sp`` at tt (exists); logic and model lock runs at 1/64, 1/4 and
-       1/1024 (later).
+     - ``benches/tb_cntwin.sp`` at tt (exists); logic lock runs at 1/64, 1/4 and 1/1024 with
+       the insertion delay swept over a DCO period, ``tests/rtl/tb_lock.sv`` (exists); model
+       lock runs (later).
    * - R5
      - At 15 + 1/1024 one stage stays selected for 341 cycles, so skew calibration random-walks
        for about 470 us and a stage may never be visited; at 341/1024 the gain LMS learns once

@@ -7,8 +7,14 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from model import decks  # noqa: E402
 
-RING_RUN = 30e-9
+# the reference edges come at REF_FIRST and one period later; the ring's current is averaged
+# over its last RING_AVERAGE, the reference path's over the whole second period
+REF_FIRST = 4e-9
+REF_PERIOD = 20e-9
+RING_RUN = REF_FIRST + REF_PERIOD + 20e-9
 RING_AVERAGE = 12e-9
+DTC_CODE = 128
+TRIM = 32
 
 
 class SupplyError(decks.DeckError):
@@ -25,14 +31,27 @@ def static_codes(band, fine, vdd):
     return names, [vdd * bit for bit in bits]
 
 
-def ring_current(run_dir, includes, vdd, band, fine):
-    """Mean current that the running ring draws from its regulator, with its real loads.
+def code_nets(value, width, high):
+    """A code as the supply net or ground on each pin, most significant first."""
+    return " ".join(high if (value >> index) & 1 else "0" for index in range(width - 1, -1, -1))
 
-    The ring, its regulator and bias, and the three injection paths idle on the ring nodes; an
-    ammeter of the bench sits between the regulator and the ring.
+
+def regulator_loads(run_dir, includes, vdd, band, fine):
+    """Mean currents that the running ring and the reference path draw from their regulators.
+
+    The ring, both regulators and the bias, the DTC and the three injection paths run with their
+    real loads; ammeters of the bench sit between each regulator and its load. The reference
+    path sees two reference edges with the injection off, its trims at mid-code, so its current
+    holds the DTC, the lines, the pulse generators and the detectors switching once a cycle.
     """
     names, levels = static_codes(band, fine, vdd)
-    deck = ["* casinj ring current from its regulator"] + includes + [
+    edge = 200e-12
+    crystal = (f"pwl(0 0 {REF_FIRST:.4e} 0 {REF_FIRST + edge:.4e} {vdd} "
+               f"{REF_FIRST + REF_PERIOD / 2:.4e} {vdd} {REF_FIRST + REF_PERIOD / 2 + edge:.4e} 0 "
+               f"{REF_FIRST + REF_PERIOD:.4e} 0 {REF_FIRST + REF_PERIOD + edge:.4e} {vdd} "
+               f"{REF_FIRST + 1.5 * REF_PERIOD:.4e} {vdd} "
+               f"{REF_FIRST + 1.5 * REF_PERIOD + edge:.4e} 0)")
+    deck = ["* casinj regulator loads: the running ring and the reference path"] + includes + [
         f".include {ROOT / 'spice/ring.spice'}",
         f".include {ROOT / 'spice/injpath.spice'}",
         f"vdda vdda 0 {vdd}",
@@ -41,46 +60,63 @@ def ring_current(run_dir, includes, vdd, band, fine):
         "xldo_osc vdda 0 en vref vbn vreg_o ldo",
         "xldo_ref vdda 0 en vref vbn vreg_r ldo",
         "vring vreg_o vreg_ring 0",
+        "vpath vreg_r vreg_path 0",
         "xring vreg_ring 0 vdda n0 n1 n2 tapc0 tapc1 tapc2 tapd0 tapd1 tapd2 " + " ".join(names) +
-        " ring"]
+        " ring",
+        f"vref ref 0 {crystal}",
+        f"xdtc vreg_path 0 ref refd {code_nets(DTC_CODE, 9, 'vreg_path')} dtc"]
     deck += [f"v{name} {name} 0 {level}" for name, level in zip(names, levels)]
     for stage in range(3):
-        deck.append(f"xinj{stage} vreg_r 0 0 n{stage} 0 0 0 0 0 0 0 0 vreg_r 0 0 q{stage} qb{stage} "
-                    f"trig{stage} injpath")
+        deck.append(f"xinj{stage} vreg_path 0 refd n{stage} 0 0 {code_nets(TRIM, 6, 'vreg_path')} "
+                    f"vreg_path 0 0 q{stage} qb{stage} trig{stage} injpath")
     for net in ["tapc0", "tapc1", "tapc2", "tapd0", "tapd1", "tapd2"]:
         deck.append(f"c{net} {net} 0 20f")
-    deck += [".ic v(n0)=0 v(n1)=1.5 v(n2)=0",
+    deck += ["cw_ref ref 0 20f",
+             "cw_refd refd 0 25f",
+             ".ic v(n0)=0 v(n1)=1.5 v(n2)=0",
              decks.OPTIONS,
              f".tran 1p {RING_RUN:.4e} 0 20p",
              ".control",
              "set filetype=binary",
              "run",
-             f"write {run_dir / 'ring_current.raw'} i(vring) v(vreg_o)",
+             f"write {run_dir / 'regulator_loads.raw'} i(vring) i(vpath) v(vreg_o) v(vreg_r)",
              ".endc",
              ".end"]
-    data = decks.run(run_dir / "ring_current.sp", deck)
-    window = data["time"] > RING_RUN - RING_AVERAGE
+    data = decks.run(run_dir / "regulator_loads.sp", deck)
+    ring = mean_current(data, "i(vring)", RING_RUN - RING_AVERAGE, RING_RUN)
+    path = mean_current(data, "i(vpath)", REF_FIRST + REF_PERIOD - 1e-9,
+                        REF_FIRST + 2 * REF_PERIOD - 1e-9)
+    if ring <= 0 or path <= 0:
+        raise SupplyError("a regulator's load draws no current")
+    return ring, path
+
+
+def mean_current(data, name, start, stop):
+    window = (data["time"] >= start) & (data["time"] <= stop)
     if np.count_nonzero(window) < 10:
-        raise SupplyError("too few points to average the ring's current")
-    current = float(np.trapezoid(data["i(vring)"][window], data["time"][window]) /
-                    (data["time"][window][-1] - data["time"][window][0]))
-    if current <= 0:
-        raise SupplyError("the ring draws no current from its regulator")
-    return current
+        raise SupplyError(f"too few points to average {name}")
+    return float(np.trapezoid(data[name][window], data["time"][window]) /
+                 (data["time"][window][-1] - data["time"][window][0]))
 
 
-def settled_state(run_dir, includes, vdd, current):
-    """Every node of the ring's regulator at its operating point under the ring's mean current.
+def settled_state(run_dir, includes, vdd, ring, path):
+    """Every node of the bias and both regulators at their operating point under their loads'
+    mean currents.
 
-    A direct-current load of the bench stands for the running ring, so the regulator's own
-    slow loop need not settle inside a transient.
+    Direct-current loads of the bench stand for the running ring and the switching reference
+    path, so the regulators' own slow loops need not settle inside a transient. Both are held:
+    holding one regulator's nodes and leaving the other to the operating point let that one
+    find a wrong solution above the supply at ff_hot, and an unloaded reference regulator
+    sagged 70 mV at tt once its path began to switch.
     """
-    deck = ["* casinj ring regulator at its operating point"] + includes + [
+    deck = ["* casinj bias and regulators at their operating point"] + includes + [
         f"vdda vdda 0 {vdd}",
         "ven en 0 " + str(vdd),
         "xbias vdda 0 en vbn vbp vref bias",
         "xldo_osc vdda 0 en vref vbn vreg_o ldo",
-        f"iring vreg_o 0 {current:.6e}",
+        "xldo_ref vdda 0 en vref vbn vreg_r ldo",
+        f"iring vreg_o 0 {ring:.6e}",
+        f"ipath vreg_r 0 {path:.6e}",
         decks.OPTIONS,
         ".control",
         "set filetype=binary",
@@ -90,15 +126,20 @@ def settled_state(run_dir, includes, vdd, current):
         ".end"]
     data = decks.run(run_dir / "regulator_state.sp", deck)
     state = {}
+    held = ("v(xbias.", "v(xldo_osc.", "v(xldo_ref.")
     for name, values in data.items():
-        if name.startswith("v(xldo_osc.") or name == "v(vreg_o)":
+        if name.startswith(held) or name in ("v(vreg_o)", "v(vreg_r)", "v(vbn)", "v(vbp)",
+                                             "v(vref)"):
             state[name[2:-1]] = float(values[-1])
-    if "vreg_o" not in state or len(state) < 4:
-        raise SupplyError("the regulator's operating point lacks its nodes")
+    if "vreg_o" not in state or "vreg_r" not in state or len(state) < 8:
+        raise SupplyError("the regulators' operating point lacks their nodes")
+    if not 0 < state["vreg_r"] < vdd or not 0 < state["vreg_o"] < vdd:
+        raise SupplyError(f"a regulator's operating point lies outside the supply "
+                          f"(VREG_O {state['vreg_o']:.3f} V, VREG_R {state['vreg_r']:.3f} V)")
     return state
 
 
 def initial_conditions(state, prefix):
-    """.ic lines holding the ring regulator's nodes, under the instance path prefix."""
+    """.ic lines holding the bias and regulator nodes, under the instance path prefix."""
     return [".ic " + " ".join(f"v({prefix}{node})={value:.6f}" for node, value in
                               sorted(state.items()))]

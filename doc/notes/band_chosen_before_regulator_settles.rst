@@ -12,7 +12,10 @@ range, its detector read late in every cycle, and its count check missed all ten
 characterisation now starts from the settled regulator too; the preset fine word at tt moved
 from 94.1 to 53.4.
 
-The band search still runs before the regulator's state is known, and at ss_cold the settled
-ring is fast enough that band 5 would need a fine word of -46.5, so the bench stops there.
-The band has to be searched with the regulator settled (its state taken at a middle band
-first), or stepped by one when the fine word leaves its range.
+The band search still ran before the regulator's state was known, and at ss_cold the settled
+ring is fast enough that band 5 would need a fine word of -46.5, so the bench stopped there.
+
+Fix: the band search starts from the regulators' state under the ring at band 14, the fine
+characterisation from the state at the band chosen, and a fine word within 4 codes of either
+rail takes the next band, as the sequencer's band hop does. In the loop bench's model stage
+at ss_cold (run by hand) the band came out 4, with the fine word at 133.4.

@@ -16,5 +16,9 @@ for edges more than about 150 ps before the detector clock), so the edge stayed 
 decision read early and the fitted strength was 0.000, although the count was right in all
 ten cycles.
 
-The fix is to count the measured REF lag in the placement (the first REF edge of the fine
-characterisation less its source delay); not made yet.
+Fix: the fine characterisation measures the lag from the crystal source to REF (297.1 ps at
+tt, 375.2 ps at ss_cold, runs by hand of the loop bench), and the placement counts it
+(``extrapolate_reference``, tested in ``tests/test_loop_placement.py``). In the next run by
+hand at tt the first injected edge of the transistor run came 238 ps after its detector
+clock against a target of 197 ps: 41 ps late, where it had been 366 ps early. That run then
+met the unloaded reference regulator (``reference_regulator_unloaded_start.rst``).

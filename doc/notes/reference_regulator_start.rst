@@ -12,6 +12,7 @@ every preset that followed was wrong. At tt the same start gave VREG_R at 1.491 
 sagged 22 mV over the first 20 ns as the reference path began to switch, so ``ldo_ref`` is not
 settled at the start either.
 
-The fix is to solve both regulators' operating points in the regulator deck, ``ldo_ref``
-under the reference path's mean current as ``ldo_osc`` is under the ring's, and hold the nodes
-of both; not made yet.
+Fix: the regulator deck solves the bias and both regulators together and every run holds the
+nodes of all three; the deck refuses a regulator output outside the supply. Solved unloaded,
+the reference regulator then sagged further (``reference_regulator_unloaded_start.rst``), so
+both are solved under their loads' measured mean currents.
