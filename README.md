@@ -91,17 +91,21 @@ At about 4 s of wall time a nanosecond, a direct settling run from preset codes 
 reference cycles) would take over 40 minutes a corner, so the loop bench (`benches/loop.py`)
 uses the two-run form of the specification. At each corner it runs:
 
-1. **Band**, transistors, static codes: the ring's frequency at two coarse bands gives the
-   band for 762.5 MHz.
-2. **Regulator state**: the running ring's mean current from its regulator (ring, regulator,
-   bias and the idle injection paths, with an ammeter of the bench), and the regulator's
-   operating point under that current as a direct-current load. Every later run starts from
-   that point with the ring running, since the ring moves 0.3 to 0.5 % for 2 mV of its
-   regulator and the regulator's own loop takes about 300 ns to settle.
-3. **Characterisation**, transistors, static codes, regulator settled: the fine word for
-   762.5 MHz, the DTC's gain (codes in a third of the period), the delay from REF to each
-   detector clock, and the lines' trim step (the three lines carry trims 0, 63 and 32). The
-   bench's windows follow the slowest detector clock.
+1. **Regulator state**: the running ring and the reference path together (ring, both
+   regulators, bias, the DTC and the three injection paths, the path seeing two reference
+   edges), with an ammeter of the bench between each regulator and its load; then the bias
+   and both regulators' operating point under those mean currents as direct-current loads.
+   Every later run holds those nodes at the start, since the ring moves 0.3 to 0.5 % for 2 mV
+   of its regulator and the regulators' own loops take about 300 ns to settle.
+2. **Band**, transistors, static codes, from the state at band 14: the ring's frequency at
+   two coarse bands gives the band for 762.5 MHz; the regulator state is then taken again at
+   that band.
+3. **Characterisation**, transistors, static codes, regulators settled: the fine word for
+   762.5 MHz, the DTC's gain (codes in a third of the period), the delay from the crystal
+   source to REF (the clock input buffer) and from REF to each detector clock, and the lines'
+   trim step (the three lines carry trims 0, 63 and 32). A fine word within 4 codes of a rail
+   takes the next band, as the sequencer's band hop does. The bench's windows follow the
+   slowest detector clock.
 4. **Injection characteristic** (`model/injection.py`), on the loop's own ring with cntwin,
    clkdrv and all three paths attached, the windows driven through kit buffers: the shift
    that one injection gives a ring edge, and the detector's decision, against the edge's
@@ -117,13 +121,14 @@ uses the two-run form of the specification. At each corner it runs:
    current and fine capacitance fitted to the transistor ring's frequency at two fine codes,
    its steady load the measured current, its own injection characterised as in step 4 for its
    trim) and **transistor run** (every block transistors, ten reference cycles after the
-   first injected edge), side by side. Both place the reference from the ring's first edges
-   and its characterised frequency, so that the first injected edge comes 50 ps after the
-   sampling instant. The settling run gives the mean frequency error over its last 20 cycles.
-   The transistor run gives the count check, the fitted injection strength (positive for a
+   first injected edge), side by side. Both place the crystal source from the ring's first
+   edges, its characterised frequency and the measured path from the source to the detector
+   clock, so that the first injected edge comes 50 ps after the sampling instant. The
+   settling run gives the mean frequency error over its last 20 cycles. The transistor run
+   gives the count check, the fitted injection strength (positive for a
    correction of the right sign), its drift over the ten cycles and `power_mw`.
    `lock_error_ppm` is printed only where the transistor run shows no count error and a
-   positive strength.
+   strength that is positive as printed, to three decimals.
 
 Wall times of the same CI run on this eight-core machine, with signoff running up to eight
 simulations at a time. signoff starts the benches in the order of the specification's rows,
