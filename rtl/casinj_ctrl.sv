@@ -10,7 +10,8 @@ module casinj_ctrl #(
     parameter logic [5:0]  TRIM0_RESET     = 6'd32,
     parameter logic [5:0]  TRIM1_RESET     = 6'd32,
     parameter logic [5:0]  TRIM2_RESET     = 6'd32,
-    parameter logic [1:0]  DITHER_RESET    = 2'd2
+    parameter logic [1:0]  DITHER_RESET    = 2'd2,
+    parameter logic        PRESET_START    = 1'b1
 ) (
     input  logic        clk,
     input  logic        rstn,
@@ -93,6 +94,24 @@ module casinj_ctrl #(
     logic        phase_ok;
     logic [7:0]  frequency_error;
     logic [7:0]  balance;
+    logic        fcw_write;
+    logic        mode_write;
+    logic        dither_write;
+    logic [15:0] fcw_live;
+    logic        injection_live;
+    logic [1:0]  dither_live;
+    logic [4:0]  band;
+    logic        restart;
+    logic        track;
+    logic        fine_load;
+    logic [15:0] fine_word;
+    logic        sequence_dtc_cal_start;
+    logic        sequence_skew_start;
+    logic        gain_load;
+    logic [15:0] gain_value;
+    logic [3:0]  sequence_state;
+    logic        cal_fail;
+    logic [15:0] companion;
 
     casinj_regs #(
         .FCW_RESET       (FCW_RESET),
@@ -128,6 +147,9 @@ module casinj_ctrl #(
         .dtc_gain_write    (dtc_gain_write),
         .dtc_cal_start     (dtc_cal_start),
         .dither            (dither),
+        .fcw_write         (fcw_write),
+        .mode_write        (mode_write),
+        .dither_write      (dither_write),
         .fine_live         (fine_live),
         .trim0_live        (trim0_next),
         .trim1_live        (trim1_next),
@@ -153,7 +175,11 @@ module casinj_ctrl #(
         .snap_live         (snap_live),
         .count_error       (count_error),
         .aligned           (aligned),
-        .tracking          (tracking)
+        .tracking          (tracking),
+        .sequence_state    (sequence_state),
+        .cal_fail          (cal_fail),
+        .band              (band),
+        .companion         (companion)
     );
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -176,12 +202,13 @@ module casinj_ctrl #(
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) step <= 3'd0;
+        else if (restart) step <= 3'd0;
         else if (step != TRACK_STEP) step <= step + 3'd1;
     end
 
     assign align    = step == ALIGN_STEP;
     assign aligned  = step > ALIGN_STEP;
-    assign tracking = step == TRACK_STEP;
+    assign tracking = step == TRACK_STEP && track;
 
     // modulator
     logic [1:0] stage_next;
@@ -195,7 +222,7 @@ module casinj_ctrl #(
     casinj_dsm modulator (
         .clk          (clk),
         .rst_n        (rst_n),
-        .fcw          (fcw),
+        .fcw          (fcw_live),
         .gain         (dtc_gain_live),
         .align        (align),
         .cnt          (cnt),
@@ -210,15 +237,16 @@ module casinj_ctrl #(
 
     assign early = det[flight_stage];
 
-    // DTC gain: the register's value until tracking, then calibrated in fallback and held in injection
-    // mode; a write of the register reloads it and ends a calibration under way
+    // DTC gain: calibrated in fallback and held in injection mode; a write of the register reloads it
+    // and ends a calibration under way. From presets the register's value holds until tracking; the
+    // sequencer instead loads the scaled gain itself, which must survive its later re-acquisitions
     casinj_dtc_cal #(.GAIN_RESET(DTC_GAIN_RESET)) dtc_cal (
         .clk       (clk),
         .rst_n     (rst_n),
-        .load      (!tracking || dtc_gain_write),
-        .preset    (dtc_gain),
-        .start     (dtc_cal_start),
-        .enable    (tracking && !injection),
+        .load      ((PRESET_START && !tracking) || gain_load || dtc_gain_write),
+        .preset    (gain_load ? gain_value : dtc_gain),
+        .start     (dtc_cal_start || sequence_dtc_cal_start),
+        .enable    (tracking && !injection_live),
         .residue   (residue),
         .early     (early),
         .gain      (dtc_gain_live),
@@ -268,12 +296,13 @@ module casinj_ctrl #(
     casinj_lf filter (
         .clk       (clk),
         .rst_n     (rst_n),
+        .load      (fine_load),
         .update    (tracking),
         .early     (early),
-        .injection (injection),
+        .injection (injection_live),
         .ki_shift  (ki_shift),
         .kp_shift  (kp_shift),
-        .preset    (fine_preset),
+        .preset    (fine_word),
         .fine      (fine_next),
         .fraction  (fraction),
         .word_live (fine_live)
@@ -286,7 +315,7 @@ module casinj_ctrl #(
         .cells    (cells)
     );
 
-    // skew calibration: started by software, runs while tracking in fallback mode
+    // skew calibration: started by software or the sequencer, runs while tracking in fallback mode
     logic [2:0] dith0_next;
     logic [2:0] dith1_next;
     logic [2:0] dith2_next;
@@ -298,12 +327,12 @@ module casinj_ctrl #(
     ) skew_cal (
         .clk       (clk),
         .rst_n     (rst_n),
-        .load      (!tracking || trim_write),
-        .start     (skew_start),
-        .enable    (tracking && !injection),
+        .load      ((PRESET_START && !tracking) || trim_write),
+        .start     (skew_start || sequence_skew_start),
+        .enable    (tracking && !injection_live),
         .stage     (stage_next),
         .early     (early),
-        .amplitude (dither),
+        .amplitude (dither_live),
         .preset0   (trim0_preset),
         .preset1   (trim1_preset),
         .preset2   (trim2_preset),
@@ -320,6 +349,77 @@ module casinj_ctrl #(
         .failed    (skew_failed),
         .timed_out (skew_timed_out)
     );
+
+    // a trim within two codes of either end
+    logic trim_railed;
+
+    assign trim_railed = trim0_next < 6'd2 || trim0_next > 6'd61 || trim1_next < 6'd2 || trim1_next > 6'd61 ||
+                         trim2_next < 6'd2 || trim2_next > 6'd61;
+
+    // start from the codes written by software, as today, or from a cold start by the sequencer
+    generate
+        if (PRESET_START) begin : preset_start
+            assign fcw_live               = fcw;
+            assign injection_live         = injection;
+            assign dither_live            = dither;
+            assign band                   = coarse_preset;
+            assign restart                = 1'b0;
+            assign track                  = 1'b1;
+            assign fine_load              = 1'b0;
+            assign fine_word              = fine_preset;
+            assign sequence_dtc_cal_start = 1'b0;
+            assign sequence_skew_start    = 1'b0;
+            assign gain_load              = 1'b0;
+            assign gain_value             = 16'd0;
+            assign sequence_state         = 4'hf;
+            assign cal_fail               = 1'b0;
+            assign companion              = fcw;
+        end else begin : cold_start
+            casinj_seq #(
+                .FCW_RESET    (FCW_RESET),
+                .COARSE_RESET (COARSE_RESET)
+            ) sequencer (
+                .clk               (clk),
+                .rst_n             (rst_n),
+                .fcw               (fcw),
+                .fcw_write         (fcw_write),
+                .injection         (injection),
+                .mode_write        (mode_write),
+                .dither            (dither),
+                .dither_write      (dither_write),
+                .gain_preset       (dtc_gain),
+                .snap              (snap_live),
+                .count_error       (count_error),
+                .early             (early),
+                .aligned           (aligned),
+                .fine              (fine_next),
+                .locked            (locked),
+                .lock_lost         (lock_lost),
+                .frequency_ok      (frequency_ok),
+                .gain              (dtc_gain_live),
+                .dtc_cal_done      (dtc_cal_done),
+                .dtc_cal_converged (dtc_cal_converged),
+                .skew_done         (skew_done),
+                .skew_timed_out    (skew_timed_out),
+                .trim_railed       (trim_railed),
+                .fcw_live          (fcw_live),
+                .band              (band),
+                .restart           (restart),
+                .track             (track),
+                .fine_load         (fine_load),
+                .fine_word         (fine_word),
+                .inject            (injection_live),
+                .dither_live       (dither_live),
+                .dtc_cal_start     (sequence_dtc_cal_start),
+                .skew_start        (sequence_skew_start),
+                .gain_load         (gain_load),
+                .gain_value        (gain_value),
+                .state             (sequence_state),
+                .cal_fail          (cal_fail),
+                .companion         (companion)
+            );
+        end
+    endgenerate
 
     // analog-bound codes move on the falling edge, away from the delayed reference edge
     always_ff @(negedge clk or negedge rst_n) begin
@@ -342,8 +442,8 @@ module casinj_ctrl #(
         end else begin
             en       <= 1'b1;
             cnt_rstn <= 1'b1;
-            inj_en   <= (injection && aligned) || skew_inject;
-            coarse   <= coarse_preset;
+            inj_en   <= (injection_live && aligned) || skew_inject;
+            coarse   <= band;
             fine     <= fine_next;
             dsm      <= cells;
             dtc_code <= code_next;

@@ -3,6 +3,7 @@
 module casinj_lf (
     input  logic        clk,
     input  logic        rst_n,
+    input  logic        load,
     input  logic        update,
     input  logic        early,
     input  logic        injection,
@@ -42,6 +43,9 @@ module casinj_lf (
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
+            integral     <= '0;
+            proportional <= '0;
+        end else if (load) begin
             integral     <= '0;
             proportional <= '0;
         end else begin

@@ -35,6 +35,9 @@ module casinj_regs #(
     output logic        dtc_gain_write,
     output logic        dtc_cal_start,
     output logic [1:0]  dither,
+    output logic        fcw_write,
+    output logic        mode_write,
+    output logic        dither_write,
 
     input  logic [15:0] fine_live,
     input  logic [5:0]  trim0_live,
@@ -61,7 +64,11 @@ module casinj_regs #(
     input  logic [5:0]  snap_live,
     input  logic [5:0]  count_error,
     input  logic        aligned,
-    input  logic        tracking
+    input  logic        tracking,
+    input  logic [3:0]  sequence_state,
+    input  logic        cal_fail,
+    input  logic [4:0]  band,
+    input  logic [15:0] companion
 );
 
     localparam logic [4:0] ADDR_FCW         = 5'h00;
@@ -85,6 +92,8 @@ module casinj_regs #(
     localparam logic [4:0] ADDR_TRIM2_LIVE  = 5'h12;
     localparam logic [4:0] ADDR_COUNTS      = 5'h13;
     localparam logic [4:0] ADDR_COUNT_ERROR = 5'h14;
+    localparam logic [4:0] ADDR_SEQUENCE    = 5'h15;
+    localparam logic [4:0] ADDR_COMPANION   = 5'h16;
 
     // 14.0 and 16.0 with 10 fraction bits
     localparam logic [15:0] FCW_MIN    = 16'd14336;
@@ -113,6 +122,9 @@ module casinj_regs #(
             skew_start     <= 1'b0;
             dtc_gain_write <= 1'b0;
             dtc_cal_start  <= 1'b0;
+            fcw_write      <= 1'b0;
+            mode_write     <= 1'b0;
+            dither_write   <= 1'b0;
             dither         <= DITHER_RESET;
             fcw_refused    <= 1'b0;
             dither_refused <= 1'b0;
@@ -123,12 +135,20 @@ module casinj_regs #(
             skew_start     <= 1'b0;
             dtc_gain_write <= 1'b0;
             dtc_cal_start  <= 1'b0;
+            fcw_write      <= 1'b0;
+            mode_write     <= 1'b0;
+            dither_write   <= 1'b0;
             if (we) begin
                 case (addr)
                     ADDR_FCW:
-                        if (wdata >= FCW_MIN && wdata <= FCW_MAX) fcw <= wdata;
-                        else fcw_refused <= 1'b1;
-                    ADDR_MODE:      injection <= wdata[0];
+                        if (wdata >= FCW_MIN && wdata <= FCW_MAX) begin
+                            fcw       <= wdata;
+                            fcw_write <= 1'b1;
+                        end else fcw_refused <= 1'b1;
+                    ADDR_MODE: begin
+                        injection  <= wdata[0];
+                        mode_write <= 1'b1;
+                    end
                     ADDR_DTC_GAIN: begin
                         dtc_gain <= wdata;
                         dtc_gain_write <= 1'b1;
@@ -149,8 +169,10 @@ module casinj_regs #(
                         trim_write <= 1'b1;
                     end
                     ADDR_DITHER:
-                        if (wdata <= DITHER_MAX) dither <= wdata[1:0];
-                        else dither_refused <= 1'b1;
+                        if (wdata <= DITHER_MAX) begin
+                            dither       <= wdata[1:0];
+                            dither_write <= 1'b1;
+                        end else dither_refused <= 1'b1;
                     ADDR_STATUS: begin
                         if (wdata[0]) fcw_refused <= 1'b0;
                         if (wdata[1]) dither_refused <= 1'b0;
@@ -192,6 +214,8 @@ module casinj_regs #(
             ADDR_TRIM2_LIVE:  read_value = {10'd0, trim2_live};
             ADDR_COUNTS:      read_value = {2'd0, snap_live, 2'd0, cnt_live};
             ADDR_COUNT_ERROR: read_value = {10'd0, count_error};
+            ADDR_SEQUENCE:    read_value = {3'd0, band, 3'd0, cal_fail, sequence_state};
+            ADDR_COMPANION:   read_value = companion;
             default:          read_value = 16'd0;
         endcase
     end

@@ -43,6 +43,7 @@ EXPECTED = {
         "regs_dtc_cal_start_and_status",
         "regs_lock_status",
         "regs_lock_lost_sticky",
+        "regs_sequencer_write_pulses",
     ],
     "tb_lf": [
         "lf_integral_sign_early_rises",
@@ -109,6 +110,17 @@ EXPECTED = {
         "dtc_cal_rails_low",
         "dtc_cal_frozen_while_disabled",
     ],
+    "tb_seq": [
+        "seq_reset_values",
+        "seq_band_search_nearest",
+        "seq_companion_known_answers",
+        "seq_acquisition_hands_over_to_lock",
+        "seq_calibration_order_and_injection_on",
+        "seq_fine_rail_hops_one_band",
+        "seq_mode_and_dither_writes_injection_off_first",
+        "seq_fcw_write_restarts_through_sequencer",
+        "seq_cal_fail_keeps_fallback",
+    ] + OUTPUT_CHECKS,
     "tb_ctrl_reset": [
         "ctrl_reset_values",
         "ctrl_launch_sequence_15_25",

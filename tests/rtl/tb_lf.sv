@@ -17,6 +17,7 @@ module tb_lf;
     casinj_lf dut (
         .clk       (clk),
         .rst_n     (rst_n),
+        .load      (1'b0),
         .update    (update),
         .early     (early),
         .injection (injection),

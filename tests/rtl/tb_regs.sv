@@ -63,6 +63,9 @@ module tb_regs;
     logic [7:0]  frequency_error;
     logic [7:0]  balance;
     logic [1:0]  dither;
+    logic        fcw_write;
+    logic        mode_write;
+    logic        dither_write;
 
     casinj_regs dut (
         .clk               (clk),
@@ -87,6 +90,9 @@ module tb_regs;
         .dtc_gain_write    (dtc_gain_write),
         .dtc_cal_start     (dtc_cal_start),
         .dither            (dither),
+        .fcw_write         (fcw_write),
+        .mode_write        (mode_write),
+        .dither_write      (dither_write),
         .fine_live         (16'h1234),
         .trim0_live        (6'd5),
         .trim1_live        (6'd6),
@@ -112,7 +118,11 @@ module tb_regs;
         .snap_live         (6'd10),
         .count_error       (6'd63),
         .aligned           (1'b1),
-        .tracking          (1'b0)
+        .tracking          (1'b0),
+        .sequence_state    (4'd8),
+        .cal_fail          (1'b1),
+        .band              (5'd21),
+        .companion         (16'h3c4d)
     );
 
     always #10000 clk = ~clk;
@@ -258,7 +268,9 @@ module tb_regs;
         expect_read(ADDR_TRIM2_LIVE, 16'h0007, failures);
         expect_read(ADDR_COUNTS, 16'h0a09, failures);
         expect_read(ADDR_COUNT_ERROR, 16'h003f, failures);
-        expect_read(5'h15, 16'h0000, failures);
+        expect_read(5'h15, 16'h1518, failures);
+        expect_read(5'h16, 16'h3c4d, failures);
+        expect_read(5'h17, 16'h0000, failures);
         expect_read(5'h1f, 16'h0000, failures);
         report("regs_fields", failures);
 
@@ -391,6 +403,27 @@ module tb_regs;
         write(ADDR_LOCK, 16'h0002);
         expect_read(ADDR_LOCK, 16'h0000, failures);
         report("regs_lock_lost_sticky", failures);
+
+        // accepted writes of the word, the mode and the dither amplitude each raise one pulse for
+        // the sequencer; refused ones raise none
+        failures = 0;
+        write(ADDR_FCW, 16'd15000);
+        if (fcw_write !== 1'b1 || mode_write !== 1'b0 || dither_write !== 1'b0) failures++;
+        @(negedge clk);
+        if (fcw_write !== 1'b0) failures++;
+        write(ADDR_FCW, 16'd17000);
+        if (fcw_write !== 1'b0 || fcw !== 16'd15000) failures++;
+        write(ADDR_MODE, 16'd1);
+        if (mode_write !== 1'b1 || fcw_write !== 1'b0) failures++;
+        @(negedge clk);
+        if (mode_write !== 1'b0) failures++;
+        write(ADDR_DITHER, 16'd3);
+        if (dither_write !== 1'b1 || dither !== 2'd3) failures++;
+        @(negedge clk);
+        if (dither_write !== 1'b0) failures++;
+        write(ADDR_DITHER, 16'd4);
+        if (dither_write !== 1'b0 || dither !== 2'd3) failures++;
+        report("regs_sequencer_write_pulses", failures);
 
         $display("DONE tb_regs errors=%0d", errors);
         $finish;

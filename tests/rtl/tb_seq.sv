@@ -1,0 +1,474 @@
+`timescale 1ps/1ps
+
+module tb_seq;
+
+    localparam logic [4:0] ADDR_FCW        = 5'h00;
+    localparam logic [4:0] ADDR_MODE       = 5'h01;
+    localparam logic [4:0] ADDR_DITHER     = 5'h09;
+    localparam logic [4:0] ADDR_DTC_CAL    = 5'h0e;
+    localparam logic [4:0] ADDR_LOCK       = 5'h0c;
+    localparam logic [4:0] ADDR_GAIN_LIVE  = 5'h0f;
+    localparam logic [4:0] ADDR_SEQUENCE   = 5'h15;
+    localparam logic [4:0] ADDR_COMPANION  = 5'h16;
+
+    localparam logic [3:0] SEARCHING = 4'd1;
+    localparam logic [3:0] ACQUIRING = 4'd3;
+    localparam logic [3:0] LOCKING   = 4'd4;
+    localparam logic [3:0] GAIN_CAL  = 4'd5;
+    localparam logic [3:0] SKEW_CAL  = 4'd6;
+    localparam logic [3:0] RUNNING   = 4'd8;
+    localparam logic [3:0] HOPPING   = 4'd9;
+
+    localparam real T_REF     = 20000.0;
+    localparam real DTC_START = 400.0;
+
+    // ring: 32 bands 2.75 % apart, band 16 centred on 747 MHz, fine 150 ppm a code of the period,
+    // so adjacent bands overlap by 29 % of a fine span
+    localparam real CENTRE_PS  = 1.0e6 / 747.0;
+    localparam real BAND_STEP  = 1.0275;
+    localparam real FINE_PPM   = 150.0e-6;
+
+    // injection and detector as in the closed loop of tb_ctrl_loop, with the trim moving the
+    // injection's zero-correction point as in tb_skew_cal
+    localparam real BETA      = 0.37;
+    localparam real NOISE_PS  = 1.0;
+    localparam real WALK_PS   = 0.5;
+    localparam real TRIM_LSB  = 1.5;
+
+    logic        clk = 1'b0;
+    logic        rstn;
+    logic [4:0]  addr;
+    logic [15:0] wdata;
+    logic        we;
+    logic [15:0] rdata;
+    logic [2:0]  det;
+    logic [5:0]  cnt;
+    logic [5:0]  snap;
+    logic        en;
+    logic        cnt_rstn;
+    logic        inj_en;
+    logic [4:0]  coarse;
+    logic [7:0]  fine;
+    logic [3:0]  dsm;
+    logic [8:0]  dtc_code;
+    logic [5:0]  pcw;
+    logic [1:0]  stg;
+    logic [5:0]  trim0;
+    logic [5:0]  trim1;
+    logic [5:0]  trim2;
+    logic [2:0]  dith0;
+    logic [2:0]  dith1;
+    logic [2:0]  dith2;
+    logic [63:0] analog;
+
+    casinj_ctrl #(.PRESET_START(1'b0)) dut (.*);
+
+    assign analog = {en, cnt_rstn, inj_en, coarse, fine, dsm, dtc_code, pcw, stg,
+                     trim0, trim1, trim2, dith0, dith1, dith2};
+
+    output_checks checks (
+        .clk    (clk),
+        .rstn   (rstn),
+        .analog (analog),
+        .rdata  (rdata)
+    );
+
+    always #10000 clk = ~clk;
+
+    int  errors = 0;
+    int  seed = 11;
+    real lsb_ps = 1.0e6 / 762.5 / 3.0 / 256.0;
+    bit  dead_dtc = 1'b0;
+    real slow = 1.0;
+    real null_code[3] = '{29.0, 36.0, 33.0};
+
+    task automatic report(input string name, input int failures);
+        if (failures == 0) $display("PASS %s", name);
+        else $display("FAIL %s (%0d mismatches)", name, failures);
+        errors += failures;
+    endtask
+
+    function automatic real normal();
+        return $dist_normal(seed, 0, 100000) / 100000.0;
+    endfunction
+
+    function automatic real band_centre(input int b);
+        return CENTRE_PS * (BAND_STEP ** (b - 16));
+    endfunction
+
+    function automatic real period_of(input logic [4:0] b, input logic [7:0] f, input logic [3:0] cells);
+        real x;
+        x = f + (cells[0] + cells[1] + cells[2] + cells[3]) / 4.0 - 127.5;
+        return slow * band_centre(b) * (1.0 + FINE_PPM * x);
+    endfunction
+
+    // the band whose centre frequency lies nearest the channel's
+    function automatic int nearest_band(input int word);
+        real f;
+        int  best;
+        f    = word / 1024.0 * 50.0e-6;
+        best = 0;
+        for (int b = 1; b < 32; b++)
+            if ((1.0 / (slow * band_centre(b)) - f) ** 2 < (1.0 / (slow * band_centre(best)) - f) ** 2) best = b;
+        return best;
+    endfunction
+
+    // fine code that puts band b on the word
+    function automatic real ideal_fine(input int b, input int word);
+        return 127.5 + (T_REF * 1024.0 / word / (slow * band_centre(b)) - 1.0) / FINE_PPM;
+    endfunction
+
+    // ring phase in cycles, stage 0 rising at whole cycles; the period follows the launched codes
+    real phase_at = 0.0;
+    real time_at = 0.0;
+    real period = 1333.0;
+    int  offset = 0;
+
+    function automatic real phase(input real t);
+        return phase_at + (t - time_at) / period;
+    endfunction
+
+    function automatic real stage_offset(input logic [1:0] s);
+        case (s)
+            2'd0:    return 0.0;
+            2'd2:    return 1.0 / 3.0;
+            default: return 2.0 / 3.0;
+        endcase
+    endfunction
+
+    function automatic int count_of(input real x);
+        return ((offset + int'($floor(x))) % 64 + 64) % 64;
+    endfunction
+
+    // count after refd on the selected stage's falling edge, for stage 1 the copy from CK[0]
+    function automatic int capture(input real refd, input logic [1:0] s);
+        real m;
+        real fall;
+        m    = $ceil(phase(refd) - stage_offset(s) - 0.5);
+        fall = m + stage_offset(s) + 0.5;
+        if (s != 2'd1) return count_of(fall);
+        return count_of($floor(fall - 0.5) + 0.5);
+    endfunction
+
+    // refd against the nearest rising edge of the stage, in ps; positive when the ring came first
+    function automatic real landing(input real refd, input logic [1:0] s);
+        real x;
+        x = phase(refd) - stage_offset(s);
+        return (x - $floor(x + 0.5)) * period;
+    endfunction
+
+    function automatic logic [5:0] trim_of(input logic [1:0] s);
+        case (s)
+            2'd0:    return trim0;
+            2'd1:    return trim1;
+            default: return trim2;
+        endcase
+    endfunction
+
+    // new codes take effect on the falling edge that launches them
+    always @(negedge clk) begin
+        #1;
+        phase_at = phase($realtime);
+        time_at  = $realtime;
+        if (rstn === 1'b1 && en === 1'b1) period = period_of(coarse, fine, dsm);
+    end
+
+    // one reference edge: delayed edge, count capture, detector, injection
+    int  edges = 0;
+    real worst_aim = 0.0;
+
+    always @(posedge clk) begin
+        real        refd;
+        real        aim;
+        real        now;
+        int         captured;
+        int         want;
+        logic [1:0] s;
+        if (rstn === 1'b1 && cnt_rstn === 1'b1) begin
+            edges++;
+            now      = $realtime;
+            s        = stg;
+            refd     = now + DTC_START + (dead_dtc ? 200.0 : dtc_code * lsb_ps);
+            captured = capture(refd, s);
+            want     = (int'(pcw) + 1) % 64;
+            aim      = landing(refd, s);
+            if (captured == want && inj_en) begin
+                phase_at = phase_at - BETA * (aim + TRIM_LSB * (trim_of(s) - null_code[s])) / period;
+            end
+            phase_at = phase_at + WALK_PS * normal() / period;
+            #3500;
+            cnt  = 6'(captured);
+            snap = 6'(count_of(phase(now)));
+            if (captured == want) det[s] = aim + NOISE_PS * normal() > 0.0;
+        end
+    end
+
+    task automatic write(input logic [4:0] a, input logic [15:0] d);
+        addr  = a;
+        wdata = d;
+        we    = 1'b1;
+        @(negedge clk);
+        we = 1'b0;
+    endtask
+
+    task automatic read(input logic [4:0] a, output logic [15:0] d);
+        @(negedge clk);
+        addr = a;
+        @(negedge clk);
+        d = rdata;
+    endtask
+
+    // reset, a random ring phase and counter state, the channel written while the supplies settle
+    task automatic cold_start(input int word);
+        rstn  = 1'b0;
+        addr  = 5'd0;
+        wdata = 16'd0;
+        we    = 1'b0;
+        det   = 3'b000;
+        cnt   = 6'd0;
+        snap  = 6'd0;
+        phase_at = $urandom_range(999) / 1000.0;
+        offset   = $urandom_range(63);
+        period   = period_of(5'd16, 8'd128, 4'd0);
+        #25000;
+        rstn = 1'b1;
+        @(posedge en);
+        @(negedge clk);
+        write(ADDR_FCW, 16'(word));
+    endtask
+
+    task automatic wait_state(input logic [3:0] wanted, input int limit, output int waited);
+        waited = 0;
+        while (dut.sequence_state !== wanted && waited < limit) begin
+            @(negedge clk);
+            waited++;
+        end
+    endtask
+
+    // every launch over a stretch: injection on, no new acquisition and no window off frequency,
+    // then lock reported at its end; windows lost on phase balance alone are counted and printed
+    task automatic hold_injection(input int length, inout int failures);
+        int off;
+        int unlocked;
+        off = 0;
+        unlocked = 0;
+        for (int n = 0; n < length; n++) begin
+            @(negedge clk);
+            #1;
+            if (inj_en !== 1'b1 || dut.sequence_state !== RUNNING) off++;
+            if (dut.lock_lost && !dut.frequency_ok) off++;
+            if (dut.locked !== 1'b1) unlocked++;
+        end
+        $display("  %0d of %0d launches without injection or off frequency, %0d without lock, locked %b at the end",
+                 off, length, unlocked, dut.locked);
+        failures += off != 0 || dut.locked !== 1'b1;
+    endtask
+
+    // search and companion: channel, known companion word
+    int search_words[]    = '{14336, 15616, 16384, 15340, 15424, 15486, 15529, 15592, 15677, 14930, 16195};
+    int channel_words[]   = '{14336, 15616, 16384, 15361, 16383, 15376, 15872, 14436};
+    int companion_words[] = '{14422, 15616, 16298, 15274, 16298, 15274, 15854, 14436};
+
+    initial begin
+        logic [15:0] value;
+        int          failures;
+        int          waited;
+        int          band;
+        int          hop_band;
+        real         handed;
+        real         ideal;
+        int          order[$];
+        logic [15:0] gain_cal;
+        logic [15:0] gain_scaled;
+        int          want_gain;
+        real         ideal_gain;
+        int          inj_during_hop;
+        bit          scaling_seen;
+
+        void'($value$plusargs("seed=%d", seed));
+
+        // reset with unknown inputs
+        rstn  = 1'b0;
+        addr  = 'x;
+        wdata = 'x;
+        we    = 'x;
+        det   = 'x;
+        cnt   = 'x;
+        snap  = 'x;
+        #45000;
+        failures = 0;
+        if (inj_en !== 1'b0 || en !== 1'b0 || coarse !== 5'd16 || fine !== 8'd128 || $isunknown(analog)) failures++;
+        report("seq_reset_values", failures);
+
+        // band search: the nearest centre for channels 0.1 to 0.9 of a band step above one
+        failures = 0;
+        foreach (search_words[i]) begin
+            cold_start(search_words[i]);
+            wait_state(ACQUIRING, 2000, waited);
+            band = nearest_band(search_words[i]);
+            $display("  fcw %0d: band %0d, nearest %0d, search done %0d cycles after the write", search_words[i],
+                     dut.band, band, waited);
+            if (dut.band != band || waited >= 2000) failures++;
+        end
+        report("seq_band_search_nearest", failures);
+
+        // companion words toward the band centre, known answers
+        failures = 0;
+        foreach (channel_words[i]) begin
+            cold_start(channel_words[i]);
+            wait_state(ACQUIRING, 2000, waited);
+            read(ADDR_COMPANION, value);
+            $display("  channel %0d: companion %0d, want %0d, thirds increment %0d/1024", channel_words[i], value,
+                     companion_words[i], (3 * value) % 1024);
+            if (value != companion_words[i]) failures++;
+            if (int'(value) - channel_words[i] > 204 || channel_words[i] - int'(value) > 204) failures++;
+        end
+        report("seq_companion_known_answers", failures);
+
+        // acquisition from mid-code to the hand-over, then bang-bang lock
+        failures = 0;
+        cold_start(15616);
+        wait_state(LOCKING, 3000, waited);
+        handed = dut.fine_word / 256.0;
+        ideal  = ideal_fine(dut.band, 15616);
+        $display("  band %0d, fine word %0.2f handed over, ideal %0.2f, %0d cycles after the write", dut.band, handed,
+                 ideal, waited);
+        if (waited >= 3000 || handed - ideal > 1.5 || ideal - handed > 1.5) failures++;
+        wait_state(GAIN_CAL, 2000, waited);
+        read(ADDR_LOCK, value);
+        $display("  lock %0d cycles after the hand-over, lock flags %b", waited, value[3:0]);
+        if (waited >= 2000 || value[0] !== 1'b1) failures++;
+        report("seq_acquisition_hands_over_to_lock", failures);
+
+        // cold start at 15 + 1/1024: both calibrations at the companion word, then the channel
+        failures = 0;
+        cold_start(15361);
+        wait_state(GAIN_CAL, 4000, waited);
+        order.delete();
+        scaling_seen = 1'b0;
+        if (dut.fcw_live !== 16'd15274 || dut.injection_live !== 1'b0) failures++;
+        while (dut.sequence_state !== RUNNING && waited < 60000) begin
+            @(negedge clk);
+            waited++;
+            if (dut.dtc_cal_busy && (order.size() == 0 || order[$] != 1)) order.push_back(1);
+            if (dut.skew_busy && (order.size() == 0 || order[$] != 2)) order.push_back(2);
+            if (dut.fcw_live == 16'd15361 && (order.size() == 0 || order[$] != 3)) order.push_back(3);
+            if (inj_en && !dut.skew_busy && (order.size() == 0 || order[$] != 4)) order.push_back(4);
+            if (dut.sequence_state == 4'd7 && !scaling_seen) begin
+                gain_cal     = dut.dtc_gain_live;
+                scaling_seen = 1'b1;
+            end
+        end
+        $display("  %0d steps in order (1 gain, 2 skew, 3 channel, 4 injection):", order.size());
+        foreach (order[i]) $display("    %0d", order[i]);
+        $display("  running %0d cycles after the gain calibration began, cal_fail %b", waited, dut.cal_fail);
+        $display("  gain calibration converged %b, skew calibration failed %b timed out %b, trims %0d %0d %0d",
+                 dut.dtc_cal_converged, dut.skew_failed, dut.skew_timed_out, trim0, trim1, trim2);
+        if (order.size() != 3 || order[0] != 1 || order[1] != 2 || order[2] != 3) failures++;
+        if (dut.cal_fail !== 1'b0) failures++;
+        repeat (4) @(negedge clk);
+        gain_scaled = dut.dtc_gain_live;
+        want_gain   = (int'(gain_cal) * 15274 + 15361 / 2) / 15361;
+        ideal_gain  = 1.0e6 / (15361 / 1024.0 * 50.0) / 3.0 / lsb_ps * 128.0;
+        $display("  gain %0d at the companion, %0d at the channel (%0d by N_cal/N), ideal %0.0f", gain_cal,
+                 gain_scaled, want_gain, ideal_gain);
+        if (gain_scaled != want_gain) failures++;
+        if (gain_scaled > ideal_gain * 1.02 || gain_scaled < ideal_gain * 0.98) failures++;
+        hold_injection(600, failures);
+        report("seq_calibration_order_and_injection_on", failures);
+
+        // a ring 2.4 % slower slips the count and rails the fine code at 0 in the new acquisition:
+        // one band down, injection off until lock again; the ring stays slow from here on
+        failures = 0;
+        band = dut.band;
+        slow = 1.024;
+        inj_during_hop = 0;
+        waited = 0;
+        while (dut.sequence_state !== HOPPING && waited < 4000) begin
+            @(negedge clk);
+            waited++;
+        end
+        hop_band = dut.band;
+        #1;
+        if (inj_en !== 1'b0) inj_during_hop++;
+        waited = 0;
+        while (dut.sequence_state !== RUNNING && waited < 4000) begin
+            @(negedge clk);
+            #1;
+            waited++;
+            if (inj_en !== 1'b0 && dut.sequence_state !== RUNNING) inj_during_hop++;
+        end
+        $display("  band %0d to %0d, running again after %0d cycles, %0d launches injected meanwhile", band,
+                 hop_band, waited, inj_during_hop);
+        if (hop_band != band - 1 || waited >= 4000 || inj_during_hop != 0) failures++;
+        hold_injection(600, failures);
+        report("seq_fine_rail_hops_one_band", failures);
+
+        // mode and dither writes go through the sequencer: injection off first
+        failures = 0;
+        wait_state(RUNNING, 4000, waited);
+        repeat (100) @(negedge clk);
+        write(ADDR_MODE, 16'd0);
+        #1;
+        if (inj_en !== 1'b1) failures++;
+        @(negedge clk);
+        #1;
+        if (inj_en !== 1'b0) failures++;
+        repeat (20) @(negedge clk);
+        if (inj_en !== 1'b0) failures++;
+        write(ADDR_MODE, 16'd1);
+        repeat (10) @(negedge clk);
+        if (inj_en !== 1'b1) failures++;
+        write(ADDR_DITHER, 16'd1);
+        waited = 0;
+        while (dut.dither_live !== 2'd1 && waited < 20) begin
+            #1;
+            if (dut.injection_live !== 1'b0 && waited > 0) failures++;
+            @(negedge clk);
+            waited++;
+        end
+        if (dut.dither_live !== 2'd1) failures++;
+        repeat (10) @(negedge clk);
+        if (inj_en !== 1'b1) failures++;
+        report("seq_mode_and_dither_writes_injection_off_first", failures);
+
+        // a new word mid-run: injection off at the next launch, then a new band search
+        failures = 0;
+        write(ADDR_FCW, 16'd15872);
+        @(negedge clk);
+        #1;
+        if (inj_en !== 1'b0 || dut.sequence_state !== SEARCHING) failures++;
+        wait_state(RUNNING, 60000, waited);
+        $display("  running at 15872 after %0d cycles, band %0d, companion %0d, cal_fail %b", waited, dut.band,
+                 dut.companion, dut.cal_fail);
+        if (waited >= 60000 || dut.band != nearest_band(15872) || dut.fcw_live !== 16'd15872) failures++;
+        hold_injection(600, failures);
+        report("seq_fcw_write_restarts_through_sequencer", failures);
+
+        // a DTC that ignores its code gives the gain calibration nothing: cal_fail, fallback kept
+        failures = 0;
+        slow     = 1.0;
+        dead_dtc = 1'b1;
+        cold_start(15616);
+        wait_state(RUNNING, 60000, waited);
+        read(ADDR_DTC_CAL, value);
+        $display("  running after %0d cycles, DTC calibration status %b, cal_fail %b", waited, value[4:0], dut.cal_fail);
+        if (waited >= 60000 || dut.cal_fail !== 1'b1) failures++;
+        read(ADDR_SEQUENCE, value);
+        if (value[4] !== 1'b1) failures++;
+        for (int n = 0; n < 300; n++) begin
+            @(negedge clk);
+            #1;
+            if (inj_en !== 1'b0 || dut.injection_live !== 1'b0) failures++;
+        end
+        read(ADDR_LOCK, value);
+        if (value[0] !== 1'b1) failures++;
+        report("seq_cal_fail_keeps_fallback", failures);
+        dead_dtc = 1'b0;
+
+        checks.summary();
+        $display("DONE tb_seq errors=%0d", errors);
+        $finish;
+    end
+
+endmodule
