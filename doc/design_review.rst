@@ -43,8 +43,8 @@ column names the test or run that covers it and says whether that exists yet.
      - high
      - Count-driven acquisition: the multi-bit count error drives the PI filter and hands over to
        the bang-bang gains below about 100 kHz.
-     - Model and logic-bench cold starts (later). The count error exists and is used for the
-       count alignment after reset.
+     - Logic cold starts in ``tb_seq``, hand-over within 1.5 fine codes and lock (exist); model
+       cold starts (later).
    * - R4
      - A count sampled after the undelayed reference reads C or C+1 by insertion delay at 1/64
        and 1/1024, so every window shows an error and lock is never declared.
@@ -62,7 +62,9 @@ column names the test or run that covers it and says whether that exists yet.
      - Calibrate at a companion word within 10 MHz whose thirds increment lies in 0.25 to 0.75,
        scale g by N_cal/N, keep the trims and move to the channel; each calibration ends on a
        count of updates per stage.
-     - Model cold starts at near-integer channels (later).
+     - Logic cold start at 15 + 1/1024 with both calibrations at its companion word and the gain
+       scaled, and companion known answers, in ``tb_seq`` (exist); model cold starts at
+       near-integer channels (later).
    * - R6
      - One MIM unit switches about 2.5 fF (3.3 MHz) where a fine step must be about 0.11 fF, so a
        MIM fine bank walks 87 ps a cycle (-24 dBc) and adds 25 ps of fallback jitter.
@@ -90,15 +92,16 @@ column names the test or run that covers it and says whether that exists yet.
      - high
      - 64-cycle counts in the last two steps, end on the nearest band centre, fine span at least
        1.25 band steps, a fine code at its rail hops one band with injection off.
-     - The dco band overlap row (exists); model and logic band sweeps (later).
+     - The dco band overlap row and the logic band search and rail hop in ``tb_seq``, with
+       channels 0.1 to 0.9 of a band step above a centre (exist); model band sweeps (later).
    * - R10
      - With stage 0 held at mid-code a (+S, -S/2, -S/2) skew needs 1.5·S of trim; a dither
        amplitude written directly can wrap a trim by 60 to 120 ps.
      - medium
      - Hold the mean of the three trims at mid-code; dither off the line; range-check the
        amplitude, apply it through the sequencer, saturate every sum.
-     - Logic register and skew calibration cases (exist); the skew bench with a planted pattern
-       (later).
+     - Logic register and skew calibration cases, and amplitude writes through the sequencer in
+       ``tb_seq`` (exist); the skew bench with a planted pattern (later).
    * - R11
      - About 1,500 devices at 114k points take 19 minutes or more for the transistor loop, on top
        of characterisation, against a 30-minute CI aim.
@@ -136,7 +139,8 @@ column names the test or run that covers it and says whether that exists yet.
      - high
      - The companion word's fraction must also lie at least 0.05 from 1/2, and a calibration
        timeout raises cal_fail.
-     - Model and logic cold start at N = 15.5 (later, with the sequencer).
+     - Logic restart at N = 15.5 in ``tb_seq``, calibrated at 15 + 494/1024 (exists); model cold
+       start at N = 15.5 (later).
    * - R16
      - The detector's clock and the injection switch's boundary came from different circuits
        after a trimmed split, so a trim moved both and no loop saw their offset D. On the loop's

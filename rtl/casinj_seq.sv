@@ -273,7 +273,6 @@ module casinj_seq #(
             offset_b         <= '0;
             second           <= 1'b0;
             counting_long    <= 1'b0;
-            counting_long    <= 1'b0;
             counted          <= '0;
             count_left       <= '0;
             band_wait        <= '0;
@@ -307,7 +306,7 @@ module casinj_seq #(
             case (state)
                 SETTLING: begin
                     if (waited == WAIT_BITS'(SETTLE)) begin
-                        state     <= SEARCHING;
+                        state         <= SEARCHING;
                         band          <= 5'd15;
                         lowest        <= 5'd0;
                         highest       <= 5'd31;
@@ -407,10 +406,10 @@ module casinj_seq #(
                             dtc_cal_start <= 1'b1;
                         end
                     end else if (waited == WAIT_BITS'(LOCK_TIMEOUT)) begin
-                        state     <= SEARCHING;
-                        track     <= 1'b0;
-                        fine_load <= 1'b1;
-                        fine_word <= FINE_MID;
+                        state         <= SEARCHING;
+                        track         <= 1'b0;
+                        fine_load     <= 1'b1;
+                        fine_word     <= FINE_MID;
                         band          <= 5'd15;
                         lowest        <= 5'd0;
                         highest       <= 5'd31;
@@ -480,10 +479,8 @@ module casinj_seq #(
                     end
                 end
 
-                // one band over, the fine word back to mid-range
-                HOPPING: begin
-                    state     <= CHOOSING;
-                end
+                // one band over, then a new acquisition from mid-range
+                HOPPING: state <= CHOOSING;
 
                 default: state <= SETTLING;
             endcase
