@@ -23,7 +23,9 @@ DTC, detectors and PI filter close a bang-bang loop, kept as a fallback mode.
 
 The blocks, their ports and the timing of a reference cycle are in
 [doc/blocks.rst](doc/blocks.rst); the design review and the test or run that covers each of its
-faults are in [doc/design_review.rst](doc/design_review.rst).
+faults are in [doc/design_review.rst](doc/design_review.rst). The start-up sequencer, its
+states and registers, and the parameter that keeps the preset start are in
+[doc/sequencer.rst](doc/sequencer.rst).
 
 ## Results
 
