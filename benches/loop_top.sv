@@ -73,7 +73,9 @@ module loop_top #(
         .TRIM0_RESET     (TRIM0_RESET),
         .TRIM1_RESET     (TRIM1_RESET),
         .TRIM2_RESET     (TRIM2_RESET),
-        .DITHER_RESET    (DITHER_RESET)
+        .DITHER_RESET    (DITHER_RESET),
+        // the closed-loop runs start from preset codes, with no sequencer acting
+        .PRESET_START    (1'b1)
     ) ctrl (
         .clk      (clk_clean),
         .rstn     (rstn),

@@ -11,13 +11,15 @@ rest.
 Start options
 -------------
 
-``casinj_ctrl`` has a parameter ``PRESET_START``. With its default of 1 the sequencer is not
-built, and the logic starts from the codes given as reset values or written by software, as
-in a PLL's manual mode: two cycles of hold, the count aligned on the third edge and injection
-from the fourth. Writes of the word, mode and dither amplitude then act at once, so software
-turns injection off before it changes the word. The closed-loop bench relies on this start.
-With ``PRESET_START`` at 0 the sequencer owns the band, the fine word's base, the word the
-modulator runs at, injection, the dither amplitude and both calibration starts.
+``casinj_ctrl`` has a parameter ``PRESET_START``. With its default of 0 the sequencer owns the
+band, the fine word's base, the word the modulator runs at, injection, the dither amplitude and
+both calibration starts. With ``PRESET_START`` at 1 the sequencer is not built, and the logic
+starts from the codes given as reset values or written by software, as in a PLL's manual
+mode: two cycles of hold, the count aligned on the third edge and injection from the fourth.
+Writes of the word, mode and dither amplitude then act at once, so software turns injection
+off before it changes the word. The closed-loop bench (``benches/loop_top.sv``) and the
+fixed-ring control bench (``tests/rtl/tb_ctrl_loop.sv``) use this start, since the
+specification starts the transistor loop from preset codes.
 
 Normal operation
 ----------------

@@ -11,7 +11,7 @@ module casinj_ctrl #(
     parameter logic [5:0]  TRIM1_RESET     = 6'd32,
     parameter logic [5:0]  TRIM2_RESET     = 6'd32,
     parameter logic [1:0]  DITHER_RESET    = 2'd2,
-    parameter logic        PRESET_START    = 1'b1
+    parameter logic        PRESET_START    = 1'b0
 ) (
     input  logic        clk,
     input  logic        rstn,

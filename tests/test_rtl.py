@@ -125,6 +125,7 @@ EXPECTED = {
         "ctrl_reset_values",
         "ctrl_launch_sequence_15_25",
         "ctrl_inj_en_after_alignment",
+        "ctrl_inj_en_off_while_sequencer_settles",
         "ctrl_asynchronous_reset",
     ] + OUTPUT_CHECKS,
 }

@@ -50,7 +50,7 @@ module tb_ctrl_loop;
     logic [2:0]  dith2;
     logic [63:0] analog;
 
-    casinj_ctrl dut (.*);
+    casinj_ctrl #(.PRESET_START(1'b1)) dut (.*);
 
     assign analog = {en, cnt_rstn, inj_en, coarse, fine, dsm, dtc_code, pcw, stg,
                      trim0, trim1, trim2, dith0, dith1, dith2};

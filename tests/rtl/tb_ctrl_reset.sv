@@ -28,7 +28,21 @@ module tb_ctrl_reset;
     logic [2:0]  dith2;
     logic [63:0] analog;
 
+    // the product's start, with the sequencer
     casinj_ctrl dut (.*);
+
+    // the preset start (the sequencer not built), driven by the same inputs, for its own case
+    logic        preset_en;
+    logic        preset_inj_en;
+    logic [63:0] preset_rest;
+
+    casinj_ctrl #(.PRESET_START(1'b1)) preset (
+        .clk (clk), .rstn (rstn), .addr (addr), .wdata (wdata), .we (we),
+        .rdata (), .det (det), .cnt (cnt), .snap (snap),
+        .en (preset_en), .cnt_rstn (), .inj_en (preset_inj_en), .coarse (), .fine (), .dsm (),
+        .dtc_code (), .pcw (), .stg (), .trim0 (), .trim1 (), .trim2 (), .dith0 (), .dith1 (),
+        .dith2 ()
+    );
 
     assign analog = {en, cnt_rstn, inj_en, coarse, fine, dsm, dtc_code, pcw, stg,
                      trim0, trim1, trim2, dith0, dith1, dith2};
@@ -102,7 +116,22 @@ module tb_ctrl_reset;
         end
         report("ctrl_launch_sequence_15_25", failures);
 
-        // injection enabled from the fourth launch after reset, never before
+        // preset start: injection enabled from the fourth launch after reset, never before;
+        // with the sequencer, injection stays off while it settles the supplies
+        failures = 0;
+        rstn = 1'b0;
+        #7000;
+        rstn = 1'b1;
+        @(posedge preset_en);
+        for (int n = 0; n < 8; n++) begin
+            #1;
+            if (preset_inj_en !== (n >= 3)) begin
+                $display("  launch %0d: inj_en %b", n, preset_inj_en);
+                failures++;
+            end
+            @(negedge clk);
+        end
+        report("ctrl_inj_en_after_alignment", failures);
         failures = 0;
         rstn = 1'b0;
         #7000;
@@ -110,13 +139,13 @@ module tb_ctrl_reset;
         @(posedge en);
         for (int n = 0; n < 8; n++) begin
             #1;
-            if (inj_en !== (n >= 3)) begin
-                $display("  launch %0d: inj_en %b", n, inj_en);
+            if (inj_en !== 1'b0) begin
+                $display("  launch %0d: inj_en %b with the sequencer settling", n, inj_en);
                 failures++;
             end
             @(negedge clk);
         end
-        report("ctrl_inj_en_after_alignment", failures);
+        report("ctrl_inj_en_off_while_sequencer_settles", failures);
 
         // run with moving detector inputs, then assert reset away from any edge
         failures = 0;
