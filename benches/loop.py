@@ -33,6 +33,8 @@ HOLD_CYCLES = 20
 SETTLE_CYCLES = 6
 TRANSISTOR_CYCLES = 10
 START_ERROR = 50e-12
+# the start probe runs this long past its third reference edge, past the detectors' decisions
+PROBE_TAIL = 3e-9
 MAX_STEP = 20e-12
 CLOCK_PIN_CAPACITANCE = 1.794e-15
 TRIGGER_LEAD = 50e-12
@@ -673,21 +675,29 @@ def place_reference(env, run_dir, run, sequence, target, window):
 
 
 def start_phases(env, run_dir, run):
-    """First rising edge of each ring node after 2 ns, from a short run of the same deck.
+    """First rising edge of each ring node after 2 ns, and the ring's frequency over two whole
+    reference cycles, from a short run of the same deck.
 
     Until injection starts the ring runs on its own, so its start does not depend on when the
-    reference comes, and the first edges fix its phase for the whole run.
+    reference comes, and the first edges fix its phase for the whole run. Over whole reference
+    cycles the ring carries what the loop adds once a cycle (the detectors deciding on its
+    nodes, the windows arming the switches), which the static characterisation leaves out.
     """
-    probe = dataclasses.replace(run, title=f"{run.title}_start", stop=4e-9)
+    probe = dataclasses.replace(run, title=f"{run.title}_start",
+                                stop=REF_DELAY + 2 * T_REF + PROBE_TAIL + 1.5e-9)
     data = simulate(env, run_dir, probe)
     starts = []
     for stage in range(3):
         edges = node_edges(data, stage)
         edges = edges[edges > 2e-9]
         if edges.size == 0:
-            raise BenchError(f"ring node {stage} has no edge in the first 4 ns")
+            raise BenchError(f"ring node {stage} has no edge in the start probe")
         starts.append(edges[0])
-    return starts
+    refs = measure.crossings(data["time"], data["v(ref)"], env["vdd"] / 2, "rise")
+    if refs.size < 3:
+        raise BenchError("the start probe holds fewer than three reference edges")
+    loaded = ring_frequency(data, refs[0] + PROBE_TAIL, refs[2] + PROBE_TAIL)
+    return starts, loaded
 
 
 def interpolate_frequency(measured, fine_word, low=64, high=192):
@@ -695,6 +705,12 @@ def interpolate_frequency(measured, fine_word, low=64, high=192):
     period = 1 / measured["f_low"] + (fine_word - low) / (high - low) * \
         (1 / measured["f_high"] - 1 / measured["f_low"])
     return 1 / period
+
+
+def fine_for_frequency(measured, frequency, low=64, high=192):
+    """Fine word that gives a frequency, from the periods at two fine codes."""
+    slope = (1 / measured["f_high"] - 1 / measured["f_low"]) / (high - low)
+    return low + (1 / frequency - 1 / measured["f_low"]) / slope
 
 
 def extrapolate_reference(sequence, measured, starts, frequency, target):
@@ -831,20 +847,27 @@ def bring_up(env, args, trims):
 
 
 def started(env, run_dir, run, presets, measured, target, cycles):
-    """The run with its reference placed for the first injected edge, and that edge's index.
+    """The run with its fine word and reference set for lock at the first injected edge.
 
-    Both runs start with the ring's regulator at its operating point under the running ring,
-    so the ring's first edges and its characterised frequency place the reference for the
-    first injected edge to come target after its detector clock.
+    Both runs start with the regulators at their operating point under their loads. A probe
+    of the same deck gives the ring's first edges and its frequency over whole reference
+    cycles; the fine word is moved by the ratio of that frequency to the characterised one,
+    and the crystal source is placed so that the first injected edge comes target after its
+    detector clock. Returns that edge's index and the ring's loaded error at the preset word.
     """
     sequence = launch_sequence(run_dir, presets, cycles, f"{run.title}_order")
     first = first_injected(sequence)
-    starts = start_phases(env, run_dir, run)
-    delay, _ = extrapolate_reference(sequence, measured, starts,
-                                     interpolate_frequency(measured, presets["FINE_RESET"] / 256),
-                                     target)
+    starts, loaded = start_phases(env, run_dir, run)
+    ratio = loaded / interpolate_frequency(measured, presets["FINE_RESET"] / 256)
+    fine = fine_for_frequency(measured, F_TARGET / ratio)
+    if not FINE_MARGIN <= fine <= 255 - FINE_MARGIN:
+        raise BenchError(f"the loaded ring needs a fine word of {fine:.1f}")
+    presets["FINE_RESET"] = round(fine * 256)
+    run.vvp = loop_logic(run_dir, run.title, presets, "cntwin" in run.behavioural)
+    frequency = interpolate_frequency(measured, presets["FINE_RESET"] / 256) * ratio
+    delay, _ = extrapolate_reference(sequence, measured, starts, frequency, target)
     run.ref_delay = delay
-    return first
+    return first, (ratio - 1) * 1e6
 
 
 def settling(env, run_dir, presets, measured, fitted, target, state):
@@ -854,11 +877,13 @@ def settling(env, run_dir, presets, measured, fitted, target, state):
     run = Run("settling", loop_logic(run_dir, "settling", presets, True), stop=0.0,
               behavioural=("dco_stage", "cntwin"), fitted_ring=fitted, kit_drivers=False,
               state=state)
-    first = started(env, run_dir, run, presets, measured, target, cycles)
+    first, loaded_ppm = started(env, run_dir, run, presets, measured, target, cycles)
     run.stop = run.ref_delay + cycles * T_REF + window + 2e-9
     result = analyse(simulate(env, run_dir, run), env["vdd"], HOLD_CYCLES, window)
     if result["first_injected"] != first:
         raise BenchError("the settling run injected first at another edge than expected")
+    result["loaded_ppm"] = loaded_ppm
+    result["preset_fine"] = presets["FINE_RESET"] / 256
     return result, first
 
 
@@ -867,12 +892,15 @@ def transistor(env, run_dir, presets, measured, target, state):
     window = measured["window"]
     run = Run("transistor", loop_logic(run_dir, "transistor", presets, False), stop=0.0,
               state=state)
-    first = started(env, run_dir, run, presets, measured, target, 8 + TRANSISTOR_CYCLES)
+    first, loaded_ppm = started(env, run_dir, run, presets, measured, target,
+                                8 + TRANSISTOR_CYCLES)
     run.stop = run.ref_delay + (first + TRANSISTOR_CYCLES) * T_REF + window + 2e-9
     data = simulate(env, run_dir, run)
     result = analyse(data, env["vdd"], TRANSISTOR_CYCLES - 1, window)
     if result["first_injected"] != first:
         raise BenchError("the transistor run injected first at another edge than expected")
+    result["loaded_ppm"] = loaded_ppm
+    result["preset_fine"] = presets["FINE_RESET"] / 256
     result["strength"], _, _ = injection_response(data, result, window)
     result["split"] = decision_split(result)
     result["count_errors"] = count_check(data, env["vdd"], result)
@@ -975,7 +1003,8 @@ def main():
         trim = checked_trim(characteristic, measured)
         presets = logic_presets(band, measured["fine"], gain, (trim,) * 3, args.dither,
                                 args.integral_shift)
-        target = characteristic["sampling_ps"] * 1e-12 + START_ERROR
+        # started in lock: the first injected edge on the detector's sampling instant
+        target = characteristic["sampling_ps"] * 1e-12
         result, first = transistor(env, run_dir, presets, measured, target, loop_state)
         return result, first, characteristic
 
@@ -1000,6 +1029,10 @@ def main():
     print(f"ring_drive_ua = {fit[0] * 1e6:.1f}")
     print(f"ring_edge_ratio = {measured['edge_ratio']:.3f}")
     print(f"ring_fine_af = {fit[1] * 1e18:.2f}")
+    print(f"settling_loaded_error_ppm = {settled['loaded_ppm']:.1f}")
+    print(f"settling_preset_fine = {settled['preset_fine']:.3f}")
+    print(f"transistor_loaded_error_ppm = {locked['loaded_ppm']:.1f}")
+    print(f"transistor_preset_fine = {locked['preset_fine']:.3f}")
     print(f"settling_start_error_ps = "
           f"{(settled['offsets'][first] - settling_balance) * 1e12:.1f}")
     print(f"settling_settled_cycle = {settled['settled_cycle']}")

@@ -41,3 +41,21 @@ def test_input_buffer_lag_moves_the_source_earlier():
     period = 1 / frequency
     shift = (delay_none - delay_lag) % period
     assert shift == pytest.approx(MEASURED["ref_lag"], abs=0.01e-12)
+
+
+@pytest.mark.parametrize("word", [40.0, 128.5, 205.9])
+def test_fine_word_and_frequency_are_inverse(word):
+    measured = {"f_low": 778.65e6, "f_high": 763.54e6}
+    frequency = loop.interpolate_frequency(measured, word)
+    assert loop.fine_for_frequency(measured, frequency) == pytest.approx(word, abs=1e-9)
+
+
+def test_slow_loaded_ring_asks_for_a_lower_fine_word():
+    # the fine bank adds capacitance, so a ring running slow needs fewer fine units
+    measured = {"f_low": 778.65e6, "f_high": 763.54e6}
+    unloaded = loop.fine_for_frequency(measured, loop.F_TARGET)
+    ratio = 1 - 900e-6
+    corrected = loop.fine_for_frequency(measured, loop.F_TARGET / ratio)
+    assert corrected < unloaded
+    assert loop.interpolate_frequency(measured, corrected) * ratio == pytest.approx(
+        loop.F_TARGET, rel=1e-12)
