@@ -12,8 +12,9 @@ reference cycle. By the first injected edge it came 270 ps after its detector cl
 past the sampling instant against a target of 50 ps past it. There the injection showed no
 correction (a shift of +3 to +6 ps on every edge, fitted strength +0.001), the ring ran 1600
 to 2400 ppm slow once injection was on, and six of ten counts were wrong. In the
-characterisation the injection still corrected edges 190 ps past the sampling instant; in
-the loop the switch fires only inside cntwin's window, which opens on the falling edge before
+injection characteristic at tt (run by hand on the previous landing's code) an edge 188 ps
+past the sampling instant was still moved by -65 ps; in the loop the switch fires only inside
+cntwin's window, which opens on the falling edge before
 the ring edge, so late edges lose the injection sooner there.
 
 What the loop adds once a reference cycle and the static characterisation leaves out (the
