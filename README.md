@@ -176,8 +176,9 @@ make test     # the unit and logic tests
 `make dco` runs the oscillator bench at tt and `make cntwin` the counter bench at all three
 corners side by side. `benches/loop.py --model`, run with signoff's variables, stops the loop
 bench after the characterisation and prints the injection characteristic. `.ci/run` builds
-everything, runs `make test`, prints signoff/pending and runs `signoff run
-signoff/casinj.toml`; its wall time is given under Results.
+everything, prints signoff/pending and runs `signoff run signoff/casinj.toml` with `make test`
+beside it (its output is printed after sign-off's, and either failing fails CI); its wall
+time is given under Results.
 
 ## Layout of the repository
 
