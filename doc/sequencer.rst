@@ -96,6 +96,13 @@ two codes of either end. The sequencer then moves to the channel and keeps fallb
 a new word is written. A skew calibration that fails only its null checks is reported in its
 own status and does not block injection, because those checks can miss by one LSB.
 
+The skew calibration searches every stage's trim in steps of 16, 8, 4 and 4 codes on 32 pairs a
+step, then checks 2 codes either side of the result in rounds: the first on 128 pairs, up to two
+more on 256. Each round places the null by interpolating its two differences and centres the next
+round there. A stage passes once a 256-pair round finds differences of opposite sign that together
+reach 3/8 of the pair count, and it keeps the interpolated code. A stage not bracketed after the
+third round sets its bit in ``failed``. The search takes 8,760 to 13,320 cycles at 15.25.
+
 Writes
 ------
 
@@ -131,8 +138,8 @@ trims and detector follow the closed loop of ``tb_ctrl_loop`` and ``tb_skew_cal`
 this ring spans about 490 to 1180 MHz, wider than the transistor ring's 665 to 900 MHz, so
 that the overlap and fine step match the transistor ring's.
 
-From a cold start at 15 + 1/1024 the testbench reaches running about 9,000 cycles (180 us)
-after the gain calibration begins, most of it in the skew calibration (about 6,800 cycles). The
+From a cold start at 15 + 1/1024 the testbench reaches running about 12,500 cycles (250 us)
+after the gain calibration begins, most of it in the skew calibration (about 10,200 cycles). The
 sequencer's own steps take about 100 cycles of settling, 190 of search, 350 of acquisition and
 200 to 320 of lock at each of the two words. After injection is turned on the lock detector's
 phase balance can fail for two windows while the integral takes up the proportional step

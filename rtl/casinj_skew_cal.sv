@@ -45,9 +45,9 @@ module casinj_skew_cal #(
     localparam int          TIME_BITS   = $clog2(TIMEOUT + 1);
     localparam int          SETTLE_BITS = $clog2(SETTLE + 1);
 
-    // phases: six search steps, then the checks below and above the result
-    localparam logic [2:0] CHECK_LOW  = 3'd6;
-    localparam logic [2:0] CHECK_HIGH = 3'd7;
+    // phases: four search steps, then rounds of checks below and above the centre
+    localparam logic [2:0] CHECKING   = 3'd4;
+    localparam int         ROUNDS     = 3;
 
     // xorshift32, one step a reference cycle
     logic [31:0] random;
@@ -93,6 +93,8 @@ module casinj_skew_cal #(
     // search state; the three stages step together, so that while one stage takes its fine
     // steps the kicks of the others, noise to its tallies, have shrunk as much as its own
     logic [2:0]                 phase;
+    logic                       high;
+    logic [1:0]                 round;
     logic [2:0][5:0]            center;
     logic [2:0][DIFF_BITS-1:0]  below_diff;
     // after a step, a start or a resume the loop's integral takes up the new mean kick of the
@@ -114,6 +116,9 @@ module casinj_skew_cal #(
     logic [2:0][5:0]            trim;
     logic [2:0][5:0]            placed;
     logic [2:0]                 failing;
+    logic                       last_round;
+    logic [2:0]                 bracketed;
+    logic [2:0]                 found;
     int                         step;
     int                         below;
     int                         above;
@@ -131,33 +136,31 @@ module casinj_skew_cal #(
         case (phase)
             3'd0:    step = 16;
             3'd1:    step = 8;
-            3'd2:    step = 4;
-            3'd3:    step = 4;
-            3'd4:    step = 2;
-            default: step = 1;
+            default: step = 4;
         endcase
-        if (phase < 3'd4) needed = COUNT_BITS'(STEP_PAIRS);
-        else if (phase < CHECK_LOW) needed = COUNT_BITS'(FINE_PAIRS);
+        if (phase < CHECKING) needed = COUNT_BITS'(STEP_PAIRS);
+        else if (round == 2'd0) needed = COUNT_BITS'(FINE_PAIRS);
         else needed = COUNT_BITS'(CHECK_PAIRS);
+        last_round = round == 2'(ROUNDS - 1);
         for (int s = 0; s < 3; s++) begin
-            ready[s]   = injected_count[s] >= needed && skipped_count[s] >= needed;
+            ready[s]   = bracketed[s] || (injected_count[s] >= needed && skipped_count[s] >= needed);
             rises[s]   = $signed(injected_sum[s]) > $signed(skipped_sum[s]);
             // a tie steps by a random bit, so that it leans neither way
             upward[s]  = rises[s] || (injected_sum[s] == skipped_sum[s] && random[3 + s]);
             stepped[s] = saturate(int'(center[s]) + (upward[s] ? step : -step));
 
-            // differences below and above the result, then the null between them
+            // differences below and above the centre, then the null between them
             below = int'($signed(below_diff[s]));
             above = int'($signed(skipped_sum[s])) - int'($signed(injected_sum[s]));
             // opposite signs alone pass a dead pulse one time in four, so the two differences must
-            // also span a quarter of the pairs, about half of what a live stage gives; a check off
+            // also span 3/8 of the pairs, about two thirds of what a live stage gives; a check off
             // the trim range counts as railed
-            failing[s] = below <= 0 || above <= 0 || below + above < CHECK_PAIRS / 4 ||
+            failing[s] = below <= 0 || above <= 0 || below + above < CHECK_PAIRS * 3 / 8 ||
                          center[s] < 6'd2 || center[s] > 6'd61;
 
-            // the null is placed by interpolating the two check differences rather than by one
-            // more decision, since they are the largest tallies and cost no further pairs; the
-            // nearest code to result - 2 + 4 * below / (below + above) comes from comparisons
+            // the null is placed by interpolating the two check differences, and the next round
+            // is centred there; the nearest code to centre - 2 + 4 * below / (below + above)
+            // comes from comparisons
             offset_code = 0;
             if (7 * below >= above) offset_code++;
             if (5 * below >= 3 * above) offset_code++;
@@ -165,10 +168,14 @@ module casinj_skew_cal #(
             if (below >= 7 * above) offset_code++;
             placed[s] = saturate(int'(center[s]) - 2 + offset_code);
 
-            if (busy && phase == CHECK_LOW) trim[s] = saturate(int'(center[s]) - 2);
-            else if (busy && phase == CHECK_HIGH) trim[s] = saturate(int'(center[s]) + 2);
+            if (busy && phase == CHECKING && bracketed[s]) trim[s] = center[s];
+            else if (busy && phase == CHECKING && !high) trim[s] = saturate(int'(center[s]) - 2);
+            else if (busy && phase == CHECKING) trim[s] = saturate(int'(center[s]) + 2);
             else trim[s] = center[s];
         end
+
+        // a stage whose null a judged round brackets keeps its result and sits out later rounds
+        found = bracketed | (round != 2'd0 ? ~failing : 3'b000);
     end
 
     assign advance = active && &ready;
@@ -199,6 +206,9 @@ module casinj_skew_cal #(
         if (!rst_n) begin
             center         <= {TRIM2_RESET, TRIM1_RESET, TRIM0_RESET};
             phase          <= '0;
+            high           <= 1'b0;
+            round          <= '0;
+            bracketed      <= '0;
             below_diff     <= '0;
             settle_left    <= '0;
             failed         <= '0;
@@ -214,10 +224,15 @@ module casinj_skew_cal #(
         end else if (load) begin
             center <= preset;
             phase  <= '0;
+            high   <= 1'b0;
+            round  <= '0;
             busy   <= 1'b0;
         end else if (start && enable) begin
             center         <= {3{6'd32}};
             phase          <= '0;
+            high           <= 1'b0;
+            round          <= '0;
+            bracketed      <= '0;
             below_diff     <= '0;
             settle_left    <= SETTLE_BITS'(SETTLE);
             failed         <= '0;
@@ -241,17 +256,28 @@ module casinj_skew_cal #(
                 injected_sum   <= '0;
                 skipped_sum    <= '0;
                 settle_left    <= SETTLE_BITS'(SETTLE);
-                phase          <= phase + 3'd1;
-                if (phase < CHECK_LOW) center <= stepped;
-                if (phase == CHECK_LOW)
+                if (phase < CHECKING) begin
+                    center <= stepped;
+                    phase  <= phase + 3'd1;
+                end else if (!high) begin
+                    high <= 1'b1;
                     for (int s = 0; s < 3; s++)
                         below_diff[s] <= DIFF_BITS'(int'($signed(injected_sum[s])) - int'($signed(skipped_sum[s])));
-                if (phase == CHECK_HIGH) begin
-                    busy     <= 1'b0;
-                    done     <= 1'b1;
-                    failed   <= failing;
-                    cal_fail <= |failing;
-                    for (int s = 0; s < 3; s++) if (!failing[s]) center[s] <= placed[s];
+                end else begin
+                    high      <= 1'b0;
+                    round     <= round + 2'd1;
+                    bracketed <= found;
+                    for (int s = 0; s < 3; s++)
+                        if (!bracketed[s] && (found[s] || !last_round)) center[s] <= placed[s];
+                    if (found == 3'b111 || last_round) begin
+                        busy      <= 1'b0;
+                        done      <= 1'b1;
+                        failed    <= ~found;
+                        cal_fail  <= found != 3'b111;
+                        round     <= '0;
+                        phase     <= '0;
+                        bracketed <= '0;
+                    end
                 end
             end else if (elapsed == TIME_BITS'(TIMEOUT)) begin
                 // the trims stay at their search values
@@ -261,6 +287,8 @@ module casinj_skew_cal #(
                 failed    <= ~ready;
                 timed_out <= 1'b1;
                 phase     <= '0;
+                high      <= 1'b0;
+                round     <= '0;
             end else if (visit_valid[2] && settle_left == '0) begin
                 if (visit_injected[2] && injected_count[tallied] < needed) begin
                     injected_count[tallied] <= injected_count[tallied] + 1'b1;

@@ -132,17 +132,11 @@ EXPECTED = {
 
 # cases that still fail, each with its reason; they run and print, and pytest reports them as xfail
 KNOWN_MISSES = {
-    "skew_cal_converges_set_2":
-        "stage 2 ends 1 LSB above its null and the lower check, 1 LSB from the null, reads -9 on "
-        "256 pairs where +37 is expected, a 2.5 sigma miss of the faithful loop's pair noise, so "
-        "cal_fail is raised falsely.",
-    "skew_cal_converges_set_3":
-        "stage 0 ends 1 LSB below its null and the upper check, 1 LSB from the null, reads -1 on 256 "
-        "pairs where -37 is expected, so cal_fail is raised falsely.",
     "skew_cal_seed_sweep":
-        "a pair carries about 7.5 LSB rms of the null in the bang-bang fallback loop, so 32 and 128 "
-        "pairs leave the search 1.5 LSB or more off often enough that 8 of 24 runs raise cal_fail "
-        "and 11 of 72 trims end more than 1 LSB off.",
+        "a pair carries about 7.5 LSB rms of the null in the bang-bang fallback loop, so a round of "
+        "256-pair checks still misplaces a null by more than half a code now and then: in 24 runs one "
+        "trim ends 1.10 LSB off (run 3, stage 0) and one run raises cal_fail (run 12, stage 0 not "
+        "bracketed after three rounds).",
 }
 
 # fcw word, mode (1 injection), landing error in ps (positive: ring early), counter shift

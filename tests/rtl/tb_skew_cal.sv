@@ -343,7 +343,7 @@ module tb_skew_cal;
         int          failures;
         int          cycles;
         int          histogram[8];
-        int          want_pairs[8];
+        int          want_pairs[10];
         int          escapes;
         int          false_fails;
         int          misses;
@@ -359,10 +359,13 @@ module tb_skew_cal;
         bit          allowed;
         real         share;
         real         nulls[9];
+        real         error;
+        real         worst;
+        int          within_half;
 
         void'($value$plusargs("noise_ps=%f", noise_ps));
         void'($value$plusargs("walk_ps=%f", walk_ps));
-        want_pairs = '{32, 32, 32, 32, 128, 128, 256, 256};
+        want_pairs = '{32, 32, 32, 32, 128, 128, 256, 256, 256, 256};
         pattern_15_25();
         plant(32.0, 32.0, 32.0, 1);
 
@@ -402,22 +405,23 @@ module tb_skew_cal;
         $display("  +20 and -10 ps: trims %0d %0d %0d after %0d cycles", trim0, trim1, trim2, cycles);
         report("skew_cal_opposite_offsets_15_25", converged("opposite offsets"));
 
-        // every held value of the search and the checks had its pairs
+        // every held value of the search and of two or three rounds of checks had its pairs
         failures = 0;
         for (int s = 0; s < 3; s++) begin
-            if (held_count[s] != 8) begin
-                $display("  stage %0d held %0d values, want 8", s, held_count[s]);
+            if (held_count[s] != 8 && held_count[s] != 10) begin
+                $display("  stage %0d held %0d values, want 8 or 10", s, held_count[s]);
                 failures++;
             end
-            for (int i = 0; i < 8 && i < held_count[s]; i++) begin
+            for (int i = 0; i < 10 && i < held_count[s]; i++) begin
                 if (held_pairs[s][i] < want_pairs[i]) begin
                     $display("  stage %0d value %0d: %0d pairs, want %0d", s, i, held_pairs[s][i], want_pairs[i]);
                     failures++;
                 end
             end
-            $display("  stage %0d pairs held: %0d %0d %0d %0d %0d %0d %0d %0d", s, held_pairs[s][0],
-                     held_pairs[s][1], held_pairs[s][2], held_pairs[s][3], held_pairs[s][4], held_pairs[s][5],
-                     held_pairs[s][6], held_pairs[s][7]);
+            $display("  stage %0d pairs held over %0d values: %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d", s,
+                     held_count[s], held_pairs[s][0], held_pairs[s][1], held_pairs[s][2], held_pairs[s][3],
+                     held_pairs[s][4], held_pairs[s][5], held_pairs[s][6], held_pairs[s][7], held_pairs[s][8],
+                     held_pairs[s][9]);
         end
         report("skew_cal_pair_counts", failures);
 
@@ -466,20 +470,28 @@ module tb_skew_cal;
         // live stages over many seeds and nulls: no false cal_fail, every trim within 1 LSB
         false_fails = 0;
         misses = 0;
+        worst = 0.0;
+        within_half = 0;
         for (int r = 0; r < 24; r++) begin
             plant(4.0 + (r * 7.3 - 55.0 * $floor(r * 7.3 / 55.0)), 4.0 + 55.0 * ((r * 0.618) - $floor(r * 0.618)),
                   4.0 + 55.0 * ((r * 0.382 + 0.5) - $floor(r * 0.382 + 0.5)), 400 + r);
             restart(32, 32, 32);
             calibrate(40000, cycles);
             if (cal_fail !== 1'b0) false_fails++;
-            for (int s = 0; s < 3; s++)
-                if (real'(trim_of(2'(s))) - null_code[s] > 1.0 || null_code[s] - real'(trim_of(2'(s))) > 1.0) begin
+            for (int s = 0; s < 3; s++) begin
+                error = real'(trim_of(2'(s))) - null_code[s];
+                if (error < 0.0) error = -error;
+                if (error > worst) worst = error;
+                if (error <= 0.5) within_half++;
+                if (error > 1.0) begin
                     $display("  run %0d stage %0d: trim %0d, null %0.2f, failed %b", r, s, trim_of(2'(s)),
                              null_code[s], failed);
                     misses++;
                 end
+            end
         end
-        $display("  24 runs: %0d with cal_fail, %0d trims more than 1 LSB off", false_fails, misses);
+        $display("  24 runs: %0d with cal_fail, %0d trims more than 1 LSB off, %0d within 0.5 LSB, worst %0.2f LSB",
+                 false_fails, misses, within_half, worst);
         report("skew_cal_seed_sweep", false_fails + misses);
 
         // cycles at 15.25 and at a companion word whose thirds increment is 612/1024
