@@ -219,14 +219,17 @@ column names the test or run that covers it and says whether that exists yet.
      - high
      - Tally the two decisions after the visit; end by finding differences of opposite sign 2
        LSB either side of the result, else cal_fail.
-     - The logic cases with a dead pulse generator and with D beyond the trim's range (exist,
-       with listed misses).
+     - The logic cases with a dead pulse generator and with D beyond the trim's range (exist);
+       the seed sweep over 24 runs is a listed miss (one trim 1.10 LSB off, one false cal_fail).
    * - R25
      - 32 to 64 pairs a bit leave 3 ps of estimate noise against a 1.5 ps share, and 64 pairs a
        bit take 61 us at 15.25.
      - high
      - Sum the two decisions after a visit, give the last two steps 85 pairs or more behind one
-       redundant step, and budget the search at the companion word's visit rate.
+       redundant step, and budget the search at the companion word's visit rate. As built, the
+       walk takes steps of 16, 8, 4 and 4 codes on 32 pairs, and up to three rounds of checks
+       2 LSB either side (128 pairs, then 256) interpolate the null and carry the last two
+       bits (``doc/sequencer.rst``); the budget is not met (13,135 cycles at 15.25).
      - The logic case that counts pairs per step (exists); model cold start and skew residual
        (later).
    * - R26
