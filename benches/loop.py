@@ -33,6 +33,8 @@ HOLD_CYCLES = 20
 SETTLE_CYCLES = 6
 TRANSISTOR_CYCLES = 10
 START_ERROR = 50e-12
+# the share of the characterised injection strength that the transistor run must show
+STRENGTH_SHARE = 0.25
 # the start probe runs this long past its third reference edge, past the detectors' decisions
 PROBE_TAIL = 3e-9
 MAX_STEP = 20e-12
@@ -1053,11 +1055,14 @@ def main():
     print(f"power_mw = {locked['power_mw']:.3f}")
 
     # the settling run's figure stands only where the transistor run shows the right count and
-    # a correction of the right sign; the row bounds the error's size, its sign is above
-    # the strength is judged as printed: one that rounds to 0.000 shows no correction
-    if locked["count_errors"] or round(locked["strength"], 3) <= 0:
+    # a correction of the right sign; the row bounds the error's size, its sign is above. A
+    # correction is one that acts with at least a share of the characterised strength: a fitted
+    # strength near zero with a constant shift on every edge is no correction
+    share = locked["strength"] / characteristic["beta"]
+    print(f"transistor_strength_share = {share:.3f}")
+    if locked["count_errors"] or share < STRENGTH_SHARE:
         print("lock_error_ppm not given: the transistor run does not show the right count and a "
-              "correction of the right sign", file=sys.stderr)
+              f"correction of the right sign (at least {STRENGTH_SHARE} of beta)", file=sys.stderr)
     else:
         print(f"lock_error_ppm = {abs(settled['lock_error_ppm']):.3f}")
 

@@ -1,0 +1,31 @@
+Window opens after the trigger
+==============================
+
+Seen in the loop bench's transistor run at tt, run by hand with the fine word from the start
+probe (band 9, fine word 199.8), the regulators settled under their loads and the reference
+placed with the input buffer's delay.
+
+Before injection the ring ran within 148 ppm of 762.5 MHz, the first injected edge came 124 ps
+after its detector clock, 8.9 ps ahead of the sampling instant (132.7 ps), and all ten counts
+were right. The injection still showed no correction: every injected edge was 4.1 to 4.9 ps
+later than the ring's own, whatever its offset (119 to 328 ps after the clock), the fitted
+strength was +0.001, and the ring then ran 574 to 1415 ppm slow.
+
+cntwin opens the selected stage's window at the falling edge of that stage before its rising
+edge, and after the tap buffer and the TSPC stages ``WIN`` rose 256 to 260 ps before the
+ring's rising edge (cycles 5 to 9). The line's trigger, which fires the switch only while
+``WIN`` is high, came 282 ps before the detector clock, 415 ps before an edge on the sampling
+instant, and 146 ps before the window opened (cycle 5). The switch's zero-correction point
+lies 427 ps after the trigger (144.4 ps after the detector clock), so with this window only
+edges that come more than about 24 ps before the detector clock, 157 ps ahead of the sampling
+instant, are injected at all.
+
+The injection characteristic drives the windows from kit buffers, opened 0.3 ns before each
+reference edge (``model/injection.py``), with cntwin attached as the ring's load only, so it
+never met this.
+
+Fix, not made: the window has to open at least the trigger's lead plus the largest late
+offset held before the targeted edge, about 600 ps at tt, and stay open past it. Opening
+``WIN[s]`` on the rising edge of ``CK[s]`` one period before the targeted edge, with the
+count compared one cycle earlier, gives [-910, +400] ps around it. The characterisation must
+then take its windows from cntwin, or check them against the trigger.

@@ -29,17 +29,15 @@ states and registers, and the parameter that keeps the preset start are in
 
 ## Results
 
-All figures below are from the schematic (no layout is drawn yet), from one run of `.ci/run`
-(`signoff run signoff/casinj.toml`) on a clean clone, on 2026-12-21, of commit 71de88b,
-unless a line names another run. The commits after it changed documents, the pending list,
-one deck comment (the loop and injection decks now share their head) and the coarse sweep of
-the injection characteristic (the first, coarse estimate of the zero-correction point may
-now rest on two points, which the fitted ring at tt needed). The loop bench at tt stopped in
-that estimate in the CI run, so its figures below come from a run by hand of the last commit
-with sign-off's tt header and netlist; the CI run's tt transistor run, read from its files,
-gives the same count, strength and power. Each figure is the worst over the corners and
-temperatures that its row names. Rows not met, and the parts not built yet, are on
-[signoff/pending](signoff/pending) with their reasons.
+All figures are from the schematic (no layout is drawn yet). The dco and dtc rows come from
+one run of `.ci/run` (`signoff run signoff/casinj.toml`) on a clean clone of commit 71de88b
+on 2026-12-21; those blocks have not changed since. The cntwin row comes from `signoff sim
+signoff/casinj.toml cntwin --corner tt,ss_cold,ff_hot` on the commit that brought the count
+capture's fix (103ab0e). The loop figures come from runs by hand of the loop bench at tt with
+sign-off's tt header and netlist, on commit 35cdea4 (the last change to the loop bench before
+these figures, apart from the strength gate below). Each figure is the worst over the
+corners and temperatures that its row names. Rows not met, and the parts not built yet, are
+on [signoff/pending](signoff/pending) with their reasons.
 
 | row | limit | figure | source | status |
 |---|---|---|---|---|
@@ -49,45 +47,61 @@ temperatures that its row names. Rows not met, and the parts not built yet, are 
 | dtc_range | at least 540 ps | 577.1 ps (ff_hot) | dtc bench, schematic, 3 corners | met |
 | dtc_inl | at most 4 ps | 2.09 ps (ff_hot) | dtc bench, schematic, 3 corners | met |
 | dtc_inl_mismatch | at most 4 ps | 1.65 ps (tt, sample 10) | dtc bench, schematic, 12 mismatch samples | met |
-| count_capture (the project's own row): wrong counts | 0 | tt 0, ff_hot 0, ss_cold 1 of 48 | cntwin bench, schematic, 3 corners, 16 insertion delays a stage | **unmet** |
+| count_capture (the project's own row): wrong counts | 0 | 0 at every corner; least margin from the load to the word's change 532.0 ps (ss_cold, stage 2) | cntwin bench, schematic, 3 corners, 16 insertion delays a stage | met |
 | logic_reset: unknown outputs after reset | 0 | 0 | logic bench, Icarus | met |
-| lock_tt: frequency error, last 20 cycles | at most 100 ppm | 906.7 ppm (-906.7) | loop bench at tt, settling run (behavioural ring and counter, the rest schematic), run by hand | **unmet** |
-| power_inj: analog power, locked, injection | at most 20 mW | 5.82 mW | loop bench at tt, transistor run (schematic), run by hand | met |
-| lock: the same at every corner | at most 100 ppm | tt 906.7 ppm; ff_hot 706.5 ppm; ss_cold none, the bench stops after its fine characterisation | loop bench, settling run | **unmet** |
+| lock_tt: frequency error, last 20 cycles | at most 100 ppm | no figure: the transistor run shows no correction (strength +0.001, 0.002 of beta); the settling run alone gives 45.9 ppm | loop bench at tt, run by hand (3994 s) | **unmet** |
+| power_inj: analog power, locked, injection | at most 20 mW | 5.95 mW (the transistor run, injection on but not correcting) | loop bench at tt, transistor run (schematic), run by hand | met |
+| lock: the same at every corner | at most 100 ppm | no figure at tt; ss_cold and ff_hot not run to the end on this code | loop bench | **unmet** |
 | skew_residual, jitter_inj, jitter_fallback, fallback_bandwidth, spur, coldstart, model_agreement, logic_bench, flow_violations, slack_slow, slack_fast | | not measured | skew bench, loop model, logic bench and flow not built yet | **unmet** |
 | goal total_power_mw; stretch rows logic_power, jitter_inj_stretch, ripple_jitter | | not measured | flow, model and ripple bench not built yet | goal open; stretch rows gate nothing |
 
-lock_tt is not met. Both runs place the crystal source without the clock input buffer's
-297 ps, so the first injected edge comes about 310 to 340 ps ahead of the detector's sampling
-instant, where the injection does not reach; the settling run pulls in for 28 of its 32
-cycles, and the transistor run, which counts right in all ten cycles, holds its edge there with
-a fitted strength of +0.000 ([doc/notes/reference_placed_without_input_buffer.rst](doc/notes/reference_placed_without_input_buffer.rst)).
-At ss_cold the band is searched before the ring's regulator settles and the fine word falls out
-of range; at ff_hot the operating point puts VREG_R near 3.0 V once the ring regulator's nodes
-are held, so every preset there is off (notes in `doc/notes/`).
+lock_tt is not met. In the transistor run at tt the ring now starts where the bench means it
+to: within 148 ppm of 762.5 MHz before injection (the start probe read the ring 908 ppm slow at
+the characterised word and moved the fine word from 206.0 to 199.8), its first injected edge
+124 ps after the detector clock, 8.9 ps ahead of the sampling instant, and the count right in
+all ten cycles. The injection still does not act: every injected edge comes 4.1 to 4.9 ps later than
+the ring's own, the fitted strength is +0.001, and the ring then runs 574 to 1415 ppm slow.
+cntwin opens the selected stage's window 256 ps before the ring's rising edge, while the
+line's trigger, which fires the switch only inside the window, comes 415 ps before an edge on
+the sampling instant; only edges more than 157 ps ahead of the sampling instant are injected
+at all ([doc/notes/window_opens_after_trigger.rst](doc/notes/window_opens_after_trigger.rst)).
+The fix, a window opened on the stage's rising edge one period before the targeted edge, is
+not made. The settling run, whose behavioural counter opens its windows from the logic, held
+45.9 ppm over its last 20 cycles, settled from cycle 11; its detector read late in every cycle
+after injection began and its fine word was still falling (205.5 to 202.5), so the integral
+path had not found the detector's balance either. The lock figure now stands only where the transistor run's fitted strength is at
+least a quarter of the characterised beta, since a strength of +0.001 with one shift on
+every edge is no correction.
+
+The faults found on the way to this run, each with its note in `doc/notes/`: the reference
+placed without the clock input buffer's 297 ps; the band searched before the regulator
+settled (ss_cold needed a fine word of -46.5; it now takes band 4 at 135.0); the reference
+regulator solved above the supply at ff_hot and, once held, started unloaded (a 70 mV sag at
+tt); and the ring 803 to 1025 ppm slower in the loop than characterised, now measured over
+two whole reference cycles in each run's start probe.
 
 The injection characteristic on the loop's own ring (`model/injection.py`), which sets the
-trims, was met at tt: the offset D between the injection's zero-correction point and the
-detector's balance point is +0.3 ps at trim 32, so calibration settles at trim 32.
+trims:
 
 | corner | run | beta | hold range | D at trim 32 | sampling instant after the detector clock | calibrated trim |
 |---|---|---|---|---|---|---|
-| tt | by hand, last commit | 0.566 | 2735 ppm | +0.3 ps | 147.0 ps | 32 |
-| ff_hot | CI run of 71de88b (VREG_R start off, see above) | 0.479 | 1624 ppm | -27.1 ps | 107.3 ps | 44 |
-| ss_cold | `--model` by hand on commit 016c0c0, fine word from the unsettled regulator | 0.582 | 2391 ppm | +51.7 ps | 171.0 ps | 21 |
+| tt | by hand, commit 35cdea4 | 0.575 | 2859 ppm | +31.0 ps | 132.7 ps | 26 |
+| ff_hot | CI run of 71de88b (VREG_R start off) | 0.479 | 1624 ppm | -27.1 ps | 107.3 ps | 44 |
+| ss_cold | `--model` by hand with the settled band search, before the reference regulator was loaded | 0.560 | 2139 ppm | +51.9 ps | 171.6 ps | 20 |
 
-The same characterisation on the settling run's fitted ring gives D = +98.1 ps and beta 0.733
-at tt: its injection grips harder than the leaf's, so it gets its own trim (19).
+The same characterisation on the settling run's fitted ring gives D = +113.2 ps and beta 0.736
+at tt (same run): its injection grips harder than the leaf's, so it gets its own trim (16).
 
 ![lock transient](doc/lock_transient.png)
 
-The plot is the lock transient at tt of the run by hand named above: DCO frequency a reference
-cycle, the selected detector's decision and the fine word, for the settling run (left) and the
-transistor run (right).
+The plot is the lock transient at tt of the run by hand on commit 35cdea4: DCO frequency a
+reference cycle, the selected detector's decision and the fine word, for the settling run
+(left) and the transistor run (right), where the ring slows from the cycle injection is
+enabled.
 
 ### How the closed loop is run
 
-The transistor loop has 1944 MOS transistors (the nine leaves, the kit buffers between the
+The transistor loop has 2011 MOS transistors (the nine leaves, the kit buffers between the
 logic and the analog pins, the clock input buffer and the clock load's eight kit flip-flops).
 At about 4 s of wall time a nanosecond, a direct settling run from preset codes (about 32
 reference cycles) would take over 40 minutes a corner, so the loop bench (`benches/loop.py`)
@@ -132,7 +146,7 @@ uses the two-run form of the specification. At each corner it runs:
    `lock_error_ppm` is printed only where the transistor run shows no count error and a
    strength that is positive as printed, to three decimals.
 
-Wall times of the same CI run on this eight-core machine, with signoff running up to eight
+Wall times of the CI run of 71de88b on this eight-core machine, with signoff running up to eight
 simulations at a time. signoff starts the benches in the order of the specification's rows,
 so the loop bench's corners start only once the dco and dtc runs have left slots free, about
 ten minutes in.
