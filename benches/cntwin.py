@@ -398,9 +398,6 @@ def prepare(setup, cycles, max_step):
 
 
 def start(path):
-    # the start-up file that the kit's models expect, as the other benches write it
-    (path.parent / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n"
-                                            "set num_threads=1\n")
     log = open(path.with_suffix(".log"), "w")
     return subprocess.Popen(["ngspice", "-b", path.name], cwd=path.parent, stdout=log,
                             stderr=subprocess.STDOUT, env=dict(os.environ, PDK_ROOT=str(PDK_ROOT)))
