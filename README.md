@@ -29,14 +29,12 @@ states and registers, and the parameter that keeps the preset start are in
 
 ## Results
 
-All figures are from the schematic (no layout is drawn yet). The dco and dtc rows come from
-one run of `.ci/run` (`signoff run signoff/casinj.toml`) on a clean clone of commit 71de88b
-on 2026-12-21; those blocks have not changed since. The cntwin row comes from `signoff sim
-signoff/casinj.toml cntwin --corner tt,ss_cold,ff_hot` on the commit that brought the count
-capture's fix (103ab0e). The loop figures come from runs by hand of the loop bench at tt with
-sign-off's tt header and netlist, on commit 35cdea4 (the last change to the loop bench before
-these figures, apart from the strength gate below). Each figure is the worst over the
-corners and temperatures that its row names. Rows not met, and the parts not built yet, are
+All figures are from the schematic (no layout is drawn yet), from one run of `.ci/run`
+(`signoff run signoff/casinj.toml`, SIGNOFF OPEN) on a clean clone of commit b31830a on
+2026-12-21, unless a line names another run; the commits after it change documents and
+reasons on the pending list only. The loop bench's figures at tt equal those of the run by
+hand on commit 35cdea4 to the last digit. Each figure is the worst over the corners and
+temperatures that its row names. Rows not met, and the parts not built yet, are
 on [signoff/pending](signoff/pending) with their reasons.
 
 | row | limit | figure | source | status |
@@ -49,9 +47,9 @@ on [signoff/pending](signoff/pending) with their reasons.
 | dtc_inl_mismatch | at most 4 ps | 1.65 ps (tt, sample 10) | dtc bench, schematic, 12 mismatch samples | met |
 | count_capture (the project's own row): wrong counts | 0 | 0 at every corner; least margin from the load to the word's change 532.0 ps (ss_cold, stage 2) | cntwin bench, schematic, 3 corners, 16 insertion delays a stage | met |
 | logic_reset: unknown outputs after reset | 0 | 0 | logic bench, Icarus | met |
-| lock_tt: frequency error, last 20 cycles | at most 100 ppm | no figure: the transistor run shows no correction (strength +0.001, 0.002 of beta); the settling run alone gives 45.9 ppm | loop bench at tt, run by hand (3994 s) | **unmet** |
-| power_inj: analog power, locked, injection | at most 20 mW | 5.95 mW (the transistor run, injection on but not correcting) | loop bench at tt, transistor run (schematic), run by hand | met |
-| lock: the same at every corner | at most 100 ppm | no figure at tt; ss_cold and ff_hot not run to the end on this code | loop bench | **unmet** |
+| lock_tt: frequency error, last 20 cycles | at most 100 ppm | no figure: the transistor run shows no correction (strength +0.001, 0.002 of beta); the settling run alone gives 45.9 ppm | loop bench at tt | **unmet** |
+| power_inj: analog power, locked, injection | at most 20 mW | 5.95 mW (the transistor run, injection on but not correcting) | loop bench at tt, transistor run | met |
+| lock: the same at every corner | at most 100 ppm | no figure at any corner: the transistor runs show strengths of 0.001 (tt), 0.003 (ss_cold) and 0.000 (ff_hot), and 2 wrong counts at ss_cold and at ff_hot; the settling runs give 45.9 ppm (tt), -5574 ppm (ss_cold, never settled) and +0.96 ppm (ff_hot) | loop bench | **unmet** |
 | skew_residual, jitter_inj, jitter_fallback, fallback_bandwidth, spur, coldstart, model_agreement, logic_bench, flow_violations, slack_slow, slack_fast | | not measured | skew bench, loop model, logic bench and flow not built yet | **unmet** |
 | goal total_power_mw; stretch rows logic_power, jitter_inj_stretch, ripple_jitter | | not measured | flow, model and ripple bench not built yet | goal open; stretch rows gate nothing |
 
@@ -85,16 +83,18 @@ trims:
 
 | corner | run | beta | hold range | D at trim 32 | sampling instant after the detector clock | calibrated trim |
 |---|---|---|---|---|---|---|
-| tt | by hand, commit 35cdea4 | 0.575 | 2859 ppm | +31.0 ps | 132.7 ps | 26 |
-| ff_hot | CI run of 71de88b (VREG_R start off) | 0.479 | 1624 ppm | -27.1 ps | 107.3 ps | 44 |
-| ss_cold | `--model` by hand with the settled band search, before the reference regulator was loaded | 0.560 | 2139 ppm | +51.9 ps | 171.6 ps | 20 |
+| tt | CI run of b31830a | 0.575 | 2859 ppm | +31.0 ps | 132.7 ps | 26 |
+| ss_cold | CI run of b31830a | 0.596 | 2610 ppm | +52.8 ps | 168.4 ps | 21 |
+| ff_hot | CI run of b31830a | 0.497 | 1709 ppm | -29.1 ps | 105.8 ps | 41 |
 
 The same characterisation on the settling run's fitted ring gives D = +113.2 ps and beta 0.736
-at tt (same run): its injection grips harder than the leaf's, so it gets its own trim (16).
+at tt (+192.2 ps at ss_cold, +20.5 ps at ff_hot, same run): its injection grips harder than the
+leaf's, so it gets its own trim (16 at tt).
 
 ![lock transient](doc/lock_transient.png)
 
-The plot is the lock transient at tt of the run by hand on commit 35cdea4: DCO frequency a
+The plot is the lock transient at tt of the run by hand on commit 35cdea4 (the same figures as
+the CI run): DCO frequency a
 reference cycle, the selected detector's decision and the fine word, for the settling run
 (left) and the transistor run (right), where the ring slows from the cycle injection is
 enabled.
@@ -146,24 +146,26 @@ uses the two-run form of the specification. At each corner it runs:
    `lock_error_ppm` is printed only where the transistor run shows no count error and a
    strength that is positive as printed, to three decimals.
 
-Wall times of the CI run of 71de88b on this eight-core machine, with signoff running up to eight
-simulations at a time. signoff starts the benches in the order of the specification's rows,
-so the loop bench's corners start only once the dco and dtc runs have left slots free, about
-ten minutes in.
+Wall times of the CI run of b31830a on this eight-core machine, with signoff running up to
+eight simulations at a time and `make test` beside it. signoff starts the benches in the
+order of the specification's rows, so the loop bench's corners start only once the dco and
+dtc runs have left slots free, 11 minutes in.
 
 | bench | runs | wall time a run |
 |---|---|---|
-| dco | 3 corners x 2 temperatures | 284 to 314 s |
-| dtc | 3 corners and 12 mismatch samples | 198 to 277 s |
-| cntwin | 3 corners | 400 to 430 s |
-| logic | 1 | 1 s |
-| loop | tt, ss_cold, ff_hot | 2815 s (tt, stopped after its transistor run), 424 s (ss_cold, stopped after the fine characterisation), 3085 s (ff_hot, whole) |
-| faults | 2, each on its row's corners | 220 s in all |
-| `make test` | 91 tests | 142 s |
+| dco | 3 corners x 2 temperatures | 362 to 394 s |
+| dtc | 3 corners and 12 mismatch samples | 237 to 312 s |
+| cntwin | 3 corners | 545 to 587 s |
+| logic | 1 | under 1 s |
+| loop | tt, ss_cold, ff_hot, each whole | 3699 s, 3635 s, 3658 s |
+| faults | 2, each on its row's corners | 214 s in all |
+| `make test` | 104 tests | 357 s |
 
-The whole `.ci/run` took 4033 s (67 minutes), over the 60 minutes it has to stay under; the
-loop bench is the critical path. Inside it, at ff_hot, the transistor run took 30 minutes and
-the settling run 31.
+The whole `.ci/run` took 4595 s (77 minutes), over the 60 minutes it has to stay under and
+longer than the 4033 s of commit 71de88b: every corner of the loop bench now runs whole, and
+each run adds a start probe of two reference cycles. The loop bench is the critical path;
+inside it the transistor and settling runs took 33 to 34 minutes each, the start probes 6 and
+2.5, and the characterisations before them about 20.
 
 The loop was first closed with every leaf behavioural (`benches/behavioural/`, with the logic in
 d_cosim), and the leaves were then swapped for their transistors one at a time with
