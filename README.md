@@ -137,14 +137,17 @@ uses the two-run form of the specification. At each corner it runs:
    current and fine capacitance fitted to the transistor ring's frequency at two fine codes,
    its steady load the measured current, its own injection characterised as in step 4 for its
    trim) and **transistor run** (every block transistors, ten reference cycles after the
-   first injected edge), side by side. Both place the crystal source from the ring's first
-   edges, its characterised frequency and the measured path from the source to the detector
-   clock, so that the first injected edge comes 50 ps after the sampling instant. The
+   first injected edge), side by side. Each starts with a probe of its own deck over two
+   whole reference cycles, which gives the ring's first edges and its frequency as the loop
+   loads it; the fine word is moved by the ratio of that frequency to the characterised one,
+   and the crystal source is placed from those edges and the measured path from the source to
+   the detector clock, so that the first injected edge comes 50 ps after the sampling instant
+   in the settling run and on it in the transistor run, which starts in lock. The
    settling run gives the mean frequency error over its last 20 cycles. The transistor run
    gives the count check, the fitted injection strength (positive for a
    correction of the right sign), its drift over the ten cycles and `power_mw`.
    `lock_error_ppm` is printed only where the transistor run shows no count error and a
-   strength that is positive as printed, to three decimals.
+   fitted strength of at least a quarter of the characterised beta.
 
 Wall times of the CI run of b31830a on this eight-core machine, with signoff running up to
 eight simulations at a time and `make test` beside it. signoff starts the benches in the
