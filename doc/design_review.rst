@@ -34,11 +34,10 @@ column names the test or run that covers it and says whether that exists yet.
      - high
      - The detector samples the node itself, clocked through a replica of the pulse generator's
        firing delay; cntwin and clkdrv get their own tap buffers; every stage carries equal load.
-     - The skew bench and the model's term D (both later). D was measured while the injection
-       path was designed, on a stand-in ring, with no committed bench yet. The loop bench's
-       settling run at tt holds the injected edge about 330 ps after the detector clock, so the
-       detector and the boundary do not yet coincide on the loop's ring (open, in
-       ``signoff/pending``).
+     - The skew bench and the model's term D (both later). The loop bench's injection
+       characteristic gives D on the loop's own ring at every corner (exists: +31.0, +52.8 and
+       -29.1 ps at trim 32 at tt, ss_cold and ff_hot in the CI run of b31830a), and the runs
+       start from the trim that nulls it.
    * - R3
      - After band search 4 to 17 MHz of error remain; a bang-bang detector pulls in over 0.1 to
        1.4 ms against the 80 us cold-start row.
@@ -158,15 +157,19 @@ column names the test or run that covers it and says whether that exists yet.
        settles.
        casinj_skew_cal measures the injection's own effect on the detector decisions.
      - The injection characteristic printed by the loop bench at every corner (exists); the
-       calibration's logic cases (exist, with listed misses); the skew bench (later).
+       calibration's logic cases (exist, one listed miss); the skew bench (later). The
+       characteristic drives the switches' windows itself, so it missed that cntwin opens them
+       after the line's trigger (``doc/notes/window_opens_after_trigger.rst``, open).
    * - R17
      - The transistor run started from the operating point with one ring stage held, so the
        ring's regulator drifted 1.8 mV over 280 ns and the ring 0.3 to 0.5 %, beyond what the
        injection holds; the fitted strength read -0.011.
      - high
-     - The ring's mean current is measured on its own regulator, the regulator's operating
-       point under that current is solved, and every run of the loop bench starts from it with
-       the ring running; the reference is placed from the settled ring.
+     - The ring's and the reference path's mean currents are measured on their own regulators,
+       the bias and both regulators' operating point under those currents is solved, and every
+       run of the loop bench starts from it with the ring running; each run's start probe
+       gives the ring's frequency over two reference cycles, which sets the fine word, and the
+       crystal source is placed with the input buffer's delay.
      - The transistor run prints its drift over ten cycles, the fitted strength and the count
        check (exists).
    * - R18
@@ -181,9 +184,10 @@ column names the test or run that covers it and says whether that exists yet.
      - high
      - The count capture is checked with the insertion delay swept over a DCO period at every
        corner.
-     - ``benches/cntwin.py`` at tt, ss_cold and ff_hot, as the row count_capture (exists; one
-       capture of 48 misses at ss_cold, listed in ``signoff/pending``), and the lock row at
-       ff_hot (exists).
+     - ``benches/cntwin.py`` at tt, ss_cold and ff_hot, as the row count_capture (exists; met
+       since the count is copied on the selected falling edge and loaded on the next rising
+       edge), and the lock row at ff_hot (exists; 2 wrong counts of 10 there in the CI run of
+       b31830a, with the window opening after the trigger).
    * - R20
      - One CI run took 74.5 minutes on one machine and 121 on another of the same kind, with half
        the benches still missing.
