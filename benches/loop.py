@@ -563,7 +563,7 @@ def transistor_characterisation(env, run_dir, band, behavioural=(), state=()):
     data = simulate(env, run_dir, run)
     vdd = env["vdd"]
     f_low, f_high = segment_frequencies(data, run.stop)
-    fine = low + (1 / F_TARGET - 1 / f_low) / ((1 / f_high - 1 / f_low) / (high - low))
+    fine = fine_for_frequency({"f_low": f_low, "f_high": f_high}, F_TARGET, low, high)
 
     refs = measure.crossings(data["time"], data["v(ref)"], vdd / 2, "rise")
     delays = []
@@ -650,6 +650,13 @@ def write_ring(run_dir, name, drive, ratio, fine, current):
     return path
 
 
+def check_fine_margin(fine, what):
+    """A fine word within FINE_MARGIN codes of a rail leaves the loop no room to track."""
+    if not FINE_MARGIN <= fine <= 255 - FINE_MARGIN:
+        raise BenchError(f"{what} needs a fine word of {fine:.1f}, within {FINE_MARGIN} codes of "
+                         "a rail")
+
+
 def first_injected(sequence):
     """Index of the first reference edge launched with injection enabled."""
     return next(number for number, row in enumerate(sequence) if row[2])
@@ -702,17 +709,19 @@ def start_phases(env, run_dir, run):
     return starts, loaded
 
 
+def period_slope(measured, low, high):
+    """Period added by one fine code, from the periods at two fine codes (linear in C)."""
+    return (1 / measured["f_high"] - 1 / measured["f_low"]) / (high - low)
+
+
 def interpolate_frequency(measured, fine_word, low=64, high=192):
-    """Frequency at a fine word, from the periods at two fine codes (the period is linear in C)."""
-    period = 1 / measured["f_low"] + (fine_word - low) / (high - low) * \
-        (1 / measured["f_high"] - 1 / measured["f_low"])
-    return 1 / period
+    """Frequency at a fine word, from the periods at two fine codes."""
+    return 1 / (1 / measured["f_low"] + (fine_word - low) * period_slope(measured, low, high))
 
 
 def fine_for_frequency(measured, frequency, low=64, high=192):
     """Fine word that gives a frequency, from the periods at two fine codes."""
-    slope = (1 / measured["f_high"] - 1 / measured["f_low"]) / (high - low)
-    return low + (1 / frequency - 1 / measured["f_low"]) / slope
+    return low + (1 / frequency - 1 / measured["f_low"]) / period_slope(measured, low, high)
 
 
 def extrapolate_reference(sequence, measured, starts, frequency, target):
@@ -823,8 +832,7 @@ def bring_up(env, args, trims):
     static = tuple(leaf for leaf in behavioural if leaf != "cntwin")
     band = band_search(env, run_dir, trims, static)
     measured = transistor_characterisation(env, run_dir, band, static)
-    if not FINE_MARGIN <= measured["fine"] <= 255 - FINE_MARGIN:
-        raise BenchError(f"the fine word {measured['fine']:.1f} leaves no margin in band {band}")
+    check_fine_margin(measured["fine"], f"band {band}")
     window = measured["window"]
     presets = logic_presets(band, measured["fine"], THIRD / measured["lsb"], trims, args.dither,
                             args.integral_shift)
@@ -862,8 +870,7 @@ def started(env, run_dir, run, presets, measured, target, cycles):
     starts, loaded = start_phases(env, run_dir, run)
     ratio = loaded / interpolate_frequency(measured, presets["FINE_RESET"] / 256)
     fine = fine_for_frequency(measured, F_TARGET / ratio)
-    if not FINE_MARGIN <= fine <= 255 - FINE_MARGIN:
-        raise BenchError(f"the loaded ring needs a fine word of {fine:.1f}")
+    check_fine_margin(fine, "the loaded ring")
     presets["FINE_RESET"] = round(fine * 256)
     run.vvp = loop_logic(run_dir, run.title, presets, "cntwin" in run.behavioural)
     frequency = interpolate_frequency(measured, presets["FINE_RESET"] / 256) * ratio
@@ -937,11 +944,11 @@ def main():
     # the fine word is taken from the chosen band's
     (run_dir / "supplies").mkdir(exist_ok=True)
 
+    supply_includes = includes(env, run_dir, "supplies")
+
     def settle(band):
-        loads = supplies.regulator_loads(run_dir / "supplies", includes(env, run_dir, "supplies"),
-                                         vdd, band, 128)
-        state = supplies.settled_state(run_dir / "supplies", includes(env, run_dir, "supplies"),
-                                       vdd, *loads)
+        loads = supplies.regulator_loads(run_dir / "supplies", supply_includes, vdd, band, 128)
+        state = supplies.settled_state(run_dir / "supplies", supply_includes, vdd, *loads)
         return loads, state, tuple(supplies.initial_conditions(state, "xana.xcore."))
 
     _, _, search_state = settle(SEARCH_STATE_BAND)
@@ -957,9 +964,7 @@ def main():
             raise BenchError("762.5 MHz lies outside the coarse range")
         loads, state, loop_state = settle(band)
         measured = transistor_characterisation(env, run_dir, band, state=loop_state)
-        if not FINE_MARGIN <= measured["fine"] <= 255 - FINE_MARGIN:
-            raise BenchError(f"the fine word {measured['fine']:.1f} leaves no margin in band "
-                             f"{band}")
+        check_fine_margin(measured["fine"], f"band {band}")
     current = loads[0]
     print(f"ring_current_ma = {current * 1e3:.4f}")
     print(f"reference_path_current_ma = {loads[1] * 1e3:.4f}")

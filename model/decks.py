@@ -39,6 +39,19 @@ def levels_and_clock(root, stdcells, vdd, crystal):
             "xrefbuf xtal 0 0 vlog vlog ref sky130_fd_sc_hd__buf_2"]
 
 
+def pwl(points):
+    return "pwl(" + " ".join(f"{at:.5e} {level:.4g}" for at, level in points) + ")"
+
+
+def pulses(starts, width, vdd, edge=50e-12):
+    """Pulses from 0 to vdd, each width long from its start, with linear edges."""
+    points = [(0.0, 0.0)]
+    for start in starts:
+        points += [(start, 0.0), (start + edge, vdd), (start + width, vdd),
+                   (start + width + edge, 0.0)]
+    return pwl(points)
+
+
 def run(path, lines):
     """Write a deck, run it in its own folder with one thread, and read the raw file it wrote."""
     path.write_text("\n".join(lines) + "\n")

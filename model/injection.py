@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import measure  # noqa: E402
 from model import decks  # noqa: E402
+from model.decks import pulses  # noqa: E402
 
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 STDCELLS = PDK_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -59,18 +60,6 @@ def code_levels(band, fine, trims, vdd):
         for index in range(width):
             levels[f"{name}_{index}"] = vdd if (value >> index) & 1 else 0.0
     return levels
-
-
-def pwl(points):
-    return "pwl(" + " ".join(f"{at:.5e} {level:.4g}" for at, level in points) + ")"
-
-
-def pulses(starts, width, vdd, edge=50e-12):
-    points = [(0.0, 0.0)]
-    for start in starts:
-        points += [(start, 0.0), (start + edge, vdd), (start + width, vdd),
-                   (start + width + edge, 0.0)]
-    return pwl(points)
 
 
 def write_deck(path, includes, vdd, codes, events, stop, inject):

@@ -45,12 +45,7 @@ def regulator_loads(run_dir, includes, vdd, band, fine):
     holds the DTC, the lines, the pulse generators and the detectors switching once a cycle.
     """
     names, levels = static_codes(band, fine, vdd)
-    edge = 200e-12
-    crystal = (f"pwl(0 0 {REF_FIRST:.4e} 0 {REF_FIRST + edge:.4e} {vdd} "
-               f"{REF_FIRST + REF_PERIOD / 2:.4e} {vdd} {REF_FIRST + REF_PERIOD / 2 + edge:.4e} 0 "
-               f"{REF_FIRST + REF_PERIOD:.4e} 0 {REF_FIRST + REF_PERIOD + edge:.4e} {vdd} "
-               f"{REF_FIRST + 1.5 * REF_PERIOD:.4e} {vdd} "
-               f"{REF_FIRST + 1.5 * REF_PERIOD + edge:.4e} 0)")
+    crystal = decks.pulses([REF_FIRST, REF_FIRST + REF_PERIOD], REF_PERIOD / 2, vdd, 200e-12)
     deck = ["* casinj regulator loads: the running ring and the reference path"] + includes + [
         f".include {ROOT / 'spice/ring.spice'}",
         f".include {ROOT / 'spice/injpath.spice'}",
