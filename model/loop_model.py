@@ -105,7 +105,11 @@ class LoopParameters:
         numbers = [getattr(self, item.name) for item in fields(self)
                    if item.name not in ("offset", "detector_skews", "dtc_inl")]
         numbers += list(self.offset) + list(self.detector_skews) + list(self.dtc_inl)
-        if not all(math.isfinite(value) for value in numbers):
+        try:
+            finite = all(math.isfinite(value) for value in numbers)
+        except TypeError:
+            finite = False
+        if not finite:
             raise LoopModelError("a parameter is not a finite number")
         if len(self.offset) != 3 or len(self.detector_skews) != 3:
             raise LoopModelError("offset and detector_skews take one value a stage")

@@ -1,48 +1,54 @@
 """Sampled z-domain loop at f_ref: phase noise by source, integrated jitter, fallback bandwidth.
 
-Injection. With z = exp(s/f_ref), each injection moves the selected edge by the fraction beta
-of its offset from the injected reference R, tau+ = (1 - beta) tau- + beta R, and the ring
-then runs free for a cycle. The error left after the corrections, E = P - tau+, of the free
-phase P is then
+Injection. With z = exp(s/f_ref), an injection moves the selected edge by the fraction beta
+of its offset from the injected reference R, tau+ = (1 - beta) tau- + beta R, which is the
+slope of the measured injection characteristic. The ring then runs free for a cycle. What an
+injection leaves of an error is carried into the next one, so the error that the corrections
+remove from the free phase P, E = P - tau+, obeys
 
-    E(z) = G(z) (P - R),   G(z) = beta / (1 - (1 - beta) z^-1),
+    E(z) = G(z) (P - R),   G(z) = beta / (1 - (1 - beta) z^-1).
 
-so partial replacement enters as the first-order memory G, whose pole 1 - beta is the error
-kept from one injection to the next. Holding E over the cycle gives, with
-Z(s) = exp(-s/(2 f_ref)) sinc(pi f/f_ref) for the hold (aliasing neglected),
+Partial replacement therefore enters as the first-order memory G, whose pole 1 - beta is the
+share of an error kept from one injection to the next. Holding E over the cycle, with
+Z(s) = exp(-s/(2 f_ref)) sinc(pi f/f_ref) for the hold and aliasing neglected, gives
 
-    H_rp  = 1 - G Z,   H_inj = G Z,   H_rp + H_inj = 1,
+    H_rp  = 1 - G Z,   H_inj = G Z,   H_rp + H_inj = 1.
 
-which at beta = 1 are equations (1) and (2) of A Fractional-N Synthesizable PLL Using
-DTC-Based Multistage Injection With Dithering-Assisted Local Skew Calibration (section II-C).
-Below f_ref, H_rp = s T (2 - beta)/(2 beta): DCO noise falls 20 dB a decade towards low
-offsets, and a 1/f^2 ring is flattened.
+At beta = 1 these are equations (1) and (2) of A Fractional-N Synthesizable PLL Using
+DTC-Based Multistage Injection With Dithering-Assisted Local Skew Calibration, section II-C.
+Well below beta f_ref/(2 pi), H_rp = s T (2 - beta)/(2 beta), so the injection takes 20 dB a
+decade off the ring's noise towards low offsets and a 1/f^2 ring turns flat. The exact
+time-averaged spectrum of a 1/f^2 ring reset every cycle lies 4/3 (1.2 dB) above that floor.
 
-Loop. The detector sees the natural edge against its clock,
-y = H_x (P - R) + N_d, H_x = (1 - z^-1)/(1 - (1 - beta) z^-1), so H_x = 1 with injection off.
-Its decision of edge n is read at edge n + 1 and the word launched half a cycle later, so a
-word w of fine codes moves the edge by K_T (w[n] + w[n-1])/2 a cycle, K_T = T K_fine/f_out:
+Loop. The detector sees the natural edge against its clock, y = H_x (P - R) + N_d with
+H_x = (1 - z^-1)/(1 - (1 - beta) z^-1), which is 1 with injection off. The decision on edge n
+is read at edge n + 1 and the word is launched half a cycle later, so a word w of fine codes
+moves the edge by K_T (w[n] + w[n-1])/2 a cycle, K_T = T K_fine/f_out:
 
     A = (1 + z^-1) z^-1 / (2 (1 - z^-1)),   F = z^-1 (k_i/(1 - z^-1) + k_p),
-    M = K_T A F,   L = K_bb M H_x,
+    M = K_T A F,   L = K_bb M H_x.
 
-with k_p = 0 in injection mode and beta = 0 in fallback. The sign detector is replaced by
-K_bb y + q (Bussgang): K_bb = 2 p_y(0), which is sqrt(2/pi)/sigma for Gaussian jitter sigma
-and erf(a/(sigma sqrt 2))/a with uniform dither of full scale 2a; q is white with variance
-1 - K_bb^2 var(y). This holds while random jitter and dither dominate the loop's own step a
-cycle (K_T k_p in fallback, K_T k_i with injection), so that the limit cycle is noise; sigma
-is solved with the loop, since y holds the loop's own error. Output transfers:
+k_p is 0 in injection mode and beta is 0 in fallback. The sign detector is replaced by
+K_bb y + q. K_bb = 2 p_y(0), the slope of the mean decision at zero offset, which is
+sqrt(2/pi)/sigma for Gaussian jitter sigma and erf(a/(sigma sqrt 2))/a when uniform dither of
+full scale 2a is added. q is white with variance 1 - K_bb^2 var(y). This holds while random
+jitter and dither at the detector dominate the loop's own step a cycle (K_T k_p in fallback,
+K_T k_i with injection), so that the limit cycle is noise. sigma contains the loop's own
+error, so it is solved together with the loop.
 
-    free ring, cells         H_rp / (1 + L)
-    reference, DTC, line     H_inj + H_rp L / (1 + L)
-    injection branch only    H_inj - H_rp K_bb M (1 - H_x) / (1 + L)
-    detector branch only     H_rp K_bb M / (1 + L)
-    decision noise q         H_rp M / (1 + L)
+| source | transfer to the output |
+|---|---|
+| free ring, its supply, cells | H_rp / (1 + L) |
+| reference, DTC, line, their supply, detector skews | H_inj + H_rp L / (1 + L) |
+| residual offset D, injection branch only | H_inj - H_rp K_bb M (1 - H_x) / (1 + L) |
+| detector jitter and dither | H_rp K_bb M / (1 + L) |
+| decision noise q | H_rp M / (1 + L) |
 
-The dither is uniform on the detector branch, (2 pi/T_v) sqrt(T_dit^2/12) rms in DCO phase
-(equation (3)). The cells' first-order accumulator leaves a frequency error
-K_cell (1 - z^-1) e with e uniform over a cell. Edge patterns that repeat with the modulator
-(DTC code, per-stage offsets and detector skews) enter as lines at multiples of f_ref/1024.
+The dither is uniform on the detector branch, (2 pi/T_v) sqrt(T_dit^2/12) rms of DCO phase
+(equation (3) of the same paper). The cells' first-order accumulator leaves a frequency error
+K_cell (1 - z^-1) e, with e uniform over a cell. The modulator's own quantisation reaches the
+loop only through the DTC code's rounding and INL, which repeat with the modulator, as do
+the per-stage offsets and skews. These patterns enter as lines at multiples of f_ref/1024.
 """
 import math
 
@@ -161,7 +167,11 @@ def folded(psd, f, f_ref):
 # the linearised loop
 
 class Loop:
-    """Loop transfers of one mode with the detector gain solved against its own jitter."""
+    """Loop transfers of one mode with the detector gain solved against its own jitter.
+
+    step_share is the loop's own step a cycle over the detector's jitter; the linearisation
+    needs it well below 1.
+    """
 
     def __init__(self, params, mode, linear_gain=None, points=3000):
         self.params = params
@@ -172,7 +182,7 @@ class Loop:
         else:
             self.gain = linear_gain
             self.decision_variance = 0.0
-            self.sigma = None
+            self.sigma = self.step_share = None
 
     def responses(self, z):
         view = detector_view(z, self.beta)
@@ -213,6 +223,7 @@ class Loop:
         self.gain = update
         self.sigma = sigma
         self.decision_variance = decision
+        self.step_share = params.step_time * max(self.integral, self.proportional) / sigma
 
     def transfers(self, f):
         params = self.params
@@ -336,10 +347,12 @@ def fallback_bandwidth_mhz(params, linear_gain=None):
 
 
 def phase_step(params, mode="injection", step=50e-12, cycles=100, linear_gain=None):
-    """Linearised response to a ring edge displaced by step at cycle 0: the detector's offset
-    y a reference cycle, y = H_x/(1 + L) step/(1 - z^-1), by inverse transform on |z| = rho."""
-    loop = Loop(params, mode, linear_gain)
+    """Linearised phase error a reference cycle after the ring's edge is displaced by step at
+    cycle 0, H_x/(1 + L) step/(1 - z^-1), inverted on a circle just outside |z| = 1."""
     size = 1 << 14
+    if not 0 < cycles <= size // 8:
+        raise lm.LoopModelError(f"a step response holds 1 to {size // 8} cycles")
+    loop = Loop(params, mode, linear_gain)
     radius = 1.002
     z = radius * np.exp(2j * np.pi * np.arange(size) / size)
     view, _, gain = loop.responses(z)

@@ -89,9 +89,11 @@ def simulate(params, mode="injection", cycles=CYCLES, seed=1, noise=True, step=0
     proportional_step = (1 << (lm.WORD_FRACTION - params.kp_shift)) if not inject else 0
     accumulator = 0
 
+    below = lm.WORD_FRACTION - lm.FRACTION_BITS
+
     def rate(word):
         nonlocal accumulator
-        cells, accumulator = lm.bank_cells((word >> 6) & (lm.ONE - 1), accumulator)
+        cells, accumulator = lm.bank_cells((word >> below) & (lm.ONE - 1), accumulator)
         return params.fine_lsb * (params.fine_word - (word >> lm.WORD_FRACTION)) - \
             params.cell_lsb * cells
 
@@ -161,8 +163,7 @@ def worst_spur(params, mode="injection", cycles=CYCLES, settle=SETTLE, samples=S
     cycles.
 
     The detector dither runs as the logic's. Random jitter is off unless asked for, because it
-    only adds its floor to every bin (near -60 dBc in a 3 kHz bin at 2 ps a cycle), which would
-    read as a spur.
+    only adds its floor to every bin, which would read as a spur.
     """
     if cycles % lm.PATTERN or settle < 0:
         raise lm.LoopModelError("cycles must be whole 1024-cycle patterns")

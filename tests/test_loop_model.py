@@ -46,7 +46,7 @@ def test_one_offset_serves_every_stage():
 @pytest.mark.parametrize("change", [
     {"beta": None}, {"beta": float("nan")}, {"beta": 1.2}, {"correction_min": 5e-12},
     {"dtc_inl": (0.0,) * 100}, {"offset": (0.0, 0.0)}, {"dither_amplitude": 4},
-    {"fcw": 16 * 1024 + 1}, {"detector_jitter": -1e-12},
+    {"fcw": 16 * 1024 + 1}, {"detector_jitter": -1e-12}, {"fine_lsb": "120e3"},
 ])
 def test_garbled_parameters_fail(change):
     with pytest.raises(lm.LoopModelError):
