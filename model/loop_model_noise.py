@@ -21,7 +21,9 @@ decade off the ring's noise towards low offsets and a 1/f^2 ring turns flat. The
 time-averaged spectrum of a 1/f^2 ring reset every cycle lies 4/3 (1.2 dB) above that floor.
 
 Loop. The detector sees the natural edge against its clock, y = H_x (P - R) + N_d with
-H_x = (1 - z^-1)/(1 - (1 - beta) z^-1), which is 1 with injection off. The decision on edge n
+H_x = (1 - z^-1)/(1 - (1 - beta) z^-1), which is 1 with injection off. The detector is taken
+to judge the natural edge. If it judges the edge after the pulse has moved it, its own jitter
+and dither count 1/(1 - beta) times larger here. The decision on edge n
 is read at edge n + 1 and the word is launched half a cycle later, so a word w of fine codes
 moves the edge by K_T (w[n] + w[n-1])/2 a cycle, K_T = T K_fine/f_out:
 
