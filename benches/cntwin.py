@@ -82,7 +82,8 @@ def held_count(capture):
 
 def schedule(steps, start=-T_DCO / 2, stop=T_DCO / 2, stages=STAGE_ORDER):
     """Cycle 0 selects no stage; then each stage at `steps` positions of REFD against its target
-    edge, centred in equal parts of [start, stop)."""
+    edge, centred in equal parts of [start, stop). PCW is the count two rising edges of stage 0
+    before the target: the window opens one ring period before its edge."""
     if steps < 1 or not start < stop or not stages or any(stage not in STAGE_PHASE for stage in stages):
         raise BenchError(f"no schedule for {steps} steps over [{start}, {stop}) at stages {stages}")
     cycles = [{"stage": 3, "offset": 0.0, "ref": FIRST_REF, "refd": FIRST_REF + INSERTION, "pcw": 0}]
@@ -92,7 +93,7 @@ def schedule(steps, start=-T_DCO / 2, stop=T_DCO / 2, stages=STAGE_ORDER):
         ref = FIRST_REF + (index + 1) * T_REF
         target = ring_rises(stage, ref + INSERTION, ref + INSERTION + 2 * T_DCO)[0]
         cycles.append({"stage": stage, "offset": offset, "ref": ref, "refd": target + offset,
-                       "target": target, "pcw": (count_at(target) - 1) % 64})
+                       "target": target, "pcw": (count_at(target) - 2) % 64})
     return cycles
 
 
@@ -180,7 +181,7 @@ def deck(setup, cycles, max_step, raw):
     text += "".join(f"cw{stage} win{stage} 0 {WIRE_FF['win']}f\n" for stage in range(3))
     text += "".join(f"cl{net} {net} 0 {WIRE_FF['word']}f\n" for net in words.split())
 
-    saved = ["ck0", "ck1", "ck2", "ref", "refd", "win0", "win1", "win2", "xdut.take"]
+    saved = ["n0", "n1", "n2", "ck0", "ck1", "ck2", "ref", "refd", "win0", "win1", "win2", "xdut.take"]
     saved += [f"{name}{bit}" for name in ("cnt", "snap") for bit in range(6)]
     saved += [f"xdut.{name}{bit}" for name in ("cp", "q") for bit in range(6)]
     text += "\n.control\nset num_threads=1\n"
@@ -279,6 +280,20 @@ def capture_margin(capture, changes):
     return float(np.min(np.abs(changes - capture)))
 
 
+def window_around(rises, falls, target, start, stop):
+    """Lead and lag of the one WIN pulse in [start, stop) against its target edge, or None when
+    the span holds anything but one pulse that opens before the target and closes after it."""
+    rises = edge_list(rises)
+    falls = edge_list(falls)
+    if not (np.isfinite(target) and start <= target < stop):
+        raise measure.MeasureError(f"target {target * 1e9:.3f} ns outside its cycle")
+    opens = rises[(rises >= start) & (rises < stop)]
+    closes = falls[(falls >= start) & (falls < stop)]
+    if opens.size != 1 or closes.size != 1 or not opens[0] < target < closes[0]:
+        return None
+    return float(target - opens[0]), float(closes[0] - target)
+
+
 def analyse(data, cycles, vdd):
     falls = {stage: crossings(data, f"ck{stage}", vdd / 2, "fall") for stage in (0, 1, 2)}
     rises = {stage: crossings(data, f"ck{stage}", vdd / 2, "rise") for stage in (0, 1, 2)}
@@ -294,6 +309,14 @@ def analyse(data, cycles, vdd):
     snapped = word(data, "snap", reads, vdd)
     # a stage selected while REFD is still high takes a count, so the hold is read before that
     held = word(data, "cnt", np.array([cycles[0]["ref"], cycles[0]["ref"] + T_REF / 2]), vdd)
+    # windows: WIN at mid-supply against the ring node's rising edge at mid-swing, each reference
+    # cycle from its REF edge to the next (the first from the reset's release)
+    ring = {stage: crossings(data, f"n{stage}", VREG / 2, "rise") for stage in (0, 1, 2)}
+    win_rises = {win: crossings(data, f"win{win}", vdd / 2, "rise") for win in range(3)}
+    win_falls = {win: crossings(data, f"win{win}", vdd / 2, "fall") for win in range(3)}
+    spans = [RESET_RELEASE] + [c["ref"] for c in cycles[1:]] + [data["time"][-1]]
+    span_start_levels = {win: np.interp(spans[:-1], data["time"], trace(data, f"win{win}"))
+                         for win in range(3)}
 
     rows = []
     for index, cycle in enumerate(cycles):
@@ -302,14 +325,17 @@ def analyse(data, cycles, vdd):
         refd = next_after(refd_rises, cycle["ref"])
         ref = next_after(ref_rises, cycle["ref"])
         row["snap_expected"] = [held_count(ideal_fall(0, edge)) for edge in accepted_edges(falls[0], ref)]
-        windows = range(3)
+        start, stop = spans[index], spans[index + 1]
+        # no pulse on a stage this cycle does not select
+        quiet = all(span_start_levels[win][index] < vdd / 2
+                    and not np.any((win_rises[win] >= start) & (win_rises[win] < stop))
+                    for win in range(3) if win != cycle["stage"])
+        row["lead_window_ps"] = row["lag_window_ps"] = None
         if cycle["stage"] == 3:
             row["cnt"] = int(held[1])
             row["cnt_expected"] = [int(held[0])]
             row["margin_ps"] = row["increment_ps"] = None
-            row["window_ok"] = all(np.max(np.interp(
-                np.linspace(cycle["ref"], cycle["ref"] + T_REF, 2000), data["time"],
-                trace(data, f"win{win}"))) < vdd / 2 for win in windows)
+            row["window_ok"] = quiet
         else:
             stage = cycle["stage"]
             take = next_after(takes, refd)
@@ -322,13 +348,15 @@ def analyse(data, cycles, vdd):
             row["next_edge"] = taken > first + 1e-12
             row["margin_ps"] = capture_margin(take, changes) * 1e12
             row["increment_ps"] = capture_margin(take, increments) * 1e12
-            target = next_after(rises[stage], cycle["target"])
-            probes = np.array([target - 150e-12, target + 150e-12, target - T_DCO, target + T_DCO])
-            levels = {win: np.interp(probes, data["time"], trace(data, f"win{win}")) for win in windows}
-            own = levels[stage]
-            row["window_ok"] = (own[0] > vdd / 2 and own[1] > vdd / 2 and own[2] < vdd / 2
-                                and own[3] < vdd / 2
-                                and all(np.all(levels[win] < vdd / 2) for win in windows if win != stage))
+            edge = ring[stage][np.argmin(np.abs(ring[stage] - cycle["target"]))]
+            if abs(edge - cycle["target"]) > T_DCO / 6:
+                raise measure.MeasureError(f"no ring edge of stage {stage} near its target")
+            window = None
+            if span_start_levels[stage][index] < vdd / 2:
+                window = window_around(win_rises[stage], win_falls[stage], edge, start, stop)
+            if window is not None:
+                row["lead_window_ps"], row["lag_window_ps"] = window[0] * 1e12, window[1] * 1e12
+            row["window_ok"] = quiet and window is not None
         rows.append(row)
     return rows
 
@@ -342,6 +370,10 @@ def summary(rows):
         raise measure.MeasureError("no capture measured")
     if not all(np.isfinite(row["margin_ps"]) and np.isfinite(row["increment_ps"]) for row in captures):
         raise measure.MeasureError("a capture margin is not finite")
+    leads = [row["lead_window_ps"] for row in captures if row["lead_window_ps"] is not None]
+    lags = [row["lag_window_ps"] for row in captures if row["lag_window_ps"] is not None]
+    if not all(np.isfinite(leads)) or not all(np.isfinite(lags)):
+        raise measure.MeasureError("a window figure is not finite")
     result = {"count_errors": counts, "snap_errors": snaps, "window_errors": windows,
               "next_edge": sum(1 for row in captures if row["next_edge"]),
               "margin_ps": min(row["margin_ps"] for row in captures),
@@ -349,6 +381,12 @@ def summary(rows):
     for stage in (0, 1, 2):
         margins = [row["margin_ps"] for row in captures if row["stage"] == stage]
         result[f"margin_stage{stage}_ps"] = min(margins) if margins else float("nan")
+    # a cycle with no window in its place is a window error and has no figures
+    nan = float("nan")
+    result.update({"window_lead_min_ps": min(leads) if leads else nan,
+                   "window_lead_max_ps": max(leads) if leads else nan,
+                   "window_lag_min_ps": min(lags) if lags else nan,
+                   "window_lag_max_ps": max(lags) if lags else nan})
     return result
 
 
@@ -425,6 +463,9 @@ def report(corner, rows, result, seconds, verbose):
             margin = "" if row["margin_ps"] is None else (
                 f" lead {row['lead_ps']:5.0f} ps margin {row['margin_ps']:4.0f} ps"
                 f" from increment {row['increment_ps']:4.0f} ps")
+            if row.get("lead_window_ps") is not None:
+                margin += (f" window {row['lead_window_ps']:4.0f} ps before,"
+                           f" {row['lag_window_ps']:4.0f} ps after")
             print(f"{corner} stage {row['stage']} offset {row['offset_ps']:6.0f} ps cnt {row['cnt']:2d} "
                   f"expected {row['cnt_expected']} snap {row['snap']:2d} expected {row['snap_expected']}"
                   f"{margin} window {'ok' if row['window_ok'] else 'wrong'}")
@@ -432,7 +473,8 @@ def report(corner, rows, result, seconds, verbose):
     for key in ("count_errors", "snap_errors", "window_errors", "next_edge"):
         print(f"{key} = {result[key]}")
     for key in ("margin_ps", "margin_stage0_ps", "margin_stage1_ps", "margin_stage2_ps",
-                "increment_margin_ps"):
+                "increment_margin_ps", "window_lead_min_ps", "window_lead_max_ps", "window_lag_min_ps",
+                "window_lag_max_ps"):
         print(f"{key} = {result[key]:.1f}")
     print(f"wall_s = {seconds:.0f}")
 

@@ -3,7 +3,7 @@ import pytest
 
 from cntwin import (FIRST_REF, INSERTION, RING_START, T_DCO, T_REF, BenchError, accepted_edges,
                     capture_margin, count_at, deck, held_count, ideal_fall, kit_setup, last_before,
-                    next_after, ring_rises, schedule, signoff_setup, summary, word)
+                    next_after, ring_rises, schedule, signoff_setup, summary, window_around, word)
 from measure import MeasureError
 
 NS = 1e-9
@@ -77,9 +77,10 @@ def test_schedule_sweeps_each_stage_over_the_span():
         turns = (cycle["target"] - RING_START) / T_DCO - phase[cycle["stage"]]
         assert turns == pytest.approx(round(turns), abs=1e-6)
         assert 0 <= cycle["target"] - cycle["ref"] - INSERTION < T_DCO
-        # stage 0 has risen k - 1 times since the reset at its k-th edge
+        # stage 0 has risen k - 1 times since the reset at its k-th edge; PCW is the count
+        # two rising edges of stage 0 before the target, since the window opens a period early
         rises = int(np.floor((cycle["target"] - RING_START) / T_DCO + 1e-6)) - 1
-        assert cycle["pcw"] == (rises - 1) % 64
+        assert cycle["pcw"] == (rises - 2) % 64
 
 
 def test_schedule_of_nothing_fails():
@@ -136,6 +137,36 @@ def test_capture_margin_without_changes_fails():
         capture_margin(1.0 * NS, np.array([0.5, np.nan]) * NS)
 
 
+def test_window_around_measures_the_one_pulse_that_brackets_its_target():
+    start, stop, target = 10 * NS, 30 * NS, 13 * NS
+    lead, lag = window_around(np.array([5.0, 12.1]) * NS, np.array([6.0, 13.3]) * NS, target, start, stop)
+    assert lead == pytest.approx(900 * PS) and lag == pytest.approx(300 * PS)
+    # the span's edges: a rise at its start is in, one at its stop is out
+    assert window_around(np.array([10.0, 30.0]) * NS, np.array([13.3]) * NS, target, start, stop) == (
+        pytest.approx(3 * NS), pytest.approx(300 * PS))
+
+
+def test_window_around_refuses_a_window_that_misses_its_target_or_a_second_pulse():
+    start, stop, target = 10 * NS, 30 * NS, 13 * NS
+    # opens after the target, closes before it, never opens, never closes
+    assert window_around(np.array([13.1]) * NS, np.array([13.3]) * NS, target, start, stop) is None
+    assert window_around(np.array([12.1]) * NS, np.array([12.9]) * NS, target, start, stop) is None
+    assert window_around(np.array([]), np.array([13.3]) * NS, target, start, stop) is None
+    assert window_around(np.array([12.1]) * NS, np.array([]), target, start, stop) is None
+    # a second pulse in the same cycle
+    assert window_around(np.array([12.1, 20.0]) * NS, np.array([13.3, 20.5]) * NS, target, start,
+                         stop) is None
+
+
+def test_window_around_with_a_target_outside_its_cycle_or_garbled_edges_fails():
+    with pytest.raises(MeasureError):
+        window_around(np.array([12.1]) * NS, np.array([13.3]) * NS, 31 * NS, 10 * NS, 30 * NS)
+    with pytest.raises(MeasureError):
+        window_around(np.array([12.1]) * NS, np.array([13.3]) * NS, np.nan, 10 * NS, 30 * NS)
+    with pytest.raises(MeasureError):
+        window_around(np.array([12.1, 11.0]) * NS, np.array([13.3]) * NS, 13 * NS, 10 * NS, 30 * NS)
+
+
 def words(values, vdd=1.8, prefix="cnt"):
     """Bits of each value in turn, 5 ns each, at a third and two thirds of vdd."""
     time = np.linspace(0.0, 5 * NS * len(values), 100 * len(values) + 1)
@@ -167,15 +198,17 @@ def test_word_of_a_missing_or_garbled_bit_fails():
 
 
 def row(stage, margin=None, increment=None, cnt=5, cnt_expected=(5,), snap=4, snap_expected=(4,),
-        next_edge=False, window_ok=True):
+        next_edge=False, window_ok=True, lead=None, lag=None):
     return {"stage": stage, "cnt": cnt, "cnt_expected": list(cnt_expected), "snap": snap,
             "snap_expected": list(snap_expected), "margin_ps": margin, "increment_ps": increment,
-            "next_edge": next_edge, "window_ok": window_ok}
+            "next_edge": next_edge, "window_ok": window_ok, "lead_window_ps": lead, "lag_window_ps": lag}
 
 
 def test_summary_counts_errors_and_picks_the_worst_margins_in_either_order():
-    rows = [row(3), row(0, 300.0, 90.0, next_edge=True), row(0, 200.0, 250.0, cnt=6),
-            row(2, 150.0, 120.0, snap=7, snap_expected=(5, 6)), row(1, 400.0, 110.0, window_ok=False)]
+    rows = [row(3), row(0, 300.0, 90.0, next_edge=True, lead=880.0, lag=310.0),
+            row(0, 200.0, 250.0, cnt=6, lead=905.0, lag=290.0),
+            row(2, 150.0, 120.0, snap=7, snap_expected=(5, 6), lead=870.0, lag=330.0),
+            row(1, 400.0, 110.0, window_ok=False)]
     for order in (rows, rows[::-1]):
         result = summary(order)
         assert (result["count_errors"], result["snap_errors"], result["window_errors"]) == (1, 1, 1)
@@ -185,11 +218,16 @@ def test_summary_counts_errors_and_picks_the_worst_margins_in_either_order():
         assert result["margin_stage0_ps"] == 200.0
         assert result["margin_stage1_ps"] == 400.0
         assert result["margin_stage2_ps"] == 150.0
+        # the wrong window has no figures
+        assert result["window_lead_min_ps"] == 870.0 and result["window_lead_max_ps"] == 905.0
+        assert result["window_lag_min_ps"] == 290.0 and result["window_lag_max_ps"] == 330.0
 
 
 def test_summary_of_one_stage_leaves_the_others_unmeasured():
     result = summary([row(3), row(2, 150.0, 120.0)])
     assert np.isnan(result["margin_stage0_ps"]) and result["margin_stage2_ps"] == 150.0
+    # and a run with no window measured prints no window figure
+    assert np.isnan(result["window_lead_min_ps"]) and np.isnan(result["window_lag_max_ps"])
 
 
 def test_summary_without_captures_or_with_a_garbled_row_fails():
@@ -197,6 +235,8 @@ def test_summary_without_captures_or_with_a_garbled_row_fails():
         summary([row(3)])
     with pytest.raises(MeasureError):
         summary([row(0, np.nan, 100.0)])
+    with pytest.raises(MeasureError):
+        summary([row(0, 100.0, 100.0, lead=np.nan, lag=300.0)])
     broken = row(0, 100.0, 100.0)
     del broken["snap_expected"]
     with pytest.raises(KeyError):
