@@ -49,7 +49,8 @@ module casinj_dsm (
     assign next_wraps = residue != 10'd0 && third == 2'd2;
     assign next_third = residue == 10'd0 ? third : (next_wraps ? 2'd0 : third + 2'd1);
     assign expected   = next_wraps ? cycle + 6'd1 : cycle;
-    assign pcw        = expected - 6'd1;
+    // the window is armed one ring period before its edge
+    assign pcw        = expected - 6'd2;
 
     // rising edges come in the order 0, 2, 1
     always_comb begin

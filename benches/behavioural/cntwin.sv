@@ -16,6 +16,8 @@ module cntwin_model (
     logic [5:0] count;
     logic [5:0] count_half;
     logic       hit;
+    logic       h1;
+    logic       h2;
     logic       seen;
     logic       seen_ref;
 
@@ -27,22 +29,35 @@ module cntwin_model (
         if (!rstn) begin
             hit        <= 1'b0;
             count_half <= '0;
-            win[0]     <= 1'b0;
             seen_ref   <= 1'b0;
         end else begin
             hit        <= count == pcw;
             count_half <= count;
-            win[0]     <= count == pcw && stg == 2'd0;
             seen_ref   <= ref_clk;
         end
 
     always_ff @(negedge ck[1] or negedge rstn)
-        if (!rstn) win[1] <= 1'b0;
-        else win[1] <= hit && stg == 2'd1;
+        if (!rstn) h1 <= 1'b0;
+        else h1 <= hit;
 
     always_ff @(negedge ck[2] or negedge rstn)
+        if (!rstn) h2 <= 1'b0;
+        else h2 <= hit;
+
+    // each window opens on its stage's rising edge one ring period before the targeted rising
+    // edge, and closes on that edge: the targets are the rising edges of stages 0, 2 and 1 from
+    // the one that moves the count to pcw + 2
+    always_ff @(posedge ck[0] or negedge rstn)
+        if (!rstn) win[0] <= 1'b0;
+        else win[0] <= hit && stg == 2'd0;
+
+    always_ff @(posedge ck[1] or negedge rstn)
+        if (!rstn) win[1] <= 1'b0;
+        else win[1] <= h1 && stg == 2'd1;
+
+    always_ff @(posedge ck[2] or negedge rstn)
         if (!rstn) win[2] <= 1'b0;
-        else win[2] <= hit && stg == 2'd2;
+        else win[2] <= h2 && stg == 2'd2;
 
     // one flag sampled by the selected stage's clock, as the leaf's clock mux does: the stage
     // may change while REFD is still high, and the flag must not rise a second time then

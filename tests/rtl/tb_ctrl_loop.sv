@@ -188,14 +188,14 @@ module tb_ctrl_loop;
             // set shift counts away from the expected count
             if (edges == 2) begin
                 origin   = refd - error_ps - TAP - stage_offset(s) * period;
-                offset   = ((int'(window) + 1 + shift) % 64 + 64) % 64;
+                offset   = ((int'(window) + 2 + shift) % 64 + 64) % 64;
                 ring_set = 1'b1;
             end
             if (ring_set && closed)
                 origin = origin + RING_PS * (fine + cells_on(dsm) - null_word) + WALK_PS * normal();
             if (ring_set) begin
                 captured = capture(refd, s);
-                want     = (int'(window) + 1) % 64;
+                want     = (int'(window) + 2) % 64;
                 aim      = landing(refd, s);
                 if (aim - error_ps > worst_aim) worst_aim = aim - error_ps;
                 if (error_ps - aim > worst_aim) worst_aim = error_ps - aim;

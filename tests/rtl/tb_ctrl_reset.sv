@@ -63,7 +63,7 @@ module tb_ctrl_reset;
     // at 0 moves the count by -15 at alignment, from the fourth launch on
     int want_code[]  = '{0, 64, 128, 192, 0};
     int want_stage[] = '{0, 2, 1, 0, 0};
-    int want_pcw[]   = '{63, 14, 29, 30, 45};
+    int want_pcw[]   = '{62, 13, 28, 29, 44};
 
     int errors = 0;
 

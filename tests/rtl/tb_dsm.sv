@@ -95,7 +95,7 @@ module tb_dsm;
         for (int n = 0; n < count; n++) begin
             step();
             if (code != want_code[n] || code_ps(code, 32768) != want_ps[n] || stage != want_stage[n] ||
-                expected != want_expected[n] || pcw != 6'(want_expected[n] - 1)) begin
+                expected != want_expected[n] || pcw != 6'(want_expected[n] - 2)) begin
                 $display("  %s cycle %0d: %0d ps (code %0d) stage %0d expected %0d pcw %0d, want %0d ps stage %0d expected %0d",
                          name, n + 1, code_ps(code, 32768), code, stage, expected, pcw,
                          want_ps[n], want_stage[n], want_expected[n]);
@@ -116,7 +116,7 @@ module tb_dsm;
             step();
             reference(n, f, g, 0, ref_stage, ref_expected, ref_code);
             if (stage != ref_stage || expected != ref_expected || code != ref_code ||
-                residue != 10'(longint'(n) * 3 * f % 1024) || pcw != 6'(ref_expected - 1) ||
+                residue != 10'(longint'(n) * 3 * f % 1024) || pcw != 6'(ref_expected - 2) ||
                 (last_stage >= 0 && flight_stage != last_stage)) begin
                 if (failures < 5)
                     $display("  %s cycle %0d: stage %0d expected %0d code %0d, want %0d %0d %0d",

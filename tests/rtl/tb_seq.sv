@@ -190,7 +190,7 @@ module tb_seq;
             s        = stg;
             refd     = now + DTC_START + (dead_dtc ? 200.0 : dtc_code * lsb_ps);
             captured = capture(refd, s);
-            want     = (int'(pcw) + 1) % 64;
+            want     = (int'(pcw) + 2) % 64;
             aim      = landing(refd, s);
             if (captured == want && inj_en) begin
                 phase_at = phase_at - BETA * (aim + TRIM_LSB * (trim_of(s) - null_code[s])) / period;
