@@ -24,8 +24,17 @@ The injection characteristic drives the windows from kit buffers, opened 0.3 ns 
 reference edge (``model/injection.py``), with cntwin attached as the ring's load only, so it
 never met this.
 
-Fix, not made: the window has to open at least the trigger's lead plus the largest late
+Fix: the window has to open at least the trigger's lead plus the largest late
 offset held before the targeted edge, about 600 ps at tt, and stay open past it. Opening
 ``WIN[s]`` on the rising edge of ``CK[s]`` one period before the targeted edge, with the
 count compared one cycle earlier, gives [-910, +400] ps around it. The characterisation must
-then take its windows from cntwin, or check them against the trigger.
+then take its windows from cntwin, or check them against the trigger. Built: a rising-edge
+TSPC flip-flop for each stage, clocked by ``CK[s]`` directly, re-times the hit flag (through
+``h1`` and ``h2`` for stages 1 and 2) and drives ``WIN[s]`` through an inverter and the output
+NOR, whose p went from 3.0 to 6.0; the logic sends ``PCW`` two counts before the targeted edge
+(``expected - 2``). With the ring nodes through the bench's tap buffers, ``WIN`` (at
+mid-supply) rises 905 to 955 ps before the ring node's rising edge (at mid-swing) and falls
+432 to 486 ps after it at tt, 790 to 852 ps and 537 to 613 ps at ss_cold, 963 to 1005 ps and
+380 to 425 ps at ff_hot, with no wrong window and no wrong count over 16 insertion delays a
+stage (cntwin bench, schematic, signoff sim at tt, ss_cold and ff_hot). The characterisation
+still drives its windows from kit buffers.
