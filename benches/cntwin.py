@@ -47,6 +47,8 @@ EDGE = 60e-12
 # setup), and one this close after it by that edge
 SETUP = 200e-12
 AMBIGUOUS = 60e-12
+# a window is open at least this long on either side of its edge, and shut a period away from it
+WINDOW_HOLD = 150e-12
 
 WIRE_FF = {"ck": 10, "refd": 14, "ref": 20, "code": 10, "win": 15, "word": 5}
 
@@ -282,16 +284,20 @@ def capture_margin(capture, changes):
 
 def window_around(rises, falls, target, start, stop):
     """Lead and lag of the one WIN pulse in [start, stop) against its target edge, or None when
-    the span holds anything but one pulse that opens before the target and closes after it."""
+    the span holds anything but one pulse open from WINDOW_HOLD before the target to WINDOW_HOLD
+    after it, and shut a period before and after it."""
     rises = edge_list(rises)
     falls = edge_list(falls)
     if not (np.isfinite(target) and start <= target < stop):
         raise measure.MeasureError(f"target {target * 1e9:.3f} ns outside its cycle")
     opens = rises[(rises >= start) & (rises < stop)]
     closes = falls[(falls >= start) & (falls < stop)]
-    if opens.size != 1 or closes.size != 1 or not opens[0] < target < closes[0]:
+    if opens.size != 1 or closes.size != 1:
         return None
-    return float(target - opens[0]), float(closes[0] - target)
+    lead, lag = float(target - opens[0]), float(closes[0] - target)
+    if not (WINDOW_HOLD <= lead < T_DCO and WINDOW_HOLD <= lag < T_DCO):
+        return None
+    return lead, lag
 
 
 def analyse(data, cycles, vdd):

@@ -142,8 +142,8 @@ def test_window_around_measures_the_one_pulse_that_brackets_its_target():
     lead, lag = window_around(np.array([5.0, 12.1]) * NS, np.array([6.0, 13.3]) * NS, target, start, stop)
     assert lead == pytest.approx(900 * PS) and lag == pytest.approx(300 * PS)
     # the span's edges: a rise at its start is in, one at its stop is out
-    assert window_around(np.array([10.0, 30.0]) * NS, np.array([13.3]) * NS, target, start, stop) == (
-        pytest.approx(3 * NS), pytest.approx(300 * PS))
+    assert window_around(np.array([12.0, 30.0]) * NS, np.array([13.3]) * NS, 13 * NS, 12 * NS, stop) == (
+        pytest.approx(1 * NS), pytest.approx(300 * PS))
 
 
 def test_window_around_refuses_a_window_that_misses_its_target_or_a_second_pulse():
@@ -151,6 +151,11 @@ def test_window_around_refuses_a_window_that_misses_its_target_or_a_second_pulse
     # opens after the target, closes before it, never opens, never closes
     assert window_around(np.array([13.1]) * NS, np.array([13.3]) * NS, target, start, stop) is None
     assert window_around(np.array([12.1]) * NS, np.array([12.9]) * NS, target, start, stop) is None
+    # open less than 150 ps on either side of the target, or still open a period away from it
+    assert window_around(np.array([12.9]) * NS, np.array([13.3]) * NS, target, start, stop) is None
+    assert window_around(np.array([12.1]) * NS, np.array([13.1]) * NS, target, start, stop) is None
+    assert window_around(np.array([11.6]) * NS, np.array([13.3]) * NS, target, start, stop) is None
+    assert window_around(np.array([12.1]) * NS, np.array([14.4]) * NS, target, start, stop) is None
     assert window_around(np.array([]), np.array([13.3]) * NS, target, start, stop) is None
     assert window_around(np.array([12.1]) * NS, np.array([]), target, start, stop) is None
     # a second pulse in the same cycle
