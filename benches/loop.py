@@ -32,6 +32,9 @@ CHAR_WINDOW = 6e-9
 HOLD_CYCLES = 20
 SETTLE_CYCLES = 6
 TRANSISTOR_CYCLES = 10
+# reference cycles launched for each run, past its first injected edge
+SETTLING_SEQUENCE = HOLD_CYCLES + SETTLE_CYCLES + 6
+TRANSISTOR_SEQUENCE = 8 + TRANSISTOR_CYCLES
 START_ERROR = 50e-12
 # the share of the characterised injection strength that the transistor run must show
 STRENGTH_SHARE = 0.25
@@ -41,6 +44,8 @@ MAX_STEP = 20e-12
 CLOCK_PIN_CAPACITANCE = 1.794e-15
 TRIGGER_LEAD = 50e-12
 TRIM_PROBE = (0, 63, 32)
+# the start probes' trim, mid-range: before injection the line's trim bears on nothing
+START_PROBE_TRIM = 32
 # the band whose regulator state the band search starts from, and the fine word's margin
 SEARCH_STATE_BAND = 14
 FINE_MARGIN = 4
@@ -483,11 +488,15 @@ def analyse(data, vdd, hold, window):
 
 
 def count_check(data, vdd, result):
-    """Cycles in which the count captured by the delayed reference differs from PCW + 1."""
+    """Cycles in which the count captured by the delayed reference differs from PCW + 2.
+
+    PCW is the count two before the targeted edge's: cntwin arms the window one ring period
+    before that edge.
+    """
     edges = result["ref_edges"]
     first = result["first_injected"]
     captured = word(data, "l_CNT", 6, edges[first + 1:] - 0.5e-9, vdd)
-    expected = (word(data, "PCW", 6, edges[first:-1] - 1e-9, vdd) + 1) % 64
+    expected = (word(data, "PCW", 6, edges[first:-1] - 1e-9, vdd) + 2) % 64
     return int(np.count_nonzero(captured != expected))
 
 
@@ -856,19 +865,28 @@ def bring_up(env, args, trims):
     print("decisions = " + " ".join(str(value) for value in result["decision"]))
 
 
-def started(env, run_dir, run, presets, measured, target, cycles):
+def probe(env, run_dir, run, presets, measured, cycles):
+    """The launch sequence, the ring's first edges and its loaded-to-characterised frequency ratio.
+
+    The probe runs before injection starts, where the line's trim bears on nothing that the
+    ring sees, so it runs beside the injection characterisation that chooses the trim.
+    """
+    sequence = launch_sequence(run_dir, presets, cycles, f"{run.title}_order")
+    starts, loaded = start_phases(env, run_dir, run)
+    return sequence, starts, loaded / interpolate_frequency(measured, presets["FINE_RESET"] / 256)
+
+
+def started(env, run_dir, run, presets, measured, target, probed):
     """The run with its fine word and reference set for lock at the first injected edge.
 
-    Both runs start with the regulators at their operating point under their loads. A probe
+    Both runs start with the regulators at their operating point under their loads. The probe
     of the same deck gives the ring's first edges and its frequency over whole reference
     cycles; the fine word is moved by the ratio of that frequency to the characterised one,
     and the crystal source is placed so that the first injected edge comes target after its
     detector clock. Returns that edge's index and the ring's loaded error at the preset word.
     """
-    sequence = launch_sequence(run_dir, presets, cycles, f"{run.title}_order")
+    sequence, starts, ratio = probed
     first = first_injected(sequence)
-    starts, loaded = start_phases(env, run_dir, run)
-    ratio = loaded / interpolate_frequency(measured, presets["FINE_RESET"] / 256)
     fine = fine_for_frequency(measured, F_TARGET / ratio)
     check_fine_margin(fine, "the loaded ring")
     presets["FINE_RESET"] = round(fine * 256)
@@ -879,15 +897,22 @@ def started(env, run_dir, run, presets, measured, target, cycles):
     return first, (ratio - 1) * 1e6
 
 
-def settling(env, run_dir, presets, measured, fitted, target, state):
+def settling_run(run_dir, presets, fitted, state):
+    return Run("settling", loop_logic(run_dir, "settling", presets, True), stop=0.0,
+               behavioural=("dco_stage", "cntwin"), fitted_ring=fitted, kit_drivers=False,
+               state=state)
+
+
+def transistor_run(run_dir, presets, state):
+    return Run("transistor", loop_logic(run_dir, "transistor", presets, False), stop=0.0,
+               state=state)
+
+
+def settling(env, run_dir, run, presets, measured, target, probed):
     """Settling run: behavioural ring and counter, from the presets and a 50 ps phase error."""
     window = measured["window"]
-    cycles = HOLD_CYCLES + SETTLE_CYCLES + 6
-    run = Run("settling", loop_logic(run_dir, "settling", presets, True), stop=0.0,
-              behavioural=("dco_stage", "cntwin"), fitted_ring=fitted, kit_drivers=False,
-              state=state)
-    first, loaded_ppm = started(env, run_dir, run, presets, measured, target, cycles)
-    run.stop = run.ref_delay + cycles * T_REF + window + 2e-9
+    first, loaded_ppm = started(env, run_dir, run, presets, measured, target, probed)
+    run.stop = run.ref_delay + SETTLING_SEQUENCE * T_REF + window + 2e-9
     result = analyse(simulate(env, run_dir, run), env["vdd"], HOLD_CYCLES, window)
     if result["first_injected"] != first:
         raise BenchError("the settling run injected first at another edge than expected")
@@ -896,13 +921,10 @@ def settling(env, run_dir, presets, measured, fitted, target, state):
     return result, first
 
 
-def transistor(env, run_dir, presets, measured, target, state):
+def transistor(env, run_dir, run, presets, measured, target, probed):
     """Transistor run: every block transistors, started settled and in lock, ten cycles."""
     window = measured["window"]
-    run = Run("transistor", loop_logic(run_dir, "transistor", presets, False), stop=0.0,
-              state=state)
-    first, loaded_ppm = started(env, run_dir, run, presets, measured, target,
-                                8 + TRANSISTOR_CYCLES)
+    first, loaded_ppm = started(env, run_dir, run, presets, measured, target, probed)
     run.stop = run.ref_delay + (first + TRANSISTOR_CYCLES) * T_REF + window + 2e-9
     data = simulate(env, run_dir, run)
     result = analyse(data, env["vdd"], TRANSISTOR_CYCLES - 1, window)
@@ -992,27 +1014,38 @@ def main():
 
     # each run starts from the trim that calibration reaches on its own ring, and the fitted
     # ring's injection is not quite the leaf's; a railed trim ends the bench, since
-    # calibration would end in cal_fail and keep fallback mode
+    # calibration would end in cal_fail and keep fallback mode. Each run's start probe runs
+    # beside the characterisation that sets its trim.
+    def presets_with(trim):
+        return logic_presets(band, measured["fine"], gain, (trim,) * 3, args.dither,
+                             args.integral_shift)
+
     def settling_branch():
         fitted, drive, fine_capacitance = fit_behavioural_ring(env, run_dir, band, trims,
                                                                measured, current)
-        characteristic = injection_on("fitted", includes(env, run_dir, "injection_fitted",
-                                                         ("dco_stage",), fitted), 2)
-        trim = checked_trim(characteristic, measured)
-        presets = logic_presets(band, measured["fine"], gain, (trim,) * 3, args.dither,
-                                args.integral_shift)
+        run = settling_run(run_dir, presets_with(START_PROBE_TRIM), fitted, loop_state)
+        with ThreadPoolExecutor(1) as side:
+            probing = side.submit(probe, env, run_dir, run, presets_with(START_PROBE_TRIM), measured,
+                                  SETTLING_SEQUENCE)
+            characteristic = injection_on("fitted", includes(env, run_dir, "injection_fitted",
+                                                             ("dco_stage",), fitted), 2)
+            probed = probing.result()
+        presets = presets_with(checked_trim(characteristic, measured))
         target = characteristic["sampling_ps"] * 1e-12 + START_ERROR
-        result, first = settling(env, run_dir, presets, measured, fitted, target, loop_state)
+        result, first = settling(env, run_dir, run, presets, measured, target, probed)
         return result, first, characteristic, (drive, fine_capacitance)
 
     def transistor_branch():
-        characteristic = injection_on("transistor", includes(env, run_dir, "injection"), 3)
-        trim = checked_trim(characteristic, measured)
-        presets = logic_presets(band, measured["fine"], gain, (trim,) * 3, args.dither,
-                                args.integral_shift)
+        run = transistor_run(run_dir, presets_with(START_PROBE_TRIM), loop_state)
+        with ThreadPoolExecutor(1) as side:
+            probing = side.submit(probe, env, run_dir, run, presets_with(START_PROBE_TRIM), measured,
+                                  TRANSISTOR_SEQUENCE)
+            characteristic = injection_on("transistor", includes(env, run_dir, "injection"), 3)
+            probed = probing.result()
+        presets = presets_with(checked_trim(characteristic, measured))
         # started in lock: the first injected edge on the detector's sampling instant
         target = characteristic["sampling_ps"] * 1e-12
-        result, first = transistor(env, run_dir, presets, measured, target, loop_state)
+        result, first = transistor(env, run_dir, run, presets, measured, target, probed)
         return result, first, characteristic
 
     with ThreadPoolExecutor(2) as pool:

@@ -47,10 +47,13 @@ sd2 d2_b VSS d2 VSS bank_switch
 cd3 OUT d3_b {cdsm * 1}
 sd3 d3_b VSS d3 VSS bank_switch
 .model bank_switch sw(vt=0.9 vh=0.05 ron=10 roff=1g)
+* level-restoring taps: 1.5 k into 20 fF gives a 66 ps 10-90 % edge (neither edge nor delay is
+* fitted to the leaf's tap buffers); a 2 ps edge made the simulator take 1 to 5 ps steps on every
+* tap, and the first 110 ns of the settling run at tt take 328 s against 244 s
 btapc tc VSS v = v(VDD,VSS) * (0.5 + 0.5 * tanh((v(OUT,VSS) - 0.5 * v(VREG,VSS)) / 0.04))
-rtapc tc TAPC 100
+rtapc tc TAPC 1.5k
 ctapc TAPC VSS 20f
 btapd td VSS v = v(VDD,VSS) * (0.5 + 0.5 * tanh((v(OUT,VSS) - 0.5 * v(VREG,VSS)) / 0.04))
-rtapd td TAPD 100
+rtapd td TAPD 1.5k
 ctapd TAPD VSS 20f
 .ends dco_stage
