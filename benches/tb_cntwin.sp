@@ -23,16 +23,16 @@ Xbref refi 0 0 vbuf vbuf ref sky130_fd_sc_hd__buf_2
 Vrefd refdi 0 PWL(0 0 16.4494n 0 16.5094n 1.5 26.4494n 1.5 26.5094n 0 36.5587n 0 36.6187n 1.5 46.5587n 1.5 46.6187n 0 56.6680n 0 56.7280n 1.5 66.6680n 1.5 66.7280n 0 76.7772n 0 76.8372n 1.5 86.7772n 1.5 86.8372n 0 97.7609n 0 97.8209n 1.5 107.7609n 1.5 107.8209n 0 116.5587n 0 116.6187n 1.5 126.5587n 1.5 126.6187n 0)
 Xbrefd refdi 0 0 vreg vreg refd sky130_fd_sc_hd__buf_2
 
-* PCW = 4 19 34 50 1 16 and STG = 0 2 1 0 0 2, launched after the falling edge of REF
-Vpcw0 pcwi0 0 PWL(0 0 25.3574n 0 25.4174n {vdd} 45.3574n {vdd} 45.4174n 0 85.3574n 0 85.4174n {vdd} 105.3574n {vdd} 105.4174n 0)
+* PCW = 3 18 33 49 0 15 (two counts before each target) and STG = 0 2 1 0 0 2, launched after the falling edge of REF
+Vpcw0 pcwi0 0 PWL(0 {vdd} 25.3574n {vdd} 25.4174n 0 45.3574n 0 45.4174n {vdd} 85.3574n {vdd} 85.4174n 0 105.3574n 0 105.4174n {vdd})
 Xbpcw0 pcwi0 0 0 vbuf vbuf pcw0 sky130_fd_sc_hd__buf_2
-Vpcw1 pcwi1 0 PWL(0 0 25.3574n 0 25.4174n {vdd} 85.3574n {vdd} 85.4174n 0)
+Vpcw1 pcwi1 0 PWL(0 {vdd} 45.3574n {vdd} 45.4174n 0 105.3574n 0 105.4174n {vdd})
 Xbpcw1 pcwi1 0 0 vbuf vbuf pcw1 sky130_fd_sc_hd__buf_2
-Vpcw2 pcwi2 0 PWL(0 {vdd} 25.3574n {vdd} 25.4174n 0)
+Vpcw2 pcwi2 0 PWL(0 0 105.3574n 0 105.4174n {vdd})
 Xbpcw2 pcwi2 0 0 vbuf vbuf pcw2 sky130_fd_sc_hd__buf_2
-Vpcw3 pcwi3 0 0
+Vpcw3 pcwi3 0 PWL(0 0 105.3574n 0 105.4174n {vdd})
 Xbpcw3 pcwi3 0 0 vbuf vbuf pcw3 sky130_fd_sc_hd__buf_2
-Vpcw4 pcwi4 0 PWL(0 0 25.3574n 0 25.4174n {vdd} 45.3574n {vdd} 45.4174n 0 65.3574n 0 65.4174n {vdd} 85.3574n {vdd} 85.4174n 0 105.3574n 0 105.4174n {vdd})
+Vpcw4 pcwi4 0 PWL(0 0 25.3574n 0 25.4174n {vdd} 45.3574n {vdd} 45.4174n 0 65.3574n 0 65.4174n {vdd} 85.3574n {vdd} 85.4174n 0)
 Xbpcw4 pcwi4 0 0 vbuf vbuf pcw4 sky130_fd_sc_hd__buf_2
 Vpcw5 pcwi5 0 PWL(0 0 45.3574n 0 45.4174n {vdd} 85.3574n {vdd} 85.4174n 0)
 Xbpcw5 pcwi5 0 0 vbuf vbuf pcw5 sky130_fd_sc_hd__buf_2
@@ -92,7 +92,7 @@ set num_threads=1
 run
 let fails = 0
 
-* CNT is PCW + 1, or PCW + 2 for the late REFD; SNAP is PCW here, read on the next REF edge
+* CNT is PCW + 2, or PCW + 3 for the late REFD; SNAP is PCW + 1 here, read on the next REF edge
 let cnt0 = -1
 let snap0 = -1
 meas tran cnt0 find v(cntw) at=35.3574n
@@ -129,7 +129,7 @@ if abs(cnt4 - 3) > 0.5 or abs(snap4 - 1) > 0.5
   let fails = fails + 1
 end
 
-* each window holds the target edge of its stage, about T/2 on either side
+* each window opens about a period before the target edge of its stage and shuts just after it
 let open0 = 0
 let close0 = 0
 let edge0 = 0

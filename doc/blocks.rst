@@ -107,10 +107,15 @@ cntwin
    TSPC logic on VDD, clocked by the ring through ``CK[2:0]`` (the ``TAPC`` outputs).
 
    * The 6-bit counter increments on each rising edge of ``CK[0]``.
-   * Window: a flag set on the falling edge of ``CK[0]`` while the count equals ``PCW`` opens
-     ``WIN[s]`` for the stage ``s = STG`` at the next falling edge of ``CK[s]``, for one
-     period. The window is centred on the rising edge of stage ``s`` in the counter cycle
-     ``PCW + 1``.
+   * Window: a flag set on the falling edge of ``CK[0]`` while the count equals ``PCW`` is
+     re-timed on the falling edge of ``CK[s]`` for stages 1 and 2, and opens ``WIN[s]`` for
+     the stage ``s = STG`` on the next rising edge of ``CK[s]``, for one period. The window so
+     opens one ring period before the targeted edge, the rising edge of stage ``s`` in the
+     counter cycle ``PCW + 2``, and shuts on it, each plus the flip-flop and output delay
+     (in the cntwin bench 790 to 1005 ps ahead of the edge and 380 to 613 ps after it over
+     the three corners): the line's trigger comes about 415 ps before an edge on the
+     detector's sampling instant, and has to find the window open
+     (``doc/notes/window_opens_after_trigger.rst``).
    * ``CNT``: the counter value at the first falling edge of ``CK[STG]`` after the rising
      edge of ``REFD``, whatever the windows do. ``REFD`` is the output of stage 0's trimmed
      line (``TRIG`` of its injection path), which leads the injected ring edge by the
@@ -118,7 +123,7 @@ cntwin
      is open while ``CK[0]`` is low, so that no capture falls near an increment. A copy
      register takes the count on every falling edge of ``CK[STG]``, an arm flip-flop samples ``REFD`` on the same
      edge, and its output, retimed on the next rising edge of ``CK[STG]``, loads ``CNT`` from
-     the copy. The arm so has half a period to settle. In lock ``CNT`` equals ``PCW + 1``.
+     the copy. The arm so has half a period to settle. In lock ``CNT`` equals ``PCW + 2``.
    * ``STG`` = 3 opens no window and holds ``CNT``.
    * ``SNAP``: the counter value at the first falling edge of ``CK[0]`` after the rising
      edge of ``REF``, for frequency counts.
