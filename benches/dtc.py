@@ -15,6 +15,10 @@ LOAD_FF = 50
 PERIOD_NS = 20.0
 STEP_PS = 10
 SETTLE_CODES = [0, 511, 0, 256, 255, 511, 256, 0]
+# a run ends this long after the predicted output edge, measured from the input edge's time
+TAIL_S = 0.08e-9
+# codes swept past the fit's predicted end
+FIT_MARGIN = 2
 
 
 def deck_head(header, netlist, vdd, title):
@@ -41,35 +45,31 @@ def code_buffers(sources):
                    for k in range(9))
 
 
-def sweep_deck(header, netlist, vdd, step_ps=STEP_PS, middle=range(1, CODES - 1)):
-    # one short transient a code from its own operating point: IN low, top precharged
+def sweep_deck(header, netlist, vdd, codes, known, lsb, edge_in, step_ps=STEP_PS):
+    # one short transient a code from its own operating point: IN low, top precharged. each run
+    # stops TAIL_S after the latest of the edges that the line through the end codes (lsb a code)
+    # and the previous code's delay plus one lsb predict; known holds what python has of these
     text = deck_head(header, netlist, vdd, "* dtc delay at every code")
-    text += f"vref ref 0 pulse(0 {vdd} 100p 200p 200p 9.8n {PERIOD_NS}n)\n"
+    # the edge starts at once, since the quiet time before it only adds time steps
+    text += f"vref ref 0 pulse(0 {vdd} 0 200p 200p 9.8n {PERIOD_NS}n)\n"
     text += code_buffers([f"vcode{k} c{k} 0 0" for k in range(9)])
     text += ".control\nset num_threads=1\nsave v(in) v(out)\n"
     half = vdd / 2
-    previous = 0
-    order = [0, CODES - 1] + list(middle)
-    for index, code in enumerate(order):
+    previous = None
+    for code in codes:
         for k in range(9):
-            bit = (code >> k) & 1
-            if index == 0 or bit != (previous >> k) & 1:
-                text += f"alter vcode{k} dc={vdd if bit else 0}\n"
-        previous = code
-        if index < 2:
-            stop = "6n"
-        else:
-            # stop each run shortly after its edge
-            text += f"destroy all\nlet stop = 0.7e-9 + $first + ($last - $first) * {code / (CODES - 1):.6f}\n"
-            stop = "$&stop"
-        text += f"tran 1p {stop} 0 {step_ps}p\n"
+            text += f"alter vcode{k} dc={vdd if (code >> k) & 1 else 0}\n"
+        pred = known[0] + lsb * code if code < CODES - 1 else known[CODES - 1]
+        if code > 0 and np.isfinite(known[code - 1]):
+            pred = max(pred, known[code - 1] + lsb)
+        text += f"destroy all\nlet pred = {pred:.6e}\n"
+        if previous == code - 1:
+            text += f"let nextd = $prev + {lsb:.6e}\nif nextd > pred\nlet pred = nextd\nend\n"
+        text += f"let stop = {edge_in + TAIL_S:.6e} + pred\n"
+        text += f"tran {step_ps}p $&stop 0 {step_ps}p\n"
         text += (f"meas tran d{code} trig v(in) val={half} rise=1 targ v(out) val={VREG / 2} rise=1\n"
-                 f"echo delay {code} $&d{code}\n")
-        if index == 0:
-            text += (f"meas tran edge trig v(out) val={0.2 * VREG} rise=1 targ v(out) val={0.8 * VREG} rise=1\n"
-                     "echo edge 0 $&edge\n")
-        if index < 2:
-            text += f"set {'first' if index == 0 else 'last'} = $&d{code}\n"
+                 f"echo delay {code} $&d{code}\nset prev = $&d{code}\n")
+        previous = code
     text += "quit\n.endc\n.end\n"
     return text
 
@@ -90,12 +90,18 @@ def settle_deck(header, netlist, vdd):
             points.append(f"{fall:.3f}n {old} {fall + 0.2:.3f}n {level}")
         sources.append(f"vcode{k} c{k} 0 pwl({' '.join(points)})")
     text += code_buffers(sources)
-    text += ".control\nset num_threads=1\n"
+    text += ".control\nset num_threads=1\nsave v(in) v(out) i(vreg)\n"
     text += f"tran 1p {cycles * PERIOD_NS}n 0 {STEP_PS}p\n"
     for cycle in range(cycles):
         text += (f"meas tran s{cycle} trig v(in) val={vdd / 2} rise={cycle + 1} "
                  f"targ v(out) val={VREG / 2} rise={cycle + 1}\n"
                  f"echo settle {cycle} $&s{cycle}\n")
+    # the first cycle starts from code 0's operating point, as its run in the sweep would: it gives
+    # code 0's delay, its output edge, and the input edge's time
+    text += (f"meas tran edge trig v(out) val={0.2 * VREG} rise=1 targ v(out) val={0.8 * VREG} rise=1\n"
+             "echo edge 0 $&edge\n"
+             f"meas tran tin when v(in)={vdd / 2} rise=1\n"
+             f"echo input 0 $&tin\n")
     last = (cycles - 1) * PERIOD_NS
     text += (f"meas tran iavg avg i(vreg) from={last}n to={last + PERIOD_NS}n\n"
              f"echo supply $&iavg\n")
@@ -120,33 +126,55 @@ def run(folder, name, text):
     return result.stdout
 
 
-def parse(output, label, count):
+def parse_codes(output, label, codes):
+    return parse(output, label, len(codes), codes)
+
+
+def parse(output, label, count, wanted=None):
     values = {}
     for index, value in re.findall(rf"^{label}\s+(\d+)\s+(\S+)\s*$", output, re.M):
         try:
             values[int(index)] = float(value)
         except ValueError:
             raise RuntimeError(f"{label} {index} unreadable: {value}")
-    missing = [index for index in range(count) if index not in values]
+    wanted = range(count) if wanted is None else wanted
+    missing = [index for index in wanted if index not in values]
     if missing:
         raise RuntimeError(f"{label}: {len(missing)} measures missing, first {missing[0]}")
-    result = np.array([values[index] for index in range(count)])
+    result = np.array([values[index] for index in wanted])
     if not np.all(np.isfinite(result)) or np.any(result <= 0):
         raise RuntimeError(f"{label}: a measure is not a positive number")
     return result
 
 
-def gain_fit(delay_ps, third_ps=THIRD_700MHZ_PS):
+class MoreCodes(Exception):
+    # the fit reached codes not yet simulated
+    def __init__(self, upto):
+        super().__init__(f"fit needs codes up to {upto}")
+        self.upto = upto
+
+
+def gain_fit(delay_ps, third_ps=THIRD_700MHZ_PS, start=None):
+    # least-squares line over the codes in a third, refitted until the third's end code settles.
+    # start=None begins from every code; a start code lets the codes past the third stay unsimulated
+    # (nan), which gives the same end code, since the end moves by far less than a code per code
     codes = np.arange(len(delay_ps))
-    last = len(delay_ps) - 1
+    last = len(delay_ps) - 1 if start is None else start
     seen = set()
     for _ in range(50):
+        if not np.all(np.isfinite(delay_ps[:last + 1])):
+            raise MoreCodes(last)
         slope, offset = np.polyfit(codes[:last + 1], delay_ps[:last + 1], 1)
         if slope <= 0:
             raise RuntimeError("delay does not rise with the code")
         nearest = min(len(delay_ps) - 1, int(round(third_ps / slope)))
-        # a third that falls half-way between two codes can make the fit alternate between them
-        if nearest == last or nearest in seen:
+        if nearest == last:
+            break
+        # a third that falls half-way between two codes can make the fit alternate between them;
+        # from a start code, that case takes the path from every code
+        if nearest in seen:
+            if start is not None:
+                raise MoreCodes(len(delay_ps) - 1)
             break
         seen.add(last)
         last = nearest
@@ -171,22 +199,49 @@ def main():
         init.write("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
 
     try:
-        sweep_output = run(folder, "sweep", sweep_deck(header, netlist, vdd))
-        delay = parse(sweep_output, "delay", CODES) * 1e12
-        edge = parse(sweep_output, "edge", 1)[0] * 1e12
         settle_output = run(folder, "settle", settle_deck(header, netlist, vdd))
         stepped = parse(settle_output, "settle", len(SETTLE_CODES)) * 1e12
+        edge = parse(settle_output, "edge", 1)[0] * 1e12
+        # the sweep's reference rises at once, the settling run's 0.1 ns in
+        edge_in = parse(settle_output, "input", 1)[0] - 0.1e-9
         supply = re.search(r"^supply\s+(\S+)\s*$", settle_output, re.M)
         if not supply:
             raise RuntimeError("supply current missing")
         power_mw = -float(supply.group(1)) * VREG * 1e3
-        lsb, last, inl = gain_fit(delay)
+        delay = np.full(CODES, np.nan)
+        delay[0] = stepped[0]
+        # the full-scale step predicts the sweep's full scale and the codes of the third
+        guess = delay.copy()
+        guess[CODES - 1] = stepped[SETTLE_CODES.index(CODES - 1)]
+        step = (guess[CODES - 1] - guess[0]) / (CODES - 1)
+        start = min(CODES - 1, int(round(THIRD_700MHZ_PS / step))) if step > 0 else CODES - 1
+        upto = start
+        for run_index in range(1, 10):
+            upto = min(CODES - 1, upto + FIT_MARGIN)
+            wanted = set(range(1, upto + 1)) | set(SETTLE_CODES)
+            missing = [CODES - 1] if np.isnan(delay[CODES - 1]) else []
+            missing += [code for code in sorted(wanted - {CODES - 1}) if np.isnan(delay[code])]
+            if missing:
+                known = np.where(np.isfinite(delay), delay, guess) * 1e-12
+                text = sweep_deck(header, netlist, vdd, missing, known, max(step, 0) * 1e-12, edge_in)
+                delay[missing] = parse_codes(run(folder, f"sweep{run_index}", text), "delay", missing) * 1e12
+            try:
+                if np.all(np.isfinite(delay)):
+                    lsb, last, inl = gain_fit(delay)
+                else:
+                    lsb, last, inl = gain_fit(delay, start=start)
+                break
+            except MoreCodes as more:
+                upto = more.upto
+        else:
+            raise RuntimeError("sweep does not reach the fit's codes")
     except (RuntimeError, OSError, ValueError) as problem:
         print(f"dtc bench: {problem}", file=sys.stderr)
         return 1
 
-    np.savetxt(os.path.join(folder, "delay_ps.txt"), np.column_stack([np.arange(CODES), delay]),
-               fmt=["%d", "%.4f"], header="code delay_ps")
+    swept = np.flatnonzero(np.isfinite(delay))
+    np.savetxt(os.path.join(folder, "delay_ps.txt"), np.column_stack([swept, delay[swept]]),
+               fmt=["%d", "%.4f"], header="code delay_ps (codes past the fit's third are not swept)")
     settle = np.max(np.abs(stepped - delay[SETTLE_CODES]))
     print(f"range_ps = {delay[-1] - delay[0]:.2f}")
     print(f"inl_ps = {inl:.3f}")

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from dtc import gain_fit, parse
+from dtc import THIRD_700MHZ_PS, MoreCodes, gain_fit, parse, parse_codes
 
 
 def test_a_straight_line_has_no_inl_and_the_right_gain():
@@ -39,3 +39,29 @@ def test_parse_fails_on_a_missing_garbled_or_negative_measure():
         parse("delay 0 1.0\ndelay 1 -2.0\n", "delay", 2)
     with pytest.raises(RuntimeError):
         parse("delay 0 1.0\ndelay 1 1.2.3\n", "delay", 2)
+
+
+def test_a_start_code_gives_the_fit_of_every_code_without_the_codes_past_the_third():
+    codes = np.arange(512)
+    delay = 1195.0 + 1.6 * codes + 0.004 * codes ** 1.5 + 0.8 * np.sin(2 * np.pi * codes / 37)
+    full = gain_fit(delay)
+    partial = delay.copy()
+    partial[full[1] + 3:511] = np.nan
+    start = int(round(THIRD_700MHZ_PS / ((delay[511] - delay[0]) / 511)))
+    assert gain_fit(partial, start=start) == pytest.approx(full)
+
+
+def test_a_fit_that_needs_unswept_codes_asks_for_them():
+    delay = 1195.0 + 1.6 * np.arange(512)
+    partial = delay.copy()
+    partial[200:511] = np.nan
+    with pytest.raises(MoreCodes) as more:
+        gain_fit(partial, start=298)
+    assert more.value.upto == 298
+
+
+def test_parse_reads_the_codes_asked_for():
+    text = "delay 511 2.0e-9\ndelay 3 1.2e-9\n"
+    assert parse_codes(text, "delay", [511, 3]).tolist() == [2.0e-9, 1.2e-9]
+    with pytest.raises(RuntimeError):
+        parse_codes(text, "delay", [511, 4])
