@@ -15,8 +15,6 @@ LOAD_FF = 50
 PERIOD_NS = 20.0
 STEP_PS = 10
 SETTLE_CODES = [0, 511, 0, 256, 255, 511, 256, 0]
-# a run ends this long after the predicted output edge, measured from the input edge's time
-TAIL_S = 0.08e-9
 # codes swept past the fit's predicted end
 FIT_MARGIN = 2
 
@@ -45,31 +43,21 @@ def code_buffers(sources):
                    for k in range(9))
 
 
-def sweep_deck(header, netlist, vdd, codes, known, lsb, edge_in, step_ps=STEP_PS):
+def sweep_deck(header, netlist, vdd, codes, step_ps=STEP_PS):
     # one short transient a code from its own operating point: IN low, top precharged. each run
-    # stops TAIL_S after the latest of the edges that the line through the end codes (lsb a code)
-    # and the previous code's delay plus one lsb predict; known holds what python has of these
+    # stops at the first time step past the output's crossing, the last point that its measure reads
     text = deck_head(header, netlist, vdd, "* dtc delay at every code")
     # the edge starts at once, since the quiet time before it only adds time steps
     text += f"vref ref 0 pulse(0 {vdd} 0 200p 200p 9.8n {PERIOD_NS}n)\n"
     text += code_buffers([f"vcode{k} c{k} 0 0" for k in range(9)])
     text += ".control\nset num_threads=1\nsave v(in) v(out)\n"
-    half = vdd / 2
-    previous = None
     for code in codes:
         for k in range(9):
             text += f"alter vcode{k} dc={vdd if (code >> k) & 1 else 0}\n"
-        pred = known[0] + lsb * code if code < CODES - 1 else known[CODES - 1]
-        if code > 0 and np.isfinite(known[code - 1]):
-            pred = max(pred, known[code - 1] + lsb)
-        text += f"destroy all\nlet pred = {pred:.6e}\n"
-        if previous == code - 1:
-            text += f"let nextd = $prev + {lsb:.6e}\nif nextd > pred\nlet pred = nextd\nend\n"
-        text += f"let stop = {edge_in + TAIL_S:.6e} + pred\n"
-        text += f"tran {step_ps}p $&stop 0 {step_ps}p\n"
-        text += (f"meas tran d{code} trig v(in) val={half} rise=1 targ v(out) val={VREG / 2} rise=1\n"
-                 f"echo delay {code} $&d{code}\nset prev = $&d{code}\n")
-        previous = code
+        text += (f"destroy all\ndelete all\nstop when v(out) > {VREG / 2}\n"
+                 f"tran {step_ps}p {PERIOD_NS / 2}n 0 {step_ps}p\n"
+                 f"meas tran d{code} trig v(in) val={vdd / 2} rise=1 targ v(out) val={VREG / 2} rise=1\n"
+                 f"echo delay {code} $&d{code}\n")
     text += "quit\n.endc\n.end\n"
     return text
 
@@ -97,11 +85,9 @@ def settle_deck(header, netlist, vdd):
                  f"targ v(out) val={VREG / 2} rise={cycle + 1}\n"
                  f"echo settle {cycle} $&s{cycle}\n")
     # the first cycle starts from code 0's operating point, as its run in the sweep would: it gives
-    # code 0's delay, its output edge, and the input edge's time
+    # code 0's delay and its output edge
     text += (f"meas tran edge trig v(out) val={0.2 * VREG} rise=1 targ v(out) val={0.8 * VREG} rise=1\n"
-             "echo edge 0 $&edge\n"
-             f"meas tran tin when v(in)={vdd / 2} rise=1\n"
-             f"echo input 0 $&tin\n")
+             "echo edge 0 $&edge\n")
     last = (cycles - 1) * PERIOD_NS
     text += (f"meas tran iavg avg i(vreg) from={last}n to={last + PERIOD_NS}n\n"
              f"echo supply $&iavg\n")
@@ -202,28 +188,22 @@ def main():
         settle_output = run(folder, "settle", settle_deck(header, netlist, vdd))
         stepped = parse(settle_output, "settle", len(SETTLE_CODES)) * 1e12
         edge = parse(settle_output, "edge", 1)[0] * 1e12
-        # the sweep's reference rises at once, the settling run's 0.1 ns in
-        edge_in = parse(settle_output, "input", 1)[0] - 0.1e-9
         supply = re.search(r"^supply\s+(\S+)\s*$", settle_output, re.M)
         if not supply:
             raise RuntimeError("supply current missing")
         power_mw = -float(supply.group(1)) * VREG * 1e3
         delay = np.full(CODES, np.nan)
         delay[0] = stepped[0]
-        # the full-scale step predicts the sweep's full scale and the codes of the third
-        guess = delay.copy()
-        guess[CODES - 1] = stepped[SETTLE_CODES.index(CODES - 1)]
-        step = (guess[CODES - 1] - guess[0]) / (CODES - 1)
+        # the full-scale step predicts the codes of the third
+        step = (stepped[SETTLE_CODES.index(CODES - 1)] - delay[0]) / (CODES - 1)
         start = min(CODES - 1, int(round(THIRD_700MHZ_PS / step))) if step > 0 else CODES - 1
         upto = start
         for run_index in range(1, 10):
             upto = min(CODES - 1, upto + FIT_MARGIN)
             wanted = set(range(1, upto + 1)) | set(SETTLE_CODES)
-            missing = [CODES - 1] if np.isnan(delay[CODES - 1]) else []
-            missing += [code for code in sorted(wanted - {CODES - 1}) if np.isnan(delay[code])]
+            missing = [code for code in sorted(wanted) if np.isnan(delay[code])]
             if missing:
-                known = np.where(np.isfinite(delay), delay, guess) * 1e-12
-                text = sweep_deck(header, netlist, vdd, missing, known, max(step, 0) * 1e-12, edge_in)
+                text = sweep_deck(header, netlist, vdd, missing)
                 delay[missing] = parse_codes(run(folder, f"sweep{run_index}", text), "delay", missing) * 1e12
             try:
                 if np.all(np.isfinite(delay)):
