@@ -155,36 +155,21 @@ def supply_state(paths, vdd, rundir):
     return results['period'], results['load'] - results['start']
 
 
-def segment(tag, cycles, settle, power=False, slower=None):
-    # resume for one code, measure its last cycles and keep the period as the next guess. the period
-    # comes from trig and targ, because a when result keeps only seven digits of absolute time.
-    # without slower, the run stops at the time step after the last rising edge that the measure
-    # uses; with it, after settle + cycles + 1 of the last periods, which slower may stretch, as the
-    # fine steps' drift fit was made with
-    lines = ['let tnow = time[length(time) - 1]']
-    if slower:
-        lines += ['let tnext = tnow + %g * period' % (slower * (settle + cycles + 1)),
-                  'delete all',
-                  'stop when time > $&tnext',
-                  'resume',
-                  'let tsettle = tnow + %g * period' % settle]
-    else:
-        lines += ['let tsettle = tnow + %g * period' % settle,
-                  'delete all',
-                  'stop when time > $&tsettle',
-                  'resume']
-        for _ in range(cycles + 1):
-            lines += ['delete all',
-                      'stop when v(n0) < $&vth',
-                      'resume',
-                      'delete all',
-                      'stop when v(n0) > $&vth',
-                      'resume']
-    lines += ['meas tran ta when v(n0)=$&vth rise=1 td=$&tsettle',
-              'meas tran tb when v(n0)=$&vth rise=%d td=$&tsettle' % (cycles + 1),
-              'meas tran span trig v(n0) val=$&vth rise=1 td=$&tsettle targ v(n0) val=$&vth rise=%d td=$&tsettle'
-              % (cycles + 1),
-              'let period = span / %d' % cycles]
+def segment(tag, cycles, settle, power=False, slower=1.12):
+    # resume for one code, measure its last cycles and keep the period as the next guess. slower
+    # bounds how much longer this code's period may be than the last one. the period comes from
+    # trig and targ, because a when result keeps only seven digits of absolute time.
+    lines = ['let tnow = time[length(time) - 1]',
+             'let tnext = tnow + %g * period' % (slower * (settle + cycles + 1)),
+             'delete all',
+             'stop when time > $&tnext',
+             'resume',
+             'let tsettle = tnow + %g * period' % settle,
+             'meas tran ta when v(n0)=$&vth rise=1 td=$&tsettle',
+             'meas tran tb when v(n0)=$&vth rise=%d td=$&tsettle' % (cycles + 1),
+             'meas tran span trig v(n0) val=$&vth rise=1 td=$&tsettle targ v(n0) val=$&vth rise=%d td=$&tsettle'
+             % (cycles + 1),
+             'let period = span / %d' % cycles]
     if power:
         lines += ['let pw = v(vreg_ring) * i(vring)',
                   'meas tran pavg avg pw from=$&ta to=$&tb',
@@ -209,7 +194,7 @@ def sweep(vdd, bands):
     lines = []
     for band in bands:
         lines += set_code(vdd, band, 0, 0)
-        lines += segment('lo', BAND_CYCLES, SETTLE_CYCLES)
+        lines += segment('lo', BAND_CYCLES, SETTLE_CYCLES, slower=1.04)
         lines.append('let flo[%d] = 1 / period' % band)
         lines += set_code(vdd, band, FINE_FULL, DSM_FULL)
         lines += segment('hi', BAND_CYCLES, SETTLE_CYCLES)
@@ -252,14 +237,13 @@ def main_control(vdd, period):
     for turn in range(ALTERNATIONS + 1):
         tags.append('ref%d' % turn)
         lines += ['alter vd%d dc = 0' % k for k in range(DSM_CELLS)]
-        lines += segment(tags[-1], STEP_CYCLES, STEP_WAIT_CYCLES if turn == 0 else RELEASE_CYCLES, power=True,
-                         slower=1.12)
+        lines += segment(tags[-1], STEP_CYCLES, STEP_WAIT_CYCLES if turn == 0 else RELEASE_CYCLES, power=True)
         if turn < ALTERNATIONS:
             tags.append('dsm%d' % turn)
             lines += ['alter vd%d dc = %g' % (k, vdd) for k in range(DSM_CELLS)]
-            lines += segment(tags[-1], STEP_CYCLES, SETTLE_CYCLES, slower=1.12)
+            lines += segment(tags[-1], STEP_CYCLES, SETTLE_CYCLES)
     lines += ['alter vf%d dc = %g' % (k, vdd) for k in range(FINE_BITS)]
-    lines += segment('fine', STEP_CYCLES, SETTLE_CYCLES, slower=1.12)
+    lines += segment('fine', STEP_CYCLES, SETTLE_CYCLES)
     lines += ['echo "best = $band"']
     lines += ['print period_%s time_%s' % (tag, tag) for tag in tags + ['fine']]
     lines += ['print power_ref%d' % turn for turn in range(ALTERNATIONS + 1)]
