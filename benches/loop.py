@@ -320,6 +320,8 @@ def write_deck(env, run_dir, run):
              f".tran 1p {run.stop:.5e} 0 {MAX_STEP:.4e}",
              ".control",
              "set filetype=binary",
+             # only what the bench reads is kept, which holds the run's memory to its models
+             "save " + " ".join(saved),
              "run",
              f"write {run_dir / run.title}.raw " + " ".join(saved),
              ".endc",
@@ -1014,8 +1016,8 @@ def main():
 
     # each run starts from the trim that calibration reaches on its own ring, and the fitted
     # ring's injection is not quite the leaf's; a railed trim ends the bench, since
-    # calibration would end in cal_fail and keep fallback mode. Each run's start probe runs
-    # beside the characterisation that sets its trim.
+    # calibration would end in cal_fail and keep fallback mode. The transistor run's start
+    # probe runs beside the characterisation that sets its trim.
     def presets_with(trim):
         return logic_presets(band, measured["fine"], gain, (trim,) * 3, args.dither,
                              args.integral_shift)
@@ -1023,24 +1025,24 @@ def main():
     def settling_branch():
         fitted, drive, fine_capacitance = fit_behavioural_ring(env, run_dir, band, trims,
                                                                measured, current)
+        characteristic = injection_on("fitted", includes(env, run_dir, "injection_fitted",
+                                                         ("dco_stage",), fitted), 2)
         run = settling_run(run_dir, presets_with(START_PROBE_TRIM), fitted, loop_state)
-        with ThreadPoolExecutor(1) as side:
-            probing = side.submit(probe, env, run_dir, run, presets_with(START_PROBE_TRIM), measured,
-                                  SETTLING_SEQUENCE)
-            characteristic = injection_on("fitted", includes(env, run_dir, "injection_fitted",
-                                                             ("dco_stage",), fitted), 2)
-            probed = probing.result()
+        probed = probe(env, run_dir, run, presets_with(START_PROBE_TRIM), measured,
+                       SETTLING_SEQUENCE)
         presets = presets_with(checked_trim(characteristic, measured))
         target = characteristic["sampling_ps"] * 1e-12 + START_ERROR
         result, first = settling(env, run_dir, run, presets, measured, target, probed)
         return result, first, characteristic, (drive, fine_capacitance)
 
     def transistor_branch():
+        # three transistor decks at a time, as the characterisation alone had: each holds
+        # about 1.5 GB of models, and three corners run side by side
         run = transistor_run(run_dir, presets_with(START_PROBE_TRIM), loop_state)
         with ThreadPoolExecutor(1) as side:
             probing = side.submit(probe, env, run_dir, run, presets_with(START_PROBE_TRIM), measured,
                                   TRANSISTOR_SEQUENCE)
-            characteristic = injection_on("transistor", includes(env, run_dir, "injection"), 3)
+            characteristic = injection_on("transistor", includes(env, run_dir, "injection"), 2)
             probed = probing.result()
         presets = presets_with(checked_trim(characteristic, measured))
         # started in lock: the first injected edge on the detector's sampling instant

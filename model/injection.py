@@ -115,6 +115,7 @@ def write_deck(path, includes, vdd, codes, events, stop, inject):
              f".tran 1p {stop:.5e} 0 20p",
              ".control",
              "set filetype=binary",
+             "save " + " ".join(saved),
              "run",
              f"write {path.with_suffix('.raw')} " + " ".join(saved),
              ".endc",

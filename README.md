@@ -135,11 +135,13 @@ uses the two-run form of the specification. At each corner it runs:
    stops, since calibration would end in cal_fail and keep fallback mode.
 5. **Settling run** (behavioural ring and counter, every other block transistors; the ring's
    current and fine capacitance fitted to the transistor ring's frequency at two fine codes,
-   its steady load the measured current, its own injection characterised as in step 4 for its
-   trim) and **transistor run** (every block transistors, ten reference cycles after the
+   its steady load the measured current, its taps' edges 66 ps and not fitted, its own
+   injection characterised as in step 4 for its trim) and **transistor run** (every block transistors, ten reference cycles after the
    first injected edge), side by side. Each starts with a probe of its own deck over two
-   whole reference cycles, which gives the ring's first edges and its frequency as the loop
-   loads it; the fine word is moved by the ratio of that frequency to the characterised one,
+   whole reference cycles (the transistor run's beside the injection characteristic that sets
+   its trim: before injection starts the line's trim bears on nothing the ring sees), which
+   gives the ring's first edges and its frequency as the loop loads it; the fine word is moved
+   by the ratio of that frequency to the characterised one,
    and the crystal source is placed from those edges and the measured path from the source to
    the detector clock, so that the first injected edge comes 50 ps after the sampling instant
    in the settling run and on it in the transistor run, which starts in lock. The
