@@ -22,6 +22,8 @@ STEP_CYCLES = 4
 STEP_WAIT_CYCLES = 6
 RELEASE_CYCLES = 6
 ALTERNATIONS = 3
+# 10 mV off the ring's supply moves it about 0.4 %, far above the regulator's slow drift
+SUPPLY_STEP = 0.01
 STEPS_PER_CYCLE = 50
 STEP_RESOLUTION = 80
 NODE_START = (0.55, 0.8, 0.7)
@@ -244,8 +246,11 @@ def main_control(vdd, period):
             lines += segment(tags[-1], STEP_CYCLES, SETTLE_CYCLES)
     lines += ['alter vf%d dc = %g' % (k, vdd) for k in range(FINE_BITS)]
     lines += segment('fine', STEP_CYCLES, SETTLE_CYCLES)
+    # the ring's supply gain: the ammeter's source lowers the ring's supply by SUPPLY_STEP
+    lines += ['alter vring dc = %g' % SUPPLY_STEP]
+    lines += segment('supply', STEP_CYCLES, SETTLE_CYCLES)
     lines += ['echo "best = $band"']
-    lines += ['print period_%s time_%s' % (tag, tag) for tag in tags + ['fine']]
+    lines += ['print period_%s time_%s' % (tag, tag) for tag in tags + ['fine', 'supply']]
     lines += ['print power_ref%d' % turn for turn in range(ALTERNATIONS + 1)]
     lines += ['print flo[%d] fhi[%d]' % (band, band) for band in range(BANDS)]
     return lines
@@ -313,6 +318,7 @@ def main():
                                [tag.startswith('dsm') for tag in turns])
     f_last = 1e-6 / figure(results, 'period_ref%d' % ALTERNATIONS)
     fine_lsb_khz = (f_last - 1e-6 / figure(results, 'period_fine')) / FINE_FULL * 1e3
+    supply_gain = (1e-6 / figure(results, 'period_fine') - 1e-6 / figure(results, 'period_supply')) / SUPPLY_STEP
     dsm_cell_khz = -dsm_step / DSM_CELLS * 1e3
     f_ref = 1e-6 / figure(results, 'period_ref0')
     power_mw = np.mean([figure(results, 'power_ref%d' % turn) for turn in range(ALTERNATIONS + 1)]) * 1e3
@@ -332,6 +338,7 @@ def main():
     print('fine_lsb_khz = %.2f' % fine_lsb_khz)
     print('dsm_cell_khz = %.2f' % dsm_cell_khz)
     print('ring_power_mw = %.3f' % power_mw)
+    print('ring_supply_gain_mhz_per_v = %.1f' % supply_gain)
     (rundir / 'dco_summary.txt').write_text(
         'band %d at fine code 0: %.3f MHz\nwall time %.0f s\n' % (best, f_ref, time.time() - started))
 
