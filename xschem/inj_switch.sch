@@ -10,12 +10,12 @@ C {ipin.sym} -600 -520 0 0 {name=p3 lab=TRIG}
 C {ipin.sym} -600 -480 0 0 {name=p4 lab=WIN}
 C {ipin.sym} -600 -440 0 0 {name=p5 lab=INJ_EN}
 C {iopin.sym} -600 -400 0 0 {name=p6 lab=NODE}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MNEa L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MNEa L=0.15 W=1.0 nf=1 mult=1 model=nfet_01v8}
 C {lab_pin.sym} 20 -30 0 1 {name=l7 lab=enb}
 C {lab_pin.sym} 20 30 0 1 {name=l8 lab=e_0}
 C {lab_pin.sym} -20 0 0 0 {name=l9 lab=WIN}
 C {lab_pin.sym} 20 0 0 1 {name=l10 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=MNEb L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8}
+C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=MNEb L=0.15 W=1.0 nf=1 mult=1 model=nfet_01v8}
 C {lab_pin.sym} 220 -30 0 1 {name=l11 lab=e_0}
 C {lab_pin.sym} 220 30 0 1 {name=l12 lab=VSS}
 C {lab_pin.sym} 180 0 0 0 {name=l13 lab=INJ_EN}
@@ -30,12 +30,12 @@ C {lab_pin.sym} 620 -30 0 1 {name=l19 lab=VREGR}
 C {lab_pin.sym} 620 30 0 1 {name=l20 lab=enb}
 C {lab_pin.sym} 580 0 0 0 {name=l21 lab=INJ_EN}
 C {lab_pin.sym} 620 0 0 1 {name=l22 lab=VREGR}
-C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=MNE L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8}
+C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=MNE L=0.15 W=1.0 nf=1 mult=1 model=nfet_01v8}
 C {lab_pin.sym} 820 -30 0 1 {name=l23 lab=ena}
 C {lab_pin.sym} 820 30 0 1 {name=l24 lab=VSS}
 C {lab_pin.sym} 780 0 0 0 {name=l25 lab=enb}
 C {lab_pin.sym} 820 0 0 1 {name=l26 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 0 0 0 {name=MPE L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 0 0 0 {name=MPE L=0.15 W=3.0 nf=1 mult=1 model=pfet_01v8}
 C {lab_pin.sym} 1020 -30 0 1 {name=l27 lab=VREGR}
 C {lab_pin.sym} 1020 30 0 1 {name=l28 lab=ena}
 C {lab_pin.sym} 980 0 0 0 {name=l29 lab=enb}
@@ -193,7 +193,8 @@ C {lab_pin.sym} 220 1290 0 1 {name=l149 lab=VREGR}
 C {lab_pin.sym} 220 1350 0 1 {name=l150 lab=NODE}
 C {lab_pin.sym} 180 1320 0 0 {name=l151 lab=gup}
 C {lab_pin.sym} 220 1320 0 1 {name=l152 lab=VREGR}
-T {minimum: enables are static} -20 45 0 0 0.2 0.2 {}
+T {enables: WIN opens only 250 ps ahead of TRIG at ss_cold, so ena must be up first} -20 45 0 0 0.2 0.2 {}
+T {nand n 1.0, ena inverter 1.0/3.0 into the 6u of g1: 158 ps from WIN at ss_cold} -20 70 0 0 0.2 0.2 {}
 T {g1 3u: fans out to s1, gd, tap} -20 265 0 0 0.2 0.2 {}
 T {4u/8u: drives the pull-down gate} -20 485 0 0 0.2 0.2 {}
 T {same load as the replica clock tap} 780 485 0 0 0.2 0.2 {}
