@@ -80,7 +80,9 @@ inj_switch
    ``NODE`` down for a short window before a boundary instant and up for a short window after
    it, so an early edge is held back and a late one is pulled forward. The boundary comes from
    a ramp biased near the detector's input level, so that it tracks the detector's sampling
-   delay over the corners. ``WIN`` and ``INJ_EN`` are steady around the edge of ``TRIG``.
+   delay over the corners. ``INJ_EN`` is steady around the edge of ``TRIG``; cntwin raises
+   ``WIN`` about 250 ps before it at ss_cold, and the enable follows ``WIN`` within 160 ps
+   (``doc/notes/switch_enable_slower_than_window.rst``).
 
 dtc
    Inverter into a switched MIM bank with a restoring output. The rising edge of ``IN``
