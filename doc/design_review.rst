@@ -158,8 +158,11 @@ column names the test or run that covers it and says whether that exists yet.
        casinj_skew_cal measures the injection's own effect on the detector decisions.
      - The injection characteristic printed by the loop bench at every corner (exists); the
        calibration's logic cases (exist, one listed miss); the skew bench (later). The
-       characteristic drives the switches' windows itself, so it missed that cntwin opens them
-       after the line's trigger (``doc/notes/window_opens_after_trigger.rst``, open).
+       characteristic drives the switches' windows itself, so it missed that cntwin opened them
+       after the line's trigger, and that the switch's enable was too slow for cntwin's window at
+       ss_cold (``doc/notes/window_opens_after_trigger.rst`` and
+       ``switch_enable_slower_than_window.rst``, both fixed); the lock rows at every corner
+       (exist, met).
    * - R17
      - The transistor run started from the operating point with one ring stage held, so the
        ring's regulator drifted 1.8 mV over 280 ns and the ring 0.3 to 0.5 %, beyond what the
@@ -171,7 +174,8 @@ column names the test or run that covers it and says whether that exists yet.
        gives the ring's frequency over two reference cycles, which sets the fine word, and the
        crystal source is placed with the input buffer's delay.
      - The transistor run prints its drift over ten cycles, the fitted strength and the count
-       check (exists).
+       check (exists; -70 to -91 ppm, 0.51 to 1.19 of beta and no wrong count at the three
+       corners, runs by hand on commit 6a1e175).
    * - R18
      - At ss_cold the reference reaches the detectors 2.5 ns after REF and, at 256 DTC codes,
        after the loop bench's window closes, so the lock row stopped in characterisation.
@@ -186,8 +190,8 @@ column names the test or run that covers it and says whether that exists yet.
        corner.
      - ``benches/cntwin.py`` at tt, ss_cold and ff_hot, as the row count_capture (exists; met
        since the count is copied on the selected falling edge and loaded on the next rising
-       edge), and the lock row at ff_hot (exists; 2 wrong counts of 10 there in the CI run of
-       b31830a, with the window opening after the trigger).
+       edge), and the lock row at ff_hot (exists; no wrong count of 10 at any corner since the
+       window opens one period before its edge, runs by hand on commit 6a1e175).
    * - R20
      - One CI run took 74.5 minutes on one machine and 121 on another of the same kind, with half
        the benches still missing.
@@ -200,7 +204,9 @@ column names the test or run that covers it and says whether that exists yet.
      - medium
      - The dco bench prints the ring's supply gain; the model carries each regulator's noise and
        rejection through it; the ripple bench shows what remains.
-     - The dco bench's supply gain, the model and the ripple bench (later).
+     - The dco bench's supply gain (exists: ``ring_supply_gain_mhz_per_v`` at each corner and
+       temperature, 1886 and 1125 MHz/V at tt, -40 and 125 C, under ``signoff sim``), the model's
+       supply terms (exist, without block-simulation parameters) and the ripple bench (later).
    * - R22
      - Alternating a stage's visits on and off locks to the modulator's pattern: at 15.25 stage 0
        always injects at 328 ps and skips at 0 ps, so a DTC gain error moves the null by 1.7

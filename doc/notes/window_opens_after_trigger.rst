@@ -38,3 +38,12 @@ mid-supply) rises 905 to 955 ps before the ring node's rising edge (at mid-swing
 380 to 425 ps at ff_hot, with no wrong window and no wrong count over 16 insertion delays a
 stage (cntwin bench, schematic, signoff sim at tt, ss_cold and ff_hot). The characterisation
 still drives its windows from kit buffers.
+
+In the loop bench's transistor runs with this cntwin (runs by hand on commit 2d8e5a6) the
+window rose before the trigger in every injected cycle; at tt the loop locked (fitted
+strength 1.11 of beta, no wrong count), while at ss_cold the window led the trigger by only
+251 ps, which the switch's minimum enable path did not follow
+(``switch_enable_slower_than_window.rst``). With that path sized, all three corners lock
+(runs by hand on commit 6a1e175). The characterisation's kit-buffer windows open about
+2 ns before the trigger and cntwin's 250 ps or more before it; with the enable sized, the
+switch fires on the trigger in both, so the characterisation keeps its own windows.
