@@ -30,12 +30,11 @@ states and registers, and the parameter that keeps the preset start are in
 ## Results
 
 All figures are from the schematic (no layout is drawn yet), from one run of `.ci/run`
-(`signoff run signoff/casinj.toml`, SIGNOFF OPEN) on a clean clone of commit b31830a on
-2026-12-21, unless a line names another run; the commits after it change documents and
-reasons on the pending list only. The loop bench's figures at tt equal those of the run by
-hand on commit 35cdea4 to the last digit. Each figure is the worst over the corners and
-temperatures that its row names. Rows not met, and the parts not built yet, are
-on [signoff/pending](signoff/pending) with their reasons.
+(`signoff run signoff/casinj.toml`, SIGNOFF OPEN) on a clean clone of commit f4f5784 on
+2026-12-21, unless a line names another run; the commits after it change documents only. The
+loop bench's figures equal those of the runs by hand on commit 6a1e175 to the last digit. Each
+figure is the worst over the corners and temperatures that its row names. Rows not met, and
+the parts not built yet, are on [signoff/pending](signoff/pending) with their reasons.
 
 | row | limit | figure | source | status |
 |---|---|---|---|---|
@@ -45,66 +44,74 @@ on [signoff/pending](signoff/pending) with their reasons.
 | dtc_range | at least 540 ps | 577.1 ps (ff_hot) | dtc bench, schematic, 3 corners | met |
 | dtc_inl | at most 4 ps | 2.09 ps (ff_hot) | dtc bench, schematic, 3 corners | met |
 | dtc_inl_mismatch | at most 4 ps | 1.65 ps (tt, sample 10) | dtc bench, schematic, 12 mismatch samples | met |
-| count_capture (the project's own row): wrong counts | 0 | 0 at every corner; least margin from the load to the word's change 532.0 ps (ss_cold, stage 2) | cntwin bench, schematic, 3 corners, 16 insertion delays a stage | met |
+| count_capture (the project's own row): wrong counts | 0 | 0 at every corner; least margin from the load to the word's change 532.7 ps (ss_cold, stage 2) | cntwin bench, schematic, 3 corners, 16 insertion delays a stage | met |
 | logic_reset: unknown outputs after reset | 0 | 0 | logic bench, Icarus | met |
-| lock_tt: frequency error, last 20 cycles | at most 100 ppm | no figure: the transistor run shows no correction (strength +0.001, 0.002 of beta); the settling run alone gives 45.9 ppm | loop bench at tt | **unmet** |
-| power_inj: analog power, locked, injection | at most 20 mW | 5.95 mW (the transistor run, injection on but not correcting) | loop bench at tt, transistor run | met |
-| lock: the same at every corner | at most 100 ppm | no figure at any corner: the transistor runs show strengths of 0.001 (tt), 0.003 (ss_cold) and 0.000 (ff_hot), and 2 wrong counts at ss_cold and at ff_hot; the settling runs give 45.9 ppm (tt), -5574 ppm (ss_cold, never settled) and +0.96 ppm (ff_hot) | loop bench | **unmet** |
-| skew_residual, jitter_inj, jitter_fallback, fallback_bandwidth, spur, coldstart, model_agreement, logic_bench, flow_violations, slack_slow, slack_fast | | not measured | skew bench, loop model, logic bench and flow not built yet | **unmet** |
+| lock_tt: frequency error, last 20 cycles | at most 100 ppm | 9.81 ppm | loop bench at tt: settling run (behavioural ring and counter), with the transistor run showing the right count and the correction | met |
+| power_inj: analog power, locked, injection | at most 20 mW | 5.99 mW | loop bench at tt, transistor run | met |
+| lock: the same at every corner | at most 100 ppm | 9.81 ppm (tt); 9.52 ppm at ss_cold, 1.42 ppm at ff_hot | loop bench, 3 corners, as lock_tt | met |
+| skew_residual, jitter_inj, jitter_fallback, fallback_bandwidth, spur, coldstart, model_agreement, logic_bench, flow_violations, slack_slow, slack_fast | | not measured | skew bench, model bench, logic bench and flow not built yet | **unmet** |
 | goal total_power_mw; stretch rows logic_power, jitter_inj_stretch, ripple_jitter | | not measured | flow, model and ripple bench not built yet | goal open; stretch rows gate nothing |
 
-lock_tt is not met. In the transistor run at tt the ring now starts where the bench means it
-to: within 148 ppm of 762.5 MHz before injection (the start probe read the ring 908 ppm slow at
-the characterised word and moved the fine word from 206.0 to 199.8), its first injected edge
-124 ps after the detector clock, 8.9 ps ahead of the sampling instant, and the count right in
-all ten cycles. The injection still does not act: every injected edge comes 4.1 to 4.9 ps later than
-the ring's own, the fitted strength is +0.001, and the ring then runs 574 to 1415 ppm slow.
-cntwin opens the selected stage's window 256 ps before the ring's rising edge, while the
-line's trigger, which fires the switch only inside the window, comes 415 ps before an edge on
-the sampling instant; only edges more than 157 ps ahead of the sampling instant are injected
-at all ([doc/notes/window_opens_after_trigger.rst](doc/notes/window_opens_after_trigger.rst)).
-The fix, a window opened on the stage's rising edge one period before the targeted edge, is
-not made. The settling run, whose behavioural counter opens its windows from the logic, held
-45.9 ppm over its last 20 cycles, settled from cycle 11; its detector read late in every cycle
-after injection began and its fine word was still falling (205.5 to 202.5), so the integral
-path had not found the detector's balance either. The lock figure now stands only where the transistor run's fitted strength is at
-least a quarter of the characterised beta, since a strength of +0.001 with one shift on
-every edge is no correction.
+The closed loop locks at all three corners. Each settling run (the ring and counter
+behavioural, fitted at that corner) starts 50 ps past the sampling instant, and its mean
+frequency error over four cycles (one fractional pattern) stays within 200 ppm from the first
+injected edge (cycle 5) on; the figure is its mean error over its last 20 cycles. Each
+transistor run, started in lock on the sampling instant, shows the count right in all ten
+cycles and a correction of the right sign:
 
-The faults found on the way to this run, each with its note in `doc/notes/`: the reference
-placed without the clock input buffer's 297 ps; the band searched before the regulator
-settled (ss_cold needed a fine word of -46.5; it now takes band 4 at 135.0); the reference
-regulator solved above the supply at ff_hot and, once held, started unloaded (a 70 mV sag at
-tt); and the ring 803 to 1025 ppm slower in the loop than characterised, now measured over
-two whole reference cycles in each run's start probe.
+| corner | settling run: lock error | transistor run: start error | fitted strength (share of beta) | drift over ten cycles | detector decisions, early/late | power |
+|---|---|---|---|---|---|---|
+| tt | +9.81 ppm | -11.8 ps | 0.651 (1.13) | -70.4 ppm | 10/0 | 5.99 mW |
+| ss_cold | +9.52 ppm | -9.4 ps | 0.302 (0.51) | -90.8 ppm | 10/0 | 5.12 mW |
+| ff_hot | +1.42 ppm | +1.4 ps | 0.589 (1.19) | -89.4 ppm | 8/2 | 7.61 mW |
+
+Two faults stood between the first transistor runs and lock. cntwin opened the selected
+window 256 ps before its ring edge, after the line's trigger, so the switch never fired near
+lock; it now opens on the stage's rising edge one period before the edge
+([doc/notes/window_opens_after_trigger.rst](doc/notes/window_opens_after_trigger.rst)), 790 to
+1005 ps ahead of it over the corners. At ss_cold that window still led the trigger by only
+251 ps, and the switch's minimum enable path raised its enable after the trigger and fired
+148 ps late, so the injection pushed late edges later (strength 0.14 of beta, four wrong
+counts); the enable path is now sized for it
+([doc/notes/switch_enable_slower_than_window.rst](doc/notes/switch_enable_slower_than_window.rst)).
+
+Neither run reaches the detector's balance. In the transistor runs the detector reads early
+(10 of 10 at tt and ss_cold) and in the settling runs late, and the fine word moves by the
+integral step each cycle (the plot below); the injection holds the frequency while the
+integral path is still finding the balance, which the calibrated trim leaves within a trim
+step or two of the sampling instant. The transistor runs drift 70 to 91 ppm slow over their
+ten cycles.
 
 The injection characteristic on the loop's own ring (`model/injection.py`), which sets the
 trims:
 
-| corner | run | beta | hold range | D at trim 32 | sampling instant after the detector clock | calibrated trim |
-|---|---|---|---|---|---|---|
-| tt | CI run of b31830a | 0.575 | 2859 ppm | +31.0 ps | 132.7 ps | 26 |
-| ss_cold | CI run of b31830a | 0.596 | 2610 ppm | +52.8 ps | 168.4 ps | 21 |
-| ff_hot | CI run of b31830a | 0.497 | 1709 ppm | -29.1 ps | 105.8 ps | 41 |
+| corner | beta | hold range | D at trim 32 | sampling instant after the detector clock | calibrated trim |
+|---|---|---|---|---|---|
+| tt | 0.575 | 2861 ppm | +31.2 ps | 132.9 ps | 26 |
+| ss_cold | 0.597 | 2610 ppm | +53.2 ps | 168.5 ps | 21 |
+| ff_hot | 0.495 | 1711 ppm | -28.9 ps | 106.1 ps | 41 |
 
-The same characterisation on the settling run's fitted ring gives D = +113.2 ps and beta 0.736
-at tt (+192.2 ps at ss_cold, +20.5 ps at ff_hot, same run): its injection grips harder than the
-leaf's, so it gets its own trim (16 at tt).
+The same characterisation on the settling run's fitted ring gives D = +78.8 ps and beta 0.733
+at tt (+194.9 ps and 0.737 at ss_cold, +19.8 ps and 0.695 at ff_hot): its injection grips
+harder than the leaf's, so it gets its own trim (22 at tt, 1 at ss_cold, one code from its
+rail, and 29 at ff_hot).
+
+The dco bench prints the ring's supply gain at the band for 762.5 MHz: 1886 and 1125 MHz/V at
+tt (-40 and 125 C), 1965 and 1195 MHz/V at ss_cold, 1812 and 1031 MHz/V at ff_hot.
 
 ![lock transient](doc/lock_transient.png)
 
-The plot is the lock transient at tt of the run by hand on commit 35cdea4 (the same figures as
-the CI run): DCO frequency a
-reference cycle, the selected detector's decision and the fine word, for the settling run
-(left) and the transistor run (right), where the ring slows from the cycle injection is
-enabled.
+The plot is the lock transient at tt of the run by hand on commit 6a1e175 (the same figures as
+the CI run): DCO frequency a reference cycle, the selected detector's decision and the fine
+word, for the settling run (left) and the transistor run (right); the red line is the first
+injected edge, and the shaded cycles are the last 20, over which the lock error is taken.
 
 ### How the closed loop is run
 
-The transistor loop has 2011 MOS transistors (the nine leaves, the kit buffers between the
+The transistor loop has 2044 MOS transistors (the nine leaves, the kit buffers between the
 logic and the analog pins, the clock input buffer and the clock load's eight kit flip-flops).
-At about 4 s of wall time a nanosecond, a direct settling run from preset codes (about 32
-reference cycles) would take over 40 minutes a corner, so the loop bench (`benches/loop.py`)
+At about 6 s of wall time a nanosecond (the transistor run: 310 ns in 32 minutes), a direct
+settling run from preset codes (about 32 reference cycles) would take over 60 minutes a corner, so the loop bench (`benches/loop.py`)
 uses the two-run form of the specification. At each corner it runs:
 
 1. **Regulator state**: the running ring and the reference path together (ring, both
@@ -151,26 +158,34 @@ uses the two-run form of the specification. At each corner it runs:
    `lock_error_ppm` is printed only where the transistor run shows no count error and a
    fitted strength of at least a quarter of the characterised beta.
 
-Wall times of the CI run of b31830a on this eight-core machine, with signoff running up to
+Wall times of the CI run of f4f5784 on this eight-core machine, with signoff running up to
 eight simulations at a time and `make test` beside it. signoff starts the benches in the
 order of the specification's rows, so the loop bench's corners start only once the dco and
-dtc runs have left slots free, 11 minutes in.
+dtc runs have left slots free, 7 minutes in.
 
 | bench | runs | wall time a run |
 |---|---|---|
-| dco | 3 corners x 2 temperatures | 362 to 394 s |
-| dtc | 3 corners and 12 mismatch samples | 237 to 312 s |
-| cntwin | 3 corners | 545 to 587 s |
+| dco | 3 corners x 2 temperatures | 319 to 336 s |
+| dtc | 3 corners and 12 mismatch samples | 101 to 148 s |
+| cntwin | 3 corners | 476 to 541 s |
 | logic | 1 | under 1 s |
-| loop | tt, ss_cold, ff_hot, each whole | 3699 s, 3635 s, 3658 s |
-| faults | 2, each on its row's corners | 214 s in all |
-| `make test` | 104 tests | 357 s |
+| loop | tt, ss_cold, ff_hot, each whole | 3045 s, 3012 s, 3132 s |
+| faults | 2, each on its row's corners | 235 s in all |
+| `make test` | 156 tests | 267 s |
 
-The whole `.ci/run` took 4595 s (77 minutes), over the 60 minutes it has to stay under and
-longer than the 4033 s of commit 71de88b: every corner of the loop bench now runs whole, and
-each run adds a start probe of two reference cycles. The loop bench is the critical path;
-inside it the transistor and settling runs took 33 to 34 minutes each, the start probes 6 and
-2.5, and the characterisations before them about 20.
+The whole `.ci/run` took 3845 s (64 minutes), down from 4595 s for commit b31830a but still
+over the 60 minutes it has to stay under. The loop bench is the critical path: at tt its
+regulator state, band and characterisation took 8 minutes, the injection characteristic on
+two workers beside the transistor run's start probe 10.6 minutes, and the transistor run 32
+minutes (the settling branch, the fitted ring, its characteristic, its probe and a 23-minute
+settling run, ends earlier). The gains came from the DTC bench (each code's run ends at its
+edge, and only the codes the gain fit reaches are swept: 101 to 148 s a run against 237 to
+312 s), the settling run's behavioural taps (23 minutes against 34), the start probes beside
+the characterisation, and keeping only the vectors that the loop decks write, which also holds
+each transistor deck near the 1.5 GB of its models: with every vector kept, a run of the three
+corners at once beside other simulations ran out of the machine's 24 GB. A third of the transistor run, five reference cycles,
+passes before the first injected edge while the logic's reset synchroniser, hold and count
+alignment run.
 
 The loop was first closed with every leaf behavioural (`benches/behavioural/`, with the logic in
 d_cosim), and the leaves were then swapped for their transistors one at a time with
@@ -209,7 +224,7 @@ time is given under Results.
 | `spice/` | the levels above: ring, injpath, casinj_core and casinj_analog |
 | `rtl/` | the logic that acts during the run |
 | `benches/` | bench scripts and decks, measurement code, behavioural stand-ins used to bring the loop up |
-| `model/` | the injection characteristic and the regulator's settled state, which the loop bench takes and the loop model will |
+| `model/` | the injection characteristic and the regulators' settled state, which the loop bench takes, and the loop model's equations (z-domain and one step a reference cycle), whose bench is not built yet |
 | `tests/` | unit tests, logic testbenches |
 | `signoff/` | sign-off configuration, the equal copy of the locked limits, the pending list |
 | `doc/` | block reference, design review, design notes, plots |
