@@ -32,7 +32,7 @@ CHAR_WINDOW = 6e-9
 HOLD_CYCLES = 20
 SETTLE_CYCLES = 6
 TRANSISTOR_CYCLES = 10
-# reference cycles launched for each run, past its first injected edge
+# reference cycles in each run's launch sequence, the edges before its first injection included
 SETTLING_SEQUENCE = HOLD_CYCLES + SETTLE_CYCLES + 6
 TRANSISTOR_SEQUENCE = 8 + TRANSISTOR_CYCLES
 START_ERROR = 50e-12
@@ -318,13 +318,7 @@ def write_deck(env, run_dir, run):
              *run.state,
              decks.OPTIONS,
              f".tran 1p {run.stop:.5e} 0 {MAX_STEP:.4e}",
-             ".control",
-             "set filetype=binary",
-             # only what the bench reads is kept, which holds the run's memory to its models
-             "save " + " ".join(saved),
-             "run",
-             f"write {run_dir / run.title}.raw " + " ".join(saved),
-             ".endc",
+             *decks.transient_control(f"{run_dir / run.title}.raw", saved),
              ".end"]
     return deck
 
@@ -1022,14 +1016,15 @@ def main():
         return logic_presets(band, measured["fine"], gain, (trim,) * 3, args.dither,
                              args.integral_shift)
 
+    probe_presets = presets_with(START_PROBE_TRIM)
+
     def settling_branch():
         fitted, drive, fine_capacitance = fit_behavioural_ring(env, run_dir, band, trims,
                                                                measured, current)
         characteristic = injection_on("fitted", includes(env, run_dir, "injection_fitted",
                                                          ("dco_stage",), fitted), 2)
-        run = settling_run(run_dir, presets_with(START_PROBE_TRIM), fitted, loop_state)
-        probed = probe(env, run_dir, run, presets_with(START_PROBE_TRIM), measured,
-                       SETTLING_SEQUENCE)
+        run = settling_run(run_dir, probe_presets, fitted, loop_state)
+        probed = probe(env, run_dir, run, probe_presets, measured, SETTLING_SEQUENCE)
         presets = presets_with(checked_trim(characteristic, measured))
         target = characteristic["sampling_ps"] * 1e-12 + START_ERROR
         result, first = settling(env, run_dir, run, presets, measured, target, probed)
@@ -1038,9 +1033,9 @@ def main():
     def transistor_branch():
         # three transistor decks at a time, as the characterisation alone had: each holds
         # about 1.5 GB of models, and three corners run side by side
-        run = transistor_run(run_dir, presets_with(START_PROBE_TRIM), loop_state)
+        run = transistor_run(run_dir, probe_presets, loop_state)
         with ThreadPoolExecutor(1) as side:
-            probing = side.submit(probe, env, run_dir, run, presets_with(START_PROBE_TRIM), measured,
+            probing = side.submit(probe, env, run_dir, run, probe_presets, measured,
                                   TRANSISTOR_SEQUENCE)
             characteristic = injection_on("transistor", includes(env, run_dir, "injection"), 2)
             probed = probing.result()

@@ -52,6 +52,20 @@ def pulses(starts, width, vdd, edge=50e-12):
     return pwl(points)
 
 
+def transient_control(raw, saved):
+    """Control lines that run the deck's transient and write the saved vectors to raw.
+
+    Only those vectors are kept while it runs, which holds a transistor deck's memory near that
+    of its models.
+    """
+    return [".control",
+            "set filetype=binary",
+            "save " + " ".join(saved),
+            "run",
+            f"write {raw} " + " ".join(saved),
+            ".endc"]
+
+
 def run(path, lines):
     """Write a deck, run it in its own folder with one thread, and read the raw file it wrote."""
     path.write_text("\n".join(lines) + "\n")

@@ -113,12 +113,7 @@ def write_deck(path, includes, vdd, codes, events, stop, inject):
              ".ic v(xcore.n0)=0 v(xcore.n1)=1.5 v(xcore.n2)=0",
              decks.OPTIONS,
              f".tran 1p {stop:.5e} 0 20p",
-             ".control",
-             "set filetype=binary",
-             "save " + " ".join(saved),
-             "run",
-             f"write {path.with_suffix('.raw')} " + " ".join(saved),
-             ".endc",
+             *decks.transient_control(path.with_suffix('.raw'), saved),
              ".end"]
     return deck
 
