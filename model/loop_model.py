@@ -253,3 +253,57 @@ def bank_cells(fraction, accumulator):
     """
     total = accumulator + (fraction & ((1 << BANK_BITS) - 1))
     return (fraction >> BANK_BITS) + (total >> BANK_BITS), total & ((1 << BANK_BITS) - 1)
+
+
+def dtc_table(delays):
+    """dtc_lsb and dtc_inl of a DTC swept at every code from 0, its delays (s) in code order.
+
+    The delay at code 0 belongs to the reference path, so the table is taken relative to it.
+    The step is the least-squares slope over the codes given, and the INL what that line
+    leaves, so that code lsb + inl[code] gives the measured delay at every code.
+    """
+    delays = np.asarray(delays, dtype=float)
+    if delays.ndim != 1 or delays.size < 3 or not np.all(np.isfinite(delays)):
+        raise LoopModelError("the DTC table is too short or not finite")
+    relative = delays - delays[0]
+    codes = np.arange(delays.size)
+    slope = np.polyfit(codes, relative, 1)[0]
+    if slope <= 0 or np.any(np.diff(relative) <= 0):
+        raise LoopModelError("the DTC delay does not rise with every code")
+    return {"dtc_lsb": float(slope), "dtc_inl": tuple(relative - codes * slope)}
+
+
+def lms_gain(params):
+    """Gain word at which the logic's sign-LMS balances at the parameters' word.
+
+    The detector's dither makes the mean decision follow the edge's offset, so the LMS stops
+    where the DTC's error over a whole pattern, weighted by (1 - r) - 1/2, sums to zero. Edges
+    of residue 0 launch code 0 whatever the gain and are never an update.
+    """
+    start = dtc_gain(params)
+    _, residue, _ = channel_sequence(params.fcw, start, PATTERN)
+    counted = residue != 0
+    if not np.any(counted):
+        raise LoopModelError("an integer thirds increment gives the LMS nothing to balance")
+    weight = (ONE - residue[counted]) / ONE - 0.5
+
+    def balance(gain):
+        _, _, code = channel_sequence(params.fcw, gain, PATTERN)
+        return float(np.sum(dtc_error(params, residue, code)[counted] * weight))
+
+    span = max(start >> 4, 64)
+    low, high = start - span, start + span
+    if not balance(low) < 0 < balance(high):
+        raise LoopModelError("the LMS balance lies more than 1/16 from the least-squares gain")
+    while high - low > 1:
+        middle = (low + high) // 2
+        if balance(middle) < 0:
+            low = middle
+        else:
+            high = middle
+    return low if abs(balance(low)) <= abs(balance(high)) else high
+
+
+def scaled_gain(gain, companion, channel):
+    """Gain word carried from the companion word to the channel, as the sequencer scales it."""
+    return (int(gain) * int(companion) + (int(channel) >> 1)) // int(channel)

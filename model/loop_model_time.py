@@ -41,8 +41,10 @@ def wiener_rate(params):
     return ring + supply
 
 
-def simulate(params, mode="injection", cycles=CYCLES, seed=1, noise=True, step=0.0, at=0):
-    """Run the loop from lock, the ring's edge displaced by step at cycle at.
+def simulate(params, mode="injection", cycles=CYCLES, seed=1, noise=True, step=0.0, at=0,
+             gain=None):
+    """Run the loop from lock, the ring's edge displaced by step at cycle at, with the DTC gain
+    word given or else the one at the calibration's settling point.
 
     Returns, a cycle each:
 
@@ -61,7 +63,8 @@ def simulate(params, mode="injection", cycles=CYCLES, seed=1, noise=True, step=0
     if abs(step) >= params.third / 2:
         raise lm.LoopModelError("a step of half a third or more selects another edge")
     inject = mode == "injection"
-    stage, residue, code = lm.channel_sequence(params.fcw, lm.dtc_gain(params), cycles)
+    gain = lm.dtc_gain(params) if gain is None else gain
+    stage, residue, code = lm.channel_sequence(params.fcw, gain, cycles)
     if code.max() >= len(params.dtc_inl):
         raise lm.LoopModelError("a DTC code lies past the INL table")
     random = np.random.default_rng(seed)
@@ -137,6 +140,29 @@ def output_time(params, run, samples=SAMPLES):
     second = np.maximum(share - 0.5, 0)[None, :] * run["rates"][:, 1:]
     ramp = -params.t_ref / params.f_out * (first + second)
     return (run["held"][:, None] + ramp + share[None, :] * run["drift"][:, None]).ravel()
+
+
+def ring_edges(params, run, first, cycles, samples=SAMPLES):
+    """Each stage's rising edges (s) over cycles reference cycles from cycle first, and the
+    cycles + 1 reference instants that bound them.
+
+    Ring edge j lies at j T_v/3 plus the output's time error there, as output_time gives it,
+    and its stage follows the ring's order of thirds.
+    """
+    if first < 0 or cycles < 1 or first + cycles > run["held"].size:
+        raise lm.LoopModelError("the window lies outside the run")
+    bounds = (first + np.arange(cycles + 1)) * params.t_ref
+    thirds = np.arange(math.ceil(bounds[0] / params.third), math.ceil(bounds[-1] / params.third))
+    nominal = thirds * params.third
+    cycle = np.minimum(np.floor(nominal / params.t_ref).astype(int), first + cycles - 1)
+    share = nominal / params.t_ref - cycle
+    ramp = np.minimum(share, 0.5) * run["rates"][cycle, 0] + \
+        np.maximum(share - 0.5, 0) * run["rates"][cycle, 1]
+    error = run["held"][cycle] - params.t_ref / params.f_out * ramp + share * run["drift"][cycle]
+    edges = nominal + error
+    stage = np.asarray(lm.STAGE_OF_THIRD)[thirds % 3]
+    inside = (edges >= bounds[0]) & (edges < bounds[-1])
+    return [edges[inside & (stage == index)] for index in range(3)], bounds
 
 
 def spur_levels(phase, samples, f_ref):

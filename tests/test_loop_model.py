@@ -286,3 +286,73 @@ def test_phase_step_in_fallback_mode_agrees_on_average():
     linear = noise.phase_step(params, "fallback", step, 40)
     assert np.max(np.abs(sampled - linear)) < 0.1 * step
     assert abs(settling(sampled, 1 / math.e) - settling(linear, 1 / math.e)) <= 2
+
+
+# DTC table, the gain the LMS reaches, the ring's edges
+
+def test_dtc_table_gives_back_the_measured_delays():
+    codes = np.arange(320)
+    delays = 1.2e-9 + codes * 1.6e-12 + 1e-12 * np.sin(codes / 50)
+    table = lm.dtc_table(delays)
+    params = corner(**table)
+    assert lm.dtc_delay(params, codes) == pytest.approx(delays - delays[0], abs=1e-18)
+    assert table["dtc_lsb"] == pytest.approx(np.polyfit(codes, delays, 1)[0])
+
+
+@pytest.mark.parametrize("delays", [np.linspace(1e-9, 0.5e-9, 320),
+                                    np.r_[np.linspace(1e-9, 1.5e-9, 319), np.nan], [1e-9, 2e-9]])
+def test_dtc_table_refuses_garbled_sweeps(delays):
+    with pytest.raises(lm.LoopModelError):
+        lm.dtc_table(delays)
+
+
+@pytest.mark.parametrize("lsb", [1.6e-12, 2e-12])
+def test_lms_gain_of_a_linear_dtc(lsb):
+    companion = 15 * 1024 + 255
+    params = corner(fcw=companion, dtc_lsb=lsb)
+    assert lm.lms_gain(params) == pytest.approx(128 * params.third / lsb, rel=1e-3)
+
+
+def test_lms_gain_ignores_an_offset_of_every_code_but_zero():
+    # the weights (1 - r) - 1/2 sum to zero over a pattern, so a delay step between code 0 and
+    # the rest leaves the gain where it was, while a least-squares slope through code 0 moves
+    companion = 15 * 1024 + 255
+    params = corner(fcw=companion, dtc_lsb=1.6e-12)
+    stepped = replace(params, dtc_inl=(0.0,) + (3e-12,) * 319)
+    assert lm.lms_gain(stepped) == pytest.approx(lm.lms_gain(params), abs=2)
+    steeper = replace(params, dtc_inl=tuple(0.03 * 1.6e-12 * np.arange(320)))
+    assert lm.lms_gain(steeper) == pytest.approx(lm.lms_gain(params) / 1.03, rel=1e-3)
+
+
+def test_gain_scaled_to_the_channel():
+    assert lm.scaled_gain(34899, 15 * 1024 + 255, 15 * 1024 + 256) == 34897
+    assert lm.scaled_gain(1000, 2048, 1024) == 2000
+
+
+def test_simulation_runs_the_gain_given():
+    params = corner(fcw=lm.CHANNEL)
+    run = timed.simulate(params, cycles=8, noise=False, gain=36000)
+    assert list(run["code"]) == list(lm.channel_sequence(lm.CHANNEL, 36000, 8)[2])
+
+
+def test_a_stage_zero_point_gives_the_four_cycle_line():
+    # stage 0 injects at two of four edges at 15.25, so its zero point d enters as (d, 0, 0, d);
+    # its line at f_ref/4 is 0.707 d, and the injection's memory passes
+    # beta/|1 + j (1 - beta)| of it. A third of exactly 400 codes leaves no rounding error.
+    from model import pattern
+    beta, d = 0.575, 10e-12
+    params = corner(fcw=lm.CHANNEL, beta=beta, offset=(d, 0.0, 0.0), ki_shift=15,
+                    dither_lsb=0.0, fine_lsb=1e3, cell_lsb=250, dtc_lsb=THIRD / 400,
+                    dtc_inl=(0.0,) * 420)
+    assert lm.dtc_gain(params) == 400 * 128
+    run = timed.simulate(params, cycles=200, noise=False)
+    edges, bounds = timed.ring_edges(params, run, 180, 20)
+    result = pattern.measure(edges, bounds, params.f_out)
+    expected = math.sqrt(2) / 2 * d * beta / abs(1 + 1j * (1 - beta))
+    assert result.amplitude_ps == pytest.approx(expected * 1e12, abs=0.1)
+    assert result.line_hz == pytest.approx(F_REF / 4)
+    assert result.lines[-1][0] == pytest.approx(F_REF / 2)
+    assert result.lines[-1][1] < 0.02
+    assert result.shape_ps[0] > 0 > result.shape_ps[2]
+    with pytest.raises(lm.LoopModelError):
+        timed.ring_edges(params, run, 190, 20)

@@ -48,7 +48,8 @@ def test_a_planted_line_reads_its_amplitude_and_spur():
     assert result.line_hz == pytest.approx(F_REF / 4)
     assert result.spur_dbc == pytest.approx(20 * math.log10(math.pi * F_OUT * 5.5e-12), abs=0.1)
     assert result.spur_dbc == pytest.approx(-37.6, abs=0.1)
-    assert dict(result.lines)[F_REF / 2] == pytest.approx(1.0, abs=0.05)
+    assert result.lines[-1][0] == pytest.approx(F_REF / 2)
+    assert result.lines[-1][1] == pytest.approx(1.0, abs=0.05)
     assert result.rest_rms_ps < 0.01
 
 
