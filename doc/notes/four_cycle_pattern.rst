@@ -29,7 +29,9 @@ Line 0's output then carries 10 fF of wire, against 12 fF on lines 1 and 2, whos
 and 2. The injection characterisation runs with the transistor counter, so it never sees
 this. A sweep that places every stage at the same offsets puts stage 0's zero point 7.5 ps
 ahead of the mean of stages 1 and 2, of which the trigger accounts for about 5 ps. That sweep
-was made on the default behavioural ring at trim 26. The remainder of the 11 to 15 ps that the shape asks for (at beta 0.733 to
+was made on the default behavioural ring at trim 26. A run of the same deck with the loop's
+own cadence, an injection every 20 ns in the stage order 0, 2, 1, 0, reads stage 0 about 8 ps
+ahead as well, so its two adjacent injections leave no memory of their own. The remainder of the 11 to 15 ps that the shape asks for (at beta 0.733 to
 0.575) was not located on the fitted ring.
 
 .. list-table:: Each term alone, 12.5 MHz line and spur (model at tt, beta 0.575)
@@ -71,7 +73,7 @@ The figures other than the model's come from scratch decks on the schematic netl
 one ngspice process each: the DTC, lines, bias and reference regulator under the code pattern
 (12.2 minutes), and the per-stage sweeps on the core with the behavioural ring and counter, run
 in both stage orders because a run's third event reads about 3.7 ps later than its first
-(4.9 and 4.4 minutes).
+(4.9 and 4.4 minutes), and the run with the loop's cadence (12.5 minutes).
 
 Fix
 ---
