@@ -51,15 +51,17 @@ C {lab_pin.sym} 780 300 0 0 {name=p30 lab=diode}
 C {lab_pin.sym} 820 330 0 1 {name=p31 lab=VSS}
 C {lab_pin.sym} 820 300 0 1 {name=p32 lab=VSS}
 T {6 units set vref to 0.745 v} 760 345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1200 0 0 0 {name=R2 L=13.6 mult=1 model=res_xhigh_po_0p35}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1200 0 0 0 {name=R2 L=170 mult=1 model=res_xhigh_po_0p35}
 C {lab_pin.sym} 1200 -30 0 1 {name=p33 lab=diode}
 C {lab_pin.sym} 1200 30 0 1 {name=p34 lab=VREF}
 C {lab_pin.sym} 1180 0 0 0 {name=p35 lab=VSS}
-T {100 kohm vref filter for ldo psrr} 1160 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 300 0 0 {name=C1 W=30 L=30 MF=2 model=cap_mim_m3_1}
-C {lab_pin.sym} 1200 270 0 1 {name=p36 lab=VREF}
-C {lab_pin.sym} 1200 330 0 1 {name=p37 lab=VSS}
-T {3.6 pf, pole near 440 khz, settles in 2 us} 1160 345 0 0 0.2 0.2 {}
+T {1.25 mohm, pole near 1.5 khz for the ldo noise} 1160 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 300 0 0 {name=M15 W=5 L=5 nf=1 mult=400 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1220 270 0 1 {name=p36 lab=VSS}
+C {lab_pin.sym} 1180 300 0 0 {name=p70 lab=VREF}
+C {lab_pin.sym} 1220 330 0 1 {name=p37 lab=VSS}
+C {lab_pin.sym} 1220 300 0 1 {name=p71 lab=VSS}
+T {85 pf in inversion at 0.75 v} 1160 345 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=M7 W=0.42 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 30 0 1 {name=p38 lab=startup}
 C {lab_pin.sym} 1580 0 0 0 {name=p39 lab=enable_n}
@@ -107,5 +109,32 @@ C {lab_pin.sym} 2780 300 0 0 {name=p67 lab=enable_n}
 C {lab_pin.sym} 2820 330 0 1 {name=p68 lab=VSS}
 C {lab_pin.sym} 2820 300 0 1 {name=p69 lab=VSS}
 T {vbn to vss when off} 2760 345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 0 0 0 {name=M16 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3220 -30 0 1 {name=p72 lab=diode}
+C {lab_pin.sym} 3180 0 0 0 {name=p73 lab=start}
+C {lab_pin.sym} 3220 30 0 1 {name=p74 lab=VREF}
+C {lab_pin.sym} 3220 0 0 1 {name=p75 lab=VSS}
+T {shorts r2 while starting, so m15 charges from the diode} 3160 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 3200 300 0 0 {name=R3 L=408 mult=1 model=res_xhigh_po_0p35}
+C {lab_pin.sym} 3200 270 0 1 {name=p76 lab=EN}
+C {lab_pin.sym} 3200 330 0 1 {name=p77 lab=enable_slow}
+C {lab_pin.sym} 3180 300 0 0 {name=p78 lab=VSS}
+T {3 mohm} 3160 345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3600 0 0 0 {name=C2 W=30 L=33 MF=2 model=cap_mim_m3_1}
+C {lab_pin.sym} 3600 -30 0 1 {name=p79 lab=enable_slow}
+C {lab_pin.sym} 3600 30 0 1 {name=p80 lab=VSS}
+T {4 pf, start ends about 8 us after en, once the core has run} 3560 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3600 300 0 0 {name=M17 W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3620 330 0 1 {name=p81 lab=start}
+C {lab_pin.sym} 3580 300 0 0 {name=p82 lab=enable_slow}
+C {lab_pin.sym} 3620 270 0 1 {name=p83 lab=VDD}
+C {lab_pin.sym} 3620 300 0 1 {name=p84 lab=VDD}
+T {l 1 limits the current on the slow edge} 3560 345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4000 300 0 0 {name=M18 W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4020 270 0 1 {name=p85 lab=start}
+C {lab_pin.sym} 3980 300 0 0 {name=p86 lab=enable_slow}
+C {lab_pin.sym} 4020 330 0 1 {name=p87 lab=VSS}
+C {lab_pin.sym} 4020 300 0 1 {name=p88 lab=VSS}
+T {l 1 limits the current on the slow edge} 3960 345 0 0 0.2 0.2 {}
 T {mirror units at tt: nfet_01v8 W=2 L=2 on VBN gives 4.9 uA (Vds >= 0.2 V), pfet_01v8 W=20 L=1 on VBP gives 25 uA} -600 700 0 0 0.25 0.25 {}
 T {both follow the core current, about 0.7 x at ss_cold and 1.55 x at ff_hot} -600 740 0 0 0.25 0.25 {}

@@ -10,92 +10,113 @@ C {ipin.sym} -600 80 0 0 {name=p2 lab=EN}
 C {ipin.sym} -600 120 0 0 {name=p3 lab=VREF}
 C {ipin.sym} -600 160 0 0 {name=p4 lab=VBN}
 C {opin.sym} -600 200 0 0 {name=p5 lab=VOUT}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M3 W=2.5 L=0.25 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M3 W=40 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=p6 lab=diode}
 C {lab_pin.sym} -20 0 0 0 {name=p7 lab=diode}
 C {lab_pin.sym} 20 -30 0 1 {name=p8 lab=VDD}
 C {lab_pin.sym} 20 0 0 1 {name=p9 lab=VDD}
-T {l 0.25 for headroom at ss_cold} -40 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=M4 W=2.5 L=0.25 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {l 2 for low flicker, its gm a third of the pair's} -40 45 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=M4 W=40 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 30 0 1 {name=p10 lab=stage1}
 C {lab_pin.sym} 380 0 0 0 {name=p11 lab=diode}
 C {lab_pin.sym} 420 -30 0 1 {name=p12 lab=VDD}
 C {lab_pin.sym} 420 0 0 1 {name=p13 lab=VDD}
-T {matches m3} 360 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 300 0 0 {name=M1 W=10 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 270 0 1 {name=p14 lab=diode}
-C {lab_pin.sym} -20 300 0 0 {name=p15 lab=VREF}
-C {lab_pin.sym} 20 330 0 1 {name=p16 lab=tail}
-C {lab_pin.sym} 20 300 0 1 {name=p17 lab=VSS}
-T {lvt for tail headroom under vref} -40 345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 300 0 0 {name=M2 W=10 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 420 270 0 1 {name=p18 lab=stage1}
-C {lab_pin.sym} 380 300 0 0 {name=p19 lab=feedback}
-C {lab_pin.sym} 420 330 0 1 {name=p20 lab=tail}
-C {lab_pin.sym} 420 300 0 1 {name=p21 lab=VSS}
-T {matches m1} 360 345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 600 0 0 {name=M5 W=2 L=2 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 570 0 1 {name=p22 lab=tail}
-C {lab_pin.sym} 180 600 0 0 {name=p23 lab=VBN}
-C {lab_pin.sym} 220 630 0 1 {name=p24 lab=tail_off}
-C {lab_pin.sym} 220 600 0 1 {name=p25 lab=VSS}
-T {2 bias units, 10 ua tail} 160 645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 900 0 0 {name=M6 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 870 0 1 {name=p26 lab=tail_off}
-C {lab_pin.sym} 180 900 0 0 {name=p27 lab=EN}
-C {lab_pin.sym} 220 930 0 1 {name=p28 lab=VSS}
-C {lab_pin.sym} 220 900 0 1 {name=p29 lab=VSS}
-T {enable switch} 160 945 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=M7 W=2.5 L=0.25 nf=1 mult=10 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 30 0 1 {name=p30 lab=gate}
-C {lab_pin.sym} 780 0 0 0 {name=p31 lab=stage1}
-C {lab_pin.sym} 820 -30 0 1 {name=p32 lab=VDD}
-C {lab_pin.sym} 820 0 0 1 {name=p33 lab=VDD}
-T {10 x m4, 50 ua into the 1.2 pf pass gate} 760 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=M8 W=2 L=2 nf=1 mult=10 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 270 0 1 {name=p34 lab=gate}
-C {lab_pin.sym} 780 300 0 0 {name=p35 lab=VBN}
-C {lab_pin.sym} 820 330 0 1 {name=p36 lab=sink_off}
-C {lab_pin.sym} 820 300 0 1 {name=p37 lab=VSS}
-T {10 bias units to match m7} 760 345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 600 0 0 {name=M9 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 570 0 1 {name=p38 lab=sink_off}
-C {lab_pin.sym} 780 600 0 0 {name=p39 lab=EN}
-C {lab_pin.sym} 820 630 0 1 {name=p40 lab=VSS}
-C {lab_pin.sym} 820 600 0 1 {name=p41 lab=VSS}
-T {enable switch} 760 645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 0 0 0 {name=C1 W=20 L=25 MF=5 model=cap_mim_m3_1}
-C {lab_pin.sym} 1200 -30 0 1 {name=p42 lab=stage1}
-C {lab_pin.sym} 1200 30 0 1 {name=p43 lab=zero}
-T {5 pf miller cap, stable at zero load} 1160 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1200 300 0 0 {name=R1 L=46 mult=1 model=res_high_po_0p35}
-C {lab_pin.sym} 1200 270 0 1 {name=p44 lab=zero}
-C {lab_pin.sym} 1200 330 0 1 {name=p45 lab=gate}
-C {lab_pin.sym} 1180 300 0 0 {name=p46 lab=VSS}
-T {50 kohm puts the zero near 600 khz} 1160 345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=M10 W=800 L=0.25 nf=80 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 30 0 1 {name=p47 lab=VOUT}
-C {lab_pin.sym} 1580 0 0 0 {name=p48 lab=gate}
-C {lab_pin.sym} 1620 -30 0 1 {name=p49 lab=VDD}
-C {lab_pin.sym} 1620 0 0 1 {name=p50 lab=VDD}
-T {3 ma at 1.71 v and -40 c, l 0.25 for psrr} 1560 45 0 0 0.2 0.2 {}
+T {matches m3} 360 45 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 0 0 0 {name=M1 W=20 L=1 nf=1 mult=8 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 820 -30 0 1 {name=p14 lab=diode}
+C {lab_pin.sym} 780 0 0 0 {name=p15 lab=VREF}
+C {lab_pin.sym} 820 30 0 1 {name=p16 lab=tail}
+C {lab_pin.sym} 820 0 0 1 {name=p17 lab=VSS}
+T {160 um wide for gm/id near 20 and low flicker} 760 45 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 0 0 0 {name=M2 W=20 L=1 nf=1 mult=8 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1220 -30 0 1 {name=p18 lab=stage1}
+C {lab_pin.sym} 1180 0 0 0 {name=p19 lab=feedback}
+C {lab_pin.sym} 1220 30 0 1 {name=p20 lab=tail}
+C {lab_pin.sym} 1220 0 0 1 {name=p21 lab=VSS}
+T {matches m1} 1160 45 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=M5 W=2 L=2 nf=1 mult=18 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 -30 0 1 {name=p22 lab=tail}
+C {lab_pin.sym} 1580 0 0 0 {name=p23 lab=vbn_filtered}
+C {lab_pin.sym} 1620 30 0 1 {name=p24 lab=tail_off}
+C {lab_pin.sym} 1620 0 0 1 {name=p25 lab=VSS}
+T {18 bias units, 56 ua tail sets the pair's noise} 1560 45 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 0 0 0 {name=M6 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 -30 0 1 {name=p26 lab=tail_off}
+C {lab_pin.sym} 1980 0 0 0 {name=p27 lab=EN}
+C {lab_pin.sym} 2020 30 0 1 {name=p28 lab=VSS}
+C {lab_pin.sym} 2020 0 0 1 {name=p29 lab=VSS}
+T {enable switch} 1960 45 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=M7 W=2.5 L=0.5 nf=1 mult=20 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 330 0 1 {name=p30 lab=gate}
+C {lab_pin.sym} -20 300 0 0 {name=p31 lab=stage1}
+C {lab_pin.sym} 20 270 0 1 {name=p32 lab=VDD}
+C {lab_pin.sym} 20 300 0 1 {name=p33 lab=VDD}
+T {l 0.5 brings its vsg to m3's} -40 345 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=M8 W=2 L=2 nf=1 mult=20 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 270 0 1 {name=p34 lab=gate}
+C {lab_pin.sym} 380 300 0 0 {name=p35 lab=vbn_filtered}
+C {lab_pin.sym} 420 330 0 1 {name=p36 lab=sink_off}
+C {lab_pin.sym} 420 300 0 1 {name=p37 lab=VSS}
+T {outsinks the tail, so slewing through c1 cannot lift the gate} 360 345 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=M9 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 270 0 1 {name=p38 lab=sink_off}
+C {lab_pin.sym} 780 300 0 0 {name=p39 lab=EN}
+C {lab_pin.sym} 820 330 0 1 {name=p40 lab=VSS}
+C {lab_pin.sym} 820 300 0 1 {name=p41 lab=VSS}
+T {enable switch} 760 345 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 300 0 0 {name=M10 W=800 L=0.25 nf=80 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 330 0 1 {name=p42 lab=VOUT}
+C {lab_pin.sym} 1180 300 0 0 {name=p43 lab=gate}
+C {lab_pin.sym} 1220 270 0 1 {name=p44 lab=VDD}
+C {lab_pin.sym} 1220 300 0 1 {name=p45 lab=VDD}
+T {3 ma at 1.71 v and -40 c, l 0.25 for psrr} 1160 345 0 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 300 0 0 {name=M11 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 330 0 1 {name=p51 lab=gate}
-C {lab_pin.sym} 1580 300 0 0 {name=p52 lab=EN}
-C {lab_pin.sym} 1620 270 0 1 {name=p53 lab=VDD}
-C {lab_pin.sym} 1620 300 0 1 {name=p54 lab=VDD}
-T {pass gate to vdd when off} 1560 345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2000 0 0 0 {name=R2 L=17 mult=1 model=res_high_po_0p35}
-C {lab_pin.sym} 2000 -30 0 1 {name=p55 lab=VOUT}
-C {lab_pin.sym} 2000 30 0 1 {name=p56 lab=feedback}
-C {lab_pin.sym} 1980 0 0 0 {name=p57 lab=VSS}
-T {18.5 kohm, vout = 2 vref and a 40 ua minimum load} 1960 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2000 300 0 0 {name=R3 L=17 mult=1 model=res_high_po_0p35}
-C {lab_pin.sym} 2000 270 0 1 {name=p58 lab=feedback}
-C {lab_pin.sym} 2000 330 0 1 {name=p59 lab=VSS}
-C {lab_pin.sym} 1980 300 0 0 {name=p60 lab=VSS}
-T {matches r2} 1960 345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 0 0 0 {name=C2 W=30 L=30 MF=165 model=cap_mim_m3_1}
-C {lab_pin.sym} 2400 -30 0 1 {name=p61 lab=VOUT}
-C {lab_pin.sym} 2400 30 0 1 {name=p62 lab=VSS}
-T {300 pf holds the load pulses} 2360 45 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1620 330 0 1 {name=p46 lab=gate}
+C {lab_pin.sym} 1580 300 0 0 {name=p47 lab=EN}
+C {lab_pin.sym} 1620 270 0 1 {name=p48 lab=VDD}
+C {lab_pin.sym} 1620 300 0 1 {name=p49 lab=VDD}
+T {pass gate to vdd when off} 1560 345 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 300 0 0 {name=C1 W=20 L=25 MF=24 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 2000 270 0 1 {name=p50 lab=stage1}
+C {lab_pin.sym} 2000 330 0 1 {name=p51 lab=zero}
+T {24 pf miller cap for the larger pair} 1960 345 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 600 0 0 {name=R1 L=4.5 mult=1 model=res_high_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 0 630 0 1 {name=p52 lab=gate}
+C {lab_pin.sym} 0 570 0 1 {name=p53 lab=zero}
+C {lab_pin.sym} -20 600 0 0 {name=p54 lab=VSS}
+T {4.9 kohm zero, unity gain near 14 mhz} -40 645 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 400 600 0 0 {name=R2 L=34 mult=1 model=res_high_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 400 630 0 1 {name=p55 lab=feedback}
+C {lab_pin.sym} 400 570 0 1 {name=p56 lab=VOUT}
+C {lab_pin.sym} 380 600 0 0 {name=p57 lab=VSS}
+T {37 kohm, vout = 2 vref, 20 ua} 360 645 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 800 600 0 0 {name=R3 L=34 mult=1 model=res_high_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 800 630 0 1 {name=p58 lab=VSS}
+C {lab_pin.sym} 800 570 0 1 {name=p59 lab=feedback}
+C {lab_pin.sym} 780 600 0 0 {name=p60 lab=VSS}
+T {matches r2} 760 645 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 600 0 0 {name=C3 W=30 L=30 MF=30 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1200 570 0 1 {name=p61 lab=VOUT}
+C {lab_pin.sym} 1200 630 0 1 {name=p62 lab=feedback}
+T {54 pf, unity noise gain and a quiet divider above 160 khz} 1160 645 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 600 0 0 {name=C2 W=30 L=30 MF=165 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1600 570 0 1 {name=p63 lab=VOUT}
+C {lab_pin.sym} 1600 630 0 1 {name=p64 lab=VSS}
+T {300 pf holds the load pulses} 1560 645 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 600 0 0 {name=M12 W=5 L=5 nf=1 mult=1400 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 570 0 1 {name=p65 lab=VSS}
+C {lab_pin.sym} 1980 600 0 0 {name=p66 lab=VOUT}
+C {lab_pin.sym} 2020 630 0 1 {name=p67 lab=VSS}
+C {lab_pin.sym} 2020 600 0 1 {name=p68 lab=VSS}
+T {290 pf more filters the amplifier above its 10 mhz bandwidth} 1960 645 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 0 900 0 0 {name=R4 L=27 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 0 930 0 1 {name=p69 lab=vbn_filtered}
+C {lab_pin.sym} 0 870 0 1 {name=p70 lab=VBN}
+C {lab_pin.sym} -20 900 0 0 {name=p71 lab=VSS}
+T {200 kohm, pole near 400 khz with m13} -40 945 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 900 0 0 {name=M13 W=5 L=5 nf=1 mult=10 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 420 870 0 1 {name=p72 lab=VSS}
+C {lab_pin.sym} 380 900 0 0 {name=p73 lab=vbn_filtered}
+C {lab_pin.sym} 420 930 0 1 {name=p74 lab=VSS}
+C {lab_pin.sym} 420 900 0 1 {name=p75 lab=VSS}
+T {2 pf, settles in 2 us} 360 945 0 0 0 0.2 0.2 {}
