@@ -8,7 +8,11 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from model import decks, supplies, supply_noise  # noqa: E402
+
 CHANNEL_MHZ = 762.5
+F_REF_MHZ = 50.0
 BANDS = 32
 COARSE_BITS = 5
 FINE_BITS = 8
@@ -29,6 +33,7 @@ STEP_RESOLUTION = 80
 NODE_START = (0.55, 0.8, 0.7)
 PLATE_BELOW_NODE = 0.35
 INJECTION_LOAD = '20f'
+NOISE_POINTS = {'10khz': 10e3, '100khz': 100e3, '1mhz': 1e6, '10mhz': 10e6, '25mhz': 25e6}
 TAPC_LOAD = '20f'
 TAPD_WIRE = '10f'
 
@@ -120,6 +125,9 @@ def run_spice(rundir, name, text):
 
 
 def results_of(output, log):
+    # a failed dynamic gmin step is only a warning when a later stepping method completes
+    if re.search(r'^Note: (True gmin|Source) stepping completed', output, re.M):
+        output = re.sub(r'^Warning: Dynamic gmin stepping failed\s*$', '', output, flags=re.M)
     if re.search(r'failed|error|no such vector|not available|timestep too small', output, re.I):
         fail('a simulation or measure failed, see %s' % log)
     results = {}
@@ -154,7 +162,117 @@ def supply_state(paths, vdd, rundir):
             fail('no %s from the supply run' % key)
     if results['period'] <= 0 or results['load'] <= 0:
         fail('the ring did not start')
-    return results['period'], results['load'] - results['start']
+    return results['period'], results['load'], results['load'] - results['start']
+
+
+def noise_deck(header, netlist, vdd, loads, output):
+    # both regulators on the one bias as in the core, each under its load's mean current.
+    # klu breaks .noise, so this deck keeps the default solver.
+    lines = ['dco bench: regulator noise under the ring\'s load',
+             '.include %s' % header,
+             '.include %s' % netlist,
+             '',
+             'vdd vdd 0 %g ac 1' % vdd,
+             'ven en 0 %g' % vdd,
+             'xbias vdd 0 en vbn vbp vref bias',
+             'xldo_osc vdd 0 en vref vbn vreg_o ldo',
+             'xldo_ref vdd 0 en vref vbn vreg_r ldo',
+             'iring vreg_o 0 %.6e' % loads[0],
+             'ipath vreg_r 0 %.6e' % loads[1],
+             '',
+             '.control',
+             'set num_threads=1',
+             'op',
+             'print v(vreg_o) v(vreg_r)']
+    # each noise analysis makes a spectrum plot and a totals plot, in that order
+    for index, node in enumerate(('vreg_o', 'vreg_r')):
+        lines += ['noise v(%s) vdd dec 20 1k 100meg' % node,
+                  'setplot noise%d' % (2 * index + 1),
+                  'wrdata %s onoise_spectrum' % output[node]]
+    lines += ['quit 0', '.endc', '.end']
+    return '\n'.join(lines) + '\n'
+
+
+def read_spectrum(path):
+    # wrdata writes frequency and density pairs, one a line
+    if not path.is_file():
+        fail('no noise spectrum in %s' % path)
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        fail('unreadable noise spectrum %s: %s' % (path, error))
+    if table.shape[0] < 3 or table.shape[1] < 2:
+        fail('noise spectrum %s holds too few points' % path)
+    try:
+        return supply_noise.checked_spectrum(table[:, 0], table[:, 1])
+    except supply_noise.SupplyNoiseError as error:
+        fail('noise spectrum %s: %s' % (path, error))
+
+
+def regulator_noise(header, netlist, vdd, loads, rundir):
+    output = {node: rundir / ('dco_noise_%s.txt' % node) for node in ('vreg_o', 'vreg_r')}
+    for path in output.values():
+        if path.exists():
+            path.unlink()
+    results = run_spice(rundir, 'dco_noise', noise_deck(header, netlist, vdd, loads, output))
+    for node in ('v(vreg_o)', 'v(vreg_r)'):
+        level = results.get(node)
+        if level is None or not 0 < level < vdd:
+            fail('regulator %s at %s V in the noise run' % (node, level))
+    spectra = {node: read_spectrum(path) for node, path in output.items()}
+    spectra['loads'] = loads
+    return spectra
+
+
+def fine_word(f_fine_min, f_fine_max):
+    # the fine code of the channel inside one band, the band's frequency taken as linear in it
+    if not f_fine_min > f_fine_max:
+        fail('the chosen band has no fine span')
+    return float(np.clip(FINE_FULL * (f_fine_min - CHANNEL_MHZ) / (f_fine_min - f_fine_max), 0, FINE_FULL))
+
+
+def supply_jitter(spectra, rundir, includes, vdd, band, fine, supply_gain):
+    """VREG_O's share of the injection jitter at the channel, on the injection strength measured
+    on the loop's ring with the regulators held at their operating point under their loads."""
+    white, corner = print_noise(spectra)
+    try:
+        state = supplies.settled_state(rundir / 'supplies', includes, vdd, *spectra['loads'])
+        strength = supply_noise.injection_strength(
+            rundir / 'strength', includes + supplies.initial_conditions(state, 'xcore.'), vdd, band, fine)
+    except decks.DeckError as error:
+        fail('injection strength: %s' % error)
+    beta = strength['beta']
+    print('injection_beta = %.4f' % beta)
+    print('injection_zero_ps = %.2f' % strength['zero_ps'])
+    print('injection_runs = %d' % strength['runs'])
+    print('injection_minutes = %.2f' % strength['minutes'])
+    print('injection_points = ' + ' '.join('%.0f:%+.1f' % point for point in strength['points']))
+    try:
+        fitted = supply_noise.supply_jitter(white, corner, supply_gain * 1e6, beta, CHANNEL_MHZ * 1e6, F_REF_MHZ * 1e6)
+        measured = supply_noise.spectrum_jitter(*spectra['vreg_o'], supply_gain * 1e6, beta, CHANNEL_MHZ * 1e6,
+                                                F_REF_MHZ * 1e6)
+    except supply_noise.SupplyNoiseError as error:
+        fail('supply jitter: %s' % error)
+    print('vrego_jitter_ps = %.3f' % (fitted * 1e12))
+    print('vrego_jitter_spectrum_ps = %.3f' % (measured * 1e12))
+
+
+def print_noise(spectra):
+    figures = {}
+    try:
+        for node in ('vreg_o', 'vreg_r'):
+            frequencies, densities = spectra[node]
+            for label, frequency in NOISE_POINTS.items():
+                figures['%s_noise_%s_nv' % (node.replace('_', ''), label)] = \
+                    supply_noise.density_at(frequencies, densities, frequency) * 1e9
+        white, corner = supply_noise.fit(*spectra['vreg_o'])
+    except supply_noise.SupplyNoiseError as error:
+        fail('regulator noise: %s' % error)
+    for name, value in figures.items():
+        print('%s = %.2f' % (name, value))
+    print('vrego_noise_nv = %.2f' % (white * 1e9))
+    print('vrego_corner_khz = %.1f' % (corner * 1e-3))
+    return white, corner
 
 
 def segment(tag, cycles, settle, power=False, slower=1.12):
@@ -304,7 +422,7 @@ def main():
     cells.write_text(kit_cell('sky130_fd_sc_hd__buf_2'))
     paths = (header, netlist, ring, cells)
 
-    period, start_load = supply_state(paths, vdd, rundir)
+    period, ring_load, start_load = supply_state(paths, vdd, rundir)
     supply = ['vring vreg vreg_ring 0',
               '* the ldo starts at the ring\'s mean load, and this current steps out as the ring starts',
               'istart vreg 0 pwl(0 %.6g 0.2n %.6g 1.2n 0)' % (start_load, start_load)]
@@ -339,6 +457,22 @@ def main():
     print('dsm_cell_khz = %.2f' % dsm_cell_khz)
     print('ring_power_mw = %.3f' % power_mw)
     print('ring_supply_gain_mhz_per_v = %.1f' % supply_gain)
+    print('ring_current_ma = %.4f' % (ring_load * 1e3))
+
+    # the regulators' noise is a typical-corner figure of the jitter budget. Their loads come from
+    # the ring and the reference path running at the channel's band, as in the loop bench.
+    if os.environ.get('SIGNOFF_CORNER') == 'tt':
+        fine = fine_word(f_top[best], f_bottom[best])
+        includes = ['.include %s' % header, '.include %s' % netlist]
+        (rundir / 'supplies').mkdir(exist_ok=True)
+        try:
+            loads = supplies.regulator_loads(rundir / 'supplies', includes, vdd, best, fine)
+        except decks.DeckError as error:
+            fail('regulator loads: %s' % error)
+        print('noise_ring_load_ma = %.4f' % (loads[0] * 1e3))
+        print('noise_path_load_ma = %.4f' % (loads[1] * 1e3))
+        spectra = regulator_noise(header, netlist, vdd, loads, rundir)
+        supply_jitter(spectra, rundir, includes, vdd, best, fine, supply_gain)
     (rundir / 'dco_summary.txt').write_text(
         'band %d at fine code 0: %.3f MHz\nwall time %.0f s\n' % (best, f_ref, time.time() - started))
 

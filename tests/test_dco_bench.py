@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from dco import drift_free_step, figure, overlaps, results_of
+from dco import drift_free_step, figure, fine_word, overlaps, print_noise, read_spectrum, results_of
 
 
 def test_overlap_of_known_bands():
@@ -47,6 +47,15 @@ def test_results_are_read_and_checked():
         results_of("Error: measure failed\nflo[3] = 7.6e+08\n", "log")
 
 
+def test_a_rescued_operating_point_passes_and_a_failed_one_does_not():
+    rescued = "Warning: Dynamic gmin stepping failed\nNote: True gmin stepping completed\nload = 1.3e-03\n"
+    assert results_of(rescued, "log") == {"load": 1.3e-3}
+    with pytest.raises(SystemExit):
+        results_of("Warning: Dynamic gmin stepping failed\nload = 1.3e-03\n", "log")
+    with pytest.raises(SystemExit):
+        results_of(rescued + "Error: measure failed\n", "log")
+
+
 def test_a_missing_or_bad_figure_fails():
     assert figure({"a": 2.0}, "a") == 2.0
     with pytest.raises(SystemExit):
@@ -55,3 +64,40 @@ def test_a_missing_or_bad_figure_fails():
         figure({"a": float("nan")}, "a")
     with pytest.raises(SystemExit):
         figure({"a": -1.0}, "a")
+
+
+def write_spectrum(path, white, corner):
+    f = np.geomspace(1e3, 100e6, 101)
+    np.savetxt(path, np.column_stack([f, white * np.sqrt(1 + corner / f)]))
+
+
+def test_noise_figures_of_a_known_spectrum(tmp_path, capsys):
+    write_spectrum(tmp_path / "o.txt", 8e-9, 400e3)
+    write_spectrum(tmp_path / "r.txt", 20e-9, 0.0)
+    spectra = {"vreg_o": read_spectrum(tmp_path / "o.txt"), "vreg_r": read_spectrum(tmp_path / "r.txt")}
+    white, corner = print_noise(spectra)
+    assert white == pytest.approx(8e-9, rel=1e-4)
+    assert corner == pytest.approx(400e3, rel=1e-4)
+    printed = results_of(capsys.readouterr().out, "log")
+    assert printed["vrego_noise_nv"] == pytest.approx(8.0)
+    assert printed["vrego_corner_khz"] == pytest.approx(400.0)
+    assert printed["vrego_noise_10khz_nv"] == pytest.approx(8 * np.sqrt(41), rel=1e-3)
+    assert printed["vregr_noise_1mhz_nv"] == pytest.approx(20.0, rel=1e-3)
+
+
+def test_a_missing_or_garbled_spectrum_fails(tmp_path):
+    with pytest.raises(SystemExit):
+        read_spectrum(tmp_path / "none.txt")
+    (tmp_path / "bad.txt").write_text("1e3 2e-8\n1e4 nan\n1e5 1e-8\n")
+    with pytest.raises(SystemExit):
+        read_spectrum(tmp_path / "bad.txt")
+    (tmp_path / "text.txt").write_text("frequency density\n1e3 x\n")
+    with pytest.raises(SystemExit):
+        read_spectrum(tmp_path / "text.txt")
+
+
+def test_fine_word_of_the_channel():
+    assert fine_word(780.0, 745.0) == pytest.approx(255 * 17.5 / 35)
+    assert fine_word(770.0, 730.0) == pytest.approx(255 * 7.5 / 40)
+    with pytest.raises(SystemExit):
+        fine_word(740.0, 780.0)
