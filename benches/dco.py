@@ -184,10 +184,10 @@ def noise_deck(header, netlist, vdd, loads, output):
              'set num_threads=1',
              'op',
              'print v(vreg_o) v(vreg_r)']
-    # each noise analysis makes a spectrum plot and a totals plot, in that order
-    for index, node in enumerate(('vreg_o', 'vreg_r')):
+    # each noise analysis makes a spectrum plot and then a totals plot, which is left current
+    for node in ('vreg_o', 'vreg_r'):
         lines += ['noise v(%s) vdd dec 20 1k 100meg' % node,
-                  'setplot noise%d' % (2 * index + 1),
+                  'setplot previous',
                   'wrdata %s onoise_spectrum' % output[node]]
     lines += ['quit 0', '.endc', '.end']
     return '\n'.join(lines) + '\n'

@@ -18,6 +18,14 @@ xldo vdd 0 en vref vbn vout ldo
 iload vout 0 dc 0.5m
 istep vout 0 dc 0 pwl(0 0 1u 0 1.001u 2.5m 4u 2.5m 4.001u 0 7u 0 7.001u -0.5m)
 
+* a second bias and regulator enabled at 1 us, into the ring's 1.5 ma as a resistor
+vddc vddc 0 {vdd}
+ven2 en2_src 0 pwl(0 0 1u 0 1.01u {vdd})
+xen2 en2_src 0 0 vddc vddc en2 sky130_fd_sc_hd__buf_2
+xbias2 vddc 0 en2 vbn2 vbp2 vref2 bias
+xldo2 vddc 0 en2 vref2 vbn2 vout2 ldo
+rload2 vout2 0 1k
+
 .control
 set num_threads=1
 option method=trap
@@ -37,6 +45,25 @@ echo "vout_3ma = $&vout_3"
 echo "load_regulation_mv = $&reg"
 echo "ldo_quiescent_mw = $&p_ldo"
 if vout_05 < 1.4 or vout_05 > 1.6 or abs(reg) > 10 or p_ldo > 0.3
+  set failed = 1
+end
+
+alter iload dc=1.5m
+noise v(vout) vdd dec 10 10k 100meg
+* the spectra come before the totals, which are left current
+setplot previous
+let noise_100k = 1e9
+let noise_1m = 1e9
+let noise_10m = 1e9
+let density = onoise_spectrum*1e9
+let noise_100k = density[10]
+let noise_1m = density[20]
+let noise_10m = density[30]
+echo "vout_noise_100khz_nv = $&noise_100k"
+echo "vout_noise_1mhz_nv = $&noise_1m"
+echo "vout_noise_10mhz_nv = $&noise_10m"
+* the budget's envelope, 10 nv white with a 1 mhz corner
+if noise_1m > 14.1 or noise_10m > 10.5
   set failed = 1
 end
 
@@ -66,6 +93,7 @@ let v_min = 0
 let v_max = 9
 let t_up = 1
 let t_down = 1
+let t_start = 1
 let v_off = 9
 let i_off = 1
 meas tran v_low avg v(vout) from=0.8u to=1u
@@ -79,6 +107,11 @@ meas tran t_up when err_up=2m fall=last from=1u to=3.9u
 meas tran t_down when err_down=2m fall=last from=4u to=6.9u
 meas tran v_off find v(vout) at=60u
 meas tran i_off avg i(vdd) from=59u to=60u
+meas tran v_started avg v(vout2) from=58u to=60u
+let err_start = abs(v(vout2) - v_started)
+meas tran t_start when err_start=2m fall=last from=1u to=58u
+let start_us = (t_start - 1u)*1e6
+echo "start_settle_2mv_us = $&start_us"
 let undershoot = (v_low - v_min)*1e3
 let overshoot = (v_max - v_high)*1e3
 let settle_up = (t_up - 1u)*1e9
@@ -90,7 +123,7 @@ echo "release_overshoot_mv = $&overshoot"
 echo "release_settle_2mv_ns = $&settle_down"
 echo "off_vout = $&v_off"
 echo "off_current_ua = $&off_ua"
-if undershoot > 120 or settle_up > 2500 or settle_down > 2500 or v_off > 0.05 or off_ua > 1
+if undershoot > 120 or settle_up > 2500 or settle_down > 2500 or v_off > 0.05 or off_ua > 1 or start_us > 20
   set failed = 1
 end
 

@@ -120,3 +120,21 @@ C {lab_pin.sym} 380 900 0 0 {name=p73 lab=vbn_filtered}
 C {lab_pin.sym} 420 930 0 1 {name=p74 lab=VSS}
 C {lab_pin.sym} 420 900 0 1 {name=p75 lab=VSS}
 T {2 pf, settles in 2 us} 360 945 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 900 0 0 {name=M14 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 930 0 1 {name=p76 lab=enable_n}
+C {lab_pin.sym} 780 900 0 0 {name=p77 lab=EN}
+C {lab_pin.sym} 820 870 0 1 {name=p78 lab=VDD}
+C {lab_pin.sym} 820 900 0 1 {name=p79 lab=VDD}
+T {minimum inverter} 760 945 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 900 0 0 {name=M15 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 870 0 1 {name=p80 lab=enable_n}
+C {lab_pin.sym} 1180 900 0 0 {name=p81 lab=EN}
+C {lab_pin.sym} 1220 930 0 1 {name=p82 lab=VSS}
+C {lab_pin.sym} 1220 900 0 1 {name=p83 lab=VSS}
+T {minimum inverter} 1160 945 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 900 0 0 {name=M16 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 870 0 1 {name=p84 lab=VOUT}
+C {lab_pin.sym} 1580 900 0 0 {name=p85 lab=enable_n}
+C {lab_pin.sym} 1620 930 0 1 {name=p86 lab=VSS}
+C {lab_pin.sym} 1620 900 0 1 {name=p87 lab=VSS}
+T {empties the 590 pf output when off} 1560 945 0 0 0 0.2 0.2 {}
