@@ -138,3 +138,70 @@ C {lab_pin.sym} 1580 900 0 0 {name=p85 lab=enable_n}
 C {lab_pin.sym} 1620 930 0 1 {name=p86 lab=VSS}
 C {lab_pin.sym} 1620 900 0 1 {name=p87 lab=VSS}
 T {empties the 590 pf output when off} 1560 945 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2000 900 0 0 {name=R5 L=408 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 2000 930 0 1 {name=p88 lab=enable_slow}
+C {lab_pin.sym} 2000 870 0 1 {name=p89 lab=EN}
+C {lab_pin.sym} 1980 900 0 0 {name=p90 lab=VSS}
+T {3 mohm} 1960 945 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1200 0 0 {name=C4 W=30 L=33 MF=2 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 0 1170 0 1 {name=p91 lab=enable_slow}
+C {lab_pin.sym} 0 1230 0 1 {name=p92 lab=VSS}
+T {4 pf, start ends about 6 us after en} -40 1245 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1200 0 0 {name=M17 W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 1230 0 1 {name=p93 lab=start}
+C {lab_pin.sym} 380 1200 0 0 {name=p94 lab=enable_slow}
+C {lab_pin.sym} 420 1170 0 1 {name=p95 lab=VDD}
+C {lab_pin.sym} 420 1200 0 1 {name=p96 lab=VDD}
+T {l 1 limits the current on the slow edge} 360 1245 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1200 0 0 {name=M18 W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 1170 0 1 {name=p97 lab=start}
+C {lab_pin.sym} 780 1200 0 0 {name=p98 lab=enable_slow}
+C {lab_pin.sym} 820 1230 0 1 {name=p99 lab=VSS}
+C {lab_pin.sym} 820 1200 0 1 {name=p100 lab=VSS}
+T {l 1 limits the current on the slow edge} 760 1245 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1200 0 0 {name=M21 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 1230 0 1 {name=p101 lab=start_n}
+C {lab_pin.sym} 1180 1200 0 0 {name=p102 lab=start}
+C {lab_pin.sym} 1220 1170 0 1 {name=p103 lab=VDD}
+C {lab_pin.sym} 1220 1200 0 1 {name=p104 lab=VDD}
+T {minimum inverter} 1160 1245 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1200 0 0 {name=M22 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 1170 0 1 {name=p105 lab=start_n}
+C {lab_pin.sym} 1580 1200 0 0 {name=p106 lab=start}
+C {lab_pin.sym} 1620 1230 0 1 {name=p107 lab=VSS}
+C {lab_pin.sym} 1620 1200 0 1 {name=p108 lab=VSS}
+T {minimum inverter} 1560 1245 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 1200 0 0 {name=M19 W=40 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 1230 0 1 {name=p109 lab=divider_top}
+C {lab_pin.sym} 1980 1200 0 0 {name=p110 lab=start_n}
+C {lab_pin.sym} 2020 1170 0 1 {name=p111 lab=VOUT}
+C {lab_pin.sym} 2020 1200 0 1 {name=p112 lab=VDD}
+T {wide, so its drop is far below r6's} 1960 1245 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 1500 0 0 {name=R6 L=17 mult=1 model=res_high_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 0 1530 0 1 {name=p113 lab=feedback}
+C {lab_pin.sym} 0 1470 0 1 {name=p114 lab=divider_top}
+C {lab_pin.sym} -20 1500 0 0 {name=p115 lab=VSS}
+T {18.5 kohm, c3 then charges in 0.5 us while starting} -40 1545 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 400 1500 0 0 {name=R7 L=17 mult=1 model=res_high_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 400 1530 0 1 {name=p116 lab=divider_bottom}
+C {lab_pin.sym} 400 1470 0 1 {name=p117 lab=feedback}
+C {lab_pin.sym} 380 1500 0 0 {name=p118 lab=VSS}
+T {matches r6} 360 1545 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1500 0 0 {name=M23 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 1530 0 1 {name=p119 lab=start_fast}
+C {lab_pin.sym} 780 1500 0 0 {name=p120 lab=start_n}
+C {lab_pin.sym} 820 1470 0 1 {name=p121 lab=VDD}
+C {lab_pin.sym} 820 1500 0 1 {name=p122 lab=VDD}
+T {minimum inverter, so both switches open together} 760 1545 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1500 0 0 {name=M24 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 1470 0 1 {name=p123 lab=start_fast}
+C {lab_pin.sym} 1180 1500 0 0 {name=p124 lab=start_n}
+C {lab_pin.sym} 1220 1530 0 1 {name=p125 lab=VSS}
+C {lab_pin.sym} 1220 1500 0 1 {name=p126 lab=VSS}
+T {minimum inverter} 1160 1545 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1500 0 0 {name=M20 W=12 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 1470 0 1 {name=p127 lab=divider_bottom}
+C {lab_pin.sym} 1580 1500 0 0 {name=p128 lab=start_fast}
+C {lab_pin.sym} 1620 1530 0 1 {name=p129 lab=VSS}
+C {lab_pin.sym} 1620 1500 0 1 {name=p130 lab=VSS}
+T {matches m19's drop} 1560 1545 0 0 0 0.2 0.2 {}
