@@ -15,193 +15,193 @@ C {lab_pin.sym} 20 30 0 1 {name=p6 lab=diode}
 C {lab_pin.sym} -20 0 0 0 {name=p7 lab=diode}
 C {lab_pin.sym} 20 -30 0 1 {name=p8 lab=VDD}
 C {lab_pin.sym} 20 0 0 1 {name=p9 lab=VDD}
-T {l 2 for low flicker, its gm a third of the pair's} -40 45 0 0 0 0.2 0.2 {}
+T {l 2 for low flicker, its gm a third of the pair's} -40 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=M4 W=40 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 30 0 1 {name=p10 lab=stage1}
 C {lab_pin.sym} 380 0 0 0 {name=p11 lab=diode}
 C {lab_pin.sym} 420 -30 0 1 {name=p12 lab=VDD}
 C {lab_pin.sym} 420 0 0 1 {name=p13 lab=VDD}
-T {matches m3} 360 45 0 0 0 0.2 0.2 {}
+T {matches m3} 360 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 0 0 0 {name=M1 W=20 L=1 nf=1 mult=8 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 1 {name=p14 lab=diode}
 C {lab_pin.sym} 780 0 0 0 {name=p15 lab=VREF}
 C {lab_pin.sym} 820 30 0 1 {name=p16 lab=tail}
 C {lab_pin.sym} 820 0 0 1 {name=p17 lab=VSS}
-T {160 um wide for gm/id near 20 and low flicker} 760 45 0 0 0 0.2 0.2 {}
+T {160 um wide for gm/id near 20 and low flicker} 760 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 0 0 0 {name=M2 W=20 L=1 nf=1 mult=8 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=p18 lab=stage1}
 C {lab_pin.sym} 1180 0 0 0 {name=p19 lab=feedback}
 C {lab_pin.sym} 1220 30 0 1 {name=p20 lab=tail}
 C {lab_pin.sym} 1220 0 0 1 {name=p21 lab=VSS}
-T {matches m1} 1160 45 0 0 0 0.2 0.2 {}
+T {matches m1} 1160 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=M5 W=2 L=2 nf=1 mult=18 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 1 {name=p22 lab=tail}
 C {lab_pin.sym} 1580 0 0 0 {name=p23 lab=vbn_filtered}
 C {lab_pin.sym} 1620 30 0 1 {name=p24 lab=tail_off}
 C {lab_pin.sym} 1620 0 0 1 {name=p25 lab=VSS}
-T {18 bias units, 56 ua tail sets the pair's noise} 1560 45 0 0 0 0.2 0.2 {}
+T {18 bias units, 56 ua tail sets the pair's noise} 1560 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 0 0 0 {name=M6 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 -30 0 1 {name=p26 lab=tail_off}
 C {lab_pin.sym} 1980 0 0 0 {name=p27 lab=EN}
 C {lab_pin.sym} 2020 30 0 1 {name=p28 lab=VSS}
 C {lab_pin.sym} 2020 0 0 1 {name=p29 lab=VSS}
-T {enable switch} 1960 45 0 0 0 0.2 0.2 {}
+T {enable switch} 1960 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=M7 W=2.5 L=0.5 nf=1 mult=20 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 330 0 1 {name=p30 lab=gate}
 C {lab_pin.sym} -20 300 0 0 {name=p31 lab=stage1}
 C {lab_pin.sym} 20 270 0 1 {name=p32 lab=VDD}
 C {lab_pin.sym} 20 300 0 1 {name=p33 lab=VDD}
-T {l 0.5 brings its vsg to m3's} -40 345 0 0 0 0.2 0.2 {}
+T {l 0.5 brings its vsg to m3's} -40 345 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=M8 W=2 L=2 nf=1 mult=20 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 270 0 1 {name=p34 lab=gate}
 C {lab_pin.sym} 380 300 0 0 {name=p35 lab=vbn_filtered}
 C {lab_pin.sym} 420 330 0 1 {name=p36 lab=sink_off}
 C {lab_pin.sym} 420 300 0 1 {name=p37 lab=VSS}
-T {outsinks the tail, so slewing through c1 cannot lift the gate} 360 345 0 0 0 0.2 0.2 {}
+T {outsinks the tail, so slewing through c1 cannot lift the gate} 360 345 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=M9 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 270 0 1 {name=p38 lab=sink_off}
 C {lab_pin.sym} 780 300 0 0 {name=p39 lab=EN}
 C {lab_pin.sym} 820 330 0 1 {name=p40 lab=VSS}
 C {lab_pin.sym} 820 300 0 1 {name=p41 lab=VSS}
-T {enable switch} 760 345 0 0 0 0.2 0.2 {}
+T {enable switch} 760 345 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 300 0 0 {name=M10 W=800 L=0.25 nf=80 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 330 0 1 {name=p42 lab=VOUT}
 C {lab_pin.sym} 1180 300 0 0 {name=p43 lab=gate}
 C {lab_pin.sym} 1220 270 0 1 {name=p44 lab=VDD}
 C {lab_pin.sym} 1220 300 0 1 {name=p45 lab=VDD}
-T {3 ma at 1.71 v and -40 c, l 0.25 for psrr} 1160 345 0 0 0 0.2 0.2 {}
+T {3 ma at 1.71 v and -40 c, l 0.25 for psrr} 1160 345 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 300 0 0 {name=M11 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 330 0 1 {name=p46 lab=gate}
 C {lab_pin.sym} 1580 300 0 0 {name=p47 lab=EN}
 C {lab_pin.sym} 1620 270 0 1 {name=p48 lab=VDD}
 C {lab_pin.sym} 1620 300 0 1 {name=p49 lab=VDD}
-T {pass gate to vdd when off} 1560 345 0 0 0 0.2 0.2 {}
+T {pass gate to vdd when off} 1560 345 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 300 0 0 {name=C1 W=20 L=25 MF=24 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 2000 270 0 1 {name=p50 lab=stage1}
 C {lab_pin.sym} 2000 330 0 1 {name=p51 lab=zero}
-T {24 pf miller cap for the larger pair} 1960 345 0 0 0 0.2 0.2 {}
+T {24 pf miller cap for the larger pair} 1960 345 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 600 0 0 {name=R1 L=4.5 mult=1 model=res_high_po_0p35 spiceprefix=X}
 C {lab_pin.sym} 0 630 0 1 {name=p52 lab=gate}
 C {lab_pin.sym} 0 570 0 1 {name=p53 lab=zero}
 C {lab_pin.sym} -20 600 0 0 {name=p54 lab=VSS}
-T {4.9 kohm zero, unity gain near 14 mhz} -40 645 0 0 0 0.2 0.2 {}
+T {4.9 kohm zero, unity gain near 14 mhz} -40 645 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 400 600 0 0 {name=R2 L=34 mult=1 model=res_high_po_0p35 spiceprefix=X}
 C {lab_pin.sym} 400 630 0 1 {name=p55 lab=feedback}
 C {lab_pin.sym} 400 570 0 1 {name=p56 lab=VOUT}
 C {lab_pin.sym} 380 600 0 0 {name=p57 lab=VSS}
-T {37 kohm, vout = 2 vref, 20 ua} 360 645 0 0 0 0.2 0.2 {}
+T {37 kohm, vout = 2 vref, 20 ua} 360 645 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 800 600 0 0 {name=R3 L=34 mult=1 model=res_high_po_0p35 spiceprefix=X}
 C {lab_pin.sym} 800 630 0 1 {name=p58 lab=VSS}
 C {lab_pin.sym} 800 570 0 1 {name=p59 lab=feedback}
 C {lab_pin.sym} 780 600 0 0 {name=p60 lab=VSS}
-T {matches r2} 760 645 0 0 0 0.2 0.2 {}
+T {matches r2} 760 645 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 600 0 0 {name=C3 W=30 L=30 MF=30 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1200 570 0 1 {name=p61 lab=VOUT}
 C {lab_pin.sym} 1200 630 0 1 {name=p62 lab=feedback}
-T {54 pf, unity noise gain and a quiet divider above 160 khz} 1160 645 0 0 0 0.2 0.2 {}
+T {54 pf, unity noise gain and a quiet divider above 160 khz} 1160 645 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 600 0 0 {name=C2 W=30 L=30 MF=165 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1600 570 0 1 {name=p63 lab=VOUT}
 C {lab_pin.sym} 1600 630 0 1 {name=p64 lab=VSS}
-T {300 pf holds the load pulses} 1560 645 0 0 0 0.2 0.2 {}
+T {300 pf holds the load pulses} 1560 645 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 600 0 0 {name=M12 W=5 L=5 nf=1 mult=1400 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 570 0 1 {name=p65 lab=VSS}
 C {lab_pin.sym} 1980 600 0 0 {name=p66 lab=VOUT}
 C {lab_pin.sym} 2020 630 0 1 {name=p67 lab=VSS}
 C {lab_pin.sym} 2020 600 0 1 {name=p68 lab=VSS}
-T {290 pf more filters the amplifier above its 10 mhz bandwidth} 1960 645 0 0 0 0.2 0.2 {}
+T {290 pf more filters the amplifier above its 10 mhz bandwidth} 1960 645 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 0 900 0 0 {name=R4 L=27 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
 C {lab_pin.sym} 0 930 0 1 {name=p69 lab=vbn_filtered}
 C {lab_pin.sym} 0 870 0 1 {name=p70 lab=VBN}
 C {lab_pin.sym} -20 900 0 0 {name=p71 lab=VSS}
-T {200 kohm, pole near 400 khz with m13} -40 945 0 0 0 0.2 0.2 {}
+T {200 kohm, pole near 400 khz with m13} -40 945 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 900 0 0 {name=M13 W=5 L=5 nf=1 mult=10 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 870 0 1 {name=p72 lab=VSS}
 C {lab_pin.sym} 380 900 0 0 {name=p73 lab=vbn_filtered}
 C {lab_pin.sym} 420 930 0 1 {name=p74 lab=VSS}
 C {lab_pin.sym} 420 900 0 1 {name=p75 lab=VSS}
-T {2 pf, settles in 2 us} 360 945 0 0 0 0.2 0.2 {}
+T {2 pf, settles in 2 us} 360 945 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 900 0 0 {name=M14 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 930 0 1 {name=p76 lab=enable_n}
 C {lab_pin.sym} 780 900 0 0 {name=p77 lab=EN}
 C {lab_pin.sym} 820 870 0 1 {name=p78 lab=VDD}
 C {lab_pin.sym} 820 900 0 1 {name=p79 lab=VDD}
-T {minimum inverter} 760 945 0 0 0 0.2 0.2 {}
+T {minimum inverter} 760 945 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 900 0 0 {name=M15 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 870 0 1 {name=p80 lab=enable_n}
 C {lab_pin.sym} 1180 900 0 0 {name=p81 lab=EN}
 C {lab_pin.sym} 1220 930 0 1 {name=p82 lab=VSS}
 C {lab_pin.sym} 1220 900 0 1 {name=p83 lab=VSS}
-T {minimum inverter} 1160 945 0 0 0 0.2 0.2 {}
+T {minimum inverter} 1160 945 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 900 0 0 {name=M16 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 870 0 1 {name=p84 lab=VOUT}
 C {lab_pin.sym} 1580 900 0 0 {name=p85 lab=enable_n}
 C {lab_pin.sym} 1620 930 0 1 {name=p86 lab=VSS}
 C {lab_pin.sym} 1620 900 0 1 {name=p87 lab=VSS}
-T {empties the 590 pf output when off} 1560 945 0 0 0 0.2 0.2 {}
+T {empties the 590 pf output when off} 1560 945 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2000 900 0 0 {name=R5 L=408 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
 C {lab_pin.sym} 2000 930 0 1 {name=p88 lab=enable_slow}
 C {lab_pin.sym} 2000 870 0 1 {name=p89 lab=EN}
 C {lab_pin.sym} 1980 900 0 0 {name=p90 lab=VSS}
-T {3 mohm} 1960 945 0 0 0 0.2 0.2 {}
+T {3 mohm} 1960 945 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1200 0 0 {name=C4 W=30 L=33 MF=2 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 0 1170 0 1 {name=p91 lab=enable_slow}
 C {lab_pin.sym} 0 1230 0 1 {name=p92 lab=VSS}
-T {4 pf, start ends about 6 us after en} -40 1245 0 0 0 0.2 0.2 {}
+T {4 pf, start ends about 6 us after en} -40 1245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 1200 0 0 {name=M17 W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 1230 0 1 {name=p93 lab=start}
 C {lab_pin.sym} 380 1200 0 0 {name=p94 lab=enable_slow}
 C {lab_pin.sym} 420 1170 0 1 {name=p95 lab=VDD}
 C {lab_pin.sym} 420 1200 0 1 {name=p96 lab=VDD}
-T {l 1 limits the current on the slow edge} 360 1245 0 0 0 0.2 0.2 {}
+T {l 1 limits the current on the slow edge} 360 1245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 1200 0 0 {name=M18 W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 1170 0 1 {name=p97 lab=start}
 C {lab_pin.sym} 780 1200 0 0 {name=p98 lab=enable_slow}
 C {lab_pin.sym} 820 1230 0 1 {name=p99 lab=VSS}
 C {lab_pin.sym} 820 1200 0 1 {name=p100 lab=VSS}
-T {l 1 limits the current on the slow edge} 760 1245 0 0 0 0.2 0.2 {}
+T {l 1 limits the current on the slow edge} 760 1245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 1200 0 0 {name=M21 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 1230 0 1 {name=p101 lab=start_n}
 C {lab_pin.sym} 1180 1200 0 0 {name=p102 lab=start}
 C {lab_pin.sym} 1220 1170 0 1 {name=p103 lab=VDD}
 C {lab_pin.sym} 1220 1200 0 1 {name=p104 lab=VDD}
-T {minimum inverter} 1160 1245 0 0 0 0.2 0.2 {}
+T {minimum inverter} 1160 1245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 1200 0 0 {name=M22 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 1170 0 1 {name=p105 lab=start_n}
 C {lab_pin.sym} 1580 1200 0 0 {name=p106 lab=start}
 C {lab_pin.sym} 1620 1230 0 1 {name=p107 lab=VSS}
 C {lab_pin.sym} 1620 1200 0 1 {name=p108 lab=VSS}
-T {minimum inverter} 1560 1245 0 0 0 0.2 0.2 {}
+T {minimum inverter} 1560 1245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 1200 0 0 {name=M19 W=40 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 1230 0 1 {name=p109 lab=divider_top}
 C {lab_pin.sym} 1980 1200 0 0 {name=p110 lab=start_n}
 C {lab_pin.sym} 2020 1170 0 1 {name=p111 lab=VOUT}
 C {lab_pin.sym} 2020 1200 0 1 {name=p112 lab=VDD}
-T {wide, so its drop is far below r6's} 1960 1245 0 0 0 0.2 0.2 {}
+T {wide, so its drop is far below r6's} 1960 1245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 1500 0 0 {name=R6 L=17 mult=1 model=res_high_po_0p35 spiceprefix=X}
 C {lab_pin.sym} 0 1530 0 1 {name=p113 lab=feedback}
 C {lab_pin.sym} 0 1470 0 1 {name=p114 lab=divider_top}
 C {lab_pin.sym} -20 1500 0 0 {name=p115 lab=VSS}
-T {18.5 kohm, c3 then charges in 0.5 us while starting} -40 1545 0 0 0 0.2 0.2 {}
+T {18.5 kohm, c3 then charges in 0.5 us while starting} -40 1545 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 400 1500 0 0 {name=R7 L=17 mult=1 model=res_high_po_0p35 spiceprefix=X}
 C {lab_pin.sym} 400 1530 0 1 {name=p116 lab=divider_bottom}
 C {lab_pin.sym} 400 1470 0 1 {name=p117 lab=feedback}
 C {lab_pin.sym} 380 1500 0 0 {name=p118 lab=VSS}
-T {matches r6} 360 1545 0 0 0 0.2 0.2 {}
+T {matches r6} 360 1545 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 1500 0 0 {name=M23 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 1530 0 1 {name=p119 lab=start_fast}
 C {lab_pin.sym} 780 1500 0 0 {name=p120 lab=start_n}
 C {lab_pin.sym} 820 1470 0 1 {name=p121 lab=VDD}
 C {lab_pin.sym} 820 1500 0 1 {name=p122 lab=VDD}
-T {minimum inverter, so both switches open together} 760 1545 0 0 0 0.2 0.2 {}
+T {minimum inverter, so both switches open together} 760 1545 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 1500 0 0 {name=M24 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 1470 0 1 {name=p123 lab=start_fast}
 C {lab_pin.sym} 1180 1500 0 0 {name=p124 lab=start_n}
 C {lab_pin.sym} 1220 1530 0 1 {name=p125 lab=VSS}
 C {lab_pin.sym} 1220 1500 0 1 {name=p126 lab=VSS}
-T {minimum inverter} 1160 1545 0 0 0 0.2 0.2 {}
+T {minimum inverter} 1160 1545 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 1500 0 0 {name=M20 W=12 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 1470 0 1 {name=p127 lab=divider_bottom}
 C {lab_pin.sym} 1580 1500 0 0 {name=p128 lab=start_fast}
 C {lab_pin.sym} 1620 1530 0 1 {name=p129 lab=VSS}
 C {lab_pin.sym} 1620 1500 0 1 {name=p130 lab=VSS}
-T {matches m19's drop} 1560 1545 0 0 0 0.2 0.2 {}
+T {matches m19's drop} 1560 1545 0 0 0.2 0.2 {}
