@@ -65,9 +65,33 @@ bias
    mirror gate voltages for the LDO amplifiers; ``VREF`` is about 0.75 V.
 
 ldo
-   PMOS pass device with a two-stage Miller error amplifier, poly feedback divider and MIM
-   output capacitor. ``VOUT`` is twice ``VREF``. One instance feeds the ring (about 2 mA),
-   the other the reference path (about 2 mA).
+   PMOS pass device with a two-stage Miller error amplifier, poly feedback divider and an
+   output capacitance of about 590 pF (MIM and MOS). ``VOUT`` is twice ``VREF``. One
+   instance feeds the ring (1.3 to 1.6 mA at the channel's band), the other the reference
+   path (about 0.6 mA), both at tt.
+
+   The regulator is sized for its noise, since the ring moves 1.1 to 2.0 GHz/V with
+   ``VREG_O``. ``VREF`` comes through the bias's 1.5 kHz filter, the input pair is 160/1 um
+   on a 56 uA tail, ``VBN`` is filtered above 400 kHz inside the leaf, and 54 pF across the
+   divider's upper resistor brings the noise gain to one above 160 kHz. The loop's unity
+   gain is 1.7 to 23 MHz with 49 to 67 degrees of phase margin over the three corners and
+   loads of 0.1 to 3 mA. The second stage sinks more than the tail, so that the tail's
+   current through the Miller capacitor cannot lift the pass gate during a load step.
+   For the first 6 us after ``EN`` a second divider of 18.5 kohm a side charges the
+   feed-forward capacitor, and while ``EN`` is low an NMOS empties ``VOUT``.
+
+   ==========================  ============  ============
+   VREG_O noise (dco bench)    tt, -40 C     tt, 125 C
+   ==========================  ============  ============
+   10 kHz                      66.7 nV       87.4 nV
+   1 MHz                       9.2 nV        13.0 nV
+   10 MHz                      9.1 nV        12.2 nV
+   fitted white level          7.9 nV        10.5 nV
+   fitted 1/f corner           558 kHz       587 kHz
+   ==========================  ============  ============
+
+   Densities are per square root of hertz, from the schematic at commit 681d559. The cause
+   and the fix are in ``doc/notes/ring_regulator_noise.rst``.
 
 dco_stage
    One ring inverter (nfet_01v8_lvt and pfet_01v8) with its coarse MIM bank and its fine
