@@ -76,6 +76,7 @@ module casinj_ctrl #(
     logic        skew_start;
     logic        skew_inject;
     logic        skew_busy;
+    logic        skew_coarse;
     logic        skew_done;
     logic        skew_fail;
     logic [2:0]  skew_failed;
@@ -107,6 +108,12 @@ module casinj_ctrl #(
     logic [15:0] fine_word;
     logic        sequence_dtc_cal_start;
     logic        sequence_skew_start;
+    logic        skew_release;
+    logic        skew_allowed;
+    logic        cal_abort;
+    logic        follow;
+    logic signed [15:0] skew_kick;
+    logic        skew_kick_valid;
     logic        gain_load;
     logic [15:0] gain_value;
     logic [3:0]  sequence_state;
@@ -246,7 +253,11 @@ module casinj_ctrl #(
         .load      ((PRESET_START && !tracking) || gain_load || dtc_gain_write),
         .preset    (gain_load ? gain_value : dtc_gain),
         .start     (dtc_cal_start || sequence_dtc_cal_start),
+        .abort     (cal_abort),
         .enable    (tracking && !injection_live),
+        .follow    (follow && tracking && injection_live),
+        .hold      (skew_coarse),
+        .stage     (stage_next),
         .residue   (residue),
         .early     (early),
         .gain      (dtc_gain_live),
@@ -254,7 +265,8 @@ module casinj_ctrl #(
         .done      (dtc_cal_done),
         .converged (dtc_cal_converged),
         .railed    (dtc_cal_railed),
-        .timed_out (dtc_cal_timed_out)
+        .timed_out (dtc_cal_timed_out),
+        .recorded  ()
     );
 
     // lock detection
@@ -329,7 +341,9 @@ module casinj_ctrl #(
         .rst_n     (rst_n),
         .load      ((PRESET_START && !tracking) || trim_write),
         .start     (skew_start || sequence_skew_start),
-        .enable    (tracking && !injection_live),
+        .abort     (cal_abort),
+        .enable    (tracking && !injection_live && skew_allowed),
+        .release_fine (skew_release),
         .stage     (stage_next),
         .early     (early),
         .amplitude (dither_live),
@@ -343,7 +357,10 @@ module casinj_ctrl #(
         .dith1     (dith1_next),
         .dith2     (dith2_next),
         .inject    (skew_inject),
+        .kick      (skew_kick),
+        .kick_valid (skew_kick_valid),
         .busy      (skew_busy),
+        .coarse    (skew_coarse),
         .done      (skew_done),
         .cal_fail  (skew_fail),
         .failed    (skew_failed),
@@ -369,6 +386,10 @@ module casinj_ctrl #(
             assign fine_word              = fine_preset;
             assign sequence_dtc_cal_start = 1'b0;
             assign sequence_skew_start    = 1'b0;
+            assign skew_release           = 1'b1;
+            assign skew_allowed           = 1'b1;
+            assign cal_abort              = 1'b0;
+            assign follow                 = 1'b0;
             assign gain_load              = 1'b0;
             assign gain_value             = 16'd0;
             assign sequence_state         = 4'hf;
@@ -401,7 +422,11 @@ module casinj_ctrl #(
                 .dtc_cal_converged (dtc_cal_converged),
                 .skew_done         (skew_done),
                 .skew_timed_out    (skew_timed_out),
+                .skew_fail         (skew_fail),
                 .trim_railed       (trim_railed),
+                .skew_kick         (skew_kick),
+                .skew_kick_valid   (skew_kick_valid),
+                .fine_live         (fine_live),
                 .fcw_live          (fcw_live),
                 .band              (band),
                 .restart           (restart),
@@ -412,6 +437,10 @@ module casinj_ctrl #(
                 .dither_live       (dither_live),
                 .dtc_cal_start     (sequence_dtc_cal_start),
                 .skew_start        (sequence_skew_start),
+                .skew_release      (skew_release),
+                .skew_allowed      (skew_allowed),
+                .cal_abort         (cal_abort),
+                .follow            (follow),
                 .gain_load         (gain_load),
                 .gain_value        (gain_value),
                 .state             (sequence_state),

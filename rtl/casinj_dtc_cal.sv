@@ -4,10 +4,16 @@ module casinj_dtc_cal #(
     parameter logic [15:0] GAIN_RESET    = 16'h8000,
     parameter logic [15:0] GAIN_MIN      = 16'h1000,
     parameter logic [15:0] GAIN_MAX      = 16'hff80,
-    parameter int          STEP_SHIFT    = 2,
+    parameter int          LARGE_SHIFT   = 1,
+    parameter int          SMALL_SHIFT   = 3,
+    parameter int          FOLLOW_SHIFT  = 6,
+    parameter int          LARGE_UPDATES = 64,
+    parameter int          LAST_UPDATES  = 32,
     parameter int          SPREAD        = 16,
-    parameter int          ADAPT_UPDATES = 384,
-    parameter int          CHECK_UPDATES = 128,
+    parameter int          ADAPT_UPDATES = 256,
+    parameter int          BALANCE       = 12,
+    parameter int          MEAN_VISITS   = 128,
+    parameter int          CHECK_UPDATES = 64,
     parameter int          SETTLE        = 16,
     parameter int          DELTA_SHIFT   = 4,
     parameter int          MARGIN_SHIFT  = 2,
@@ -18,7 +24,11 @@ module casinj_dtc_cal #(
     input  logic        load,
     input  logic [15:0] preset,
     input  logic        start,
+    input  logic        abort,
     input  logic        enable,
+    input  logic        follow,
+    input  logic        hold,
+    input  logic [1:0]  stage,
     input  logic [9:0]  residue,
     input  logic        early,
     output logic [15:0] gain,
@@ -26,7 +36,8 @@ module casinj_dtc_cal #(
     output logic        done,
     output logic        converged,
     output logic        railed,
-    output logic        timed_out
+    output logic        timed_out,
+    output logic        recorded
 );
 
     localparam int MOST_UPDATES = ADAPT_UPDATES > CHECK_UPDATES ? ADAPT_UPDATES : CHECK_UPDATES;
@@ -35,6 +46,7 @@ module casinj_dtc_cal #(
     localparam int SPREAD_BITS  = $clog2(SPREAD + 1);
     localparam int SETTLE_BITS  = $clog2(SETTLE + 1);
     localparam int TIME_BITS    = $clog2(TIMEOUT + 1);
+    localparam int MEAN_BITS    = $clog2(MEAN_VISITS + 1);
 
     localparam logic [1:0] ADAPT      = 2'd0;
     localparam logic [1:0] CHECK_LOW  = 2'd1;
@@ -54,37 +66,67 @@ module casinj_dtc_cal #(
     assign distance_high = high ? '0 : (since_high == SPREAD_BITS'(SPREAD) ? since_high : since_high + 1'b1);
     assign distance_low  = low ? '0 : (since_low == SPREAD_BITS'(SPREAD) ? since_low : since_low + 1'b1);
 
-    // the edge in flight: its residue, whether the residue had spread, and whether it counts
+    // the edge in flight: its residue and stage, whether the residue had spread, and whether it counts
     logic [9:0] flight_residue;
+    logic [1:0] flight_stage;
     logic       flight_spread;
     logic       flight_active;
+    logic       flight_follow;
+    logic       following;
+
+    assign following = follow;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             since_high     <= SPREAD_BITS'(SPREAD);
             since_low      <= SPREAD_BITS'(SPREAD);
             flight_residue <= 10'd0;
+            flight_stage   <= 2'd0;
             flight_spread  <= 1'b0;
             flight_active  <= 1'b0;
+            flight_follow  <= 1'b0;
         end else begin
             since_high     <= distance_high;
             since_low      <= distance_low;
             flight_residue <= residue;
+            flight_stage   <= stage;
             flight_spread  <= distance_high < SPREAD_BITS'(SPREAD) && distance_low < SPREAD_BITS'(SPREAD);
             flight_active  <= busy && enable;
+            flight_follow  <= following;
         end
     end
 
-    // direction of g from this decision: early with (1 - r) above 1/2 means the code ran long
+    // balance of the last 32 decisions, early counted; the age restarts at every change of the loop
+    logic [31:0] history;
+    logic [5:0]  earlies;
+    logic [5:0]  window_age;
+    logic        balanced;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            history <= '0;
+            earlies <= '0;
+        end else begin
+            history <= {history[30:0], early};
+            earlies <= earlies + 6'(early) - 6'(history[31]);
+        end
+    end
+
+    assign balanced = window_age == 6'd32 && earlies >= 6'(16 - BALANCE / 2) && earlies <= 6'(16 + BALANCE / 2);
+
+    // direction of g from this decision: early with (1 - r) above 1/2 means the code ran long; a
+    // residue of 1/2 carries no weight and is skipped
     logic signed [10:0] weight;
     logic signed [10:0] direction;
     logic               active;
     logic               informative;
+    logic               spread_edge;
 
     assign weight      = 11'sd512 - $signed({1'b0, flight_residue});
     assign direction   = early ? -weight : weight;
     assign active      = busy && enable;
-    assign informative = active && flight_active && flight_spread && flight_residue != 10'd0;
+    assign spread_edge = flight_spread && flight_residue != 10'd0 && flight_residue != 10'd512 && balanced;
+    assign informative = active && flight_active && spread_edge;
 
     // adaptation and the two checks either side of its result
     logic [1:0]                  phase;
@@ -107,12 +149,36 @@ module casinj_dtc_cal #(
     logic                        low_agreed;
     logic [TIME_BITS-1:0]        elapsed;
 
+    // injection mode: each stage's mean decision at turn-on, then the small step on the decision less it
+    logic [2:0][MEAN_BITS-1:0]   mean_count;
+    logic [2:0][MEAN_BITS:0]     mean_sum;
+    logic [2:0]                  mean_full;
+    logic [2:0]                  full_after;
+    logic [MEAN_BITS+2:0]        recording;
+    logic signed [MEAN_BITS+2:0] error;
+    logic signed [21:0]          tracked_step;
+    logic signed [17:0]          tracked;
+    logic [15:0]                 tracked_gain;
+
     assign delta = center >> DELTA_SHIFT;
     assign below = {1'b0, center} - {1'b0, delta};
     assign above = {1'b0, center} + {1'b0, delta};
-    assign moved = $signed({2'b00, center}) + 18'(direction >>> STEP_SHIFT);
+    assign moved = $signed({2'b00, center}) +
+                   18'(direction >>> (updates < COUNT_BITS'(LARGE_UPDATES) ? LARGE_SHIFT : SMALL_SHIFT));
 
     always_comb begin
+        for (int s = 0; s < 3; s++) mean_full[s] = mean_count[s] == MEAN_BITS'(MEAN_VISITS);
+        full_after = mean_full | (mean_count[flight_stage] == MEAN_BITS'(MEAN_VISITS - 1) ? 3'b001 << flight_stage : 3'b000);
+
+        // the mean is in units of 1/MEAN_VISITS of a decision
+        error        = (early ? (MEAN_BITS+3)'(MEAN_VISITS) : -(MEAN_BITS+3)'(MEAN_VISITS)) -
+                       (MEAN_BITS+3)'($signed(mean_sum[flight_stage]));
+        tracked_step = -(22'(error) * 22'(weight)) / 22'(MEAN_VISITS);
+        tracked      = $signed({2'b00, center}) + 18'(tracked_step >>> FOLLOW_SHIFT);
+        if (tracked < $signed({2'b00, GAIN_MIN})) tracked_gain = GAIN_MIN;
+        else if (tracked > $signed({2'b00, GAIN_MAX})) tracked_gain = GAIN_MAX;
+        else tracked_gain = 16'(tracked);
+
         clipped = 1'b0;
         adapted = 16'(moved);
         if (moved < $signed({2'b00, GAIN_MIN})) begin
@@ -140,6 +206,35 @@ module casinj_dtc_cal #(
         agrees = (phase == CHECK_LOW ? sum_next : -sum_next) > $signed(magnitude_next >> MARGIN_SHIFT);
     end
 
+    // injection-mode following, from the means recorded after the last turn-on
+    logic follow_before;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            follow_before <= 1'b0;
+            mean_count    <= '0;
+            mean_sum      <= '0;
+            recording     <= '0;
+            recorded      <= 1'b0;
+        end else begin
+            follow_before <= following;
+            if (load || abort || (start && enable) || !following) begin
+                mean_count <= '0;
+                mean_sum   <= '0;
+                recording  <= '0;
+                recorded   <= 1'b0;
+            end else if (flight_follow && spread_edge && !recorded) begin
+                // a stage seldom seen at this word is left out of the following
+                recording <= recording + 1'b1;
+                if (!mean_full[flight_stage]) begin
+                    mean_count[flight_stage] <= mean_count[flight_stage] + 1'b1;
+                    mean_sum[flight_stage]   <= mean_sum[flight_stage] + (early ? 1'b1 : -1'b1);
+                end
+                if (&full_after || recording == (MEAN_BITS+3)'(4 * MEAN_VISITS - 1)) recorded <= 1'b1;
+            end
+        end
+    end
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             center      <= GAIN_RESET;
@@ -150,72 +245,86 @@ module casinj_dtc_cal #(
             magnitude   <= '0;
             low_agreed  <= 1'b0;
             elapsed     <= '0;
+            window_age  <= '0;
             busy        <= 1'b0;
             done        <= 1'b0;
             converged   <= 1'b0;
             railed      <= 1'b0;
             timed_out   <= 1'b0;
-        end else if (load) begin
-            center <= preset;
-            phase  <= ADAPT;
-            busy   <= 1'b0;
-        end else if (start && enable) begin
-            phase       <= ADAPT;
-            updates     <= '0;
-            settle_left <= '0;
-            sum         <= '0;
-            magnitude   <= '0;
-            low_agreed  <= 1'b0;
-            elapsed     <= '0;
-            busy        <= 1'b1;
-            done        <= 1'b0;
-            converged   <= 1'b0;
-            railed      <= 1'b0;
-            timed_out   <= 1'b0;
-        end else if (busy && !enable) begin
-            settle_left <= SETTLE_BITS'(SETTLE);
-        end else if (active) begin
-            elapsed <= elapsed + 1'b1;
-            if (elapsed == TIME_BITS'(TIMEOUT)) begin
-                // g stays at the adapted value
-                phase     <= ADAPT;
-                busy      <= 1'b0;
-                done      <= 1'b1;
-                timed_out <= 1'b1;
-            end else if (settle_left != '0) begin
-                settle_left <= settle_left - 1'b1;
-            end else if (informative && phase == ADAPT) begin
-                // a clipped step ends the calibration at the rail
-                center  <= adapted;
-                updates <= updates + 1'b1;
-                if (clipped) begin
-                    busy   <= 1'b0;
-                    done   <= 1'b1;
-                    railed <= 1'b1;
-                end else if (finished) begin
-                    updates     <= '0;
-                    phase       <= CHECK_LOW;
-                    settle_left <= SETTLE_BITS'(SETTLE);
-                end
-            end else if (informative) begin
-                updates   <= updates + 1'b1;
-                sum       <= sum_next;
-                magnitude <= magnitude_next;
-                if (finished) begin
-                    updates     <= '0;
-                    sum         <= '0;
-                    magnitude   <= '0;
-                    settle_left <= SETTLE_BITS'(SETTLE);
-                    if (phase == CHECK_LOW) begin
-                        low_agreed <= agrees;
-                        phase      <= CHECK_HIGH;
-                    end else begin
-                        phase     <= ADAPT;
-                        busy      <= 1'b0;
-                        done      <= 1'b1;
-                        converged <= low_agreed && agrees;
+        end else begin
+            if (window_age != 6'd32) window_age <= window_age + 1'b1;
+            if (following != follow_before) window_age <= '0;
+            if (load) begin
+                center <= preset;
+                phase  <= ADAPT;
+                busy   <= 1'b0;
+            end else if (abort) begin
+                phase <= ADAPT;
+                busy  <= 1'b0;
+            end else if (start && enable) begin
+                phase       <= ADAPT;
+                updates     <= '0;
+                settle_left <= '0;
+                sum         <= '0;
+                magnitude   <= '0;
+                low_agreed  <= 1'b0;
+                elapsed     <= '0;
+                window_age  <= '0;
+                busy        <= 1'b1;
+                done        <= 1'b0;
+                converged   <= 1'b0;
+                railed      <= 1'b0;
+                timed_out   <= 1'b0;
+            end else if (busy && !enable) begin
+                settle_left <= SETTLE_BITS'(SETTLE);
+                window_age  <= '0;
+            end else if (active) begin
+                elapsed <= elapsed + 1'b1;
+                if (elapsed == TIME_BITS'(TIMEOUT)) begin
+                    // g stays at the adapted value
+                    phase     <= ADAPT;
+                    busy      <= 1'b0;
+                    done      <= 1'b1;
+                    timed_out <= 1'b1;
+                end else if (settle_left != '0) begin
+                    settle_left <= settle_left - 1'b1;
+                end else if (informative && phase == ADAPT) begin
+                    // a clipped step ends the calibration at the rail; while the coarse skew steps
+                    // run beside, the last updates and the checks wait, since those steps' kicks
+                    // lean on the gain and the checks' offset gain would spoil their tallies
+                    center  <= adapted;
+                    updates <= hold && updates >= COUNT_BITS'(ADAPT_UPDATES - LAST_UPDATES) ? updates : updates + 1'b1;
+                    if (clipped) begin
+                        busy   <= 1'b0;
+                        done   <= 1'b1;
+                        railed <= 1'b1;
+                    end else if (finished && !hold) begin
+                        updates     <= '0;
+                        phase       <= CHECK_LOW;
+                        settle_left <= SETTLE_BITS'(SETTLE);
+                    end
+                end else if (informative) begin
+                    updates   <= updates + 1'b1;
+                    sum       <= sum_next;
+                    magnitude <= magnitude_next;
+                    if (finished) begin
+                        updates     <= '0;
+                        sum         <= '0;
+                        magnitude   <= '0;
+                        settle_left <= SETTLE_BITS'(SETTLE);
+                        if (phase == CHECK_LOW) begin
+                            low_agreed <= agrees;
+                            phase      <= CHECK_HIGH;
+                        end else begin
+                            phase     <= ADAPT;
+                            busy      <= 1'b0;
+                            done      <= 1'b1;
+                            converged <= low_agreed && agrees;
+                        end
                     end
                 end
+            end else if (following && recorded && flight_follow && spread_edge && mean_full[flight_stage]) begin
+                center <= tracked_gain;
             end
         end
     end

@@ -11,7 +11,10 @@ module casinj_seq #(
     parameter int          LOCK_TIMEOUT   = 2048,
     parameter int          RAIL_CYCLES    = 32,
     parameter int          SLIP_CYCLES    = 16,
-    parameter int          PAUSE          = 4
+    parameter int          PAUSE          = 4,
+    parameter int          COMPANION_REACH = 192,
+    parameter int          NEAR_MOVE      = 8,
+    parameter logic [1:0]  CAL_DITHER     = 2'd0
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -37,7 +40,11 @@ module casinj_seq #(
     input  logic        dtc_cal_converged,
     input  logic        skew_done,
     input  logic        skew_timed_out,
+    input  logic        skew_fail,
     input  logic        trim_railed,
+    input  logic signed [15:0] skew_kick,
+    input  logic        skew_kick_valid,
+    input  logic [15:0] fine_live,
 
     output logic [15:0] fcw_live,
     output logic [4:0]  band,
@@ -49,6 +56,10 @@ module casinj_seq #(
     output logic [1:0]  dither_live,
     output logic        dtc_cal_start,
     output logic        skew_start,
+    output logic        skew_release,
+    output logic        skew_allowed,
+    output logic        cal_abort,
+    output logic        follow,
     output logic        gain_load,
     output logic [15:0] gain_value,
     output logic [3:0]  state,
@@ -74,9 +85,11 @@ module casinj_seq #(
 
     localparam int WAIT_BITS = $clog2(LOCK_TIMEOUT + 1);
 
-    // thirds increment within 0.25..0.75 and at least 0.05 from 1/2
+    // thirds increment within 0.25..0.75 and at least 0.05 from 1/2, and a thirds pattern of 64
+    // cycles or longer, since a short one ties each stage to one residue
     function automatic logic usable(input logic [9:0] thirds);
-        return (thirds >= 10'd256 && thirds <= 10'd460) || (thirds >= 10'd564 && thirds <= 10'd768);
+        return ((thirds >= 10'd256 && thirds <= 10'd460) || (thirds >= 10'd564 && thirds <= 10'd768)) &&
+               (thirds & 10'h01f) != 10'd0;
     endfunction
 
     logic [15:0] channel;
@@ -177,15 +190,33 @@ module casinj_seq #(
         if (counting_long) next_probe = next_lowest == probe ? next_highest : next_lowest;
     end
 
-    // the companion on the side of the band centre, unless that side leaves the range
-    logic [15:0] nearer;
+    // the nearer companion where the fine word reaches it from the band's count with margin, else
+    // the one on the side of the band centre, unless that side leaves the range
+    logic [15:0]        nearer;
+    logic [15:0]        closest;
+    logic signed [23:0] position;
+    logic signed [23:0] reach;
+
+    assign position = offset_b >>> $clog2(LONG_COUNT);
+    assign closest  = word_up - channel < channel - word_down ? word_up : word_down;
+    assign reach    = $signed({8'd0, closest}) - $signed({8'd0, channel}) - position;
 
     always_comb begin
         if (usable(10'(channel * 16'd3))) nearer = channel;
         else if (word_up > FCW_MAX) nearer = word_down;
         else if (word_down < FCW_MIN) nearer = word_up;
+        else if (reach <= 24'sd0 + COMPANION_REACH && reach >= 24'sd0 - COMPANION_REACH) nearer = closest;
         else nearer = offset_b > 0 ? word_up : word_down;
     end
+
+    // the move from the companion to the channel after scaling
+    logic [15:0] distance;
+
+    assign distance = companion > channel ? companion - channel : channel - companion;
+
+    logic signed [17:0] preloaded;
+
+    assign preloaded = $signed({2'b00, fine_word}) + 18'(skew_kick);
 
     // acquisition: count error in half cycles with the detector's sign, then four gears
     logic signed [6:0]  count_signed;
@@ -236,6 +267,11 @@ module casinj_seq #(
                                             (fine == 8'd0 || fine == 8'd255);
     assign rail_high = state == ACQUIRING ? fine_word == 16'hffff : fine == 8'd255;
 
+    // the skew search injects only in the calibration states, and its 4-code steps wait for the gain
+    assign skew_allowed = (state == GAIN_CAL || state == SKEW_CAL) && !fcw_write;
+    assign skew_release = state == SKEW_CAL;
+    assign follow       = state == RUNNING && calibrated && !cal_fail;
+
     // mode and dither writes: injection off for a few cycles, the amplitude applied meanwhile
     logic [2:0] pause_left;
 
@@ -247,7 +283,9 @@ module casinj_seq #(
         end else begin
             if (mode_write || dither_write) pause_left <= 3'(PAUSE);
             else if (pause_left != '0) pause_left <= pause_left - 1'b1;
-            if (!inject) dither_live <= dither;
+            // a lower amplitude while calibrating, since only the signs of the tallies count
+            if (!inject) dither_live <= (state == GAIN_CAL || state == SKEW_CAL) && dither > CAL_DITHER ?
+                                        CAL_DITHER : dither;
             inject <= state == RUNNING && injection && !cal_fail && pause_left == '0 && !mode_write &&
                       !dither_write && !fcw_write && !(lock_lost && !frequency_ok) && !slipped &&
                       !(rail_run == 6'(RAIL_CYCLES - 1) && at_rail);
@@ -288,6 +326,7 @@ module casinj_seq #(
             slip_run         <= '0;
             dtc_cal_start    <= 1'b0;
             skew_start       <= 1'b0;
+            cal_abort        <= 1'b0;
             gain_load        <= 1'b0;
             gain_value       <= '0;
             dividend         <= '0;
@@ -298,6 +337,7 @@ module casinj_seq #(
             restart          <= 1'b0;
             dtc_cal_start    <= 1'b0;
             skew_start       <= 1'b0;
+            cal_abort        <= 1'b0;
             gain_load        <= 1'b0;
             companion_search <= 1'b0;
             snap_before      <= snap;
@@ -397,15 +437,19 @@ module casinj_seq #(
                     if (slipped) begin
                         track     <= 1'b0;
                         fine_load <= 1'b1;
+                        cal_abort <= 1'b1;
                         state     <= CHOOSING;
                     end else if (locked) begin
                         waited <= '0;
                         if (calibrated) state <= RUNNING;
                         else begin
+                            // the coarse skew steps run beside the gain calibration
                             state         <= GAIN_CAL;
                             dtc_cal_start <= 1'b1;
+                            skew_start    <= 1'b1;
                         end
                     end else if (waited == WAIT_BITS'(LOCK_TIMEOUT)) begin
+                        cal_abort     <= 1'b1;
                         state         <= SEARCHING;
                         track         <= 1'b0;
                         fine_load     <= 1'b1;
@@ -425,21 +469,21 @@ module casinj_seq #(
                         if (!dtc_cal_converged) begin
                             cal_fail   <= 1'b1;
                             calibrated <= 1'b1;
+                            cal_abort  <= 1'b1;
                             state      <= CHOOSING;
                             track      <= 1'b0;
                             fine_load  <= 1'b1;
                         end else begin
-                            state      <= SKEW_CAL;
-                            skew_start <= 1'b1;
+                            state <= SKEW_CAL;
                         end
                     end
                 end
 
-                // a failed null check alone is left to the calibration's own status, since its
-                // tallies can miss by one LSB; a railed trim or a time-out keeps fallback mode
+                // a stage whose null its check did not bracket, a railed trim or a time-out keeps
+                // fallback mode
                 SKEW_CAL: begin
                     if (skew_done && !skew_start) begin
-                        cal_fail      <= skew_timed_out || trim_railed;
+                        cal_fail      <= skew_timed_out || skew_fail || trim_railed;
                         state         <= SCALING;
                         dividend      <= 33'(gain) * 33'(companion) + 33'(channel >> 1);
                         remainder     <= '0;
@@ -463,9 +507,27 @@ module casinj_seq #(
                         gain_value <= quotient > 33'(GAIN_MAX) ? GAIN_MAX : quotient[15:0];
                         gain_load  <= 1'b1;
                         calibrated <= 1'b1;
-                        track      <= 1'b0;
-                        fine_load  <= 1'b1;
-                        state      <= CHOOSING;
+                        if (companion == channel) begin
+                            state <= RUNNING;
+                        end else begin
+                            // the companion's integral is kept: the last gear for a near channel,
+                            // every gear for a far one
+                            fcw_live  <= channel;
+                            restart   <= 1'b1;
+                            track     <= 1'b0;
+                            fine_load <= 1'b1;
+                            fine_word <= fine_live;
+                            integral  <= 24'(fine_live);
+                            rail_run  <= '0;
+                            if (distance <= 16'(NEAR_MOVE)) begin
+                                gear      <= 2'd3;
+                                gear_left <= 8'd128;
+                            end else begin
+                                gear      <= 2'd0;
+                                gear_left <= 8'(QUIET);
+                            end
+                            state <= ACQUIRING;
+                        end
                     end
                 end
 
@@ -475,6 +537,7 @@ module casinj_seq #(
                     if ((lock_lost && !frequency_ok) || slipped) begin
                         track     <= 1'b0;
                         fine_load <= 1'b1;
+                        cal_abort <= 1'b1;
                         state     <= CHOOSING;
                     end
                 end
@@ -494,6 +557,7 @@ module casinj_seq #(
                 rail_run <= at_rail ? rail_run + 1'b1 : '0;
                 if (at_rail && rail_run == 6'(RAIL_CYCLES - 1)) begin
                     rail_run  <= '0;
+                    cal_abort <= 1'b1;
                     track     <= 1'b0;
                     fine_load <= 1'b1;
                     fine_word <= FINE_MID;
@@ -503,8 +567,16 @@ module casinj_seq #(
                 end
             end
 
+            // each step of the skew search preloads the loop with the step's expected kick
+            if (skew_kick_valid && (state == GAIN_CAL || state == SKEW_CAL)) begin
+                if (preloaded < 0) fine_word <= '0;
+                else if (preloaded > 18'sd65535) fine_word <= 16'hffff;
+                else fine_word <= 16'(preloaded);
+            end
+
             // a new channel: injection off, then a new band search
             if (fcw_write) begin
+                cal_abort        <= 1'b1;
                 channel          <= fcw;
                 companion_search <= 1'b1;
                 calibrated       <= 1'b0;

@@ -8,6 +8,9 @@ module tb_dtc_cal;
     logic [15:0] preset;
     logic        start;
     logic        enable;
+    logic        follow = 1'b0;
+    logic        hold = 1'b0;
+    logic [1:0]  stage;
     logic [9:0]  residue;
     logic        early;
     logic [15:0] gain;
@@ -16,6 +19,7 @@ module tb_dtc_cal;
     logic        converged;
     logic        railed;
     logic        timed_out;
+    logic        recorded;
 
     casinj_dtc_cal dut (
         .clk       (clk),
@@ -23,7 +27,11 @@ module tb_dtc_cal;
         .load      (load),
         .preset    (preset),
         .start     (start),
+        .abort     (1'b0),
         .enable    (enable),
+        .follow    (follow),
+        .hold      (hold),
+        .stage     (stage),
         .residue   (residue),
         .early     (early),
         .gain      (gain),
@@ -31,7 +39,8 @@ module tb_dtc_cal;
         .done      (done),
         .converged (converged),
         .railed    (railed),
-        .timed_out (timed_out)
+        .timed_out (timed_out),
+        .recorded  (recorded)
     );
 
     // reset gain given as a parameter, never loaded
@@ -48,7 +57,11 @@ module tb_dtc_cal;
         .load      (1'b0),
         .preset    (preset),
         .start     (1'b0),
+        .abort     (1'b0),
         .enable    (enable),
+        .follow    (1'b0),
+        .hold      (1'b0),
+        .stage     (stage),
         .residue   (residue),
         .early     (early),
         .gain      (reset_gain),
@@ -56,12 +69,12 @@ module tb_dtc_cal;
         .done      (reset_done),
         .converged (reset_converged),
         .railed    (reset_railed),
-        .timed_out (reset_timed_out)
+        .timed_out (reset_timed_out),
+        .recorded  ()
     );
 
     // the modulator forms the codes from the calibration's gain
     logic [15:0] fcw = 16'd15616;
-    logic [1:0]  stage;
     logic [5:0]  pcw;
     logic [5:0]  expected;
     logic [8:0]  code;
@@ -107,6 +120,12 @@ module tb_dtc_cal;
 
     real third_ps = 437.2;
     real lsb_ps   = 1.1;
+    real detector_offset[3] = '{0.0, 0.0, 0.0};
+    real skew_offset[3] = '{0.0, 0.0, 0.0};
+    real beta = 0.575;
+    bit  injecting = 1'b0;
+    real error_low = 1.0e9;
+    real error_high = -1.0e9;
     real noise_ps = 2.0;
     real walk_ps  = 1.0;
     bit  dead_dtc = 1'b0;
@@ -129,10 +148,12 @@ module tb_dtc_cal;
     // launched on the falling edge, as casinj_ctrl launches the DTC code
     logic [8:0] launched_code = 9'd0;
     logic [9:0] launched_residue = 10'd0;
+    logic [1:0] launched_stage = 2'd0;
 
     always @(negedge clk) begin
         launched_code    = code;
         launched_residue = loop_residue;
+        launched_stage   = stage;
     end
 
     always @(posedge clk) begin
@@ -143,11 +164,21 @@ module tb_dtc_cal;
         if (rst_n === 1'b1) begin
             delay    = dead_dtc ? 200.0 : launched_code * lsb_ps;
             target   = launched_residue == 10'd0 ? 0.0 : (1024 - int'(launched_residue)) / 1024.0 * third_ps;
-            decision = lead + delay - target + noise_ps * normal() > 0.0;
+            decision = lead + delay - target + detector_offset[launched_stage] + noise_ps * normal() > 0.0;
             if (stuck == 2) decision = normal() > 0.0;
             else if (stuck >= 0) decision = stuck != 0;
+            // the delay error over the residues, for the sawtooth
+            if (launched_residue != 10'd0) begin
+                if (delay - target < error_low) error_low = delay - target;
+                if (delay - target > error_high) error_high = delay - target;
+            end
             drift    = drift + INTEGRAL * pending;
-            word     = drift + PROPORTIONAL * pending;
+            // injection mode: the visit pulls the edge beta of the way to the reference, and the
+            // loop has its integral alone; a skew search beside injects on half the visits
+            word     = injecting ? drift : drift + PROPORTIONAL * pending;
+            if (injecting) lead = lead - beta * (lead + delay - target);
+            else if (skew_offset[launched_stage] != 0.0 && normal() > 0.0)
+                lead = lead - beta * (lead + delay - target + skew_offset[launched_stage]);
             lead     = lead - 0.5 * (word_before + word) + walk_ps * normal();
             word_before = word;
             pending  = decision ? 1.0 : -1.0;
@@ -156,7 +187,7 @@ module tb_dtc_cal;
         end
     end
 
-    // gain moves: a step larger than one update could make is a wrap
+    // gain moves: a step larger than one large update could make is a wrap
     logic [15:0] last_gain = 16'h0000;
     int          wraps = 0;
     int          frozen_moves = 0;
@@ -166,7 +197,7 @@ module tb_dtc_cal;
 
     always @(negedge clk) begin
         if (rst_n === 1'b1 && !manual) begin
-            if (busy && dut.phase == 2'd0 && (int'(gain) - int'(last_gain) > 128 || int'(last_gain) - int'(gain) > 128))
+            if (busy && dut.phase == 2'd0 && (int'(gain) - int'(last_gain) > 256 || int'(last_gain) - int'(gain) > 256))
                 wraps++;
             if (!enable && gain !== last_gain) frozen_moves++;
             // the residue wraps when it falls; updates may follow within the spread window only
@@ -187,6 +218,10 @@ module tb_dtc_cal;
         manual   = 1'b0;
         dead_dtc = 1'b0;
         stuck    = -1;
+        follow   = 1'b0;
+        injecting = 1'b0;
+        detector_offset = '{0.0, 0.0, 0.0};
+        skew_offset = '{0.0, 0.0, 0.0};
         seed     = run_seed;
         lead     = 0.0;
         drift    = 0.0;
@@ -244,7 +279,7 @@ module tb_dtc_cal;
     // one edge by hand: residue launched at the next rising edge, decision read at the one after
     int hand_residue[] = '{256, 768, 256, 256, 0, 512, 1000, 1, 700};
     int hand_early[]   = '{1, 1, 1, 0, 0, 1, 0, 1, 1};
-    int hand_gain[]    = '{32768, 32832, 32768, 32832, 32832, 32832, 32710, 32582, 32629};
+    int hand_gain[]    = '{32768, 32896, 32768, 32896, 32896, 32896, 32652, 32396, 32490};
 
     initial begin
         int          failures;
@@ -279,15 +314,21 @@ module tb_dtc_cal;
         if (gain !== 16'h6123 || reset_gain !== 16'h5a40) failures++;
         report("dtc_cal_reset_and_preset", failures);
 
-        // known answer: g moves by (512 - r) / 4 in units of 1/128 code, against the decision
+        // known answer: g moves by (512 - r) / 2 in units of 1/128 code, against the decision, in the
+        // first 64 updates; a balanced window of decisions at r = 0, which are never updates, comes first
         failures = 0;
         restart(15616, 32768, 2);
         manual = 1'b1;
-        manual_residue = 10'(hand_residue[0]);
+        manual_residue = 10'd0;
         @(negedge clk);
         start = 1'b1;
         @(negedge clk);
         start = 1'b0;
+        for (int n = 0; n < 40; n++) begin
+            @(negedge clk);
+            manual_early = 1'(n & 1);
+        end
+        manual_residue = 10'(hand_residue[0]);
         @(negedge clk);
         for (int n = 0; n < hand_residue.size(); n++) begin
             // this edge's residue is launched, the previous edge's decision is read
@@ -325,7 +366,7 @@ module tb_dtc_cal;
         for (int n = 0; n < 40; n++) begin
             @(negedge clk);
             manual_residue = 10'd300;
-            manual_early   = 1'b1;
+            manual_early   = 1'(n & 1);
         end
         if (gain === held) failures++;
         if (dut.updates != 10'd16) begin
@@ -499,6 +540,79 @@ module tb_dtc_cal;
         end
         failures += settled("resumed", 1.5);
         report("dtc_cal_frozen_while_disabled", failures);
+
+        // detector offsets of +4 and -4 ps on stages 0 and 2 for the channel 15.25: at 15.25 itself, the
+        // word the companion rule kept before it asked for a thirds pattern of 64 cycles or longer,
+        // the gain settles on the offsets; at its companion 15 + 255/1024 it must end within 1 %
+        failures = 0;
+        for (int w = 0; w < 2; w++) begin
+            restart(w == 0 ? 15616 : 15615, int'(ideal_gain() * 0.9), 260);
+            detector_offset = '{4.0, 0.0, -4.0};
+            calibrate(20000, cycles);
+            $display("  offsets +4 and -4 ps at %s: gain %0d (%0.2f %%), converged %b after %0d cycles",
+                     w == 0 ? "15.25" : "15 + 255/1024", gain, gain_error(), converged, cycles);
+            if (w == 1) failures += settled("offsets", 1.0);
+        end
+        report("dtc_cal_detector_offsets_15_25", failures);
+
+        // the 16- and 8-code skew steps beside it: stages injected on half their visits, 24 and 12 ps
+        // off their nulls, then the 4-code steps' 6 ps
+        failures = 0;
+        restart(15615, int'(ideal_gain() * 0.9), 270);
+        detector_offset = '{4.0, 0.0, -4.0};
+        skew_offset = '{24.0, -24.0, 12.0};
+        @(negedge clk);
+        start = 1'b1;
+        @(negedge clk);
+        start = 1'b0;
+        hold  = 1'b1;
+        cycles = 1;
+        while (!done && cycles < 20000) begin
+            @(negedge clk);
+            cycles++;
+            if (cycles == 250) skew_offset = '{12.0, -12.0, 6.0};
+            // the search then injects at the 8-code step's result until the gain is done
+            if (cycles == 500) begin
+                skew_offset = '{6.0, -6.0, -6.0};
+                hold = 1'b0;
+            end
+        end
+        @(negedge clk);
+        $display("  skew steps beside: gain %0d (%0.2f %%), converged %b after %0d cycles", gain, gain_error(),
+                 converged, cycles);
+        failures += settled("skew steps beside", 1.0);
+        report("dtc_cal_skew_steps_beside", failures);
+
+        // injection mode at 15.25 from a gain calibrated at 15 + 255/1024: each stage's mean recorded,
+        // then the DTC's delay a code drifts 7 % over the run and the gain must follow within 1 %
+        failures = 0;
+        restart(15615, int'(ideal_gain() * 0.9), 280);
+        detector_offset = '{4.0, 0.0, -4.0};
+        calibrate(20000, cycles);
+        fcw = 16'd15616;
+        enable = 1'b0;
+        injecting = 1'b1;
+        follow = 1'b1;
+        repeat (2000) @(negedge clk);
+        if (recorded !== 1'b1) failures++;
+        held = gain;
+        for (int n = 0; n < 20000; n++) begin
+            @(negedge clk);
+            lsb_ps = 1.1 * (1.0 + 0.07 * n / 20000.0);
+            if (n == 18000) begin
+                error_low  = 1.0e9;
+                error_high = -1.0e9;
+            end
+        end
+        $display("  injection mode, the DTC 7 %% slower a code: gain %0d (%0.2f %%), %0.2f %% if frozen at %0d, recorded %b",
+                 gain, gain_error(), (real'(held) - ideal_gain()) / ideal_gain() * 100.0, held, recorded);
+        $display("  sawtooth of the DTC's delay error over the last 2000 cycles: %0.2f ps peak to peak",
+                 error_high - error_low);
+        if (gain_error() > 1.0 || gain_error() < -1.0) failures++;
+        follow = 1'b0;
+        injecting = 1'b0;
+        lsb_ps = 1.1;
+        report("dtc_cal_follows_drift_in_injection", failures);
 
         $display("DONE tb_dtc_cal errors=%0d", errors);
         $finish;

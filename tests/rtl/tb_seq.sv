@@ -29,8 +29,10 @@ module tb_seq;
     localparam real FINE_PPM   = 150.0e-6;
 
     // injection and detector as in the closed loop of tb_ctrl_loop, with the trim moving the
-    // injection's zero-correction point as in tb_skew_cal
-    localparam real BETA      = 0.37;
+    // injection's zero-correction point as in tb_skew_cal, beta from the characterisation at tt and
+    // the detector's clock moved by its dither code
+    localparam real BETA      = 0.575;
+    localparam real DITHER_PS = 2.0;
     localparam real NOISE_PS  = 1.0;
     localparam real WALK_PS   = 0.5;
     localparam real TRIM_LSB  = 1.5;
@@ -81,6 +83,7 @@ module tb_seq;
     bit  dead_dtc = 1'b0;
     real slow = 1.0;
     real null_code[3] = '{29.0, 36.0, 33.0};
+    bit  dead_pulse[3] = '{1'b0, 1'b0, 1'b0};
 
     task automatic report(input string name, input int failures);
         if (failures == 0) $display("PASS %s", name);
@@ -157,6 +160,14 @@ module tb_seq;
         return (x - $floor(x + 0.5)) * period;
     endfunction
 
+    function automatic real dither_of(input logic [1:0] s);
+        case (s)
+            2'd0:    return DITHER_PS * (dith0 - 3.5);
+            2'd1:    return DITHER_PS * (dith1 - 3.5);
+            default: return DITHER_PS * (dith2 - 3.5);
+        endcase
+    endfunction
+
     function automatic logic [5:0] trim_of(input logic [1:0] s);
         case (s)
             2'd0:    return trim0;
@@ -192,14 +203,14 @@ module tb_seq;
             captured = capture(refd, s);
             want     = (int'(pcw) + 2) % 64;
             aim      = landing(refd, s);
-            if (captured == want && inj_en) begin
+            if (captured == want && inj_en && !dead_pulse[s]) begin
                 phase_at = phase_at - BETA * (aim + TRIM_LSB * (trim_of(s) - null_code[s])) / period;
             end
             phase_at = phase_at + WALK_PS * normal() / period;
             #3500;
             cnt  = 6'(captured);
             snap = 6'(count_of(phase(now)));
-            if (captured == want) det[s] = aim + NOISE_PS * normal() > 0.0;
+            if (captured == want) det[s] = aim + dither_of(s) + NOISE_PS * normal() > 0.0;
         end
     end
 
@@ -227,14 +238,52 @@ module tb_seq;
         det   = 3'b000;
         cnt   = 6'd0;
         snap  = 6'd0;
-        phase_at = $urandom_range(999) / 1000.0;
-        offset   = $urandom_range(63);
+        phase_at = $dist_uniform(seed, 0, 999) / 1000.0;
+        offset   = $dist_uniform(seed, 0, 63);
         period   = period_of(5'd16, 8'd128, 4'd0);
         #25000;
         rstn = 1'b1;
         @(posedge en);
         @(negedge clk);
         write(ADDR_FCW, 16'(word));
+    endtask
+
+    // reference cycles of each state from the release of reset to the first injected launch, the
+    // states after the calibration (the move to the channel) counted apart
+    localparam int STATES = 10;
+
+    string state_names[STATES] = '{"settling", "searching", "choosing", "acquiring", "locking",
+                                   "gain calibration", "skew calibration", "scaling", "running", "hopping"};
+
+    int spent[2 * STATES];
+
+    task automatic time_cold_start(input int word, output int total);
+        int after;
+        foreach (spent[i]) spent[i] = 0;
+        rstn  = 1'b0;
+        addr  = 5'd0;
+        wdata = 16'd0;
+        we    = 1'b0;
+        det   = 3'b000;
+        cnt   = 6'd0;
+        snap  = 6'd0;
+        phase_at = $dist_uniform(seed, 0, 999) / 1000.0;
+        offset   = $dist_uniform(seed, 0, 63);
+        period   = period_of(5'd16, 8'd128, 4'd0);
+        #25000;
+        @(negedge clk);
+        rstn  = 1'b1;
+        total = 0;
+        after = 0;
+        while ((inj_en !== 1'b1 || dut.sequence_state !== RUNNING) && total < 20000) begin
+            // the channel is written while the supplies settle
+            if (total == 4) write(ADDR_FCW, 16'(word));
+            else @(negedge clk);
+            #1;
+            total++;
+            if (dut.sequence_state == 4'd7) after = 1;
+            if (dut.sequence_state < STATES) spent[dut.sequence_state + after * STATES]++;
+        end
     endtask
 
     task automatic wait_state(input logic [3:0] wanted, input int limit, output int waited);
@@ -267,7 +316,7 @@ module tb_seq;
     // search and companion: channel, known companion word
     int search_words[]    = '{14336, 15616, 16384, 15340, 15424, 15486, 15529, 15592, 15677, 14930, 16195};
     int channel_words[]   = '{14336, 15616, 16384, 15361, 16383, 15376, 15872, 14436};
-    int companion_words[] = '{14422, 15616, 16298, 15274, 16298, 15274, 15854, 14436};
+    int companion_words[] = '{14422, 15615, 16298, 15446, 16298, 15446, 15854, 14436};
 
     initial begin
         logic [15:0] value;
@@ -277,15 +326,57 @@ module tb_seq;
         int          hop_band;
         real         handed;
         real         ideal;
-        int          order[$];
         logic [15:0] gain_cal;
         logic [15:0] gain_scaled;
         int          want_gain;
         real         ideal_gain;
         int          inj_during_hop;
         bit          scaling_seen;
+        int          events[5];
+        int          stale;
+        logic [3:0]  restart_states[] = '{SEARCHING, ACQUIRING, LOCKING, GAIN_CAL, SKEW_CAL, RUNNING};
+        int          sweep_word;
+        int          totals[20];
+        int          sweep_spent[2 * STATES];
+        string       line;
 
         void'($value$plusargs("seed=%d", seed));
+
+        // cold start over seeds 11 to 30 at one word: each state's cycles, the median and the worst
+        if ($value$plusargs("sweep=%d", sweep_word)) begin
+            failures = 0;
+            foreach (sweep_spent[i]) sweep_spent[i] = 0;
+            for (int r = 0; r < 20; r++) begin
+                seed = 11 + r;
+                time_cold_start(sweep_word, totals[r]);
+                if (totals[r] >= 20000 || dut.cal_fail !== 1'b0) failures++;
+                foreach (spent[i]) sweep_spent[i] += spent[i];
+                line = $sformatf("  seed %0d: %0d cycles to injection, cal_fail %b (trims %0d %0d %0d, failed %b):", 11 + r,
+                                 totals[r], dut.cal_fail, dut.trim0_next, dut.trim1_next, dut.trim2_next, dut.skew_failed);
+                for (int i = 0; i < 2 * STATES; i++)
+                    if (spent[i] != 0) line = {line, $sformatf(" %s%s %0d", i >= STATES ? "move " : "",
+                                                               state_names[i % STATES], spent[i])};
+                $display("%s", line);
+            end
+            for (int i = 0; i < 20; i++)
+                for (int j = i + 1; j < 20; j++)
+                    if (totals[j] < totals[i]) begin
+                        waited    = totals[i];
+                        totals[i] = totals[j];
+                        totals[j] = waited;
+                    end
+            $display("  fcw %0d (15 + %0d/1024): median %0.1f, worst %0d reference cycles from reset to injection",
+                     sweep_word, sweep_word - 15360, (totals[9] + totals[10]) / 2.0, totals[19]);
+            line = "  mean cycles a state:";
+            for (int i = 0; i < 2 * STATES; i++)
+                if (sweep_spent[i] != 0) line = {line, $sformatf(" %s%s %0.1f", i >= STATES ? "move " : "",
+                                                                 state_names[i % STATES], sweep_spent[i] / 20.0)};
+            $display("%s", line);
+            if (totals[19] >= 3600) failures++;
+            report($sformatf("seq_cold_start_15_%0d_1024", sweep_word - 15360), failures);
+            $display("DONE tb_seq errors=%0d", errors);
+            $finish;
+        end
 
         // reset with unknown inputs
         rstn  = 1'b0;
@@ -340,35 +431,37 @@ module tb_seq;
         if (waited >= 2000 || value[0] !== 1'b1) failures++;
         report("seq_acquisition_hands_over_to_lock", failures);
 
-        // cold start at 15 + 1/1024: both calibrations at the companion word, then the channel
+        // cold start at 15 + 1/1024: both calibrations at the companion word, the coarse skew steps
+        // beside the gain calibration, then the channel and injection
         failures = 0;
         cold_start(15361);
         wait_state(GAIN_CAL, 4000, waited);
-        order.delete();
         scaling_seen = 1'b0;
-        if (dut.fcw_live !== 16'd15274 || dut.injection_live !== 1'b0) failures++;
+        if (dut.fcw_live !== 16'd15446 || dut.injection_live !== 1'b0) failures++;
+        foreach (events[i]) events[i] = -1;
         while (dut.sequence_state !== RUNNING && waited < 60000) begin
             @(negedge clk);
             waited++;
-            if (dut.dtc_cal_busy && (order.size() == 0 || order[$] != 1)) order.push_back(1);
-            if (dut.skew_busy && (order.size() == 0 || order[$] != 2)) order.push_back(2);
-            if (dut.fcw_live == 16'd15361 && (order.size() == 0 || order[$] != 3)) order.push_back(3);
-            if (inj_en && !dut.skew_busy && (order.size() == 0 || order[$] != 4)) order.push_back(4);
+            if (dut.dtc_cal_busy && events[0] < 0) events[0] = waited;
+            if (dut.skew_busy && events[1] < 0) events[1] = waited;
+            if (dut.dtc_cal_done && events[2] < 0) events[2] = waited;
+            if (dut.skew_done && events[3] < 0) events[3] = waited;
+            if (dut.fcw_live == 16'd15361 && events[4] < 0) events[4] = waited;
             if (dut.sequence_state == 4'd7 && !scaling_seen) begin
                 gain_cal     = dut.dtc_gain_live;
                 scaling_seen = 1'b1;
             end
         end
-        $display("  %0d steps in order (1 gain, 2 skew, 3 channel, 4 injection):", order.size());
-        foreach (order[i]) $display("    %0d", order[i]);
-        $display("  running %0d cycles after the gain calibration began, cal_fail %b", waited, dut.cal_fail);
+        $display("  gain calibration %0d to %0d, skew calibration %0d to %0d, channel at %0d, running at %0d",
+                 events[0], events[2], events[1], events[3], events[4], waited);
         $display("  gain calibration converged %b, skew calibration failed %b timed out %b, trims %0d %0d %0d",
                  dut.dtc_cal_converged, dut.skew_failed, dut.skew_timed_out, trim0, trim1, trim2);
-        if (order.size() != 3 || order[0] != 1 || order[1] != 2 || order[2] != 3) failures++;
+        if (events[0] < 0 || events[1] != events[0] || events[2] <= events[0] || events[3] <= events[2] ||
+            events[4] <= events[3]) failures++;
         if (dut.cal_fail !== 1'b0) failures++;
         repeat (4) @(negedge clk);
         gain_scaled = dut.dtc_gain_live;
-        want_gain   = (int'(gain_cal) * 15274 + 15361 / 2) / 15361;
+        want_gain   = (int'(gain_cal) * 15446 + 15361 / 2) / 15361;
         ideal_gain  = 1.0e6 / (15361 / 1024.0 * 50.0) / 3.0 / lsb_ps * 128.0;
         $display("  gain %0d at the companion, %0d at the channel (%0d by N_cal/N), ideal %0.0f", gain_cal,
                  gain_scaled, want_gain, ideal_gain);
@@ -465,6 +558,48 @@ module tb_seq;
         if (value[0] !== 1'b1) failures++;
         report("seq_cal_fail_keeps_fallback", failures);
         dead_dtc = 1'b0;
+
+        // a dead pulse generator on stage 1: its check fails after the recentred round, so cal_fail
+        // and fallback mode, with no trim wrapped
+        failures = 0;
+        dead_pulse[1] = 1'b1;
+        cold_start(15616);
+        wait_state(RUNNING, 20000, waited);
+        $display("  running after %0d cycles, cal_fail %b, skew failed %b, trims %0d %0d %0d", waited, dut.cal_fail,
+                 dut.skew_failed, trim0, trim1, trim2);
+        if (waited >= 20000 || dut.cal_fail !== 1'b1 || dut.skew_failed[1] !== 1'b1) failures++;
+        for (int n = 0; n < 300; n++) begin
+            @(negedge clk);
+            #1;
+            if (inj_en !== 1'b0 || dut.injection_live !== 1'b0) failures++;
+        end
+        report("seq_dead_pulse_keeps_fallback", failures);
+        dead_pulse[1] = 1'b0;
+
+        // a word written in each state: no injected visit of the old search after the write, and the
+        // new word reaches running
+        failures = 0;
+        foreach (restart_states[i]) begin
+            cold_start(15616);
+            wait_state(restart_states[i], 20000, waited);
+            // some way into the state, so that a calibration is under way
+            repeat (restart_states[i] == SKEW_CAL ? 150 : 20) @(negedge clk);
+            stale = 0;
+            write(ADDR_FCW, 16'd15701);
+            waited = 0;
+            while (dut.sequence_state !== GAIN_CAL && waited < 20000) begin
+                #1;
+                // the calibrations return to idle two cycles after the write
+                if (dut.skew_inject !== 1'b0 || (waited >= 2 && (dut.skew_busy || dut.dtc_cal_busy))) stale++;
+                @(negedge clk);
+                waited++;
+            end
+            wait_state(RUNNING, 20000, waited);
+            $display("  write in state %0d: %0d launches injected or calibrations busy before the new gain calibration, running at %0d after %0d cycles, cal_fail %b",
+                     restart_states[i], stale, dut.fcw_live, waited, dut.cal_fail);
+            if (stale != 0 || dut.fcw_live !== 16'd15701 || waited >= 20000) failures++;
+        end
+        report("seq_word_write_in_each_state", failures);
 
         checks.summary();
         $display("DONE tb_seq errors=%0d", errors);

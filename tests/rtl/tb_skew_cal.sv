@@ -20,6 +20,8 @@ module tb_skew_cal;
     logic [2:0] dith1;
     logic [2:0] dith2;
     logic       inject;
+    logic signed [15:0] kick;
+    logic       kick_valid;
     logic       busy;
     logic       done;
     logic       cal_fail;
@@ -31,7 +33,9 @@ module tb_skew_cal;
         .rst_n     (rst_n),
         .load      (load),
         .start     (start),
+        .abort     (1'b0),
         .enable    (enable),
+        .release_fine (1'b1),
         .stage     (stage),
         .early     (early),
         .amplitude (amplitude),
@@ -45,7 +49,10 @@ module tb_skew_cal;
         .dith1     (dith1),
         .dith2     (dith2),
         .inject    (inject),
+        .kick      (kick),
+        .kick_valid (kick_valid),
         .busy      (busy),
+        .coarse    (),
         .done      (done),
         .cal_fail  (cal_fail),
         .failed    (failed),
@@ -75,7 +82,9 @@ module tb_skew_cal;
         .rst_n     (rst_n),
         .load      (1'b0),
         .start     (1'b0),
+        .abort     (1'b0),
         .enable    (enable),
+        .release_fine (1'b1),
         .stage     (stage),
         .early     (early),
         .amplitude (amplitude),
@@ -89,7 +98,10 @@ module tb_skew_cal;
         .dith1     (reset_dith1),
         .dith2     (reset_dith2),
         .inject    (reset_inject),
+        .kick      (),
+        .kick_valid (),
         .busy      (reset_busy),
+        .coarse    (),
         .done      (reset_done),
         .cal_fail  (reset_cal_fail),
         .failed    (reset_failed),
@@ -113,6 +125,7 @@ module tb_skew_cal;
     localparam real LSB          = 1.5;
     localparam real PROPORTIONAL = 1.0;
     localparam real INTEGRAL     = PROPORTIONAL / 128.0;
+    localparam real FINE_PS      = 3.0;
 
     real noise_ps = 2.0;
     real walk_ps  = 1.0;
@@ -154,7 +167,7 @@ module tb_skew_cal;
             decision = lead + noise_ps * normal() > 0.0;
             kick     = launched_inject && !dead[s] ?
                        -BETA * (lead + LSB * (real'(launched_trim) - null_code[s])) : 0.0;
-            drift    = drift + INTEGRAL * pending;
+            drift    = drift + INTEGRAL * pending + (kick_valid ? kick * FINE_PS / 256.0 : 0.0);
             word     = drift + PROPORTIONAL * pending;
             lead     = lead + kick - 0.5 * (word_before + word) + walk_ps * normal();
             word_before = word;
@@ -182,6 +195,22 @@ module tb_skew_cal;
     int       held_count[3];
 
     logic enabled = 1'b1;
+    int   advances = 0;
+    int   short_tallies = 0;
+
+    // tallies at each step, against the pairs the search must give each value
+    always @(posedge clk) begin
+        int want;
+        if (rst_n === 1'b1 && dut.advance) begin
+            advances++;
+            want = dut.phase < 2 ? 32 : (dut.phase < 4 ? 24 : 40);
+            for (int s = 0; s < 3; s++) begin
+                if (!dut.bracketed[s] && (dut.injected_count[s] < want ||
+                    dut.skipped_count[s] < (dut.phase >= 4 ? 2 * want : want) ||
+                    (dut.phase >= 4 && dut.high_count[s] < want))) short_tallies++;
+            end
+        end
+    end
 
     always @(posedge clk) enabled <= enable;
 
@@ -401,28 +430,17 @@ module tb_skew_cal;
         // two stages planted +20 ps and -10 ps at 15.25, where stages 1 and 2 toggle together
         plant(32.0, 32.0 + 20.0 / LSB, 32.0 - 10.0 / LSB, 7);
         restart(32, 32, 32);
+        advances = 0;
+        short_tallies = 0;
         calibrate(40000, cycles);
         $display("  +20 and -10 ps: trims %0d %0d %0d after %0d cycles", trim0, trim1, trim2, cycles);
         report("skew_cal_opposite_offsets_15_25", converged("opposite offsets"));
 
-        // every held value of the search and of two or three rounds of checks had its pairs
-        failures = 0;
-        for (int s = 0; s < 3; s++) begin
-            if (held_count[s] != 8 && held_count[s] != 10) begin
-                $display("  stage %0d held %0d values, want 8 or 10", s, held_count[s]);
-                failures++;
-            end
-            for (int i = 0; i < 10 && i < held_count[s]; i++) begin
-                if (held_pairs[s][i] < want_pairs[i]) begin
-                    $display("  stage %0d value %0d: %0d pairs, want %0d", s, i, held_pairs[s][i], want_pairs[i]);
-                    failures++;
-                end
-            end
-            $display("  stage %0d pairs held over %0d values: %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d", s,
-                     held_count[s], held_pairs[s][0], held_pairs[s][1], held_pairs[s][2], held_pairs[s][3],
-                     held_pairs[s][4], held_pairs[s][5], held_pairs[s][6], held_pairs[s][7], held_pairs[s][8],
-                     held_pairs[s][9]);
-        end
+        // every step and check had its pairs: 32 a tally for the 16- and 8-code steps, 24 for the
+        // 4-code steps, 40 a side and 80 skipped for the checks
+        failures = short_tallies;
+        $display("  %0d steps and checks, %0d tallies short of their pairs", advances, short_tallies);
+        if (advances < 5) failures++;
         report("skew_cal_pair_counts", failures);
 
         // nulls beyond either end of the range: railed trims, cal_fail, no wrap
@@ -462,7 +480,7 @@ module tb_skew_cal;
             dead = '{1'b0, 1'b1, 1'b0};
             restart(32, 32, 32);
             calibrate(40000, cycles);
-            if (done !== 1'b1 || cal_fail !== 1'b1 || failed[1] !== 1'b1) escapes++;
+            if (done !== 1'b1 || cal_fail !== 1'b1 || failed[1] !== 1'b1 || wraps != 0) escapes++;
         end
         $display("  dead stage 1 escaped cal_fail in %0d of 16 runs", escapes);
         report("skew_cal_dead_pulse_one_stage", escapes);
@@ -494,6 +512,32 @@ module tb_skew_cal;
                  false_fails, misses, within_half, worst);
         report("skew_cal_seed_sweep", false_fails + misses);
 
+        // false cal_fail over seeds 11 to 30 at 15 + 255/1024 and 15 + 1/1024, nulls spread over the range
+        for (int w = 0; w < 2; w++) begin
+            pattern_of(w == 0 ? 15 * 1024 + 255 : 15 * 1024 + 1);
+            false_fails = 0;
+            misses = 0;
+            for (int r = 0; r < 20; r++) begin
+                plant(8.0 + 47.0 * ((r * 0.618) - $floor(r * 0.618)), 8.0 + 47.0 * ((r * 0.382 + 0.3) - $floor(r * 0.382 + 0.3)),
+                      8.0 + 47.0 * ((r * 0.7549 + 0.6) - $floor(r * 0.7549 + 0.6)), 11 + r);
+                restart(32, 32, 32);
+                calibrate(40000, cycles);
+                if (cal_fail !== 1'b0) begin
+                    false_fails++;
+                    $display("  seed %0d: cal_fail, failed %b, trims %0d %0d %0d, nulls %0.1f %0.1f %0.1f", 11 + r, failed,
+                             trim0, trim1, trim2, null_code[0], null_code[1], null_code[2]);
+                end
+                for (int s = 0; s < 3; s++) begin
+                    error = real'(trim_of(2'(s))) - null_code[s];
+                    if (error > 1.0 || error < -1.0) misses++;
+                end
+            end
+            $display("  %s: %0d false cal_fail in 20 seeds, %0d trims more than 1 LSB off",
+                     w == 0 ? "15 + 255/1024" : "15 + 1/1024", false_fails, misses);
+            report(w == 0 ? "skew_cal_false_fail_15_255_1024" : "skew_cal_false_fail_15_1_1024", false_fails);
+        end
+        pattern_15_25();
+
         // cycles at 15.25 and at a companion word whose thirds increment is 612/1024
         failures = 0;
         for (int w = 0; w < 2; w++) begin
@@ -518,7 +562,7 @@ module tb_skew_cal;
         $display("  stage 1 never visited: trims %0d %0d %0d after %0d cycles", trim0, trim1, trim2, cycles);
         if (done !== 1'b1 || cal_fail !== 1'b1 || timed_out !== 1'b1 || failed !== 3'b010 || busy !== 1'b0)
             failures++;
-        if (cycles < 16385 || cycles > 16400) failures++;
+        if (cycles < 8193 || cycles > 8210) failures++;
         if (trim0 !== 6'd32 || trim1 !== 6'd32 || trim2 !== 6'd32) failures++;
         report("skew_cal_timeout", failures);
         pattern_15_25();
