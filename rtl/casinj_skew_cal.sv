@@ -56,9 +56,11 @@ module casinj_skew_cal #(
     // a visit is injected half the time and moves its edge beta of the trim's shift
     localparam int KICK_GAIN = int'(2.0 * BETA * TRIM_PS / FINE_PS * 256.0);
 
-    // phases: 16- and 8-code steps, two 4-code steps, the check and its recentred round
-    localparam logic [2:0] CHECKING  = 3'd4;
-    localparam logic [2:0] RECENTRED = 3'd5;
+    // phases: 16- and 8-code steps, two 4-code steps and a 2-code one, the check and its recentred
+    // round; the 2-code step leaves the null 2 codes inside the check at c - 4 and c + 4, where the
+    // 4-code grid alone can leave it on the check's edge
+    localparam logic [2:0] CHECKING  = 3'd5;
+    localparam logic [2:0] RECENTRED = 3'd6;
 
     // xorshift32, one step a reference cycle
     logic [31:0] random;
@@ -192,6 +194,7 @@ module casinj_skew_cal #(
         case (phase)
             3'd0:    step = 16;
             3'd1:    step = 8;
+            3'd4:    step = 2;
             default: step = 4;
         endcase
         checking   = phase >= CHECKING;
@@ -271,7 +274,7 @@ module casinj_skew_cal #(
     logic       waiting;
 
     assign tallied = visit_stage[2];
-    // the 4-code steps wait for the gain calibration, injecting at the 8-code step's result
+    // the fine steps wait for the gain calibration, injecting at the 8-code step's result
     assign waiting = phase >= 3'd2 && !release_fine;
 
     always_ff @(posedge clk or negedge rst_n) begin

@@ -203,11 +203,11 @@ module tb_skew_cal;
         int want;
         if (rst_n === 1'b1 && dut.advance) begin
             advances++;
-            want = dut.phase < 2 ? 32 : (dut.phase < 4 ? 24 : 40);
+            want = dut.phase < 2 ? 32 : (dut.phase < 5 ? 24 : 40);
             for (int s = 0; s < 3; s++) begin
                 if (!dut.bracketed[s] && (dut.injected_count[s] < want ||
-                    dut.skipped_count[s] < (dut.phase >= 4 ? 2 * want : want) ||
-                    (dut.phase >= 4 && dut.high_count[s] < want))) short_tallies++;
+                    dut.skipped_count[s] < (dut.phase >= 5 ? 2 * want : want) ||
+                    (dut.phase >= 5 && dut.high_count[s] < want))) short_tallies++;
             end
         end
     end
@@ -437,10 +437,10 @@ module tb_skew_cal;
         report("skew_cal_opposite_offsets_15_25", converged("opposite offsets"));
 
         // every step and check had its pairs: 32 a tally for the 16- and 8-code steps, 24 for the
-        // 4-code steps, 40 a side and 80 skipped for the checks
+        // 4- and 2-code steps, 40 a side and 80 skipped for the checks
         failures = short_tallies;
         $display("  %0d steps and checks, %0d tallies short of their pairs", advances, short_tallies);
-        if (advances < 5) failures++;
+        if (advances < 6) failures++;
         report("skew_cal_pair_counts", failures);
 
         // nulls beyond either end of the range: railed trims, cal_fail, no wrap
