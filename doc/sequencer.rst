@@ -48,14 +48,15 @@ Normal operation
      - bang-bang fallback loop from the acquired word until lock is reported
    * - gain calibration
      - 5
-     - ``casinj_dtc_cal`` at the companion word
+     - ``casinj_dtc_cal`` at the companion word, with the 16- and 8-code steps of
+       ``casinj_skew_cal`` beside it
    * - skew calibration
      - 6
-     - ``casinj_skew_cal`` at the companion word
+     - the 4-code steps and the interleaved check of ``casinj_skew_cal``
    * - scaling
      - 7
      - gain multiplied by N_cal/N by long division (33 cycles), then the move to the channel
-       through choosing, acquiring and locking
+       through acquiring and locking, or straight to running when the companion is the channel
    * - running
      - 8
      - injection on if the mode bit is set and no calibration failed
@@ -68,17 +69,56 @@ retimed snapshot reaches the logic two edges late. A probe keeps its own band at
 remaining interval, so a short count that misreads a band whose centre lies within its
 resolution of the channel cannot drop that band.
 
-The companion word is the nearest word whose thirds increment, frac(3·N), lies in 0.25..0.75
-and at least 0.05 from 1/2, searched on the side of the chosen band's centre so that the fine
-word stays away from its rails. A word at the edge of the 14.0 to 16.0 range is searched on
+The companion word is a word whose thirds increment, frac(3·N), lies in 0.25..0.75, at least
+0.05 from 1/2, with its low five bits not all zero. The last rule asks for a thirds pattern of
+64 cycles or longer, since at a shorter one (15.25 repeats every four cycles) each stage sees a
+fixed residue and the gain settles on the stages' detector offsets. The nearer of the two
+candidates either side of the channel is taken where the fine word reaches it with margin
+(within 192 words of the frequency the band's long count read at mid-range), otherwise the one
+on the side of the band's centre. A word at the edge of the 14.0 to 16.0 range is searched on
 the side that stays inside it. The companion lies within 171 words (8.3 MHz) of the channel,
-and a channel that qualifies is its own companion.
+and a channel that qualifies is its own companion (15.25 calibrates at 15 + 255/1024).
 
 The acquisition uses the count error in half cycles, twice the count error plus the detector's
 sign, through a proportional and an integral path. The first gear (16 and 1/4 fine codes a half
 cycle) runs until the count error has been zero for 16 cycles, then gears of 8 and 1/8, 2 and
 1/32, and 1 and 1/128 run for 64, 128 and 128 cycles. Only the integral is handed to the
 filter, which then runs on its own gains from that base.
+
+Calibration
+-----------
+
+Once the loop locks at the companion, the gain calibration and the skew search start together.
+The search's 16- and 8-code steps run beside the gain's adaptation, which holds its last 32
+updates and both of its checks until those steps are done, because the steps' kicks lean on the
+gain and the checks' offset gain (6.25 % either side) would swamp the steps' tallies. The search
+then waits, injecting at the 8-code step's result, until the gain calibration has converged. Its
+4-, 4- and 2-code steps and its check follow in the skew calibration state. The detector's dither
+amplitude is lowered to 0 in both calibration states, since only the signs of the tallies count.
+
+Each step of the search changes the trims, so it changes the mean kick of the injected visits.
+``casinj_skew_cal`` gives the sequencer that change as ``kick`` (from beta, the trim step and the
+fine step, parameters ``BETA``, ``TRIM_PS`` and ``FINE_PS``, and each stage's visits over the last
+64 cycles), and the sequencer adds it to the loop filter's base, so that the integral needs only
+the remainder. Tallies start only once a 32-cycle window of decisions after the last change holds
+12 to 20 early decisions, and gain updates are made only while the last 32 hold 10 to 22. The
+gain takes steps of (512 - r)/2 units of 1/128 code for its first 64 updates and (512 - r)/8
+after, and skips residues of exactly 1/2.
+
+The search ends with one check at c - 4 and c + 4. Each injected visit goes to one side by a
+second xorshift bit, and both sides share the skipped tally, which takes twice the visits. A
+stage passes when the two differences have opposite signs and together reach a quarter of the
+skipped visits. It keeps the nearest code to c - 4 + 8·below/(below + above). A stage that fails
+is checked once more, recentred on its interpolated null or 4 codes toward the side its
+differences give. A stage that fails again sets its bit in ``failed`` and raises ``cal_fail``.
+
+When the companion is the channel, the sequencer goes from scaling straight to running. Otherwise
+the modulator moves to the channel with the companion's integral kept as the fine word: a move
+of 8 words or less takes the last acquisition gear alone, a longer one every gear from that
+integral. In injection mode the gain calibration keeps following the DTC: it records each
+stage's mean decision over 128 informative edges after injection turns on, then steps by
+(512 - r)/64 units times each decision less its stage's mean, so fixed detector offsets cancel
+while a drift of the DTC's delay a code is followed. It never acts with ``PRESET_START`` set.
 
 Special cases
 -------------
@@ -91,23 +131,19 @@ phase balance alone is left to the loop, because the count still holds. Lock not
 within 2048 cycles of the hand-over restarts the band search.
 
 ``cal_fail`` is raised when the gain calibration ends without converging (which covers a
-railed gain and its time-out) and when the skew calibration times out or leaves a trim within
-two codes of either end. The sequencer then moves to the channel and keeps fallback mode until
-a new word is written. A skew calibration that fails only its null checks is reported in its
-own status and does not block injection, because those checks can miss by one LSB.
+railed gain and its time-out), when the skew calibration times out, when a stage fails its check
+after the recentred round, and when a trim ends within two codes of either end. The sequencer
+then keeps fallback mode until a new word is written.
 
-The skew calibration searches every stage's trim in steps of 16, 8, 4 and 4 codes on 32 pairs a
-step, then checks 2 codes either side of the result in rounds: the first on 128 pairs, up to two
-more on 256. Each round places the null by interpolating its two differences and centres the next
-round there. A stage passes once a 256-pair round finds differences of opposite sign that together
-reach 3/8 of the pair count, and it keeps the interpolated code. A stage not bracketed after the
-third round sets its bit in ``failed``. The search takes 8,760 to 13,320 cycles at 15.25.
+Every restart (a word write, a lock time-out, a slipped count, a band hop or a failed gain
+calibration) pulses ``cal_abort``, which returns both calibrations to idle. The search injects
+only in the sequencer's two calibration states.
 
 Writes
 ------
 
-A write of the word turns injection off on the next launch and starts a new band search and
-both calibrations, with the gain reloaded from its register. A write of the mode bit or the
+A write of the word turns injection off on the next launch, stops any calibration under way and
+starts a new band search, with the gain reloaded from its register. A write of the mode bit or the
 dither amplitude turns injection off for four cycles. The amplitude reaches the skew
 calibration only while injection is off, and the mode bit takes effect when the pause ends.
 Out-of-range words and amplitudes are still refused by the register file and raise no pulse.
@@ -138,10 +174,100 @@ trims and detector follow the closed loop of ``tb_ctrl_loop`` and ``tb_skew_cal`
 this ring spans about 490 to 1180 MHz, wider than the transistor ring's 665 to 900 MHz, so
 that the overlap and fine step match the transistor ring's.
 
-From a cold start at 15 + 1/1024 the testbench reaches running about 12,500 cycles (250 us)
-after the gain calibration begins, most of it in the skew calibration (about 10,200 cycles). The
-sequencer's own steps take about 100 cycles of settling, 190 of search, 350 of acquisition and
-200 to 320 of lock at each of the two words. After injection is turned on the lock detector's
-phase balance can fail for two windows while the integral takes up the proportional step
-that injection mode drops, so ``locked`` falls for about 130 cycles without any loss of count
-or frequency.
+The testbench also writes a new word in each state, after which no visit of the old search is
+injected and the new word reaches running, and it plants a dead pulse generator on stage 1,
+which ends in ``cal_fail`` with fallback mode kept.
+
+The cold start was timed by the same testbench (commit 383c8ec, RTL against the behavioural
+ring above with beta 0.575, 2 ps of detector dither a code, 1 ps of detector noise and 0.5 ps of
+walk a cycle, the trims' nulls at 29, 36 and 33) from the release of reset to the first injected
+launch in running, over seeds 11 to 30. Each state's cycles are the mean over the seeds, and
+the states at the channel after the calibration are listed as the move. At 15 + 1/1024 two
+seeds ended in ``cal_fail`` (stage 1 failed its check twice at the companion), so injection never
+turned on. The worst case there is taken over the other 18 seeds, and the state means include
+all 20.
+
+.. list-table::
+   :header-rows: 1
+
+   * - channel
+     - companion (distance)
+     - median
+     - worst
+     - false ``cal_fail``
+     - settling
+     - searching
+     - acquiring
+     - locking
+     - gain calibration
+     - skew calibration
+     - scaling
+     - move: acquiring
+     - move: locking
+   * - 15 + 256/1024
+     - 15 + 255/1024 (1 word)
+     - 3,359
+     - 3,423
+     - 0 of 20
+     - 102
+     - 190
+     - 390
+     - 322
+     - 762
+     - 1,294
+     - 34
+     - 132
+     - 130
+   * - 15 + 1/1024
+     - 15 + 86/1024 (85 words)
+     - 3,612
+     - 4,215
+     - 2 of 20
+     - 102
+     - 190
+     - 420
+     - 149
+     - 747
+     - 1,424
+     - 34
+     - 379
+     - 248
+   * - 15 + 341/1024
+     - 15 + 255/1024 (86 words)
+     - 3,816
+     - 4,420
+     - 0 of 20
+     - 102
+     - 190
+     - 393
+     - 319
+     - 774
+     - 1,369
+     - 34
+     - 381
+     - 325
+   * - 15 + 512/1024
+     - 15 + 494/1024 (18 words)
+     - 3,706
+     - 4,345
+     - 0 of 20
+     - 102
+     - 190
+     - 419
+     - 181
+     - 777
+     - 1,347
+     - 34
+     - 340
+     - 312
+
+The specification allows 80 us (4,000 cycles). The worst case stays under 3,600 cycles (72 us)
+at 15.25 alone. Lock at the companion takes about 320 cycles where the last acquisition gear
+hands over a word still carrying its phase pull-in, and a companion more than 8 words away costs
+a move through every gear and a second lock, about 650 cycles. A stage needed the recentred
+check round, about 500 cycles more, in none of the starts at 15.25, in 7 at 15 + 1/1024 (2 of
+them failing), in 4 at 15 + 341/1024 and in 2 at 15.5.
+
+After injection is turned on the lock detector's phase balance can fail for two windows while
+the integral takes up the proportional step that injection mode drops, so ``locked`` falls for
+about 130 cycles without any loss of count or frequency.

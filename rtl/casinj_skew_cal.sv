@@ -52,8 +52,8 @@ module casinj_skew_cal #(
     localparam int          DIFF_BITS  = SUM_BITS + 3;
     localparam int          TIME_BITS  = $clog2(TIMEOUT + 1);
 
-    // fine-word change (1/256 code) for one visit in 64 a cycle moved by one trim code, in 1/256;
-    // a visit is injected half the time and moves its edge beta of the trim's shift
+    // fine-word change, in 1/256 of its LSB, for one trim code on a stage visited once in 64 cycles;
+    // a visit is injected half the time and moves its edge by beta of the trim's shift
     localparam int KICK_GAIN = int'(2.0 * BETA * TRIM_PS / FINE_PS * 256.0);
 
     // phases: 16- and 8-code steps, two 4-code steps and a 2-code one, the check and its recentred

@@ -1,3 +1,5 @@
+import concurrent.futures
+import os
 import pathlib
 import subprocess
 
@@ -7,6 +9,8 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
 BENCHES = ROOT / "tests" / "rtl"
 CHECKS = BENCHES / "output_checks.sv"
+# simulator processes at a time for the benches and the cold starts
+JOBS = int(os.environ.get("RTL_JOBS", "2"))
 
 OUTPUT_CHECKS = [
     "outputs_known",
@@ -245,12 +249,19 @@ def compile_bench(bench, tmp_path):
     return image
 
 
-def run_image(image, plusargs=()):
+def simulate(image, plusargs=()):
     result = subprocess.run(["vvp", "-n", str(image)] + list(plusargs),
-                            capture_output=True, text=True, timeout=600)
-    output = result.stdout + result.stderr
+                            capture_output=True, text=True, timeout=900)
+    return result.returncode, result.stdout + result.stderr
+
+
+def run_image(image, plusargs=()):
+    return reported(*simulate(image, plusargs))
+
+
+def reported(returncode, output):
     print(output)
-    assert result.returncode == 0, output
+    assert returncode == 0, output
     return output
 
 
@@ -268,13 +279,23 @@ def run_bench(image, expected, plusargs=()):
 
 
 @pytest.fixture(scope="session")
-def bench_output(tmp_path_factory):
-    outputs = {}
+def session_runs(tmp_path_factory):
+    # every bench and every cold-start sweep, started at once on JOBS workers, the longest first
+    runs = [(bench, bench, []) for bench in sorted(EXPECTED, key=lambda name: name != "tb_skew_cal")]
+    runs[1:1] = [(case, "tb_seq", [f"+sweep={word}"]) for case, word in sorted(COLD_START_WORDS.items())]
+    folders = {name: tmp_path_factory.mktemp(name) for name, _, _ in runs}
 
+    def job(name, bench, plusargs):
+        return simulate(compile_bench(bench, folders[name]), plusargs)
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=JOBS) as pool:
+        yield {name: pool.submit(job, name, bench, plusargs) for name, bench, plusargs in runs}
+
+
+@pytest.fixture(scope="session")
+def bench_output(session_runs):
     def run(bench):
-        if bench not in outputs:
-            outputs[bench] = run_image(compile_bench(bench, tmp_path_factory.mktemp(bench)))
-        return outputs[bench]
+        return reported(*session_runs[bench].result())
 
     return run
 
@@ -297,9 +318,8 @@ def test_known_miss(case, bench_output):
 
 
 @pytest.mark.parametrize("case", listed(sorted(COLD_START_WORDS)))
-def test_cold_start(case, tmp_path):
-    image = compile_bench("tb_seq", tmp_path)
-    output = run_image(image, [f"+sweep={COLD_START_WORDS[case]}"])
+def test_cold_start(case, session_runs):
+    output = reported(*session_runs[case].result())
     check_output(output, [case])
     assert f"PASS {case}" in output.splitlines()
 

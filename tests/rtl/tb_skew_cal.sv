@@ -179,20 +179,11 @@ module tb_skew_cal;
         end
     end
 
-    // monitors: wraps, moves and injections while frozen, pairs a trim value is held for
-    int       negedges = 0;
+    // monitors: wraps, moves and injections while frozen, pairs each step and check had
     int       wraps = 0;
     int       frozen_moves = 0;
     int       frozen_injects = 0;
-    logic     was_busy = 1'b0;
     logic [5:0] last_trim[3];
-    int       held_trim[3];
-    int       injected_visits[3][4096];
-    int       skipped_visits[3][4096];
-    int       injected_count[3];
-    int       skipped_count[3];
-    int       held_pairs[3][16];
-    int       held_count[3];
 
     logic enabled = 1'b1;
     int   advances = 0;
@@ -215,9 +206,6 @@ module tb_skew_cal;
     always @(posedge clk) enabled <= enable;
 
     always @(negedge clk) begin
-        int injected;
-        int skipped;
-        negedges++;
         for (int s = 0; s < 3; s++) begin
             if (rst_n === 1'b1 && last_trim[s] !== 6'bx) begin
                 // a search step is 16 at most and a start goes to 32, so a larger jump is a wrap
@@ -228,42 +216,6 @@ module tb_skew_cal;
             last_trim[s] = trim_of(2'(s));
         end
         if (!enabled && inject !== 1'b0) frozen_injects++;
-        if (busy && !was_busy) begin
-            for (int s = 0; s < 3; s++) begin
-                injected_count[s] = 0;
-                skipped_count[s]  = 0;
-                held_count[s]     = 0;
-                held_trim[s]      = trim_of(2'(s));
-            end
-        end
-        // a visit is tallied three edges after its launch, so the last five launches of a held
-        // value are not counted by the search
-        if (busy || was_busy) begin
-            for (int s = 0; s < 3; s++) begin
-                if (int'(trim_of(2'(s))) != held_trim[s]) begin
-                    injected = 0;
-                    skipped  = 0;
-                    for (int i = 0; i < injected_count[s]; i++) if (injected_visits[s][i] <= negedges - 5) injected++;
-                    for (int i = 0; i < skipped_count[s]; i++) if (skipped_visits[s][i] <= negedges - 5) skipped++;
-                    if (held_count[s] < 16) held_pairs[s][held_count[s]] = injected < skipped ? injected : skipped;
-                    held_count[s]++;
-                    injected_count[s] = 0;
-                    skipped_count[s]  = 0;
-                    held_trim[s]      = trim_of(2'(s));
-                end
-            end
-            if (busy && enable) begin
-                if (inject && injected_count[stage] < 4096) begin
-                    injected_visits[stage][injected_count[stage]] = negedges;
-                    injected_count[stage]++;
-                end
-                if (!inject && skipped_count[stage] < 4096) begin
-                    skipped_visits[stage][skipped_count[stage]] = negedges;
-                    skipped_count[stage]++;
-                end
-            end
-        end
-        was_busy        = busy;
         launched_stage  = stage;
         launched_inject = inject;
         launched_trim   = trim_of(stage);
