@@ -5,7 +5,9 @@ The plan was reviewed before any circuit existed, by reviewers who had no part i
 concrete cases by hand: headroom, range, stability and start-up at the worst corner, the logic's
 sequences, and the CPU time of the longest run. A second reading of the plan later added R12 to
 R15. A review of the first closed loop at tt added R16 to R21, and a review of R16's fix added
-R22 to R26. Each fault below is one that held; its fix is in the design or in the plan. The last
+R22 to R26. A review of the loop locked at three corners, with the sequencer, both calibrations
+and lock detection in RTL, added R27 to R34, and a reading of their fixes against the RTL's
+parameters added R35 to R39. Each fault below is one that held; its fix is in the design or in the plan. The last
 column names the test or run that covers it and says whether that exists yet.
 
 .. list-table::
@@ -252,3 +254,125 @@ column names the test or run that covers it and says whether that exists yet.
        one.
      - D at every corner in the loop bench (exists); the skew bench at three corners and both
        temperatures (later).
+   * - R27
+     - The cold start as built spends 100 cycles settling, 190 searching, 339 or more acquiring
+       and 129 or more locking (twice), 672 in the gain calibration and about 6,400 in the skew
+       search with its fixed 128-cycle settles, so its floor is about 8,300 cycles (167 us)
+       against 80 us; the sequencer's bench read 250 us.
+     - high
+     - One interleaved check round; the 16- and 8-code skew steps beside the gain calibration;
+       the gain calibration from hand-over with a large step for its first 64 updates; the
+       companion's integral kept for the move to the channel, which is skipped where the
+       companion is the channel.
+     - The cold-start table of ``tests/rtl/tb_seq.sv`` over seeds 11 to 30 at four channels, each
+       state's cycles (exists, RTL with its behavioural ring; ``doc/sequencer.rst``); the
+       model's cold start (later).
+   * - R28
+     - A word written during the skew search restarts the band search but leaves the search
+       running, so from the next hand-over it injects on half the visits with trims up to 16
+       codes off, through lock and the gain calibration, until the time-out.
+     - high
+     - Every restart (word write, lock time-out, band hop) returns both calibrations to idle, and
+       only the skew calibration's own state injects.
+     - ``tb_seq`` writes a new word in each of six states and checks that no visit of the old search
+       is injected and that the new word reaches running (exists).
+   * - R29
+     - A thirds fraction of exactly 1/4 or 3/4 repeats every four cycles, so at 15.25 the gain LMS
+       balances detector 0 against detector 2 and settles 2.6 % off at one sigma of detector
+       offset, which its own check passes; its fixed step leaves a 5 ps sawtooth.
+     - high
+     - A calibration word needs a thirds pattern of 64 cycles or longer (15.25 calibrates at
+       15 + 255/1024); updates of zero weight are skipped; a small step after convergence, kept
+       running in injection mode against each stage's mean at turn-on (R39).
+     - ``tb_dtc_cal`` with detector offsets of +4 and -4 ps on stages 0 and 2 at 15.25 and at its
+       companion 15 + 255/1024 (exists); the model's gain as the LMS reaches it, ``lms_gain``
+       in ``model/loop_model.py`` (exists, without its bench).
+   * - R30
+     - A stage whose null the check never bracketed still gets injection; with a dead pulse
+       generator about 85 % of parts would run injection mode with a stage that never injects.
+     - high
+     - A failed check raises cal_fail and keeps fallback mode after one recentred round.
+     - ``tb_skew_cal`` with a dead pulse generator on one stage and with an offset beyond the trim's
+       reach, and its false cal_fail count over seeds 11 to 30; ``tb_seq`` with a dead pulse
+       generator (exist).
+   * - R31
+     - The settling run's fitted ring grips harder than the leaf (beta 0.733 against 0.575 at tt)
+       and runs at its own trim (1 at ss_cold, inside the logic's rail test); both runs use an
+       integral step of 1/8 fine code where the logic resets to 1/256; the 100 ppm row is met by
+       the hold range alone while the detector reads one way every cycle.
+     - medium
+     - The behavioural ring fitted to the leaf's injection characteristic (beta within 0.05, D
+       within one trim code) and run at the leaf's trim; the register values used are named
+       beside the row; the loop bench prints the share of early decisions and the fine word's
+       motion over the last 20 cycles, and the balance.
+     - The loop bench's fitted and leaf beta and D, ``early_share`` and ``fine_motion`` at every
+       corner (exist).
+   * - R32
+     - The jitter budget has no line for VREG_O, which the ring's supply gain turns into about
+       1.9 ps rms for every 10 nV/sqrt(Hz) white; the LDO as built gives 68 nV/sqrt(Hz) at
+       1 MHz and 58 at 10 MHz, about 10 ps at tt by itself.
+     - high
+     - A 2.5 ps budget line (10 nV/sqrt(Hz) white, 1/f corner at or below 1 MHz); the LDO
+       redesigned; its .noise in the dco bench with the supply gain and beta.
+     - The dco bench's ``vrego_noise_nv``, ``vrego_corner_khz`` and ``vrego_jitter_ps`` at tt
+       (exist); the model bench's ring supply term (later).
+       ``doc/notes/ring_regulator_noise.rst``.
+   * - R33
+     - The benches still to come (model, skew, logic, flow) would take CI to about 96 minutes on
+       eight cores at today's rates.
+     - high
+     - Core-minutes recorded beside wall times and budgeted a bench; the transistor run starts
+       past the logic's reset and count alignment.
+     - The README's table of wall times and core-minutes, and the core-minutes that ``.ci/run``
+       prints (exist).
+   * - R34
+     - The settled loop at 15.25 carries a pattern that repeats every four reference cycles,
+       about 5.5 ps at 12.5 MHz, a -37.5 dBc fractional spur and 3.5 to 3.9 ps rms in band.
+     - high
+     - The loop bench prints the pattern and its spur at every corner; its source is found with
+       the model and removed; the model's jitter adds its in-band lines to the noise.
+     - The loop bench's ``pattern_ps`` and ``pattern_spur_dbc`` at every corner, with one trim a
+       stage from each stage's own zero point (exist); ``doc/notes/four_cycle_pattern.rst``;
+       the model's in-band lines (later).
+   * - R35
+     - Search steps of 16, 8, 4 and 4 codes end on 32 plus a multiple of 8, so a check at c ± 2
+       brackets only half of the nulls; 23 % of parts (44 % with step noise) would fail a stage.
+     - high
+     - A 2-code step after the 4-code steps, then the check at c - 4 and c + 4 with the null
+       interpolated between its two differences, so the null lies 2 codes inside the check.
+     - The false cal_fail counts of ``tb_skew_cal`` over seeds 11 to 30 at 15 + 255/1024 and 15 +
+       1/1024 (exist).
+   * - R36
+     - The 16-code step moves the mean kick by about 8.7 ps a cycle, which the 1/256 integral
+       takes some 600 cycles to absorb, so the gain calibration beside it reads one-sided
+       decisions and both of its checks fail.
+     - high
+     - No gain update, check or tally until a 32-cycle window of decisions is balanced; the
+       integral preloaded with each step's expected kick; the gain calibration holds its last
+       updates and both checks until the coarse skew steps have finished, since its checks move
+       each visit by up to 27 ps.
+     - ``tb_dtc_cal`` with the coarse skew steps beside it (exists);
+       ``doc/notes/gain_checks_beside_skew_steps.rst``.
+   * - R37
+     - The companion 171 words above the channel at 15.25 cannot be reached by the last
+       acquisition gear alone: lock slips and acquisition restarts, about 370 cycles more.
+     - high
+     - The nearer companion wherever the band's count leaves fine margin; every gear from the
+       kept integral for a far one.
+     - ``tb_seq`` cold starts at 15 + 1/1024, 15 + 341/1024 and 15.5, whose companions lie 18 to 86
+       words away (exist).
+   * - R38
+     - Recounted from the RTL with the R27 fixes, the cold start is 3,800 to 3,920 cycles (76 to
+       78 us), 104 us with a second check round.
+     - high
+     - Settles gated on balance, tally noise lowered while calibrating, tallies budgeted at their
+       95th percentile; the cycles of each state printed over seeds.
+     - The cycles of each state in ``tb_seq`` over seeds 11 to 30 (exist); the model's cold start
+       (later).
+   * - R39
+     - A gain frozen in injection mode leaves a sawtooth that reaches -32 dBc after a 42 C
+       warm-up, since the DTC's delay a code moves about 0.18 % a degree.
+     - high
+     - The small-step LMS keeps running in injection mode on each stage's decisions less that
+       stage's mean at turn-on.
+     - ``tb_dtc_cal`` with a DTC whose delay a code drifts 7 % over an injection-mode run (exists).
