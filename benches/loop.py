@@ -32,9 +32,14 @@ CHAR_WINDOW = 6e-9
 HOLD_CYCLES = 20
 SETTLE_CYCLES = 6
 TRANSISTOR_CYCLES = 10
+# reference edges before the first injected one, the logic started past its reset and hold
+ALIGNING_EDGES = 2
 # reference cycles in each run's launch sequence, the edges before its first injection included
-SETTLING_SEQUENCE = HOLD_CYCLES + SETTLE_CYCLES + 6
-TRANSISTOR_SEQUENCE = 8 + TRANSISTOR_CYCLES
+SETTLING_SEQUENCE = HOLD_CYCLES + SETTLE_CYCLES + ALIGNING_EDGES + 1
+TRANSISTOR_SEQUENCE = ALIGNING_EDGES + 3 + TRANSISTOR_CYCLES
+# the logic's reset values of the loop gain (integral step 2^-8 fine code) and dither registers
+LOOP_GAIN_REGISTER = 0x418
+DITHER_REGISTER = 2
 START_ERROR = 50e-12
 # the share of the characterised injection strength that the transistor run must show
 STRENGTH_SHARE = 0.25
@@ -53,6 +58,8 @@ FINE_MARGIN = 4
 # the behavioural ring's parameters, as written in benches/behavioural/dco_stage.spice
 RING_DRIVE = 1e-3
 RING_FINE = 0.12e-15
+RING_BASE = 215e-15
+RING_COARSE = 8e-15
 
 # logic ports, in the order of benches/loop_top.sv, and the analog pins they drive
 LOGIC_OUTPUTS = [
@@ -121,10 +128,15 @@ def char_logic(run_dir, name, schedule, trims):
                          parameters)
 
 
-def logic_presets(band, fine_word, gain, trims, dither, integral_shift):
+def logic_presets(band, fine_word, gain, trims, dither, integral_shift, aligning=True,
+                  injection_mode=True):
+    """Reset values for the run's logic: the loop gain and dither registers as given, and in place
+    of the cold start's results the band, fine word, DTC gain and trims that it would reach."""
     return {
         "FCW_RESET": round(FCW * 1024),
-        "LOOP_GAIN_RESET": 0x410 | integral_shift,
+        "MODE_RESET": int(injection_mode),
+        "START_ALIGNING": int(aligning),
+        "LOOP_GAIN_RESET": (LOOP_GAIN_REGISTER & 0xff0) | integral_shift,
         "DTC_GAIN_RESET": round(gain * 128),
         "COARSE_RESET": band,
         "FINE_RESET": round(fine_word * 256),
@@ -463,6 +475,7 @@ def analyse(data, vdd, hold, window):
 
     result = {
         "ref_edges": ref_edges,
+        "boundaries": boundaries,
         "cycle_error_ppm": error_ppm,
         "decision": decision,
         "fine": fine,
@@ -537,6 +550,94 @@ def decision_split(result):
     return float(np.mean(offsets[decision < 0]) - np.mean(offsets[decision > 0]))
 
 
+def decision_motion(decision, fine, cycles):
+    """Share of early decisions and the fine word's mean change a cycle over the last cycles.
+
+    decision holds +1 (early) or -1 (late) a cycle; fine holds the fine word, in fine codes with
+    its cells, launched before each cycle, so cycles + 1 words bound the last cycles.
+    """
+    decision = np.asarray(decision, dtype=float)
+    fine = np.asarray(fine, dtype=float)
+    if decision.size < cycles or fine.size < cycles + 1:
+        raise BenchError(f"fewer than {cycles} cycles to judge the balance on")
+    decision = decision[-cycles:]
+    if not np.all(np.isin(decision, (-1.0, 1.0))):
+        raise BenchError("a decision is neither early nor late")
+    words = fine[-cycles - 1:]
+    if not np.all(np.isfinite(words)):
+        raise BenchError("the fine word is not a number in every cycle")
+    return float(np.mean(decision > 0)), float((words[-1] - words[0]) / cycles)
+
+
+def both_signs(decision, first):
+    """Whether the decisions from the first injected edge on take both signs."""
+    decision = np.asarray(decision)[first:]
+    if decision.size == 0:
+        raise BenchError("no decision after the first injected edge")
+    return bool(np.any(decision > 0) and np.any(decision < 0))
+
+
+def residual_offset(characteristic, trim, trim_lsb):
+    """Zero-correction point less the detector's sampling instant at a trim (s).
+
+    The trim delays the injection branch alone, so each code moves the zero point later by
+    its step; calibrated_trim nulls this to within half a code.
+    """
+    zero = characteristic["zero_ps"] * 1e-12 + (trim - 32) * trim_lsb
+    return zero - characteristic["sampling_ps"] * 1e-12
+
+
+def balance_distance(characteristic, trim, trim_lsb, measured, ratio, fine):
+    """Kick a cycle at the detector's balance (s) and the fine word's distance to it (codes).
+
+    At balance the moved edge meets the sampling instant, and the injection there shifts the
+    edge by beta r / (1 - beta) a cycle, r being the zero point less the sampling instant; the
+    ring must then run fast by that shift a reference cycle. The distance is the fine word of
+    that frequency, on the ring as the loop loads it (ratio from the start probe), less fine.
+    Positive: the word must rise, for a slower ring.
+    """
+    beta = characteristic["beta"]
+    if not 0 < beta < 1:
+        raise BenchError(f"an injection strength of {beta} has no balance")
+    if not ratio > 0 or not np.isfinite(fine):
+        raise BenchError("the ring's loaded ratio or fine word is not usable")
+    kick = beta * residual_offset(characteristic, trim, trim_lsb) / (1 - beta)
+    frequency = F_TARGET / (1 - kick / T_REF)
+    return kick, fine_for_frequency(measured, frequency / ratio) - fine
+
+
+def fit_differences(fitted, leaf, trim_lsb, beta_limit=0.05):
+    """Fitted ring's injection against the leaf's: beta within beta_limit, D within one trim code.
+
+    Returns the differences (fitted less leaf) in beta and in ps of D, and whether both hold.
+    """
+    values = []
+    for characteristic in (fitted, leaf):
+        for key in ("beta", "d_ps"):
+            value = characteristic.get(key)
+            if value is None or not np.isfinite(value):
+                raise BenchError(f"the injection characteristic has no usable {key}")
+            values.append(float(value))
+    if not trim_lsb > 0:
+        raise BenchError("the trim step is not positive")
+    beta_difference = values[0] - values[2]
+    d_difference = values[1] - values[3]
+    held = abs(beta_difference) <= beta_limit and abs(d_difference) <= trim_lsb * 1e12
+    return beta_difference, d_difference, held
+
+
+def pattern_edges(data, boundaries, cycles):
+    """Each ring node's rising edges inside the last cycles, and the instants bounding them."""
+    bounds = np.asarray(boundaries, dtype=float)[-cycles - 1:]
+    if bounds.size != cycles + 1:
+        raise BenchError(f"fewer than {cycles} cycles for the pattern")
+    edges = []
+    for stage in range(3):
+        stage_edges = node_edges(data, stage)
+        edges.append(stage_edges[(stage_edges >= bounds[0]) & (stage_edges < bounds[-1])])
+    return edges, bounds
+
+
 # characterisation at the corner
 
 def band_search(env, run_dir, trims, behavioural=(), state=()):
@@ -609,23 +710,38 @@ def transistor_characterisation(env, run_dir, band, behavioural=(), state=()):
             "edge_ratio": float(np.mean(rise) / np.mean(fall))}
 
 
-def fit_behavioural_ring(env, run_dir, band, trims, measured, current):
+@dataclasses.dataclass
+class RingShape:
+    """The behavioural node's edge and grip.
+
+    Scaling the node's capacitance and drive together keeps the frequency and weakens the
+    injection's grip roughly as 1/scale; the input's transition width vw and the fade near the
+    rails vsat set the edge's shape, which moves D.
+    """
+    scale: float = 1.0
+    vw: float = 0.1
+    vsat: float = 0.3
+
+
+def fit_behavioural_ring(env, run_dir, band, trims, measured, current, shape=None, guess=None):
     """Drive current and fine capacitance of the behavioural ring that give the measured frequencies.
 
     The pull-down is stronger than the pull-up by the ratio of the transistor ring's rise and fall
-    times, so the node's edges, and with them the injection's grip, are like the leaf's.
-    1/f = k (C_fixed + F c_fine) / I: I is scaled to the intercept and c_fine to the slope. The
-    loads on the node are not quite linear, so the fit is made twice, the second time from the
-    first fit. Its steady load on the regulator is the transistor ring's measured mean current.
+    times. 1/f = k (C_fixed + F c_fine) / I: I is scaled to the intercept and c_fine to the
+    slope. The loads on the node are not quite linear, so the fit is made twice, the second time
+    from the first fit; from a guess (drive and fine capacitance of a fit of a nearby shape) it is
+    made once. Its steady load on the regulator is the transistor ring's measured mean current.
     """
+    shape = shape or RingShape()
+    run_dir.mkdir(parents=True, exist_ok=True)
     low, high = 64, 192
     schedule = [(0, band, low, 0), (2, band, high, 0)]
     slope_target = (1 / measured["f_high"] - 1 / measured["f_low"]) / (high - low)
     intercept_target = 1 / measured["f_low"] - low * slope_target
     ratio = measured["edge_ratio"]
-    drive, fine = RING_DRIVE, RING_FINE
-    for attempt in range(2):
-        trial = write_ring(run_dir, f"ring_trial{attempt}", drive, ratio, fine, current)
+    drive, fine = guess or (RING_DRIVE * shape.scale, RING_FINE * shape.scale)
+    for attempt in range(1 if guess else 2):
+        trial = write_ring(run_dir, f"ring_trial{attempt}", drive, ratio, fine, current, shape)
         run = Run(f"fit_ring{attempt}", char_logic(run_dir, f"fit_ring{attempt}", schedule, trims),
                   stop=REF_DELAY + T_REF, behavioural=("dco_stage",), fitted_ring=trial,
                   kit_drivers=False)
@@ -636,16 +752,20 @@ def fit_behavioural_ring(env, run_dir, band, trims, measured, current):
         scaled = drive * intercept_trial / intercept_target
         fine = fine * (slope_target / slope_trial) * (scaled / drive)
         drive = scaled
-    return write_ring(run_dir, "ring_fitted", drive, ratio, fine, current), drive, fine
+    return write_ring(run_dir, "ring_fitted", drive, ratio, fine, current, shape), drive, fine
 
 
-def write_ring(run_dir, name, drive, ratio, fine, current):
+def write_ring(run_dir, name, drive, ratio, fine, current, shape=None):
+    shape = shape or RingShape()
     text = (BEHAVIOURAL / "dco_stage.spice").read_text()
-    replaced, count = re.subn(
-        r"^\.param idrive=\S+ ratio=\S+ (vsat=\S+ vw=\S+ cbase=\S+ ccoarse=\S+) cfine=\S+ cdsm=\S+",
-        lambda match: f".param idrive={drive:.6e} ratio={ratio:.4f} {match.group(1)}"
-                      f" cfine={fine:.6e} cdsm={fine / 4:.6e}",
-        text, flags=re.MULTILINE)
+    values = {"idrive": f"{drive:.6e}", "ratio": f"{ratio:.4f}", "vsat": f"{shape.vsat:.4f}",
+              "vw": f"{shape.vw:.4f}", "cbase": f"{RING_BASE * shape.scale:.6e}",
+              "ccoarse": f"{RING_COARSE * shape.scale:.6e}", "cfine": f"{fine:.6e}",
+              "cdsm": f"{fine / 4:.6e}"}
+    pattern = r"^\.param " + " ".join(f"{key}=\\S+" for key in values) + "$"
+    replaced, count = re.subn(pattern, ".param " + " ".join(f"{key}={value}" for key, value in
+                                                         values.items()),
+                              text, flags=re.MULTILINE)
     replaced, loads = re.subn(r"^\.param iavg=\S+", f".param iavg={current / 3:.6e}", replaced,
                               flags=re.MULTILINE)
     if count != 1 or loads != 1:
@@ -840,7 +960,7 @@ def bring_up(env, args, trims):
     check_fine_margin(measured["fine"], f"band {band}")
     window = measured["window"]
     presets = logic_presets(band, measured["fine"], THIRD / measured["lsb"], trims, args.dither,
-                            args.integral_shift)
+                            args.integral_shift, aligning=False)
     print(f"preset_band = {band}")
     print(f"preset_fine = {measured['fine']:.3f}")
     vvp = loop_logic(run_dir, "bring_up", presets, "cntwin" in behavioural)
@@ -867,7 +987,8 @@ def probe(env, run_dir, run, presets, measured, cycles):
     The probe runs before injection starts, where the line's trim bears on nothing that the
     ring sees, so it runs beside the injection characterisation that chooses the trim.
     """
-    sequence = launch_sequence(run_dir, presets, cycles, f"{run.title}_order")
+    # the probe's own logic stays in fallback mode, so that nothing is injected within it
+    sequence = launch_sequence(run_dir, dict(presets, MODE_RESET=1), cycles, f"{run.title}_order")
     starts, loaded = start_phases(env, run_dir, run)
     return sequence, starts, loaded / interpolate_frequency(measured, presets["FINE_RESET"] / 256)
 
@@ -909,9 +1030,12 @@ def settling(env, run_dir, run, presets, measured, target, probed):
     window = measured["window"]
     first, loaded_ppm = started(env, run_dir, run, presets, measured, target, probed)
     run.stop = run.ref_delay + SETTLING_SEQUENCE * T_REF + window + 2e-9
-    result = analyse(simulate(env, run_dir, run), env["vdd"], HOLD_CYCLES, window)
+    data = simulate(env, run_dir, run)
+    result = analyse(data, env["vdd"], HOLD_CYCLES, window)
     if result["first_injected"] != first:
         raise BenchError("the settling run injected first at another edge than expected")
+    result["pattern_edges"], result["pattern_bounds"] = pattern_edges(
+        data, result["boundaries"], HOLD_CYCLES)
     result["loaded_ppm"] = loaded_ppm
     result["preset_fine"] = presets["FINE_RESET"] / 256
     return result, first
@@ -935,11 +1059,225 @@ def transistor(env, run_dir, run, presets, measured, target, probed):
     return result, first
 
 
+# the behavioural ring's shape at the first fit point, and its steps toward the leaf's injection
+FIRST_SHAPE = RingShape(scale=1.0, vw=0.1, vsat=0.3)
+FIT_POINTS = 4
+# beta and D (ps) against ln(scale) and vw (V), near the first point at tt
+FIT_JACOBIAN = np.array([[-0.5, 0.0], [0.0, 300.0]])
+
+
+class RingFit:
+    """The behavioural ring's scale and edge shape fitted to the leaf's injection characteristic.
+
+    Each point fits the ring's drive and fine capacitance to the transistor ring's frequency,
+    then characterises its injection; the next point is a Newton step on beta and D, whose
+    Jacobian is corrected by each step taken (Broyden).
+    """
+
+    def __init__(self, env, run_dir, band, trims, measured, current, state, workers=2):
+        self.env, self.run_dir, self.band, self.trims = env, run_dir, band, trims
+        self.measured, self.current, self.state, self.workers = measured, current, state, workers
+        self.shape = FIRST_SHAPE
+        self.jacobian = FIT_JACOBIAN.copy()
+        self.points = []
+        self.path = None
+
+    def step(self, around=None):
+        folder = self.run_dir / f"ring{len(self.points)}"
+        guess = None
+        if self.points:
+            last = self.points[-1]
+            grown = self.shape.scale / last["shape"].scale
+            guess = (last["drive"] * grown, last["fine"] * grown)
+        path, drive, fine = fit_behavioural_ring(self.env, folder, self.band, self.trims,
+                                                 self.measured, self.current, self.shape, guess)
+        lines = includes(self.env, folder, "injection_fitted", ("dco_stage",), path) + \
+            supplies.initial_conditions(self.state, "xcore.")
+        arguments = (folder / "injection", lines, self.env["vdd"], self.band,
+                     self.measured["fine"], (32, 32, 32), self.workers, "fitted")
+        try:
+            characteristic = injection.characterise(*arguments, around=around)
+        except injection.InjectionError:
+            if around is None:
+                raise
+            characteristic = injection.characterise(*arguments)
+        self.points.append({"shape": self.shape, "characteristic": characteristic,
+                            "drive": drive, "fine": fine})
+        self.path = path
+        return characteristic
+
+    def to(self, leaf):
+        """Steps until beta and D hold their tolerance or the points run out."""
+        trim_lsb = self.measured["trim_lsb"]
+        target = np.array([leaf["beta"], leaf["d_ps"]])
+        # beside the transistor run alone from here on
+        self.workers = 4
+        while True:
+            characteristic = self.points[-1]["characteristic"]
+            _, _, held = fit_differences(characteristic, leaf, trim_lsb)
+            if held or len(self.points) >= FIT_POINTS:
+                return characteristic, held
+            if len(self.points) >= 2:
+                before, after = self.points[-2], self.points[-1]
+                self.jacobian = broyden(self.jacobian, shape_move(before["shape"], after["shape"]),
+                                        figures(after["characteristic"]) -
+                                        figures(before["characteristic"]))
+            self.shape = newton_shape(self.shape, self.jacobian,
+                                      figures(characteristic), target)
+            # the fine sweep alone, around where the step should put both points
+            beta, zero, balance = leaf["beta"], characteristic["zero_ps"], \
+                characteristic["balance_ps"]
+            shift = leaf["d_ps"] - characteristic["d_ps"]
+            self.step(around=(beta, (zero + shift / 2) * 1e-12, (balance - shift / 2) * 1e-12))
+
+
+def figures(characteristic):
+    return np.array([characteristic["beta"], characteristic["d_ps"]])
+
+
+def shape_move(before, after):
+    """A step between two shapes in the fit's coordinates, ln(scale) and vw (V)."""
+    return np.array([np.log(after.scale / before.scale), after.vw - before.vw])
+
+
+def broyden(jacobian, move, change):
+    """The Jacobian corrected so that it maps the step taken onto the change it made."""
+    move = np.asarray(move, dtype=float)
+    if not move @ move > 0:
+        return jacobian
+    return jacobian + np.outer(np.asarray(change) - jacobian @ move, move) / (move @ move)
+
+
+def newton_shape(shape, jacobian, now, target):
+    """The shape whose beta and D the Jacobian predicts on target, within one step's reach.
+
+    No step goes beyond a factor of 1.6 in scale or 0.1 V of vw, and vw stays above 20 mV.
+    """
+    try:
+        move = np.linalg.solve(jacobian, np.asarray(target, dtype=float) - np.asarray(now))
+    except np.linalg.LinAlgError:
+        raise BenchError("the fit's Jacobian is singular, so no step can be taken") from None
+    if not np.all(np.isfinite(move)):
+        raise BenchError("the fit's step is not a number")
+    move = np.clip(move, [-0.47, -0.1], [0.47, 0.1])
+    return RingShape(scale=shape.scale * float(np.exp(move[0])),
+                     vw=max(0.02, shape.vw + float(move[1])), vsat=shape.vsat)
+
+
+def print_fit(ring_fit, fitted, leaf, measured):
+    """The fitted ring's injection beside the leaf's, and each point of the fit."""
+    beta_difference, d_difference, held = fit_differences(fitted, leaf, measured["trim_lsb"])
+    for index, point in enumerate(ring_fit.points):
+        shape, characteristic = point["shape"], point["characteristic"]
+        print(f"fit_point_{index} = scale {shape.scale:.4f} vw {shape.vw:.4f} vsat {shape.vsat:.3f}"
+              f" beta {characteristic['beta']:.3f} d_ps {characteristic['d_ps']:.2f}"
+              f" drive_ua {point['drive'] * 1e6:.1f} fine_af {point['fine'] * 1e18:.2f}")
+    print(f"fitted_beta = {fitted['beta']:.3f}")
+    print(f"leaf_beta = {leaf['beta']:.3f}")
+    print(f"fitted_beta_difference = {beta_difference:+.3f}")
+    print(f"fitted_d_ps = {fitted['d_ps']:.2f}")
+    print(f"leaf_d_ps = {leaf['d_ps']:.2f}")
+    print(f"fitted_d_difference_ps = {d_difference:+.2f}")
+    print(f"fitted_sampling_ps = {fitted['sampling_ps']:.2f}")
+    print(f"fitted_trim = {calibrated_trim(fitted, measured['trim_lsb'])[0]}")
+    print(f"ring_fit_held = {int(held)}")
+    shape = ring_fit.points[-1]["shape"]
+    print(f"ring_scale = {shape.scale:.4f}")
+    print(f"ring_vw_v = {shape.vw:.4f}")
+    print(f"ring_drive_ua = {ring_fit.points[-1]['drive'] * 1e6:.1f}")
+    print(f"ring_edge_ratio = {measured['edge_ratio']:.3f}")
+    print(f"ring_fine_af = {ring_fit.points[-1]['fine'] * 1e18:.2f}")
+
+
+def print_settling(settled, first, fitted, trim, measured):
+    """The settling run's start, lock error, balance and the pattern of its last cycles."""
+    print(f"settling_loaded_error_ppm = {settled['loaded_ppm']:.1f}")
+    print(f"settling_preset_fine = {settled['preset_fine']:.3f}")
+    print(f"settling_start_error_ps = "
+          f"{(settled['offsets'][first] - fitted['sampling_ps'] * 1e-12) * 1e12:.1f}")
+    print(f"settling_first_injected_edge = {first}")
+    print(f"settling_settled_cycle = {settled['settled_cycle']}")
+    print(f"settling_cycles = {settled['cycle_error_ppm'].size}")
+    print(f"lock_error_signed_ppm = {settled['lock_error_ppm']:.3f}")
+
+    early_share, fine_motion = decision_motion(settled["decision"], settled["fine"], HOLD_CYCLES)
+    print(f"early_share = {early_share:.3f}")
+    print(f"fine_motion = {fine_motion:+.5f}")
+    print(f"settling_fine_first = {settled['fine'][first]:.3f}")
+    print(f"settling_fine_last = {settled['fine'][-1]:.3f}")
+    signs = both_signs(settled["decision"], first)
+    print(f"decisions_both_signs = {int(signs)}")
+    kick, distance = balance_distance(fitted, trim, measured["trim_lsb"], measured,
+                                      1 + settled["loaded_ppm"] * 1e-6, settled["fine"][-1])
+    print(f"residual_offset_ps = "
+          f"{residual_offset(fitted, trim, measured['trim_lsb']) * 1e12:+.2f}")
+    print(f"balance_kick_ps = {kick * 1e12:+.3f}")
+    print(f"balance_distance_codes = {distance:+.3f}")
+
+    from model import pattern
+    result = pattern.measure(settled["pattern_edges"], settled["pattern_bounds"], F_TARGET)
+    print(f"pattern_ps = {result.amplitude_ps:.3f}")
+    print(f"pattern_spur_dbc = {result.spur_dbc:.2f}")
+    print(f"pattern_line_mhz = {result.line_hz / 1e6:.3f}")
+    print("pattern_shape_ps = " + " ".join(f"{value:+.2f}" for value in result.shape_ps))
+    print(f"pattern_rest_rms_ps = {result.rest_rms_ps:.3f}")
+
+
+def stage_of(path, run_dir):
+    """The bench stage that a deck belongs to, from its place and name."""
+    relative = Path(path).relative_to(run_dir)
+    name = relative.stem
+    if relative.parts[0] == "supplies":
+        return "regulator_state"
+    if name == "char_bands":
+        return "band"
+    if name == "char_fine":
+        return "characterisation"
+    if name.startswith("fit_ring"):
+        return "ring_fit"
+    if any(part.startswith("injection") for part in relative.parts[:-1]):
+        return "injection_characteristics"
+    if name.endswith("_start"):
+        return "probes"
+    if name in ("settling", "transistor"):
+        return f"{name}_run"
+    raise BenchError(f"no stage for the deck {relative}")
+
+
+STAGE_ORDER = ["regulator_state", "band", "characterisation", "injection_characteristics",
+               "ring_fit", "probes", "settling_run", "transistor_run"]
+
+
+def stage_times(runs, run_dir):
+    """Wall time from the first start to the last end, and core-minutes, of each stage."""
+    table = {}
+    for path, started, seconds in runs:
+        stage = stage_of(path, run_dir)
+        first, last, core = table.get(stage, (started, started + seconds, 0.0))
+        table[stage] = (min(first, started), max(last, started + seconds), core + seconds)
+    return {stage: ((last - first) / 60, core / 60) for stage, (first, last, core) in table.items()}
+
+
+def print_stage_times():
+    run_dir = environment()["dir"]
+    times = stage_times(decks.RUNS, run_dir)
+    for stage in STAGE_ORDER:
+        if stage in times:
+            wall, core = times[stage]
+            print(f"{stage}_wall_minutes = {wall:.2f}")
+            print(f"{stage}_core_minutes = {core:.2f}")
+    print(f"simulation_core_minutes = {sum(core for _, core in times.values()):.2f}")
+    if decks.RUNS:
+        first = min(started for _, started, _ in decks.RUNS)
+        last = max(started + seconds for _, started, seconds in decks.RUNS)
+        print(f"simulation_wall_minutes = {(last - first) / 60:.2f}")
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--trims", default="32,32,32")
-    parser.add_argument("--dither", type=int, default=2)
-    parser.add_argument("--integral-shift", type=int, default=3,
+    parser.add_argument("--dither", type=int, default=DITHER_REGISTER)
+    parser.add_argument("--integral-shift", type=int, default=LOOP_GAIN_REGISTER & 0xf,
                         help="integral step of 2^-k fine LSB a reference cycle")
     parser.add_argument("--bring-up", help="leaves behavioural, comma-separated: one direct run, "
                         "as used to bring the loop up")
@@ -948,6 +1286,7 @@ def main():
     args = parser.parse_args()
 
     env = environment()
+    started_at = time.time()
     if args.bring_up is not None:
         env["dir"].mkdir(parents=True, exist_ok=True)
         bring_up(env, args, [int(value) for value in args.trims.split(",")])
@@ -1008,75 +1347,56 @@ def main():
         print_trim(characteristic, measured)
         return
 
-    # each run starts from the trim that calibration reaches on its own ring, and the fitted
-    # ring's injection is not quite the leaf's; a railed trim ends the bench, since
-    # calibration would end in cal_fail and keep fallback mode. The transistor run's start
-    # probe runs beside the characterisation that sets its trim.
-    def presets_with(trim):
+    # Both runs start from the trim that calibration reaches on the transistor ring. The
+    # behavioural ring is fitted to that ring's injection, so the same trim serves it; its fit
+    # runs beside the transistor ring's characterisation and its first point needs no target.
+    # The transistor run's start probe runs there too, since before injection starts the
+    # line's trim bears on nothing the ring sees.
+    def presets_with(trim, injection_mode=True):
         return logic_presets(band, measured["fine"], gain, (trim,) * 3, args.dither,
-                             args.integral_shift)
+                             args.integral_shift, injection_mode=injection_mode)
 
-    probe_presets = presets_with(START_PROBE_TRIM)
+    probe_presets = presets_with(START_PROBE_TRIM, injection_mode=False)
+    ring_fit = RingFit(env, run_dir, band, trims, measured, current, state)
 
-    def settling_branch():
-        fitted, drive, fine_capacitance = fit_behavioural_ring(env, run_dir, band, trims,
-                                                               measured, current)
-        characteristic = injection_on("fitted", includes(env, run_dir, "injection_fitted",
-                                                         ("dco_stage",), fitted), 2)
-        run = settling_run(run_dir, probe_presets, fitted, loop_state)
-        probed = probe(env, run_dir, run, probe_presets, measured, SETTLING_SEQUENCE)
-        presets = presets_with(checked_trim(characteristic, measured))
-        target = characteristic["sampling_ps"] * 1e-12 + START_ERROR
-        result, first = settling(env, run_dir, run, presets, measured, target, probed)
-        return result, first, characteristic, (drive, fine_capacitance)
-
-    def transistor_branch():
-        # three transistor decks at a time, as the characterisation alone had: each holds
-        # about 1.5 GB of models, and three corners run side by side
-        run = transistor_run(run_dir, probe_presets, loop_state)
-        with ThreadPoolExecutor(1) as side:
-            probing = side.submit(probe, env, run_dir, run, probe_presets, measured,
-                                  TRANSISTOR_SEQUENCE)
-            characteristic = injection_on("transistor", includes(env, run_dir, "injection"), 2)
-            probed = probing.result()
-        presets = presets_with(checked_trim(characteristic, measured))
+    with ThreadPoolExecutor(4) as pool:
+        leaf_job = pool.submit(injection_on, "transistor", includes(env, run_dir, "injection"), 2)
+        transistor_deck = transistor_run(run_dir, probe_presets, loop_state)
+        probe_job = pool.submit(probe, env, run_dir, transistor_deck, probe_presets, measured,
+                                TRANSISTOR_SEQUENCE)
+        first_fit = pool.submit(ring_fit.step)
+        characteristic = leaf_job.result()
+        trim = checked_trim(characteristic, measured)
+        presets = presets_with(trim)
         # started in lock: the first injected edge on the detector's sampling instant
-        target = characteristic["sampling_ps"] * 1e-12
-        result, first = transistor(env, run_dir, run, presets, measured, target, probed)
-        return result, first, characteristic
+        transistor_job = pool.submit(transistor, env, run_dir, transistor_deck, dict(presets),
+                                     measured, characteristic["sampling_ps"] * 1e-12,
+                                     probe_job.result())
+        first_fit.result()
+        fitted_characteristic, held = ring_fit.to(characteristic)
+        settled = None
+        if held:
+            run = settling_run(run_dir, probe_presets, ring_fit.path, loop_state)
+            probed = probe(env, run_dir, run, probe_presets, measured, SETTLING_SEQUENCE)
+            target = fitted_characteristic["sampling_ps"] * 1e-12 + START_ERROR
+            settled, first = settling(env, run_dir, run, dict(presets), measured, target, probed)
+        locked, transistor_first = transistor_job.result()
 
-    with ThreadPoolExecutor(2) as pool:
-        settling_job = pool.submit(settling_branch)
-        transistor_job = pool.submit(transistor_branch)
-        settled, first, fitted_characteristic, fit = settling_job.result()
-        locked, transistor_first, characteristic = transistor_job.result()
-
-    # the injection on the transistor ring is the model's; the fitted ring's set the settling run
     print_characteristic(characteristic)
     print_trim(characteristic, measured)
-    print(f"fitted_d_ps = {fitted_characteristic['d_ps']:.3f}")
-    print(f"fitted_beta = {fitted_characteristic['beta']:.3f}")
-    print(f"fitted_sampling_ps = {fitted_characteristic['sampling_ps']:.3f}")
-    print(f"fitted_trim = {calibrated_trim(fitted_characteristic, measured['trim_lsb'])[0]}")
-    balance = characteristic["sampling_ps"] * 1e-12
-    settling_balance = fitted_characteristic["sampling_ps"] * 1e-12
-    plot(settled, locked, run_dir / "lock_transient.png",
-         f"casinj closed loop at {env['corner']}, N = {FCW}, injection mode")
+    print(f"loop_gain_register = 0x{presets['LOOP_GAIN_RESET']:03x}")
+    print(f"integral_step_codes = {2.0 ** -(presets['LOOP_GAIN_RESET'] & 0xf):.6f}")
+    print(f"dither_register = {presets['DITHER_RESET']}")
+    print(f"dtc_gain_register = {presets['DTC_GAIN_RESET']}")
+    print(f"run_trim = {trim}")
+    print_fit(ring_fit, fitted_characteristic, characteristic, measured)
 
-    print(f"ring_drive_ua = {fit[0] * 1e6:.1f}")
-    print(f"ring_edge_ratio = {measured['edge_ratio']:.3f}")
-    print(f"ring_fine_af = {fit[1] * 1e18:.2f}")
-    print(f"settling_loaded_error_ppm = {settled['loaded_ppm']:.1f}")
-    print(f"settling_preset_fine = {settled['preset_fine']:.3f}")
+    balance = characteristic["sampling_ps"] * 1e-12
     print(f"transistor_loaded_error_ppm = {locked['loaded_ppm']:.1f}")
     print(f"transistor_preset_fine = {locked['preset_fine']:.3f}")
-    print(f"settling_start_error_ps = "
-          f"{(settled['offsets'][first] - settling_balance) * 1e12:.1f}")
-    print(f"settling_settled_cycle = {settled['settled_cycle']}")
-    print(f"settling_cycles = {settled['cycle_error_ppm'].size}")
-    print(f"lock_error_signed_ppm = {settled['lock_error_ppm']:.3f}")
     print(f"transistor_start_error_ps = "
           f"{(locked['offsets'][transistor_first] - balance) * 1e12:.1f}")
+    print(f"transistor_first_injected_edge = {transistor_first}")
     print(f"transistor_count_errors = {locked['count_errors']}")
     print(f"transistor_counted_cycles = {TRANSISTOR_CYCLES}")
     print(f"transistor_injection_strength = {locked['strength']:.3f}")
@@ -1088,18 +1408,31 @@ def main():
     print(f"transistor_drift_ppm = {locked['lock_error_ppm']:.3f}")
     print(f"transistors = {locked['transistors']}")
     print(f"power_mw = {locked['power_mw']:.3f}")
+    share = locked["strength"] / characteristic["beta"]
+    print(f"transistor_strength_share = {share:.3f}")
+
+    if settled is not None:
+        plot(settled, locked, run_dir / "lock_transient.png",
+             f"casinj closed loop at {env['corner']}, N = {FCW}, injection mode")
+        print_settling(settled, first, fitted_characteristic, trim, measured)
+
+    print_stage_times()
+    print(f"bench_wall_minutes = {(time.time() - started_at) / 60:.2f}")
+
+    if settled is None:
+        raise BenchError("the behavioural ring's injection was not fitted to the leaf's within "
+                         "its tolerance, so the settling run was not made")
 
     # the settling run's figure stands only where the transistor run shows the right count and
     # a correction of the right sign; the row bounds the error's size, its sign is above. A
     # correction is one that acts with at least a share of the characterised strength: a fitted
     # strength near zero with a constant shift on every edge is no correction
-    share = locked["strength"] / characteristic["beta"]
-    print(f"transistor_strength_share = {share:.3f}")
     if locked["count_errors"] or share < STRENGTH_SHARE:
         print("lock_error_ppm not given: the transistor run does not show the right count and a "
               f"correction of the right sign (at least {STRENGTH_SHARE} of beta)", file=sys.stderr)
     else:
         print(f"lock_error_ppm = {abs(settled['lock_error_ppm']):.3f}")
+
 
 
 if __name__ == "__main__":

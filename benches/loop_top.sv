@@ -35,7 +35,9 @@ module loop_top #(
     parameter logic [5:0]  TRIM0_RESET     = 6'd32,
     parameter logic [5:0]  TRIM1_RESET     = 6'd32,
     parameter logic [5:0]  TRIM2_RESET     = 6'd32,
-    parameter logic [1:0]  DITHER_RESET    = 2'd2
+    parameter logic [1:0]  DITHER_RESET    = 2'd2,
+    parameter logic        MODE_RESET      = 1'b1,
+    parameter logic        START_ALIGNING  = 1'b0
 ) (
     input  logic       clk,
     input  logic       rstn,
@@ -74,6 +76,7 @@ module loop_top #(
         .TRIM1_RESET     (TRIM1_RESET),
         .TRIM2_RESET     (TRIM2_RESET),
         .DITHER_RESET    (DITHER_RESET),
+        .MODE_RESET      (MODE_RESET),
         // the closed-loop runs start from preset codes, with no sequencer acting
         .PRESET_START    (1'b1)
     ) ctrl (
@@ -102,5 +105,21 @@ module loop_top #(
         .dith1    (dith1),
         .dith2    (dith2)
     );
+
+
+    // START_ALIGNING takes the logic past its reset synchroniser and first hold cycle, with the
+    // counter released, as the bench's reset ends: the count captured after the first reference
+    // edge is aligned on the second, and the third is injected. The analog transient then spends
+    // two reference cycles, not five, before the first injection.
+    always @(posedge rstn)
+        if (START_ALIGNING) begin
+            force ctrl.reset_pipe = 2'b11;
+            force ctrl.step = 3'd1;
+            force ctrl.cnt_rstn = 1'b1;
+            #1;
+            release ctrl.reset_pipe;
+            release ctrl.step;
+            release ctrl.cnt_rstn;
+        end
 
 endmodule

@@ -1,5 +1,6 @@
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -12,6 +13,10 @@ SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 # 1e-7 ps; without rshunt the operating point at ss_cold finds the resistor dividers singular
 # under gmin stepping and falls back to a transient op of several minutes (1 Tohm a node)
 OPTIONS = ".options method=trap klu rshunt=1e12"
+
+
+# every run's deck, start and wall time in seconds; each run holds one core for that long
+RUNS = []
 
 
 class DeckError(RuntimeError):
@@ -71,9 +76,11 @@ def run(path, lines):
     path.write_text("\n".join(lines) + "\n")
     (path.parent / ".spiceinit").write_text(SPICEINIT)
     log = path.with_suffix(".log")
+    started = time.time()
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, stdout=handle,
                                 stderr=subprocess.STDOUT)
+    RUNS.append((path, started, time.time() - started))
     if result.returncode != 0:
         raise DeckError(f"ngspice exited with {result.returncode}; see {log}")
     for line in log.read_text(errors="replace").splitlines():

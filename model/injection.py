@@ -317,20 +317,24 @@ class Sweep:
         return offsets, corrections, early
 
 
-def characterise(run_dir, includes, vdd, band, fine, trims, workers=4, title="inj"):
+def characterise(run_dir, includes, vdd, band, fine, trims, workers=4, title="inj", around=None):
     """Injection characteristic on the loop's ring: strength, zero point, detector balance, D.
 
     A coarse sweep over the ring edge's offset from its detector clock finds both points; a
-    fine sweep around each then fixes them to a few ps.
+    fine sweep around each then fixes them to a few ps. Given around (strength, zero point and
+    balance point in seconds, from a ring close to this one), only the fine sweep is run.
     """
     sweep = Sweep(run_dir, includes, vdd, band, fine, trims, workers, title)
     sweep.probe()
-    sweep.sweep(np.linspace(-COARSE_SPAN, COARSE_SPAN, 3 * COARSE_RUNS))
-    offsets, corrections, early = sweep.table()
-    # a strong injection throws the later events of each coarse run off their targets, so the
-    # two points either side of the zero may be all there is to aim the fine sweep with
-    beta, zero = zero_correction(offsets, corrections, least=2)
-    balance, _ = decision_threshold(offsets, early)
+    if around is None:
+        sweep.sweep(np.linspace(-COARSE_SPAN, COARSE_SPAN, 3 * COARSE_RUNS))
+        offsets, corrections, early = sweep.table()
+        # a strong injection throws the later events of each coarse run off their targets, so
+        # the two points either side of the zero may be all there is to aim the fine sweep with
+        beta, zero = zero_correction(offsets, corrections, least=2)
+        balance, _ = decision_threshold(offsets, early)
+    else:
+        beta, zero, balance = around
 
     def predicted(offset):
         return -beta * (offset - zero)

@@ -86,7 +86,9 @@ module loop_top_cntwin #(
     parameter logic [5:0]  TRIM0_RESET     = 6'd32,
     parameter logic [5:0]  TRIM1_RESET     = 6'd32,
     parameter logic [5:0]  TRIM2_RESET     = 6'd32,
-    parameter logic [1:0]  DITHER_RESET    = 2'd2
+    parameter logic [1:0]  DITHER_RESET    = 2'd2,
+    parameter logic        MODE_RESET      = 1'b1,
+    parameter logic        START_ALIGNING  = 1'b0
 ) (
     input  logic       clk,
     input  logic       rstn,
@@ -130,7 +132,9 @@ module loop_top_cntwin #(
         .TRIM0_RESET     (TRIM0_RESET),
         .TRIM1_RESET     (TRIM1_RESET),
         .TRIM2_RESET     (TRIM2_RESET),
-        .DITHER_RESET    (DITHER_RESET)
+        .DITHER_RESET    (DITHER_RESET),
+        .MODE_RESET      (MODE_RESET),
+        .START_ALIGNING  (START_ALIGNING)
     ) logic_top (.*);
 
     cntwin_model counter (
