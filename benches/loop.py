@@ -1059,11 +1059,13 @@ def transistor(env, run_dir, run, presets, measured, target, probed):
     return result, first
 
 
-# the behavioural ring's shape at the first fit point, and its steps toward the leaf's injection
-FIRST_SHAPE = RingShape(scale=1.0, vw=0.1, vsat=0.3)
+# The behavioural ring's first shape and the Jacobian of beta and D (ps) against ln(scale) and
+# vw (V), from four shapes at tt: scale 1.3 moved beta from 0.733 to 0.657 and D from +78.8 to
+# +85.7 ps, vw 0.2 moved them to 0.727 and +64.3 ps, and vsat 0.5 moved neither. The first shape
+# is the linear prediction of the leaf's 0.575 and +31.2 ps there.
+FIRST_SHAPE = RingShape(scale=1.58, vw=0.5, vsat=0.3)
+FIT_JACOBIAN = np.array([[-0.29, -0.06], [26.0, -145.0]])
 FIT_POINTS = 4
-# beta and D (ps) against ln(scale) and vw (V), near the first point at tt
-FIT_JACOBIAN = np.array([[-0.5, 0.0], [0.0, 300.0]])
 
 
 class RingFit:
@@ -1124,11 +1126,11 @@ class RingFit:
                                         figures(before["characteristic"]))
             self.shape = newton_shape(self.shape, self.jacobian,
                                       figures(characteristic), target)
-            # the fine sweep alone, around where the step should put both points
-            beta, zero, balance = leaf["beta"], characteristic["zero_ps"], \
-                characteristic["balance_ps"]
+            # the fine sweep alone, around where the step should put both points: the shape
+            # moves the detector's balance point and leaves the zero point nearly where it was
             shift = leaf["d_ps"] - characteristic["d_ps"]
-            self.step(around=(beta, (zero + shift / 2) * 1e-12, (balance - shift / 2) * 1e-12))
+            self.step(around=(leaf["beta"], characteristic["zero_ps"] * 1e-12,
+                              (characteristic["balance_ps"] - shift) * 1e-12))
 
 
 def figures(characteristic):
@@ -1374,12 +1376,12 @@ def main():
                                      probe_job.result())
         first_fit.result()
         fitted_characteristic, held = ring_fit.to(characteristic)
-        settled = None
-        if held:
-            run = settling_run(run_dir, probe_presets, ring_fit.path, loop_state)
-            probed = probe(env, run_dir, run, probe_presets, measured, SETTLING_SEQUENCE)
-            target = fitted_characteristic["sampling_ps"] * 1e-12 + START_ERROR
-            settled, first = settling(env, run_dir, run, dict(presets), measured, target, probed)
+        # a ring outside its tolerance still runs, so that its figures are seen, but the bench
+        # then fails and gives no lock error
+        run = settling_run(run_dir, probe_presets, ring_fit.path, loop_state)
+        probed = probe(env, run_dir, run, probe_presets, measured, SETTLING_SEQUENCE)
+        target = fitted_characteristic["sampling_ps"] * 1e-12 + START_ERROR
+        settled, first = settling(env, run_dir, run, dict(presets), measured, target, probed)
         locked, transistor_first = transistor_job.result()
 
     print_characteristic(characteristic)
@@ -1411,17 +1413,17 @@ def main():
     share = locked["strength"] / characteristic["beta"]
     print(f"transistor_strength_share = {share:.3f}")
 
-    if settled is not None:
-        plot(settled, locked, run_dir / "lock_transient.png",
-             f"casinj closed loop at {env['corner']}, N = {FCW}, injection mode")
-        print_settling(settled, first, fitted_characteristic, trim, measured)
+    plot(settled, locked, run_dir / "lock_transient.png",
+         f"casinj closed loop at {env['corner']}, N = {FCW}, injection mode")
+    print_settling(settled, first, fitted_characteristic, trim, measured)
 
     print_stage_times()
     print(f"bench_wall_minutes = {(time.time() - started_at) / 60:.2f}")
 
-    if settled is None:
-        raise BenchError("the behavioural ring's injection was not fitted to the leaf's within "
-                         "its tolerance, so the settling run was not made")
+    if not held:
+        raise BenchError("the behavioural ring's injection is not the leaf's within its tolerance "
+                         "(beta within 0.05, D within one trim code), so the settling run "
+                         "stands for nothing")
 
     # the settling run's figure stands only where the transistor run shows the right count and
     # a correction of the right sign; the row bounds the error's size, its sign is above. A

@@ -194,3 +194,21 @@ def test_pattern_edges_too_few_cycles_fail():
     data = ring_data(period, 30 * loop.T_REF, 0.1e-9)
     with pytest.raises(loop.BenchError):
         loop.pattern_edges(data, 3e-9 + loop.T_REF * np.arange(20), 20)
+
+
+def test_pattern_edges_feed_the_pattern_measure():
+    from model import pattern
+
+    period = 1 / loop.F_TARGET
+    data = ring_data(period, 30 * loop.T_REF, 0.1e-9)
+    boundaries = 3e-9 + loop.T_REF * np.arange(26)
+    edges, bounds = loop.pattern_edges(data, boundaries, 20)
+    result = pattern.measure(edges, bounds, loop.F_TARGET)
+    assert result.repeat == 4
+    assert result.amplitude_ps < 0.05
+    # a 4 ps step every fourth reference cycle on stage 1 is a pattern
+    shifted = [edges[0], edges[1] + 4e-12 * (((edges[1] - bounds[0]) // loop.T_REF) % 4 == 0),
+               edges[2]]
+    result = pattern.measure(shifted, bounds, loop.F_TARGET)
+    assert result.stage == 1
+    assert result.amplitude_ps > 1.0
