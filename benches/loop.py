@@ -13,7 +13,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import measure  # noqa: E402
-from model import decks, injection, supplies  # noqa: E402
+from model import decks, injection, pattern, supplies  # noqa: E402
 
 ROOT = Path.cwd()
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -577,17 +577,18 @@ def both_signs(decision, first):
     return bool(np.any(decision > 0) and np.any(decision < 0))
 
 
-def residual_offset(characteristic, trim, trim_lsb):
-    """Zero-correction point less the detector's sampling instant at a trim (s).
+def residual_offset(characteristic, trims, trim_lsb):
+    """Zero-correction point less the detector's sampling instant at the trims (s).
 
     The trim delays the injection branch alone, so each code moves the zero point later by
-    its step; calibrated_trim nulls this to within half a code.
+    its step; calibrated_trim nulls this to within half a code. Over the stages it is the
+    mean trim that counts.
     """
-    zero = characteristic["zero_ps"] * 1e-12 + (trim - 32) * trim_lsb
-    return zero - characteristic["sampling_ps"] * 1e-12
+    zero = characteristic["zero_ps"] * 1e-12 + (np.mean(trims) - 32) * trim_lsb
+    return float(zero - characteristic["sampling_ps"] * 1e-12)
 
 
-def balance_distance(characteristic, trim, trim_lsb, measured, ratio, fine):
+def balance_distance(characteristic, trims, trim_lsb, measured, ratio, fine):
     """Kick a cycle at the detector's balance (s) and the fine word's distance to it (codes).
 
     At balance the moved edge meets the sampling instant, and the injection there shifts the
@@ -601,7 +602,7 @@ def balance_distance(characteristic, trim, trim_lsb, measured, ratio, fine):
         raise BenchError(f"an injection strength of {beta} has no balance")
     if not ratio > 0 or not np.isfinite(fine):
         raise BenchError("the ring's loaded ratio or fine word is not usable")
-    kick = beta * residual_offset(characteristic, trim, trim_lsb) / (1 - beta)
+    kick = beta * residual_offset(characteristic, trims, trim_lsb) / (1 - beta)
     frequency = F_TARGET / (1 - kick / T_REF)
     return kick, fine_for_frequency(measured, frequency / ratio) - fine
 
@@ -762,8 +763,8 @@ def write_ring(run_dir, name, drive, ratio, fine, current, shape=None):
               "vw": f"{shape.vw:.4f}", "cbase": f"{RING_BASE * shape.scale:.6e}",
               "ccoarse": f"{RING_COARSE * shape.scale:.6e}", "cfine": f"{fine:.6e}",
               "cdsm": f"{fine / 4:.6e}"}
-    pattern = r"^\.param " + " ".join(f"{key}=\\S+" for key in values) + "$"
-    replaced, count = re.subn(pattern, ".param " + " ".join(f"{key}={value}" for key, value in
+    parameters = r"^\.param " + " ".join(f"{key}=\\S+" for key in values) + "$"
+    replaced, count = re.subn(parameters, ".param " + " ".join(f"{key}={value}" for key, value in
                                                          values.items()),
                               text, flags=re.MULTILINE)
     replaced, loads = re.subn(r"^\.param iavg=\S+", f".param iavg={current / 3:.6e}", replaced,
@@ -784,7 +785,10 @@ def check_fine_margin(fine, what):
 
 def first_injected(sequence):
     """Index of the first reference edge launched with injection enabled."""
-    return next(number for number, row in enumerate(sequence) if row[2])
+    for number, row in enumerate(sequence):
+        if row[2]:
+            return number
+    raise BenchError("the launch sequence never enables injection")
 
 
 def place_reference(env, run_dir, run, sequence, target, window):
@@ -916,6 +920,34 @@ def calibrated_trim(characteristic, trim_lsb):
     """
     code = 32 - (characteristic["zero_ps"] - characteristic["sampling_ps"]) * 1e-12 / trim_lsb
     return int(np.clip(np.round(code), 0, 63)), bool(code < -0.5 or code > 63.5)
+
+
+def stage_trims(leaf, trim_lsb, deck=None):
+    """Each stage's trim: their mean puts the leaf's zero-correction point on its sampling
+    instant, as calibrated_trim does, and each stage moves by its own zero point's offset from
+    the three's mean on the deck that the run uses (deck, the leaf's by default).
+
+    Returns the trims and whether any lies beyond the trim's reach.
+    """
+    deck = deck or leaf
+    zeros = np.asarray(deck.get("stage_zero_ps", ()), dtype=float) * 1e-12
+    if zeros.shape != (3,) or not np.all(np.isfinite(zeros)):
+        raise BenchError("the injection characteristic has no zero point for each stage")
+    if not trim_lsb > 0:
+        raise BenchError("the trim step is not positive")
+    mean = 32 - (leaf["zero_ps"] - leaf["sampling_ps"]) * 1e-12 / trim_lsb
+    codes = mean - (zeros - zeros.mean()) / trim_lsb
+    railed = bool(np.any((codes < -0.5) | (codes > 63.5)))
+    return tuple(int(np.clip(np.round(code), 0, 63)) for code in codes), railed
+
+
+def checked_stage_trims(leaf, measured, deck=None):
+    trims, railed = stage_trims(leaf, measured["trim_lsb"], deck)
+    if railed:
+        raise BenchError(f"a stage's zero point lies beyond the trim's reach (trims {trims}, "
+                         f"{measured['trim_lsb'] * 1e12:.2f} ps a code); calibration would fail "
+                         "and injection mode is not available")
+    return trims
 
 
 def checked_trim(characteristic, measured):
@@ -1191,7 +1223,7 @@ def print_fit(ring_fit, fitted, leaf, measured):
     print(f"ring_fine_af = {ring_fit.points[-1]['fine'] * 1e18:.2f}")
 
 
-def print_settling(settled, first, fitted, trim, measured):
+def print_settling(settled, first, fitted, trims, measured):
     """The settling run's start, lock error, balance and the pattern of its last cycles."""
     print(f"settling_loaded_error_ppm = {settled['loaded_ppm']:.1f}")
     print(f"settling_preset_fine = {settled['preset_fine']:.3f}")
@@ -1209,14 +1241,13 @@ def print_settling(settled, first, fitted, trim, measured):
     print(f"settling_fine_last = {settled['fine'][-1]:.3f}")
     signs = both_signs(settled["decision"], first)
     print(f"decisions_both_signs = {int(signs)}")
-    kick, distance = balance_distance(fitted, trim, measured["trim_lsb"], measured,
+    kick, distance = balance_distance(fitted, trims, measured["trim_lsb"], measured,
                                       1 + settled["loaded_ppm"] * 1e-6, settled["fine"][-1])
     print(f"residual_offset_ps = "
-          f"{residual_offset(fitted, trim, measured['trim_lsb']) * 1e12:+.2f}")
+          f"{residual_offset(fitted, trims, measured['trim_lsb']) * 1e12:+.2f}")
     print(f"balance_kick_ps = {kick * 1e12:+.3f}")
     print(f"balance_distance_codes = {distance:+.3f}")
 
-    from model import pattern
     result = pattern.measure(settled["pattern_edges"], settled["pattern_bounds"], F_TARGET)
     print(f"pattern_ps = {result.amplitude_ps:.3f}")
     print(f"pattern_spur_dbc = {result.spur_dbc:.2f}")
@@ -1354,11 +1385,11 @@ def main():
     # runs beside the transistor ring's characterisation and its first point needs no target.
     # The transistor run's start probe runs there too, since before injection starts the
     # line's trim bears on nothing the ring sees.
-    def presets_with(trim, injection_mode=True):
-        return logic_presets(band, measured["fine"], gain, (trim,) * 3, args.dither,
+    def presets_with(values, injection_mode=True):
+        return logic_presets(band, measured["fine"], gain, values, args.dither,
                              args.integral_shift, injection_mode=injection_mode)
 
-    probe_presets = presets_with(START_PROBE_TRIM, injection_mode=False)
+    probe_presets = presets_with((START_PROBE_TRIM,) * 3, injection_mode=False)
     ring_fit = RingFit(env, run_dir, band, trims, measured, current, state)
 
     with ThreadPoolExecutor(4) as pool:
@@ -1368,8 +1399,9 @@ def main():
                                 TRANSISTOR_SEQUENCE)
         first_fit = pool.submit(ring_fit.step)
         characteristic = leaf_job.result()
-        trim = checked_trim(characteristic, measured)
-        presets = presets_with(trim)
+        checked_trim(characteristic, measured)
+        leaf_trims = checked_stage_trims(characteristic, measured)
+        presets = presets_with(leaf_trims)
         # started in lock: the first injected edge on the detector's sampling instant
         transistor_job = pool.submit(transistor, env, run_dir, transistor_deck, dict(presets),
                                      measured, characteristic["sampling_ps"] * 1e-12,
@@ -1378,10 +1410,12 @@ def main():
         fitted_characteristic, held = ring_fit.to(characteristic)
         # a ring outside its tolerance still runs, so that its figures are seen, but the bench
         # then fails and gives no lock error
+        settling_trims = checked_stage_trims(characteristic, measured, fitted_characteristic)
         run = settling_run(run_dir, probe_presets, ring_fit.path, loop_state)
         probed = probe(env, run_dir, run, probe_presets, measured, SETTLING_SEQUENCE)
         target = fitted_characteristic["sampling_ps"] * 1e-12 + START_ERROR
-        settled, first = settling(env, run_dir, run, dict(presets), measured, target, probed)
+        settled, first = settling(env, run_dir, run, presets_with(settling_trims), measured,
+                                  target, probed)
         locked, transistor_first = transistor_job.result()
 
     print_characteristic(characteristic)
@@ -1390,8 +1424,15 @@ def main():
     print(f"integral_step_codes = {2.0 ** -(presets['LOOP_GAIN_RESET'] & 0xf):.6f}")
     print(f"dither_register = {presets['DITHER_RESET']}")
     print(f"dtc_gain_register = {presets['DTC_GAIN_RESET']}")
-    print(f"run_trim = {trim}")
     print_fit(ring_fit, fitted_characteristic, characteristic, measured)
+    for name, table, stage_trim in (("leaf", characteristic, leaf_trims),
+                                    ("fitted", fitted_characteristic, settling_trims)):
+        print(f"{name}_stage_zero_ps = " + " ".join(f"{value:.2f}"
+                                                    for value in table["stage_zero_ps"]))
+        print(f"{name}_stage_trims = " + " ".join(str(value) for value in stage_trim))
+    for stage in range(3):
+        print(f"transistor_trim{stage} = {leaf_trims[stage]}")
+        print(f"settling_trim{stage} = {settling_trims[stage]}")
 
     balance = characteristic["sampling_ps"] * 1e-12
     print(f"transistor_loaded_error_ppm = {locked['loaded_ppm']:.1f}")
@@ -1415,7 +1456,7 @@ def main():
 
     plot(settled, locked, run_dir / "lock_transient.png",
          f"casinj closed loop at {env['corner']}, N = {FCW}, injection mode")
-    print_settling(settled, first, fitted_characteristic, trim, measured)
+    print_settling(settled, first, fitted_characteristic, settling_trims, measured)
 
     print_stage_times()
     print(f"bench_wall_minutes = {(time.time() - started_at) / 60:.2f}")
@@ -1440,7 +1481,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, measure.MeasureError, decks.DeckError, subprocess.CalledProcessError,
-            OSError) as error:
+    except (BenchError, measure.MeasureError, decks.DeckError, pattern.PatternError,
+            subprocess.CalledProcessError, OSError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

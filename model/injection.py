@@ -23,6 +23,11 @@ WINDOW_LEAD = 0.3e-9
 AFTER_LAST = 5e-9
 DECISION_READ = 1e-9
 STAGE_ORDER = (0, 2, 1)
+# the stage-by-stage sweep also runs the first and last stages swapped: an edge read late in a
+# run sits a few ps later than one read early, from the run's own start
+SWAPPED_ORDER = (1, 2, 0)
+# offsets of the stage-by-stage sweep from the zero-correction point
+STAGE_SPAN = (-20e-12, 20e-12)
 DTC_CODE = 128
 DITHER = 4
 COARSE_SPAN = 280e-12
@@ -173,6 +178,8 @@ def zero_correction(offsets, corrections, least=3):
     """
     offsets = np.asarray(offsets, dtype=float)
     corrections = np.asarray(corrections, dtype=float)
+    if offsets.size < 2 or offsets.size != corrections.size:
+        raise InjectionError("too few points for a zero-correction point")
     order = np.argsort(offsets)
     offsets, corrections = offsets[order], corrections[order]
     peak = int(np.argmax(corrections))
@@ -274,7 +281,7 @@ class Sweep:
         self.trigger_delays = {record["stage"]: record["trigger_delay"] for record in records}
         self.period = float(np.mean([record["period"] for record in records]))
 
-    def place(self, targets, predicted):
+    def place(self, targets, predicted, order=STAGE_ORDER):
         """Reference times that put each event's natural edge at its target offset.
 
         Each injection moves the ring for good, so later events in a run are placed after the
@@ -282,7 +289,7 @@ class Sweep:
         """
         events = []
         shift = 0.0
-        for index, (stage, target) in enumerate(zip(STAGE_ORDER, targets)):
+        for index, (stage, target) in enumerate(zip(order, targets)):
             nominal = FIRST_EVENT + index * EVENT_SPACING
             edges = self.free[stage] + shift
             clock = nominal + self.delays[stage]
@@ -292,8 +299,8 @@ class Sweep:
             shift += predicted(target)
         return events
 
-    def sweep(self, offsets, predicted=lambda offset: 0.0):
-        """Three target offsets a run, one a stage, runs side by side.
+    def jobs(self, offsets, predicted=lambda offset: 0.0, order=STAGE_ORDER):
+        """Three target offsets a run, one a stage.
 
         Run k takes the offsets k, k + runs and k + 2 runs of the list, so each run spans the
         whole sweep and the runs interleave.
@@ -301,20 +308,47 @@ class Sweep:
         runs = len(offsets) // 3
         if len(offsets) != 3 * runs:
             raise InjectionError("a sweep needs three offsets a run")
-        jobs = [self.place(offsets[index::runs], predicted) for index in range(runs)]
+        return [self.place(offsets[index::runs], predicted, order) for index in range(runs)]
+
+    def run_jobs(self, jobs, parts):
+        """Runs side by side, each run's records tagged with the part of the sweep it serves."""
+        if len(parts) != len(jobs):
+            raise InjectionError("every run of a sweep needs its part")
         started = time.time()
         with ThreadPoolExecutor(self.workers) as pool:
             results = list(pool.map(self.run, jobs))
         self.seconds += time.time() - started
-        for events, data in zip(jobs, results):
+        for events, data, part in zip(jobs, results, parts):
             for stage, at in events:
-                self.records.append(event_record(data, stage, at))
+                self.records.append(dict(event_record(data, stage, at), part=part))
 
-    def table(self):
-        offsets = np.array([record["offset"] for record in self.records])
-        corrections = np.array([record["correction"] for record in self.records])
-        early = np.array([record["early"] for record in self.records])
+    def sweep(self, offsets, predicted=lambda offset: 0.0, order=STAGE_ORDER, part="sweep"):
+        jobs = self.jobs(offsets, predicted, order)
+        self.run_jobs(jobs, [part] * len(jobs))
+
+    def table(self, stage=None, part=None):
+        records = [record for record in self.records
+                   if (stage is None or record["stage"] == stage) and
+                   (part is None or record["part"] == part)]
+        offsets = np.array([record["offset"] for record in records])
+        corrections = np.array([record["correction"] for record in records])
+        early = np.array([record["early"] for record in records])
         return offsets, corrections, early
+
+
+def stage_zeros(sweep):
+    """Each stage's zero-correction point, from the stage-by-stage part of the sweep.
+
+    Every stage there sees the same offsets, in both stage orders; where a stage's points do
+    not bracket its zero, all of its points serve.
+    """
+    zeros = []
+    for stage in range(3):
+        try:
+            zeros.append(zero_correction(*sweep.table(stage, "stages")[:2])[1])
+        except InjectionError:
+            zeros.append(zero_correction(*sweep.table(stage)[:2])[1])
+    return zeros
 
 
 def characterise(run_dir, includes, vdd, band, fine, trims, workers=4, title="inj", around=None):
@@ -327,7 +361,7 @@ def characterise(run_dir, includes, vdd, band, fine, trims, workers=4, title="in
     sweep = Sweep(run_dir, includes, vdd, band, fine, trims, workers, title)
     sweep.probe()
     if around is None:
-        sweep.sweep(np.linspace(-COARSE_SPAN, COARSE_SPAN, 3 * COARSE_RUNS))
+        sweep.sweep(np.linspace(-COARSE_SPAN, COARSE_SPAN, 3 * COARSE_RUNS), part="coarse")
         offsets, corrections, early = sweep.table()
         # a strong injection throws the later events of each coarse run off their targets, so
         # the two points either side of the zero may be all there is to aim the fine sweep with
@@ -339,14 +373,19 @@ def characterise(run_dir, includes, vdd, band, fine, trims, workers=4, title="in
     def predicted(offset):
         return -beta * (offset - zero)
 
+    # every stage at the same offsets either side of the zero point, in both stage orders,
+    # beside the fine sweep around the balance point
     step = 2 * COARSE_SPAN / (3 * COARSE_RUNS - 1)
-    sweep.sweep(np.concatenate([np.linspace(centre - step, centre + step, 3 * FINE_RUNS)
-                                for centre in (zero, balance)]), predicted)
+    stages = [sweep.place([zero + offset] * 3, predicted, order)
+              for order in (STAGE_ORDER, SWAPPED_ORDER) for offset in STAGE_SPAN]
+    fine = sweep.jobs(np.linspace(balance - step, balance + step, 3 * FINE_RUNS), predicted)
+    sweep.run_jobs(stages + fine, ["stages"] * len(stages) + ["fine"] * len(fine))
     offsets, corrections, early = sweep.table()
     beta, zero = zero_correction(offsets, corrections)
     balance, misread = decision_threshold(offsets, early)
     sampling = sampling_instant(offsets, corrections, balance)
     return {
+        "stage_zero_ps": [value * 1e12 for value in stage_zeros(sweep)],
         "beta": beta,
         "zero_ps": zero * 1e12,
         "balance_ps": balance * 1e12,

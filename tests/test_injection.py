@@ -118,3 +118,31 @@ def test_zero_correction_two_points_only_when_allowed():
     beta, zero = injection.zero_correction(offsets, corrections, least=2)
     assert zero == pytest.approx(90e-12 + 56.7 / (56.7 + 52.0) * 154e-12, rel=1e-6)
     assert beta == pytest.approx((56.7 + 52.0) / 154, rel=1e-6)
+
+
+def sweep_with(tmp_path, zeros, beta=0.5, offsets=(-20e-12, 20e-12)):
+    sweep = injection.Sweep(tmp_path, [], 1.8, 9, 200.0, (32, 32, 32))
+    for order in (injection.STAGE_ORDER, injection.SWAPPED_ORDER):
+        for offset in offsets:
+            for stage in order:
+                sweep.records.append({"stage": stage, "offset": 140e-12 + offset,
+                                      "correction": -beta * (140e-12 + offset - zeros[stage]),
+                                      "early": True, "part": "stages"})
+    return sweep
+
+
+def test_stage_zeros_known(tmp_path):
+    zeros = injection.stage_zeros(sweep_with(tmp_path, [135e-12, 144e-12, 141e-12]))
+    assert zeros == pytest.approx([135e-12, 144e-12, 141e-12], abs=1e-16)
+
+
+def test_stage_zeros_unequal_in_either_order(tmp_path):
+    zeros = injection.stage_zeros(sweep_with(tmp_path, [150e-12, 130e-12, 141e-12]))
+    assert zeros == pytest.approx([150e-12, 130e-12, 141e-12], abs=1e-16)
+
+
+def test_stage_zeros_without_a_stage_fail(tmp_path):
+    sweep = sweep_with(tmp_path, [135e-12, 144e-12, 141e-12])
+    sweep.records = [record for record in sweep.records if record["stage"] != 2]
+    with pytest.raises(injection.InjectionError):
+        injection.stage_zeros(sweep)

@@ -212,3 +212,43 @@ def test_pattern_edges_feed_the_pattern_measure():
     result = pattern.measure(shifted, bounds, loop.F_TARGET)
     assert result.stage == 1
     assert result.amplitude_ps > 1.0
+
+
+def staged(zero_ps, sampling_ps, stage_zero_ps):
+    return {"beta": 0.575, "zero_ps": zero_ps, "sampling_ps": sampling_ps,
+            "stage_zero_ps": list(stage_zero_ps)}
+
+
+def test_stage_trims_follow_each_stage_zero():
+    leaf = staged(140.0, 132.4, [135.0, 144.0, 141.0])
+    trims, railed = loop.stage_trims(leaf, 2e-12)
+    # mean code 28.2; stage 0's zero lies 5 ps before the three's mean, so it needs 2.5 codes more
+    assert trims == (31, 26, 28)
+    assert not railed
+    spread = [trims[stage] * 2 + leaf["stage_zero_ps"][stage] for stage in range(3)]
+    assert max(spread) - min(spread) <= 2.0 + 1e-9
+
+
+def test_stage_trims_take_the_mean_from_the_leaf_and_the_spread_from_the_deck():
+    leaf = staged(140.0, 132.4, [140.0, 140.0, 140.0])
+    deck = staged(180.0, 150.0, [170.0, 182.0, 188.0])
+    trims, _ = loop.stage_trims(leaf, 2e-12, deck)
+    assert trims == (33, 27, 24)
+    assert loop.stage_trims(leaf, 2e-12)[0] == (28, 28, 28)
+
+
+def test_stage_trims_railed_and_garbled():
+    _, railed = loop.stage_trims(staged(140.0, 20.0, [139.0, 140.0, 141.0]), 1.9e-12)
+    assert railed
+    with pytest.raises(loop.BenchError):
+        loop.stage_trims(staged(140.0, 132.0, [139.0, 140.0]), 1.9e-12)
+    with pytest.raises(loop.BenchError):
+        loop.stage_trims(staged(140.0, 132.0, [139.0, np.nan, 141.0]), 1.9e-12)
+    with pytest.raises(loop.BenchError):
+        loop.stage_trims({"zero_ps": 140.0, "sampling_ps": 132.0}, 1.9e-12)
+
+
+def test_residual_offset_takes_the_mean_trim():
+    table = characteristic(0.5, 40.0, 30.0)
+    assert loop.residual_offset(table, (30, 32, 34), 2e-12) == pytest.approx(10e-12)
+    assert loop.residual_offset(table, (29, 30, 31), 2e-12) == pytest.approx(6e-12)

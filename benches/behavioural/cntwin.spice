@@ -22,4 +22,9 @@ rn3 n3 VSS 1
 rn2 n2 VSS 1
 rn1 n1 VSS 1
 rn0 n0 VSS 1
+* the leaf's REFD input inverter, so that line 0's trigger carries the leaf's load
+xmnrefdb refdb REFD VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.64 nf=1 ad=0.1856 as=0.1856
++ pd=1.86 ps=1.86 nrd=0.453 nrs=0.453 sa=0 sb=0 sd=0 mult=1 m=1
+xmprefdb refdb REFD VDD VDD sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436
++ pd=2.26 ps=2.26 nrd=0.345 nrs=0.345 sa=0 sb=0 sd=0 mult=1 m=1
 .ends cntwin
