@@ -716,12 +716,14 @@ class RingShape:
     """The behavioural node's edge and grip.
 
     Scaling the node's capacitance and drive together keeps the frequency and weakens the
-    injection's grip roughly as 1/scale; the input's transition width vw and the fade near the
-    rails vsat set the edge's shape, which moves D.
+    injection's grip roughly as 1/scale. The edge's shape moves D: ratio multiplies the
+    transistor ring's measured ratio of rise to fall time, which sets the pull-down's strength
+    against the pull-up's, vw is the input's transition width and vsat the fade near the rails.
     """
     scale: float = 1.0
     vw: float = 0.1
     vsat: float = 0.3
+    ratio: float = 1.0
 
 
 def fit_behavioural_ring(env, run_dir, band, trims, measured, current, shape=None, guess=None):
@@ -739,7 +741,7 @@ def fit_behavioural_ring(env, run_dir, band, trims, measured, current, shape=Non
     schedule = [(0, band, low, 0), (2, band, high, 0)]
     slope_target = (1 / measured["f_high"] - 1 / measured["f_low"]) / (high - low)
     intercept_target = 1 / measured["f_low"] - low * slope_target
-    ratio = measured["edge_ratio"]
+    ratio = measured["edge_ratio"] * shape.ratio
     drive, fine = guess or (RING_DRIVE * shape.scale, RING_FINE * shape.scale)
     for attempt in range(1 if guess else 2):
         trial = write_ring(run_dir, f"ring_trial{attempt}", drive, ratio, fine, current, shape)
@@ -1092,11 +1094,13 @@ def transistor(env, run_dir, run, presets, measured, target, probed):
 
 
 # The behavioural ring's first shape and the Jacobian of beta and D (ps) against ln(scale) and
-# vw (V), from four shapes at tt: scale 1.3 moved beta from 0.733 to 0.657 and D from +78.8 to
-# +85.7 ps, vw 0.2 moved them to 0.727 and +64.3 ps, and vsat 0.5 moved neither. The first shape
-# is the linear prediction of the leaf's 0.575 and +31.2 ps there.
-FIRST_SHAPE = RingShape(scale=1.58, vw=0.5, vsat=0.3)
-FIT_JACOBIAN = np.array([[-0.29, -0.06], [26.0, -145.0]])
+# ln(ratio), from trial shapes at tt. Neither the scale nor vw moved the zero-correction point
+# (165 to 167 ps after the detector clock against the leaf's 145 ps); the ratio did, from 154 ps
+# at a ratio of 1.0 to 173 ps at 3.2, beta with it from 0.45 to 0.61. At a scale of 1.58, vw
+# 0.5 and a ratio of 1.0 the ring gave beta 0.452 and D +41 ps; the first shape is the linear
+# prediction of the leaf's 0.575 and +31.2 ps from there.
+FIRST_SHAPE = RingShape(scale=1.04, vw=0.5, vsat=0.3, ratio=0.458)
+FIT_JACOBIAN = np.array([[-0.29, 0.14], [26.0, 66.0]])
 FIT_POINTS = 4
 
 
@@ -1131,10 +1135,12 @@ class RingFit:
                      self.measured["fine"], (32, 32, 32), self.workers, "fitted")
         try:
             characteristic = injection.characterise(*arguments, around=around)
-        except injection.InjectionError:
+        except injection.InjectionError as error:
             if around is None:
                 raise
-            characteristic = injection.characterise(*arguments)
+            print(f"ring fit point {len(self.points)}: the fine sweep alone failed ({error}); "
+                  "the whole sweep follows", file=sys.stderr)
+            characteristic = injection.characterise(*arguments[:-1], "fitted_whole")
         self.points.append({"shape": self.shape, "characteristic": characteristic,
                             "drive": drive, "fine": fine})
         self.path = path
@@ -1158,11 +1164,10 @@ class RingFit:
                                         figures(before["characteristic"]))
             self.shape = newton_shape(self.shape, self.jacobian,
                                       figures(characteristic), target)
-            # the fine sweep alone, around where the step should put both points: the shape
-            # moves the detector's balance point and leaves the zero point nearly where it was
+            # the fine sweep alone, around where the step should put both points
             shift = leaf["d_ps"] - characteristic["d_ps"]
-            self.step(around=(leaf["beta"], characteristic["zero_ps"] * 1e-12,
-                              (characteristic["balance_ps"] - shift) * 1e-12))
+            self.step(around=(leaf["beta"], (characteristic["zero_ps"] + shift / 2) * 1e-12,
+                              (characteristic["balance_ps"] - shift / 2) * 1e-12))
 
 
 def figures(characteristic):
@@ -1170,8 +1175,8 @@ def figures(characteristic):
 
 
 def shape_move(before, after):
-    """A step between two shapes in the fit's coordinates, ln(scale) and vw (V)."""
-    return np.array([np.log(after.scale / before.scale), after.vw - before.vw])
+    """A step between two shapes in the fit's coordinates, ln(scale) and ln(ratio)."""
+    return np.array([np.log(after.scale / before.scale), np.log(after.ratio / before.ratio)])
 
 
 def broyden(jacobian, move, change):
@@ -1185,7 +1190,7 @@ def broyden(jacobian, move, change):
 def newton_shape(shape, jacobian, now, target):
     """The shape whose beta and D the Jacobian predicts on target, within one step's reach.
 
-    No step goes beyond a factor of 1.6 in scale or 0.1 V of vw, and vw stays above 20 mV.
+    No step goes beyond a factor of 1.6 in scale or 1.5 in ratio.
     """
     try:
         move = np.linalg.solve(jacobian, np.asarray(target, dtype=float) - np.asarray(now))
@@ -1193,9 +1198,9 @@ def newton_shape(shape, jacobian, now, target):
         raise BenchError("the fit's Jacobian is singular, so no step can be taken") from None
     if not np.all(np.isfinite(move)):
         raise BenchError("the fit's step is not a number")
-    move = np.clip(move, [-0.47, -0.1], [0.47, 0.1])
-    return RingShape(scale=shape.scale * float(np.exp(move[0])),
-                     vw=max(0.02, shape.vw + float(move[1])), vsat=shape.vsat)
+    move = np.clip(move, [-0.47, -0.4], [0.47, 0.4])
+    return dataclasses.replace(shape, scale=shape.scale * float(np.exp(move[0])),
+                               ratio=shape.ratio * float(np.exp(move[1])))
 
 
 def print_fit(ring_fit, fitted, leaf, measured):
@@ -1203,7 +1208,8 @@ def print_fit(ring_fit, fitted, leaf, measured):
     beta_difference, d_difference, held = fit_differences(fitted, leaf, measured["trim_lsb"])
     for index, point in enumerate(ring_fit.points):
         shape, characteristic = point["shape"], point["characteristic"]
-        print(f"fit_point_{index} = scale {shape.scale:.4f} vw {shape.vw:.4f} vsat {shape.vsat:.3f}"
+        print(f"fit_point_{index} = scale {shape.scale:.4f} ratio {shape.ratio:.4f}"
+              f" vw {shape.vw:.4f} vsat {shape.vsat:.3f}"
               f" beta {characteristic['beta']:.3f} d_ps {characteristic['d_ps']:.2f}"
               f" drive_ua {point['drive'] * 1e6:.1f} fine_af {point['fine'] * 1e18:.2f}")
     print(f"fitted_beta = {fitted['beta']:.3f}")
@@ -1218,6 +1224,7 @@ def print_fit(ring_fit, fitted, leaf, measured):
     shape = ring_fit.points[-1]["shape"]
     print(f"ring_scale = {shape.scale:.4f}")
     print(f"ring_vw_v = {shape.vw:.4f}")
+    print(f"ring_ratio_share = {shape.ratio:.4f}")
     print(f"ring_drive_ua = {ring_fit.points[-1]['drive'] * 1e6:.1f}")
     print(f"ring_edge_ratio = {measured['edge_ratio']:.3f}")
     print(f"ring_fine_af = {ring_fit.points[-1]['fine'] * 1e18:.2f}")

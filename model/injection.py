@@ -28,6 +28,9 @@ STAGE_ORDER = (0, 2, 1)
 SWAPPED_ORDER = (1, 2, 0)
 # offsets of the stage-by-stage sweep from the zero-correction point
 STAGE_SPAN = (-20e-12, 20e-12)
+# half-widths of the rounds that bracket the detector's balance point after the fine sweep,
+# whose points lie about 20 ps apart
+BALANCE_STEPS = (6e-12, 2.5e-12)
 DTC_CODE = 128
 DITHER = 4
 COARSE_SPAN = 280e-12
@@ -355,7 +358,8 @@ def characterise(run_dir, includes, vdd, band, fine, trims, workers=4, title="in
     """Injection characteristic on the loop's ring: strength, zero point, detector balance, D.
 
     A coarse sweep over the ring edge's offset from its detector clock finds both points; a
-    fine sweep around each then fixes them to a few ps. Given around (strength, zero point and
+    fine sweep around each, then two rounds either side of the balance point, fix them to a few
+    ps. Given around (strength, zero point and
     balance point in seconds, from a ring close to this one), only the fine sweep is run.
     """
     sweep = Sweep(run_dir, includes, vdd, band, fine, trims, workers, title)
@@ -383,6 +387,14 @@ def characterise(run_dir, includes, vdd, band, fine, trims, workers=4, title="in
     offsets, corrections, early = sweep.table()
     beta, zero = zero_correction(offsets, corrections)
     balance, misread = decision_threshold(offsets, early)
+
+    # every stage either side of the balance point, in both stage orders, narrowing
+    for half in BALANCE_STEPS:
+        jobs = [sweep.place([balance + sign * half] * 3, predicted, order)
+                for sign, order in ((-1, STAGE_ORDER), (1, SWAPPED_ORDER))]
+        sweep.run_jobs(jobs, ["balance"] * len(jobs))
+        offsets, corrections, early = sweep.table()
+        balance, misread = decision_threshold(offsets, early)
     sampling = sampling_instant(offsets, corrections, balance)
     return {
         "stage_zero_ps": [value * 1e12 for value in stage_zeros(sweep)],
