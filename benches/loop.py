@@ -554,7 +554,9 @@ def decision_motion(decision, fine, cycles):
     """Share of early decisions and the fine word's mean change a cycle over the last cycles.
 
     decision holds +1 (early) or -1 (late) a cycle; fine holds the fine word, in fine codes with
-    its cells, launched before each cycle, so cycles + 1 words bound the last cycles.
+    its cells, launched before each cycle, so cycles + 1 words bound the last cycles. The bank's
+    cells dither the word by a quarter code, so its change a cycle is the slope of a straight
+    line through those words, not their end points' difference.
     """
     decision = np.asarray(decision, dtype=float)
     fine = np.asarray(fine, dtype=float)
@@ -566,7 +568,7 @@ def decision_motion(decision, fine, cycles):
     words = fine[-cycles - 1:]
     if not np.all(np.isfinite(words)):
         raise BenchError("the fine word is not a number in every cycle")
-    return float(np.mean(decision > 0)), float((words[-1] - words[0]) / cycles)
+    return float(np.mean(decision > 0)), float(np.polyfit(np.arange(words.size), words, 1)[0])
 
 
 def both_signs(decision, first):

@@ -27,7 +27,7 @@ def test_falling_fine_word_gives_negative_motion():
 def test_all_late_reads_no_early_share():
     share, motion = loop.decision_motion(-np.ones(20), np.full(21, 120.0), 20)
     assert share == 0.0
-    assert motion == 0.0
+    assert motion == pytest.approx(0.0, abs=1e-12)
 
 
 @pytest.mark.parametrize("decision, fine", [
@@ -252,3 +252,18 @@ def test_residual_offset_takes_the_mean_trim():
     table = characteristic(0.5, 40.0, 30.0)
     assert loop.residual_offset(table, (30, 32, 34), 2e-12) == pytest.approx(10e-12)
     assert loop.residual_offset(table, (29, 30, 31), 2e-12) == pytest.approx(6e-12)
+
+
+def test_fine_motion_sees_through_the_cells_dither():
+    # a word creeping up by 1/64 code a cycle, read through quarter-code cells that a
+    # first-order modulator dithers
+    creep = 204.5 + np.arange(21) / 64
+    read, error = [], 0.0
+    for value in creep:
+        cells = np.floor((value + error) * 4) / 4
+        error += value - cells
+        read.append(cells)
+    _, motion = loop.decision_motion(np.ones(20), read, 20)
+    assert motion == pytest.approx(1 / 64, rel=0.25)
+    _, still = loop.decision_motion(np.ones(20), np.tile([204.5, 204.75], 11)[:21], 20)
+    assert abs(still) < 0.002
