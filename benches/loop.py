@@ -1114,8 +1114,10 @@ class RingFit:
     Jacobian is corrected by each step taken (Broyden).
     """
 
-    def __init__(self, env, run_dir, band, trims, measured, current, state, workers=2):
+    def __init__(self, env, run_dir, band, trims, measured, current, state, workers=2,
+                 points=FIT_POINTS):
         self.env, self.run_dir, self.band, self.trims = env, run_dir, band, trims
+        self.limit = points
         self.measured, self.current, self.state, self.workers = measured, current, state, workers
         self.shape = FIRST_SHAPE
         self.jacobian = FIT_JACOBIAN.copy()
@@ -1157,7 +1159,7 @@ class RingFit:
         while True:
             characteristic = self.points[-1]["characteristic"]
             _, _, held = fit_differences(characteristic, leaf, trim_lsb)
-            if held or len(self.points) >= FIT_POINTS:
+            if held or len(self.points) >= self.limit:
                 return characteristic, held
             if len(self.points) >= 2:
                 before, after = self.points[-2], self.points[-1]
@@ -1323,6 +1325,9 @@ def main():
                         help="integral step of 2^-k fine LSB a reference cycle")
     parser.add_argument("--bring-up", help="leaves behavioural, comma-separated: one direct run, "
                         "as used to bring the loop up")
+    parser.add_argument("--fit-points", type=int, default=FIT_POINTS,
+                        help="shapes of the behavioural ring tried before its fit is judged; "
+                        "each after the first costs about 8 minutes")
     parser.add_argument("--model", action="store_true",
                         help="stop after the block characterisation that the model takes")
     args = parser.parse_args()
@@ -1399,7 +1404,8 @@ def main():
                              args.integral_shift, injection_mode=injection_mode)
 
     probe_presets = presets_with((START_PROBE_TRIM,) * 3, injection_mode=False)
-    ring_fit = RingFit(env, run_dir, band, trims, measured, current, state)
+    ring_fit = RingFit(env, run_dir, band, trims, measured, current, state,
+                       points=args.fit_points)
 
     with ThreadPoolExecutor(4) as pool:
         leaf_job = pool.submit(injection_on, "transistor", includes(env, run_dir, "injection"), 2)
