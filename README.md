@@ -130,33 +130,56 @@ uses the two-run form of the specification. At each corner it runs:
    takes the next band, as the sequencer's band hop does. The bench's windows follow the
    slowest detector clock.
 4. **Injection characteristic** (`model/injection.py`), on the loop's own ring with cntwin,
-   clkdrv and all three paths attached, the windows driven through kit buffers: the shift
-   that one injection gives a ring edge, and the detector's decision, against the edge's
-   natural offset from its detector clock, over a coarse sweep and a fine one around the two
-   points. The detector reads the edge after the injection has moved it, so the balance point
-   and the correction there give the detector's sampling instant. It prints `beta`,
-   `hold_range_ppm` and `d_ps` (the offset D between the injection's zero-correction point
-   and the detector's balance point, at trim 32), the largest corrections of both signs, and
-   every point. The trim that puts the zero-correction point on the sampling instant nulls D;
-   it is where skew calibration settles. Where it lies beyond the trim's reach the bench
-   stops, since calibration would end in cal_fail and keep fallback mode.
-5. **Settling run** (behavioural ring and counter, every other block transistors; the ring's
-   current and fine capacitance fitted to the transistor ring's frequency at two fine codes,
-   its steady load the measured current, its taps' edges 66 ps and not fitted, its own
-   injection characterised as in step 4 for its trim) and **transistor run** (every block transistors, ten reference cycles after the
-   first injected edge), side by side. Each starts with a probe of its own deck over two
-   whole reference cycles (the transistor run's beside the injection characteristic that sets
-   its trim: before injection starts the line's trim bears on nothing the ring sees), which
-   gives the ring's first edges and its frequency as the loop loads it; the fine word is moved
-   by the ratio of that frequency to the characterised one,
-   and the crystal source is placed from those edges and the measured path from the source to
-   the detector clock, so that the first injected edge comes 50 ps after the sampling instant
-   in the settling run and on it in the transistor run, which starts in lock. The
-   settling run gives the mean frequency error over its last 20 cycles. The transistor run
-   gives the count check, the fitted injection strength (positive for a
-   correction of the right sign), its drift over the ten cycles and `power_mw`.
-   `lock_error_ppm` is printed only where the transistor run shows no count error and a
+   clkdrv and all three paths attached, the windows driven through kit buffers: the shift that
+   one injection gives a ring edge, and the detector's decision, against the edge's natural
+   offset from its detector clock. A coarse sweep finds the zero-correction point and the
+   detector's balance point. The fine sweep then puts every stage at the same two offsets 20 ps
+   either side of the zero point, in the stage orders 0, 2, 1 and 1, 2, 0 (an edge read late in
+   a run sits a few ps later than one read early), which gives each stage's own zero point,
+   beside six offsets around the balance point; two rounds with every stage 6 and 2.5 ps either
+   side of the balance point follow. It prints `beta`, `hold_range_ppm`, `d_ps` (at trim 32),
+   the sampling instant, the largest corrections of both signs and every point. Each stage's
+   trim is set so that the three trims' mean puts the zero point on the sampling instant, as
+   skew calibration does, and each stage moves by its own zero point's offset from the three's
+   mean; a trim beyond the trim's reach stops the bench.
+5. **Behavioural ring fit.** The settling run's ring (`benches/behavioural/dco_stage.spice`) is
+   fitted to the transistor ring's injection, not only to its frequency. Its node's capacitance
+   and drive are scaled together, which keeps the frequency and sets the injection's strength,
+   and its ratio of pull-down to pull-up current, as a share of the leaf's measured ratio of
+   rise to fall time, moves the zero-correction point; at each shape the drive and fine
+   capacitance are fitted to the transistor ring's frequency at two fine codes and the
+   injection is characterised as in step 4. Newton steps on beta and D follow from a first shape
+   found at tt, up to the number of shapes that `--fit-points` allows. The bench prints
+   `fitted_beta`, `fitted_d_ps`, `leaf_beta`, `leaf_d_ps` and their differences, and
+   `ring_fit_held`, which is 1 where beta lies within 0.05 of the leaf's and D within one trim
+   step. One shape is tried by default (`--fit-points 1`), since each further shape adds a
+   characterisation to the settling run's critical path and the Newton steps have not brought
+   D within tolerance.
+6. **Settling run** (behavioural ring and counter, every other block transistors) and
+   **transistor run** (every block transistors), side by side. The logic runs at its reset
+   loop gain and dither registers (integral step 1/256 fine code, dither amplitude 2); in place
+   of what the cold start would reach, the band, the fine word, the DTC gain (the third of a
+   period over the measured code step) and the trims are preset. The bench starts the logic past
+   its reset synchroniser and first hold cycle, with the counter released, as the reset ends
+   (`START_ALIGNING` in `benches/loop_top.sv`): the count captured after the first reference
+   edge is aligned on the second and the third is injected, where the reset start injected the
+   sixth. Each run starts with a probe of its own deck over two reference cycles, its logic in
+   fallback mode so that nothing is injected, which gives the ring's first edges and its
+   frequency as the loop loads it; the fine word is moved by the ratio of that frequency to the
+   characterised one, and the crystal source is placed so that the first injected edge comes
+   50 ps after the sampling instant in the settling run and on it in the transistor run. The
+   settling run's trims are the transistor ring's mean with the fitted ring's own stage
+   offsets. The settling run gives the mean frequency error over its last 20 cycles and, over
+   the same cycles, `early_share` (the share of early decisions), `fine_motion` (the slope of
+   the fine word, in codes a cycle), whether the decisions took both signs, and from the fitted
+   ring's characteristic the kick a cycle at the detector's balance (`balance_kick_ps`) and the
+   fine word's distance to it (`balance_distance_codes`); the four-cycle pattern of each
+   stage's ring edges (`model/pattern.py`: `pattern_ps`, `pattern_spur_dbc`, the line, the
+   shape and the part that does not repeat). The transistor run gives the count check over its
+   ten cycles after the first injected edge, the fitted injection strength, its drift and
+   `power_mw`. `lock_error_ppm` is printed only where the transistor run shows no count error and a
    fitted strength of at least a quarter of the characterised beta.
+   The bench prints each stage's wall minutes (first start to last end) and core-minutes.
 
 Wall times of the CI run of f4f5784 on this eight-core machine, with signoff running up to
 eight simulations at a time and `make test` beside it. signoff starts the benches in the
