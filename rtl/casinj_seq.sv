@@ -3,7 +3,8 @@
 module casinj_seq #(
     parameter logic [15:0] FCW_RESET      = 16'd15616,
     parameter logic [4:0]  COARSE_RESET   = 5'd16,
-    parameter int          SETTLE         = 100,
+    // 8 us, since the regulators take up to 7.2 us (ss_cold) from enable to within 2 mV
+    parameter int          SETTLE         = 400,
     parameter int          BAND_WAIT      = 4,
     parameter int          SHORT_COUNT    = 8,
     parameter int          LONG_COUNT     = 64,

@@ -6,7 +6,7 @@ module casinj_skew_cal #(
     parameter logic [5:0] TRIM2_RESET = 6'd32,
     parameter int         COARSE_PAIRS = 32,
     parameter int         STEP_PAIRS   = 24,
-    parameter int         CHECK_PAIRS  = 40,
+    parameter int         CHECK_PAIRS  = 96,
     parameter int         BALANCE      = 8,
     parameter int         TIMEOUT      = 8192,
     parameter real        BETA         = 0.575,
@@ -217,8 +217,8 @@ module casinj_skew_cal #(
             below = 2 * int'($signed(injected_sum[s])) - int'($signed(skipped_sum[s]));
             above = int'($signed(skipped_sum[s])) - 2 * int'($signed(high_sum[s]));
             // opposite signs alone pass a dead pulse one time in four, so the two differences must
-            // also span a quarter of the skipped visits; a check that reaches past the trim range fails
-            passing[s] = below > 0 && above > 0 && below + above >= CHECK_PAIRS / 2 &&
+            // also span three eighths of the skipped visits; a check that reaches past the trim range fails
+            passing[s] = below > 0 && above > 0 && below + above >= 3 * CHECK_PAIRS / 4 &&
                          center[s] >= 6'd4 && center[s] <= 6'd59;
 
             // nearest code to c - 4 + 8 * below / (below + above), by comparisons

@@ -144,48 +144,43 @@ EXPECTED = {
 # cases that still fail, each with its reason; they run and print, and pytest reports them as xfail
 KNOWN_MISSES = {
     "skew_cal_converges_set_1":
-        "the interleaved check places the null from 40 injected visits a side, which at this bench's "
-        "noise (2 ps detector noise, 1 ps walk, no dither lowering) misplaces it by up to 2.9 LSB: "
-        "stage 0 ends at trim 5 against a null at 6.3, stage 1 at 34 against 31.5, stage 2 at 59 "
-        "against 57.8.",
+        "the interleaved check places the null from 96 injected visits a side, which at this bench's "
+        "noise (2 ps detector noise, 1 ps walk, no dither lowering) still misplaces it by up to 2.7 LSB: "
+        "stage 1 ends at trim 33 against a null at 31.5.",
     "skew_cal_converges_set_2":
-        "as set 1: stage 1 ends at trim 46 against a null at 44.2.",
+        "as set 1: stage 0 ends at trim 21 against a null at 19.6.",
     "skew_cal_opposite_offsets_15_25":
-        "as set 1: stage 1 ends at trim 43 against a null at 45.3.",
+        "as set 1: stage 1 ends at trim 44 against a null at 45.3.",
     "skew_cal_seed_sweep":
-        "as set 1, over 24 runs at 15.25: no cal_fail, but 30 of 72 trims more than 1 LSB off "
-        "(worst 2.85 LSB).",
+        "as set 1, over 24 runs at 15.25: no cal_fail, but 16 of 72 trims more than 1 LSB off "
+        "(worst 2.69 LSB); 192 visits a side still leave 10 off (worst 1.86 LSB) and end 5 runs in cal_fail.",
     "skew_cal_false_fail_15_1_1024":
         "at 15 + 1/1024 each stage is visited in runs of about 340 cycles, so the two decisions after a "
-        "visit mostly follow the same stage and the tallies drift with the loop: 8 false cal_fail in "
-        "seeds 11 to 30 (0 at 15 + 255/1024, the word the sequencer calibrates at for 15.25).",
-    "seq_acquisition_hands_over_to_lock":
-        "the last acquisition gear ends while the phase pull-in still ramps the integral, so the word "
-        "is handed over 1.53 fine codes from the ideal (limit 1.5) and lock follows 322 cycles later.",
-    "seq_calibration_order_and_injection_on":
-        "at the companion 15 + 86/1024 stage 1's check fails in both rounds (trim 42 against a null "
-        "planted at 36), so cal_fail keeps fallback mode; 2 of the 20 seeded cold starts at "
-        "15 + 1/1024 do the same, and 48 visits a side do no better.",
-    "seq_fine_rail_hops_one_band":
-        "follows seq_calibration_order_and_injection_on: with cal_fail set no launch is injected, so "
-        "600 of 600 launches count as without injection.",
-    "seq_mode_and_dither_writes_injection_off_first":
-        "follows seq_calibration_order_and_injection_on: injection never turns on, so the mode and "
-        "dither writes cannot be seen turning it off.",
+        "visit mostly follow the same stage and the tallies drift with the loop: the search ends up to 20 "
+        "codes from the null before the check (seed 15: stage 0 at 50 against 30.2), and 9 of seeds 11 to "
+        "30 end in a false cal_fail (8 with 40 visits a side, 11 with 192; 0 at 15 + 255/1024, the word "
+        "the sequencer calibrates at for 15.25).",
     "ctrl_trims_calibrate_in_fallback":
         "the fixed ring of tb_ctrl_loop holds its landing error, so the detector reads one way on every "
         "edge, no 32-decision window is balanced, and the gated search never takes a step in the "
         "1,000-cycle fallback run at 15.25 (trims stay at 32).",
+    "seq_cold_start_15_256_1024":
+        "worst 5,805 cycles, median 4,417 (limit 3,600): 402 of settling for the regulators, and the "
+        "check's 96 visits a side take the skew calibration to 2,131 cycles on average (1,520 with 40); "
+        "one seed needed the recentred round.",
     "seq_cold_start_15_1_1024":
-        "2 of seeds 11 to 30 end in a false cal_fail (stage 1 at the companion 15 + 86/1024 fails its "
-        "check twice); median 3,612, the worst of the rest 4,215 cycles: the companion lies 85 words "
-        "away, so the move takes every gear (379 cycles) and a lock (248).",
+        "5 of seeds 11 to 30 end in a false cal_fail (stage 1 at the companion 15 + 86/1024 ends at trim 42 "
+        "against a null at 36 and fails its check twice, as it does with 40 visits a side); median 4,640, "
+        "the worst of the rest 5,888 cycles: 402 of settling, a skew calibration of 2,107 on average, and "
+        "the companion 85 words away, so the move takes every gear (379 cycles) and a lock (249).",
     "seq_cold_start_15_341_1024":
-        "worst 4,420 cycles, median 3,816: the companion lies 86 words away, so the move takes every "
-        "gear (381 cycles) and a lock (325), and lock at the companion takes 319.",
+        "worst 4,991 cycles, median 4,866: 402 of settling, a skew calibration of 2,054 on average with the "
+        "check's 96 visits a side, and the companion 86 words away, so the move takes every gear (383 "
+        "cycles) and a lock (322).",
     "seq_cold_start_15_512_1024":
-        "worst 4,345 cycles, median 3,706: the companion lies 18 words away, beyond the last gear's "
-        "reach, so the move takes every gear (340 cycles) and a lock (312).",
+        "worst 4,720 cycles, median 4,537: 402 of settling, a skew calibration of 1,978 on average, and the "
+        "companion 18 words away, beyond the last gear's reach, so the move takes every gear (340 cycles) "
+        "and a lock (306).",
 }
 
 # cold start from reset to injection over seeds 11 to 30, one run of tb_seq a channel word

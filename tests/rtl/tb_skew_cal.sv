@@ -194,7 +194,7 @@ module tb_skew_cal;
         int want;
         if (rst_n === 1'b1 && dut.advance) begin
             advances++;
-            want = dut.phase < 2 ? 32 : (dut.phase < 5 ? 24 : 40);
+            want = dut.phase < 2 ? 32 : (dut.phase < 5 ? 24 : 96);
             for (int s = 0; s < 3; s++) begin
                 if (!dut.bracketed[s] && (dut.injected_count[s] < want ||
                     dut.skipped_count[s] < (dut.phase >= 5 ? 2 * want : want) ||
@@ -389,7 +389,7 @@ module tb_skew_cal;
         report("skew_cal_opposite_offsets_15_25", converged("opposite offsets"));
 
         // every step and check had its pairs: 32 a tally for the 16- and 8-code steps, 24 for the
-        // 4- and 2-code steps, 40 a side and 80 skipped for the checks
+        // 4- and 2-code steps, 96 a side and 192 skipped for the checks
         failures = short_tallies;
         $display("  %0d steps and checks, %0d tallies short of their pairs", advances, short_tallies);
         if (advances < 6) failures++;
