@@ -32,7 +32,8 @@ Normal operation
      - action
    * - settling
      - 0
-     - 100 cycles (2 us) for bias and regulators; a word written now waits for the end
+     - 400 cycles (8 us) for bias and regulators, whose slowest start (ss_cold) reaches 2 mV of
+       its final value in 7.2 us; a word written now waits for the end
    * - searching
      - 1
      - four probes of 8 counted cycles, then two of 64 cycles over the two bands left; the
@@ -106,11 +107,14 @@ gain takes steps of (512 - r)/2 units of 1/128 code for its first 64 updates and
 after, and skips residues of exactly 1/2.
 
 The search ends with one check at c - 4 and c + 4. Each injected visit goes to one side by a
-second xorshift bit, and both sides share the skipped tally, which takes twice the visits. A
-stage passes when the two differences have opposite signs and together reach a quarter of the
-skipped visits. It keeps the nearest code to c - 4 + 8·below/(below + above). A stage that fails
-is checked once more, recentred on its interpolated null or 4 codes toward the side its
-differences give. A stage that fails again sets its bit in ``failed`` and raises ``cal_fail``.
+second xorshift bit, and both sides share the skipped tally, which takes twice the visits. Each
+side takes 96 injected visits (parameter ``CHECK_PAIRS``), so that the interpolated null rests on
+more than the 85 pairs the last bits need. A stage passes when the two differences have opposite
+signs and together reach three eighths of the skipped visits, so that the differences of a dead
+pulse generator, which are noise alone, seldom pass. It keeps the nearest code to
+c - 4 + 8·below/(below + above). A stage that fails is checked once more, recentred on its
+interpolated null or 4 codes toward the side its differences give. A stage that fails again sets
+its bit in ``failed`` and raises ``cal_fail``.
 
 When the companion is the channel, the sequencer goes from scaling straight to running. Otherwise
 the modulator moves to the channel with the companion's integral kept as the fine word: a move
@@ -178,14 +182,14 @@ The testbench also writes a new word in each state, after which no visit of the 
 injected and the new word reaches running, and it plants a dead pulse generator on stage 1,
 which ends in ``cal_fail`` with fallback mode kept.
 
-The cold start was timed by the same testbench (commit 383c8ec, RTL against the behavioural
+The cold start was timed by the same testbench (commit 0e63e87, RTL against the behavioural
 ring above with beta 0.575, 2 ps of detector dither a code, 1 ps of detector noise and 0.5 ps of
 walk a cycle, the trims' nulls at 29, 36 and 33) from the release of reset to the first injected
-launch in running, over seeds 11 to 30. Each state's cycles are the mean over the seeds, and
-the states at the channel after the calibration are listed as the move. At 15 + 1/1024 two
-seeds ended in ``cal_fail`` (stage 1 failed its check twice at the companion), so injection never
-turned on. The worst case there is taken over the other 18 seeds, and the state means include
-all 20.
+launch in running, over seeds 11 to 30. Each state's cycles are the mean over the seeds, and the
+states at the channel after the calibration are listed as the move. At 15 + 1/1024 five seeds
+ended in ``cal_fail`` (stage 1 at the companion ended at trim 42 and failed its check twice), so
+injection never turned on. The median there is taken over all 20 seeds, and the worst case and
+the state means over the other 15.
 
 .. list-table::
    :header-rows: 1
@@ -206,67 +210,69 @@ all 20.
      - move: locking
    * - 15 + 256/1024
      - 15 + 255/1024 (1 word)
-     - 3,359
-     - 3,423
+     - 4,417
+     - 5,805
      - 0 of 20
-     - 102
+     - 402
      - 190
-     - 390
-     - 322
-     - 762
-     - 1,294
+     - 398
+     - 293
+     - 781
+     - 2,131
      - 34
      - 132
      - 130
    * - 15 + 1/1024
      - 15 + 86/1024 (85 words)
-     - 3,612
-     - 4,215
-     - 2 of 20
-     - 102
+     - 4,640
+     - 5,888
+     - 5 of 20
+     - 402
      - 190
-     - 420
-     - 149
-     - 747
-     - 1,424
+     - 445
+     - 139
+     - 743
+     - 2,107
      - 34
      - 379
-     - 248
+     - 249
    * - 15 + 341/1024
      - 15 + 255/1024 (86 words)
-     - 3,816
-     - 4,420
+     - 4,866
+     - 4,991
      - 0 of 20
-     - 102
+     - 402
      - 190
-     - 393
-     - 319
-     - 774
-     - 1,369
+     - 397
+     - 309
+     - 783
+     - 2,054
      - 34
-     - 381
-     - 325
+     - 383
+     - 322
    * - 15 + 512/1024
      - 15 + 494/1024 (18 words)
-     - 3,706
-     - 4,345
+     - 4,537
+     - 4,720
      - 0 of 20
-     - 102
+     - 402
      - 190
-     - 419
-     - 181
-     - 777
-     - 1,347
+     - 417
+     - 140
+     - 758
+     - 1,978
      - 34
      - 340
-     - 312
+     - 306
 
-The specification allows 80 us (4,000 cycles). The worst case stays under 3,600 cycles (72 us)
-at 15.25 alone. Lock at the companion takes about 320 cycles where the last acquisition gear
-hands over a word still carrying its phase pull-in, and a companion more than 8 words away costs
-a move through every gear and a second lock, about 650 cycles. A stage needed the recentred
-check round, about 500 cycles more, in none of the starts at 15.25, in 7 at 15 + 1/1024 (2 of
-them failing), in 4 at 15 + 341/1024 and in 2 at 15.5.
+The specification allows 80 us (4,000 cycles), and no channel meets it. The settle of 400
+cycles adds 300 to every start, and the check's 96 visits a side add about 600 more: with 40
+visits a side and the same settle the skew calibration takes 1,520 cycles on average at 15.25,
+1,490 at 15 + 341/1024 and 1,433 at 15.5. The check's placement still scatters. The trims end more
+than 1 code from the planted nulls in 2, 1 and 1 of the 20 starts at those channels, 2 codes at
+worst, where 40 visits a side leave 3, 6 and 7, 3 codes at worst. A companion more than 8 words
+away costs a move through every gear and a second lock, about 650 cycles, and a stage that needs
+the recentred check round about 1,400 more (one start at 15.25).
 
 After injection is turned on the lock detector's phase balance can fail for two windows while
 the integral takes up the proportional step that injection mode drops, so ``locked`` falls for
