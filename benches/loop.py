@@ -422,6 +422,12 @@ def segment_frequencies(data, stop):
     return ring_frequency(data, *first_step()), ring_frequency(data, stop - 5e-9, stop)
 
 
+def whole_step_frequencies(data, stop):
+    """Ring frequency over each whole step, settling included, for a ring far off its target."""
+    change = REF_DELAY + T_REF / 2
+    return ring_frequency(data, REF_DELAY, change), ring_frequency(data, change, stop)
+
+
 def trigger_net(stage):
     """Line output of a stage; line 0's leaves the core for the counter, so it has that name."""
     return "v(xana.trig0)" if stage == 0 else f"v(xana.xcore.trig{stage})"
@@ -751,7 +757,14 @@ def fit_behavioural_ring(env, run_dir, band, trims, measured, current, shape=Non
                   stop=REF_DELAY + T_REF, behavioural=("dco_stage",), fitted_ring=trial,
                   kit_drivers=False)
         data = simulate(env, run_dir, run)
-        f_low, f_high = segment_frequencies(data, run.stop)
+        try:
+            f_low, f_high = segment_frequencies(data, run.stop)
+        except measure.MeasureError:
+            # a first trial shape far from the leaf (half its frequency at ff_hot) leaves one
+            # edge in a 5 ns window; its whole steps are enough to scale the next trial
+            if attempt or guess:
+                raise
+            f_low, f_high = whole_step_frequencies(data, run.stop)
         slope_trial = (1 / f_high - 1 / f_low) / (high - low)
         intercept_trial = 1 / f_low - low * slope_trial
         scaled = drive * intercept_trial / intercept_target
