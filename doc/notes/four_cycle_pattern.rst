@@ -85,4 +85,12 @@ in the product, so the fix is in the bench's presets only. With equal zero point
 leaves 0.5 to 0.9 ps at 12.5 MHz (-59 to -53 dBc, beta 0.575 to 0.733), which are the DTC's
 and the lines' own code errors. A trim that rounds by half a step the wrong way on each
 stage raises this to at most 1.4 ps (-50 dBc) at beta 0.575. These figures are the model's.
-A bench run after the change has not been made.
+
+In the CI run of commit 65aee56 (loop bench, schematic, a trim a line and the counter's load on
+line 0, the quieter regulator, integral step 1/256) the settling run's pattern is 3.61 ps at
+12.5 MHz (-41.3 dBc) at tt and 3.16 ps (-42.4 dBc) at ss_cold, against 5.5 ps (-37.5 dBc)
+before. The fitted ring's own stage zero points there lie within 1.2 ps of each other at tt,
+so unequal zero points no longer explain what remains. The fitted ring's D misses the leaf's
+by 44 ps, and the settling run, made at the leaf's trims, carries a residual offset of about
+14.5 ps as a steady kick. That kick is the likeliest remaining source, which the model has not
+yet been run on.

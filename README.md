@@ -30,81 +30,92 @@ states and registers, and the parameter that keeps the preset start are in
 ## Results
 
 All figures are from the schematic (no layout is drawn yet), from one run of `.ci/run`
-(`signoff run signoff/casinj.toml`, SIGNOFF OPEN) on a clean clone of commit f4f5784 on
-2026-12-21, unless a line names another run; the commits after it change documents only. The
-loop bench's figures equal those of the runs by hand on commit 6a1e175 to the last digit. Each
-figure is the worst over the corners and temperatures that its row names. Rows not met, and
-the parts not built yet, are on [signoff/pending](signoff/pending) with their reasons.
+(`signoff run signoff/casinj.toml`) on a clean clone of commit 65aee56 on 2026-12-21, unless a
+line names another run. That run ended SIGNOFF FAIL on the row lock at ff_hot, where the loop
+bench stopped before its settling run (its first trial ring ran at 340 MHz and left one edge in
+a 5 ns window); commit aeaa88c reads such a trial over its whole steps, and the loop bench at
+ff_hot was run again by hand on it (`signoff sim`, below). The commits after 65aee56 change the
+skew calibration's check (96 pairs a side), the sequencer's settle (400 cycles), that fix and
+documents; `make test` passed on them (255 passed, 10 listed misses). Each figure is the worst
+over the corners and temperatures that its row names. Rows not met, and the parts not built
+yet, are on [signoff/pending](signoff/pending) with their reasons.
 
 | row | limit | figure | source | status |
 |---|---|---|---|---|
-| tuning_low: lowest frequency | at most 700 MHz | 664.9 MHz (ff_hot, 125 C) | dco bench, schematic, 3 corners x 2 temperatures | met |
-| tuning_high: highest frequency | at least 800 MHz | 902.6 MHz (ss_cold, -40 C) | dco bench, schematic, 3 corners x 2 temperatures | met |
-| band_overlap | at least 20 % | 28.7 % (ss_cold, -40 C) | dco bench, schematic, 3 corners x 2 temperatures | met |
+| tuning_low: lowest frequency | at most 700 MHz | 660.5 MHz (ff_hot, 125 C) | dco bench, schematic, 3 corners x 2 temperatures | met |
+| tuning_high: highest frequency | at least 800 MHz | 893.5 MHz (ss_cold, -40 C) | dco bench, schematic, 3 corners x 2 temperatures | met |
+| band_overlap | at least 20 % | 28.95 % (ss_cold, -40 C) | dco bench, schematic, 3 corners x 2 temperatures | met |
 | dtc_range | at least 540 ps | 577.1 ps (ff_hot) | dtc bench, schematic, 3 corners | met |
 | dtc_inl | at most 4 ps | 2.09 ps (ff_hot) | dtc bench, schematic, 3 corners | met |
 | dtc_inl_mismatch | at most 4 ps | 1.65 ps (tt, sample 10) | dtc bench, schematic, 12 mismatch samples | met |
-| count_capture (the project's own row): wrong counts | 0 | 0 at every corner; least margin from the load to the word's change 532.7 ps (ss_cold, stage 2) | cntwin bench, schematic, 3 corners, 16 insertion delays a stage | met |
+| count_capture (the project's own row): wrong counts | 0 | 0 at every corner; least margin from the load to the word's change 532.7 ps (ss_cold) | cntwin bench, schematic, 3 corners, 16 insertion delays a stage | met |
 | logic_reset: unknown outputs after reset | 0 | 0 | logic bench, Icarus | met |
-| lock_tt: frequency error, last 20 cycles | at most 100 ppm | 9.81 ppm | loop bench at tt: settling run (behavioural ring and counter), with the transistor run showing the right count and the correction | met |
-| power_inj: analog power, locked, injection | at most 20 mW | 5.99 mW | loop bench at tt, transistor run | met |
-| lock: the same at every corner | at most 100 ppm | 9.81 ppm (tt); 9.52 ppm at ss_cold, 1.42 ppm at ff_hot | loop bench, 3 corners, as lock_tt | met |
+| lock_tt: frequency error, last 20 cycles | at most 100 ppm | 2.95 ppm | loop bench at tt: settling run (behavioural ring and counter), with the transistor run showing the right count and the correction | met |
+| power_inj: analog power, locked, injection | at most 20 mW | 6.16 mW | loop bench at tt, transistor run | met |
+| lock: the same at every corner | at most 100 ppm | 2.95 ppm (tt), 2.93 ppm (ss_cold); ff_hot not measured in that run (see above) | loop bench, 3 corners, as lock_tt | met at tt and ss_cold; ff_hot open |
 | skew_residual, jitter_inj, jitter_fallback, fallback_bandwidth, spur, coldstart, model_agreement, logic_bench, flow_violations, slack_slow, slack_fast | | not measured | skew bench, model bench, logic bench and flow not built yet | **unmet** |
 | goal total_power_mw; stretch rows logic_power, jitter_inj_stretch, ripple_jitter | | not measured | flow, model and ripple bench not built yet | goal open; stretch rows gate nothing |
 
-The closed loop locks at all three corners. Each settling run (the ring and counter
-behavioural, fitted at that corner) starts 50 ps past the sampling instant, and its mean
-frequency error over four cycles (one fractional pattern) stays within 200 ppm from the first
-injected edge (cycle 5) on; the figure is its mean error over its last 20 cycles. Each
-transistor run, started in lock on the sampling instant, shows the count right in all ten
-cycles and a correction of the right sign:
+Both runs of the loop bench now run at the logic's reset loop gain (integral step 1/256 fine
+code) and dither amplitude 2, and each line has its own trim from its own zero-correction
+point. Each settling run starts 50 ps past the fitted ring's sampling instant; each transistor
+run starts in lock on the leaf's and shows the count right in all ten cycles after its first
+injected edge and a correction of the right sign:
 
-| corner | settling run: lock error | transistor run: start error | fitted strength (share of beta) | drift over ten cycles | detector decisions, early/late | power |
+| corner | settling run: lock error | early_share, fine_motion (codes a cycle) | distance to balance, kick a cycle there | transistor run: start error | fitted strength (share of beta) | drift over ten cycles | decisions early/late | power |
+|---|---|---|---|---|---|---|---|---|
+| tt | +2.95 ppm | 0.00, -0.0020 | -7.5 codes, +22.9 ps | -4.6 ps | 0.535 (0.89) | +7.7 ppm | 3/7 | 6.16 mW |
+| ss_cold | +2.93 ppm | 0.00, -0.0055 | -4.8 codes, +16.7 ps | -3.0 ps | 0.465 (0.78) | -47.8 ppm | 8/2 | 5.21 mW |
+| ff_hot | the bench stopped before its settling run in the CI run; the run by hand on aeaa88c had not ended when this was written | | | | | | | |
+
+Neither settling run reaches the detector's balance within its 29 cycles: every decision over
+the last 20 is late, and the fine word walks at the 1/256 step. From the fitted ring's
+characteristic the balance lies 7.5 fine codes away at tt, where the injection would give a
+steady kick of 22.9 ps a cycle, so the lock figure is the injection's hold, not the loop's
+balance. The fitted ring does not match the leaf's offset D:
+
+| corner | leaf beta | leaf D at trim 32 | leaf stage trims | fitted ring beta | fitted ring D | fit held |
 |---|---|---|---|---|---|---|
-| tt | +9.81 ppm | -11.8 ps | 0.651 (1.13) | -70.4 ppm | 10/0 | 5.99 mW |
-| ss_cold | +9.52 ppm | -9.4 ps | 0.302 (0.51) | -90.8 ppm | 10/0 | 5.12 mW |
-| ff_hot | +1.42 ppm | +1.4 ps | 0.589 (1.19) | -89.4 ppm | 8/2 | 7.61 mW |
+| tt | 0.598 | -3.7 ps | 33, 32, 32 | 0.613 | +40.4 ps | no (D 44.1 ps off, one trim step 1.94 ps) |
+| ss_cold | 0.599 | +49.0 ps | 23, 21, 23 | 0.585 | +81.9 ps | no (D 32.9 ps off) |
+| ff_hot | not measured (as above) | | | | | |
 
-Two faults stood between the first transistor runs and lock. cntwin opened the selected
-window 256 ps before its ring edge, after the line's trigger, so the switch never fired near
-lock; it now opens on the stage's rising edge one period before the edge
-([doc/notes/window_opens_after_trigger.rst](doc/notes/window_opens_after_trigger.rst)), 790 to
-1005 ps ahead of it over the corners. At ss_cold that window still led the trigger by only
-251 ps, and the switch's minimum enable path raised its enable after the trigger and fired
-148 ps late, so the injection pushed late edges later (strength 0.14 of beta, four wrong
-counts); the enable path is now sized for it
-([doc/notes/switch_enable_slower_than_window.rst](doc/notes/switch_enable_slower_than_window.rst)).
+The leaf's hold range is 2775 ppm at tt and 2773 ppm at ss_cold, and its sampling instant lies
+145.4 and 170.4 ps after the detector clock. The fitted ring's strength now lies within 0.03 of
+the leaf's, but its D does not, since the detector reads the behavioural node earlier than the
+leaf's ([doc/notes/fitted_ring_injection.rst](doc/notes/fitted_ring_injection.rst)).
 
-Neither run reaches the detector's balance. In the transistor runs the detector reads early
-(10 of 10 at tt and ss_cold) and in the settling runs late, and the fine word moves by the
-integral step each cycle (the plot below); the injection holds the frequency while the
-integral path is still finding the balance, which the calibrated trim leaves within a trim
-step or two of the sampling instant. The transistor runs drift 70 to 91 ppm slow over their
-ten cycles.
+The four-cycle pattern of the settling run at 15.25 was 5.5 ps at 12.5 MHz (-37.5 dBc) in the
+CI run of d3eed2a. It came from unequal zero-correction points under one trim, 4.9 ps of it
+from the behavioural counter's missing load on line 0
+([doc/notes/four_cycle_pattern.rst](doc/notes/four_cycle_pattern.rst)). With a trim a line and
+that load, `pattern_ps` is 3.61 ps (-41.3 dBc) at tt and 3.16 ps (-42.4 dBc) at ss_cold, and
+the part that does not repeat is 0.48 and 0.41 ps rms; what remains follows the fitted ring's
+residual offset, whose steady kick the run carries.
 
-The injection characteristic on the loop's own ring (`model/injection.py`), which sets the
-trims:
+The quieter ring regulator ([doc/notes/ring_regulator_noise.rst](doc/notes/ring_regulator_noise.rst))
+gives these figures in the dco bench at tt, with the supply gain and the injection strength
+measured in the same run:
 
-| corner | beta | hold range | D at trim 32 | sampling instant after the detector clock | calibrated trim |
-|---|---|---|---|---|---|
-| tt | 0.575 | 2861 ppm | +31.2 ps | 132.9 ps | 26 |
-| ss_cold | 0.597 | 2610 ppm | +53.2 ps | 168.5 ps | 21 |
-| ff_hot | 0.495 | 1711 ppm | -28.9 ps | 106.1 ps | 41 |
+| temperature | VREG_O white | 1/f corner | at 10 kHz, 100 kHz, 1 MHz, 10 MHz | supply gain | beta | `vrego_jitter_ps` |
+|---|---|---|---|---|---|---|
+| -40 C | 7.92 nV/sqrt(Hz) | 558 kHz | 66.7, 23.2, 9.2, 9.1 | 1946 MHz/V | 0.634 | 1.62 ps |
+| 125 C | 10.45 nV/sqrt(Hz) | 587 kHz | 87.4, 30.5, 13.0, 12.2 | 1150 MHz/V | 0.584 | 1.37 ps |
 
-The same characterisation on the settling run's fitted ring gives D = +78.8 ps and beta 0.733
-at tt (+194.9 ps and 0.737 at ss_cold, +19.8 ps and 0.695 at ff_hot): its injection grips
-harder than the leaf's, so it gets its own trim (22 at tt, 1 at ss_cold, one code from its
-rail, and 29 at ff_hot).
+The leaf as it was gave 58 nV/sqrt(Hz) at 10 MHz and about 10 ps by the same equations. The
+ring's supply gain at the band for 762.5 MHz is 1946 and 1150 MHz/V at tt (-40 and 125 C), 2019
+and 1217 MHz/V at ss_cold, 1876 and 1073 MHz/V at ff_hot.
 
-The dco bench prints the ring's supply gain at the band for 762.5 MHz: 1886 and 1125 MHz/V at
-tt (-40 and 125 C), 1965 and 1195 MHz/V at ss_cold, 1812 and 1031 MHz/V at ff_hot.
+The cold start in the sequencer's RTL bench and its cycles by state are in
+[doc/sequencer.rst](doc/sequencer.rst); at worst 5,805 reference cycles at 15 + 256/1024 against
+the 4,000 of the 80 us row.
 
 ![lock transient](doc/lock_transient.png)
 
-The plot is the lock transient at tt of the run by hand on commit 6a1e175 (the same figures as
-the CI run): DCO frequency a reference cycle, the selected detector's decision and the fine
-word, for the settling run (left) and the transistor run (right); the red line is the first
-injected edge, and the shaded cycles are the last 20, over which the lock error is taken.
+The plot is the lock transient at tt of the CI run of 65aee56: DCO frequency a reference cycle,
+the selected detector's decision and the fine word, for the settling run (left) and the
+transistor run (right); the red line is the first injected edge, and the shaded cycles are the
+last 20, over which the lock error is taken.
 
 ### How the closed loop is run
 
@@ -181,34 +192,35 @@ uses the two-run form of the specification. At each corner it runs:
    fitted strength of at least a quarter of the characterised beta.
    The bench prints each stage's wall minutes (first start to last end) and core-minutes.
 
-Wall times of the CI run of f4f5784 on this eight-core machine, with signoff running up to
-eight simulations at a time and `make test` beside it. signoff starts the benches in the
-order of the specification's rows, so the loop bench's corners start only once the dco and
-dtc runs have left slots free, 7 minutes in.
+Wall times of the CI run of 65aee56 on this eight-core machine, with signoff running up to
+eight simulations at a time and `make test` beside it. The machine ran up to about eleven
+processes at once (each loop corner runs up to five ngspice processes), so every wall time
+below is stretched by that contention. The single-process benches used at most their wall
+time in core-minutes; the loop bench prints its own.
 
-| bench | runs | wall time a run |
-|---|---|---|
-| dco | 3 corners x 2 temperatures | 319 to 336 s |
-| dtc | 3 corners and 12 mismatch samples | 101 to 148 s |
-| cntwin | 3 corners | 476 to 541 s |
-| logic | 1 | under 1 s |
-| loop | tt, ss_cold, ff_hot, each whole | 3045 s, 3012 s, 3132 s |
-| faults | 2, each on its row's corners | 235 s in all |
-| `make test` | 156 tests | 267 s |
+| bench | runs | wall time a run | core-minutes |
+|---|---|---|---|
+| dco | 3 corners x 2 temperatures | 669 to 714 s at ss_cold and ff_hot; 1211 and 1374 s at tt, with the regulator's noise and the injection strength | about 1 to 2 processes a run |
+| dtc | 3 corners and 12 mismatch samples | 162 to 301 s | at most the wall time |
+| cntwin | 3 corners | 621 to 651 s | at most the wall time |
+| logic | 1 | 1 s | |
+| loop | tt, ss_cold, ff_hot | 71.0 and 71.3 min at tt and ss_cold (ff_hot stopped after its transistor run) | 162 and 161 a corner |
+| faults | 2, each on its row's corners | 368 s in all, both caught | |
+| `make test` | 269 tests (256 passed, 13 listed misses at 65aee56) | 545 s on two workers beside sign-off | about 13 |
 
-The whole `.ci/run` took 3845 s (64 minutes), down from 4595 s for commit b31830a but still
-over the 60 minutes it has to stay under. The loop bench is the critical path: at tt its
-regulator state, band and characterisation took 8 minutes, the injection characteristic on
-two workers beside the transistor run's start probe 10.6 minutes, and the transistor run 32
-minutes (the settling branch, the fitted ring, its characteristic, its probe and a 23-minute
-settling run, ends earlier). The gains came from the DTC bench (each code's run ends at its
-edge, and only the codes the gain fit reaches are swept: 101 to 148 s a run against 237 to
-312 s), the settling run's behavioural taps (23 minutes against 34), the start probes beside
-the characterisation, and keeping only the vectors that the loop decks write, which also holds
-each transistor deck near the 1.5 GB of its models: with every vector kept, a run of the three
-corners at once beside other simulations ran out of the machine's 24 GB. A third of the transistor run, five reference cycles,
-passes before the first injected edge while the logic's reset synchroniser, hold and count
-alignment run.
+At tt the loop bench's stages took (wall, then core-minutes): regulator state 7.2 and 3.9,
+band 3.3 and 3.3, characterisation 4.0 and 4.0, the leaf's and the fitted ring's injection
+characteristics 20.7 and 56.6, the ring fit 7.2 and 7.2, the start probes 23.0 and 10.4, the
+settling run 36.7 and 36.7, and the transistor run 39.7 and 39.7. The transistor run now
+injects from its third reference cycle, not its sixth, and counts twelve cycles, but the
+characterisation of each stage's own zero point (15 runs a ring in place of 9) and the fitted
+ring's characterisation cost more than that saved.
+
+The whole `.ci/run` took 5562 s (93 minutes) with 458.6 core-minutes of its child processes
+(`.ci/run` prints both), against 64 minutes for f4f5784, the 50 minutes that the benches still
+to come need, and 8 x 50 core-minutes; signoff/pending carries it. The loop bench is the
+critical path, and its three corners alone take about 480 core-minutes, more than the
+machine's eight cores give in an hour.
 
 The loop was first closed with every leaf behavioural (`benches/behavioural/`, with the logic in
 d_cosim), and the leaves were then swapped for their transistors one at a time with
