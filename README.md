@@ -36,7 +36,7 @@ bench stopped before its settling run (its first trial ring ran at 340 MHz and l
 a 5 ns window); commit aeaa88c reads such a trial over its whole steps, and the loop bench at
 ff_hot was run again by hand on it (`signoff sim`, below). The commits after 65aee56 change the
 skew calibration's check (96 pairs a side), the sequencer's settle (400 cycles), that fix and
-documents; `make test` passed on them (255 passed, 10 listed misses). Each figure is the worst
+documents; `make test` passed on the last of them (258 passed, 10 listed misses). Each figure is the worst
 over the corners and temperatures that its row names. Rows not met, and the parts not built
 yet, are on [signoff/pending](signoff/pending) with their reasons.
 
