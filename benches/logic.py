@@ -21,9 +21,12 @@ CHECKS = [
     "injection_fallback_injection",
     "lock_loss_within_hold_and_recovery",
     "lock_loss_beyond_hold_and_recovery",
-    "offset_beyond_trim_cal_fail",
-    "offset_beyond_trim_fallback_kept",
-    "offset_beyond_trim_no_trim_wrap",
+    "offset_past_code_0_cal_fail",
+    "offset_past_code_0_fallback_kept",
+    "offset_past_code_0_no_trim_wrap",
+    "offset_past_code_63_cal_fail",
+    "offset_past_code_63_fallback_kept",
+    "offset_past_code_63_no_trim_wrap",
     "dead_pulse_cal_fail",
     "dead_pulse_fallback_kept",
     "dead_pulse_no_trim_wrap",
@@ -143,6 +146,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (LogicError, OSError, subprocess.CalledProcessError) as error:
+    except (LogicError, ImportError, OSError, subprocess.CalledProcessError) as error:
         print(f"logic bench failed: {error}", file=sys.stderr)
         sys.exit(1)

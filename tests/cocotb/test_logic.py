@@ -13,6 +13,7 @@ ADDR_DITHER = 0x09
 ADDR_STATUS = 0x0A
 ADDR_SKEW_CAL = 0x0B
 ADDR_LOCK = 0x0C
+ADDR_LOCK_ERROR = 0x0D
 ADDR_DTC_CAL = 0x0E
 ADDR_GAIN_LIVE = 0x0F
 ADDR_SEQUENCE = 0x15
@@ -29,6 +30,10 @@ SETTLED = 600
 FALLBACK_HOLD = 300
 SKEW_LIMIT = 5e-12
 LOCK_LIMIT_PPM = 100
+
+
+def signed(byte):
+    return byte - 256 if byte & 0x80 else byte
 
 
 def report(name, passed, figure):
@@ -170,12 +175,15 @@ async def settled_lock(bench, name, fcw):
     first = bench.cycles
     await bench.idle(SETTLED)
     flags = await bench.lock_flags()
+    sums = await bench.read(ADDR_LOCK_ERROR)
     error = bench.plant.frequency_error_ppm(fcw, SETTLED - 100)
     off = bench.cycles - first - bench.injected_since(first)
+    _, skews = bench.skews_figure(await bench.trims())
     report(f"{name}_lock", flags["locked"] == 1 and flags["lost"] == 0 and off == 0 and
            abs(error) <= LOCK_LIMIT_PPM,
-           f"locked {flags['locked']}, lost {flags['lost']}, {off} launches without injection, "
-           f"ring {error:+.2f} ppm over {SETTLED - 100} cycles")
+           f"locked {flags['locked']}, lost {flags['lost']}, last window's count error {signed(sums & 0xFF)} and "
+           f"balance {signed(sums >> 8)}, {off} launches without injection, ring {error:+.2f} ppm over "
+           f"{SETTLED - 100} cycles, {skews}")
 
 
 async def calibrated_skews(bench, name):
@@ -304,8 +312,6 @@ async def cold_start_15_256(dut):
     bench = Bench(dut, PlantSettings(seed=11))
     await cold_start(bench, "cold_start_15_256", CHANNEL)
     await settled_lock(bench, "cold_start_15_256", CHANNEL)
-    trims = await bench.trims()
-    print(f"  cold start trims: {bench.skews_figure(trims)[1]}")
     await refused_writes(bench)
     await fallback_and_back(bench)
     await loss_and_recovery(bench, "lock_loss_within_hold_and_recovery", 1.002, 8000)
@@ -313,10 +319,17 @@ async def cold_start_15_256(dut):
 
 
 @cocotb.test()
-async def offset_beyond_trim(dut):
-    # D of +90 ps puts stage 1's null 47 codes below trim 32, past code 0
+async def offset_past_code_0(dut):
+    # D of +90 ps puts stage 1's null 47 codes below trim 32
     bench = Bench(dut, PlantSettings(seed=12, offsets=(0.0, 90 * PS, 0.0)))
-    await calibration_fails(bench, "offset_beyond_trim")
+    await calibration_fails(bench, "offset_past_code_0")
+
+
+@cocotb.test()
+async def offset_past_code_63(dut):
+    # D of -70 ps puts stage 2's null 37 codes above trim 32
+    bench = Bench(dut, PlantSettings(seed=19, offsets=(0.0, 0.0, -70 * PS)))
+    await calibration_fails(bench, "offset_past_code_63")
 
 
 @cocotb.test()
