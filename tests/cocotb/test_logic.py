@@ -119,7 +119,7 @@ class Bench:
         return value & 0xF, (value >> 4) & 1
 
     async def wait_running(self, limit):
-        """Cycles until the sequencer runs and the launched INJ_EN matches want_injection, or None."""
+        """Cycles until the sequencer runs, or None."""
         first = self.cycles
         while self.cycles - first < limit:
             state, _ = await self.sequence()
@@ -128,6 +128,7 @@ class Bench:
         return None
 
     async def wait_injection(self, limit):
+        """Cycles until the sequencer runs with injection launched, or None."""
         first = self.cycles
         while self.cycles - first < limit:
             state, _ = await self.sequence()
