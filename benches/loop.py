@@ -43,8 +43,10 @@ DITHER_REGISTER = 2
 START_ERROR = 50e-12
 # the share of the characterised injection strength that the transistor run must show
 STRENGTH_SHARE = 0.25
-# the start probe runs this long past its third reference edge, past the detectors' decisions
+# the start probe runs this long past its second reference edge, past the detectors' decisions
 PROBE_TAIL = 3e-9
+# runs side by side in the leaf's injection characterisation, which the transistor run waits on
+LEAF_WORKERS = 6
 MAX_STEP = 20e-12
 CLOCK_PIN_CAPACITANCE = 1.794e-15
 TRIGGER_LEAD = 50e-12
@@ -830,16 +832,17 @@ def place_reference(env, run_dir, run, sequence, target, window):
 
 
 def start_phases(env, run_dir, run):
-    """First rising edge of each ring node after 2 ns, and the ring's frequency over two whole
-    reference cycles, from a short run of the same deck.
+    """First rising edge of each ring node after 2 ns, and the ring's frequency over one whole
+    reference cycle, from a short run of the same deck.
 
     Until injection starts the ring runs on its own, so its start does not depend on when the
-    reference comes, and the first edges fix its phase for the whole run. Over whole reference
-    cycles the ring carries what the loop adds once a cycle (the detectors deciding on its
-    nodes, the windows arming the switches), which the static characterisation leaves out.
+    reference comes, and the first edges fix its phase for the whole run. Over a whole reference
+    cycle the ring carries what the loop adds once a cycle (the detectors deciding on its
+    nodes, the windows arming the switches), which the static characterisation leaves out; its
+    fifteen ring periods give the frequency to a few ppm, which the loop takes up.
     """
     probe = dataclasses.replace(run, title=f"{run.title}_start",
-                                stop=REF_DELAY + 2 * T_REF + PROBE_TAIL + 1.5e-9)
+                                stop=REF_DELAY + T_REF + PROBE_TAIL + 1.5e-9)
     data = simulate(env, run_dir, probe)
     starts = []
     for stage in range(3):
@@ -849,9 +852,9 @@ def start_phases(env, run_dir, run):
             raise BenchError(f"ring node {stage} has no edge in the start probe")
         starts.append(edges[0])
     refs = measure.crossings(data["time"], data["v(ref)"], env["vdd"] / 2, "rise")
-    if refs.size < 3:
-        raise BenchError("the start probe holds fewer than three reference edges")
-    loaded = ring_frequency(data, refs[0] + PROBE_TAIL, refs[2] + PROBE_TAIL)
+    if refs.size < 2:
+        raise BenchError("the start probe holds fewer than two reference edges")
+    loaded = ring_frequency(data, refs[0] + PROBE_TAIL, refs[1] + PROBE_TAIL)
     return starts, loaded
 
 
@@ -1138,16 +1141,33 @@ class RingFit:
         self.jacobian = FIT_JACOBIAN.copy()
         self.points = []
         self.path = None
+        self.fitted = None
 
-    def step(self, around=None):
+    def fit(self):
+        """The present shape's drive and fine capacitance, fitted to the leaf's frequencies.
+
+        It needs nothing of the leaf's injection, so it runs beside the leaf's characterisation.
+        """
         folder = self.run_dir / f"ring{len(self.points)}"
         guess = None
         if self.points:
             last = self.points[-1]
             grown = self.shape.scale / last["shape"].scale
             guess = (last["drive"] * grown, last["fine"] * grown)
-        path, drive, fine = fit_behavioural_ring(self.env, folder, self.band, self.trims,
-                                                 self.measured, self.current, self.shape, guess)
+        self.fitted = (folder,) + fit_behavioural_ring(self.env, folder, self.band, self.trims,
+                                                       self.measured, self.current, self.shape,
+                                                       guess)
+
+    def step(self, around=None):
+        """The present shape's injection characteristic, its frequency fit first if not made.
+
+        Around gives the strength, zero point and balance point in seconds that its fine sweep
+        is centred on; a fine sweep that fails is followed by the whole sweep.
+        """
+        if self.fitted is None:
+            self.fit()
+        folder, path, drive, fine = self.fitted
+        self.fitted = None
         lines = includes(self.env, folder, "injection_fitted", ("dco_stage",), path) + \
             supplies.initial_conditions(self.state, "xcore.")
         arguments = (folder / "injection", lines, self.env["vdd"], self.band,
@@ -1166,11 +1186,19 @@ class RingFit:
         return characteristic
 
     def to(self, leaf):
-        """Steps until beta and D hold their tolerance or the points run out."""
+        """Steps until beta and D hold their tolerance or the points run out.
+
+        The first shape's sweep is centred on the leaf's points: the fitted ring's lie within
+        the fine sweep's reach of them (zero points 10 to 13 ps apart, balance points 20 to
+        35 ps, at tt and ss_cold), so the coarse sweep is not run.
+        """
         trim_lsb = self.measured["trim_lsb"]
         target = np.array([leaf["beta"], leaf["d_ps"]])
         # beside the transistor run alone from here on
         self.workers = 4
+        if not self.points:
+            self.step(around=(leaf["beta"], leaf["zero_ps"] * 1e-12,
+                              leaf["balance_ps"] * 1e-12))
         while True:
             characteristic = self.points[-1]["characteristic"]
             _, _, held = fit_differences(characteristic, leaf, trim_lsb)
@@ -1308,12 +1336,12 @@ STAGE_ORDER = ["regulator_state", "band", "characterisation", "injection_charact
 
 
 def stage_times(runs, run_dir):
-    """Wall time from the first start to the last end, and core-minutes, of each stage."""
+    """Wall time from the first start to the last end, and processor minutes, of each stage."""
     table = {}
-    for path, started, seconds in runs:
+    for path, started, seconds, processor in runs:
         stage = stage_of(path, run_dir)
         first, last, core = table.get(stage, (started, started + seconds, 0.0))
-        table[stage] = (min(first, started), max(last, started + seconds), core + seconds)
+        table[stage] = (min(first, started), max(last, started + seconds), core + processor)
     return {stage: ((last - first) / 60, core / 60) for stage, (first, last, core) in table.items()}
 
 
@@ -1327,8 +1355,8 @@ def print_stage_times():
             print(f"{stage}_core_minutes = {core:.2f}")
     print(f"simulation_core_minutes = {sum(core for _, core in times.values()):.2f}")
     if decks.RUNS:
-        first = min(started for _, started, _ in decks.RUNS)
-        last = max(started + seconds for _, started, seconds in decks.RUNS)
+        first = min(run[1] for run in decks.RUNS)
+        last = max(run[1] + run[2] for run in decks.RUNS)
         print(f"simulation_wall_minutes = {(last - first) / 60:.2f}")
 
 
@@ -1410,10 +1438,11 @@ def main():
         return
 
     # Both runs start from the trim that calibration reaches on the transistor ring. The
-    # behavioural ring is fitted to that ring's injection, so the same trim serves it; its fit
-    # runs beside the transistor ring's characterisation and its first point needs no target.
-    # The transistor run's start probe runs there too, since before injection starts the
-    # line's trim bears on nothing the ring sees.
+    # behavioural ring is fitted to that ring's frequencies beside the transistor ring's
+    # injection characterisation, and its own injection is characterised around the leaf's
+    # points beside the transistor run. The transistor run's start probe runs beside the
+    # leaf's characterisation, since before injection starts the line's trim bears on
+    # nothing the ring sees.
     def presets_with(values, injection_mode=True):
         return logic_presets(band, measured["fine"], gain, values, args.dither,
                              args.integral_shift, injection_mode=injection_mode)
@@ -1423,11 +1452,12 @@ def main():
                        points=args.fit_points)
 
     with ThreadPoolExecutor(4) as pool:
-        leaf_job = pool.submit(injection_on, "transistor", includes(env, run_dir, "injection"), 2)
+        leaf_job = pool.submit(injection_on, "transistor", includes(env, run_dir, "injection"),
+                               LEAF_WORKERS)
         transistor_deck = transistor_run(run_dir, probe_presets, loop_state)
         probe_job = pool.submit(probe, env, run_dir, transistor_deck, probe_presets, measured,
                                 TRANSISTOR_SEQUENCE)
-        first_fit = pool.submit(ring_fit.step)
+        fit_job = pool.submit(ring_fit.fit)
         characteristic = leaf_job.result()
         checked_trim(characteristic, measured)
         leaf_trims = checked_stage_trims(characteristic, measured)
@@ -1436,7 +1466,7 @@ def main():
         transistor_job = pool.submit(transistor, env, run_dir, transistor_deck, dict(presets),
                                      measured, characteristic["sampling_ps"] * 1e-12,
                                      probe_job.result())
-        first_fit.result()
+        fit_job.result()
         fitted_characteristic, held = ring_fit.to(characteristic)
         # a ring outside its tolerance still runs, so that its figures are seen, but the bench
         # then fails and gives no lock error

@@ -1,3 +1,4 @@
+import os
 import subprocess
 import sys
 import time
@@ -15,7 +16,7 @@ SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 OPTIONS = ".options method=trap klu rshunt=1e12"
 
 
-# every run's deck, start and wall time in seconds; each run holds one core for that long
+# every run's deck, start, wall time and processor time in seconds
 RUNS = []
 
 
@@ -78,11 +79,14 @@ def run(path, lines):
     log = path.with_suffix(".log")
     started = time.time()
     with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, stdout=handle,
-                                stderr=subprocess.STDOUT)
-    RUNS.append((path, started, time.time() - started))
-    if result.returncode != 0:
-        raise DeckError(f"ngspice exited with {result.returncode}; see {log}")
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=path.parent, stdout=handle,
+                                   stderr=subprocess.STDOUT)
+        # waited here rather than by Popen, so that the run's own processor time is read
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    RUNS.append((path, started, time.time() - started, usage.ru_utime + usage.ru_stime))
+    if process.returncode != 0:
+        raise DeckError(f"ngspice exited with {process.returncode}; see {log}")
     for line in log.read_text(errors="replace").splitlines():
         lowered = line.lower()
         if lowered.startswith("error") or "timestep too small" in lowered or \

@@ -34,6 +34,7 @@ BALANCE_STEPS = (6e-12, 2.5e-12)
 DTC_CODE = 128
 DITHER = 4
 COARSE_SPAN = 280e-12
+SOURCE_RESISTANCE = "1.5k"
 COARSE_RUNS = 4
 FINE_RUNS = 2
 
@@ -70,6 +71,11 @@ def code_levels(band, fine, trims, vdd):
     return levels
 
 
+def static_level(net, level):
+    return [f"v_{net} s_{net} 0 {level}", f"r_{net} s_{net} {net} {SOURCE_RESISTANCE}",
+            f"cw_{net} {net} 0 10f"]
+
+
 def write_deck(path, includes, vdd, codes, events, stop, inject):
     """The core with every block attached, REF edges at the event times, windows from the bench.
 
@@ -80,28 +86,25 @@ def write_deck(path, includes, vdd, codes, events, stop, inject):
     deck = ["* casinj injection characterisation"] + includes
     deck += decks.levels_and_clock(ROOT, STDCELLS, vdd,
                                    pulses([at for _, at in events], REF_HIGH, vdd, 200e-12))
+    # a code that holds still needs no gate to drive it: a level behind a kit buffer's output
+    # resistance (0.8 kohm low, 2.1 kohm high at ff_hot) does, at an eighth less time a run
     deck += ["",
-             "* static codes through kit buffers"]
+             "* static codes, each behind a buffer's output resistance"]
     for net, level in codes.items():
-        deck += [f"v_{net} s_{net} 0 {level}",
-                 f"x_{net} s_{net} 0 0 vlog vlog {net} sky130_fd_sc_hd__buf_2",
-                 f"cw_{net} {net} 0 10f"]
+        deck += static_level(net, level)
     deck += ["", "* one window an event, through kit buffers"]
     for stage in range(3):
         starts = [at - WINDOW_LEAD for chosen, at in events if chosen == stage and inject]
         deck += [f"vwin{stage} swin{stage} 0 {pulses(starts, EVENT_SPACING - 2 * WINDOW_LEAD, vdd)}",
                  f"xwin{stage} swin{stage} 0 0 vlog vlog win{stage} sky130_fd_sc_hd__buf_2"]
-    deck += ["vinj sinj 0 0" if not inject else f"vinj sinj 0 {vdd}",
-             "xinj sinj 0 0 vlog vlog inj_en sky130_fd_sc_hd__buf_2",
-             "",
+    deck += static_level("inj_en", vdd if inject else 0.0)
+    deck += ["",
              "xcore vdda 0 en ref clkout " + " ".join(core_pins()) +
              " inj_en win2 win1 win0 q2 q1 q0 tapc2 tapc1 tapc0 trig0 casinj_core",
              "",
              "* the counter as the loop's load, its windows closed",
-             "vstg sstg 0 " + str(vdd),
-             "xstg sstg 0 0 vlog vlog stg sky130_fd_sc_hd__buf_2",
-             "vpcw spcw 0 0",
-             "xpcw spcw 0 0 vlog vlog pcw sky130_fd_sc_hd__buf_2",
+             *static_level("stg", vdd),
+             *static_level("pcw", 0.0),
              "xcntwin vdda 0 tapc2 tapc1 tapc0 ref trig0 pcw pcw pcw pcw pcw pcw stg stg vdda "
              "cwin2 cwin1 cwin0 " + " ".join(f"cnt{index}" for index in range(6)) + " " +
              " ".join(f"snap{index}" for index in range(6)) + " cntwin"]

@@ -140,23 +140,25 @@ def test_fit_without_trim_step_fails():
         loop.fit_differences(fit(0.6, 31.0), fit(0.575, 31.2), 0.0)
 
 
-def test_stage_times_wall_and_core_minutes():
+def test_stage_times_wall_and_processor_minutes():
     run_dir = Path("/run")
-    runs = [(run_dir / "supplies/regulator_loads.sp", 0.0, 60.0),
-            (run_dir / "supplies/regulator_state.sp", 60.0, 6.0),
-            (run_dir / "injection_transistor/transistor_00/transistor_00.sp", 100.0, 120.0),
-            (run_dir / "injection_transistor/transistor_01/transistor_01.sp", 220.0, 150.0),
-            (run_dir / "injection_transistor/transistor_02/transistor_02.sp", 220.0, 90.0),
-            (run_dir / "ring0/fit_ring0.sp", 100.0, 30.0),
-            (run_dir / "ring0/injection/fitted_00/fitted_00.sp", 130.0, 60.0),
-            (run_dir / "transistor_start.sp", 100.0, 300.0),
-            (run_dir / "transistor.sp", 400.0, 1200.0)]
+    # (deck, start, wall seconds, processor seconds): two runs that share a core show a wall
+    # time longer than their processor time
+    runs = [(run_dir / "supplies/regulator_loads.sp", 0.0, 60.0, 60.0),
+            (run_dir / "supplies/regulator_state.sp", 60.0, 6.0, 6.0),
+            (run_dir / "injection_transistor/transistor_00/transistor_00.sp", 100.0, 120.0, 90.0),
+            (run_dir / "injection_transistor/transistor_01/transistor_01.sp", 220.0, 150.0, 80.0),
+            (run_dir / "injection_transistor/transistor_02/transistor_02.sp", 220.0, 90.0, 70.0),
+            (run_dir / "ring0/fit_ring0.sp", 100.0, 30.0, 30.0),
+            (run_dir / "ring0/injection/fitted_00/fitted_00.sp", 130.0, 60.0, 45.0),
+            (run_dir / "transistor_start.sp", 100.0, 300.0, 300.0),
+            (run_dir / "transistor.sp", 400.0, 1200.0, 900.0)]
     times = loop.stage_times(runs, run_dir)
     assert times["regulator_state"] == pytest.approx((66 / 60, 66 / 60))
-    assert times["injection_characteristics"] == pytest.approx((270 / 60, 420 / 60))
+    assert times["injection_characteristics"] == pytest.approx((270 / 60, 285 / 60))
     assert times["ring_fit"] == pytest.approx((0.5, 0.5))
     assert times["probes"] == pytest.approx((5.0, 5.0))
-    assert times["transistor_run"] == pytest.approx((20.0, 20.0))
+    assert times["transistor_run"] == pytest.approx((20.0, 15.0))
     assert "settling_run" not in times
 
 
