@@ -110,6 +110,7 @@ module casinj_ctrl #(
     logic        sequence_skew_start;
     logic        skew_release;
     logic        skew_allowed;
+    logic        lock_clear;
     logic        cal_abort;
     logic        follow;
     logic signed [15:0] skew_kick;
@@ -288,7 +289,7 @@ module casinj_ctrl #(
     casinj_lock lock_detect (
         .clk             (clk),
         .rst_n           (rst_n),
-        .enable          (tracking),
+        .enable          (tracking && !lock_clear),
         .snap            (snap_live),
         .expected        (expected_snap),
         .early           (early),
@@ -389,6 +390,7 @@ module casinj_ctrl #(
             assign skew_release           = 1'b1;
             assign skew_allowed           = 1'b1;
             assign cal_abort              = 1'b0;
+            assign lock_clear             = 1'b0;
             assign follow                 = 1'b0;
             assign gain_load              = 1'b0;
             assign gain_value             = 16'd0;
@@ -440,6 +442,7 @@ module casinj_ctrl #(
                 .skew_release      (skew_release),
                 .skew_allowed      (skew_allowed),
                 .cal_abort         (cal_abort),
+                .lock_clear        (lock_clear),
                 .follow            (follow),
                 .gain_load         (gain_load),
                 .gain_value        (gain_value),

@@ -96,23 +96,21 @@ module casinj_dtc_cal #(
         end
     end
 
-    // balance of the last 32 decisions, early counted; the age restarts at every change of the loop
-    logic [31:0] history;
-    logic [5:0]  earlies;
-    logic [5:0]  window_age;
-    logic        balanced;
+    // balance of the last 32 decisions; the window restarts at every change of the loop
+    logic balanced;
+    logic window_clear;
+    logic follow_before;
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            history <= '0;
-            earlies <= '0;
-        end else begin
-            history <= {history[30:0], early};
-            earlies <= earlies + 6'(early) - 6'(history[31]);
-        end
-    end
+    assign window_clear = following != follow_before ||
+                          (!load && !abort && ((start && enable) || (busy && !enable)));
 
-    assign balanced = window_age == 6'd32 && earlies >= 6'(16 - BALANCE / 2) && earlies <= 6'(16 + BALANCE / 2);
+    casinj_balance #(.BAND(BALANCE)) balance (
+        .clk      (clk),
+        .rst_n    (rst_n),
+        .early    (early),
+        .clear    (window_clear),
+        .balanced (balanced)
+    );
 
     // direction of g from this decision: early with (1 - r) above 1/2 means the code ran long; a
     // residue of 1/2 carries no weight and is skipped
@@ -207,8 +205,6 @@ module casinj_dtc_cal #(
     end
 
     // injection-mode following, from the means recorded after the last turn-on
-    logic follow_before;
-
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             follow_before <= 1'b0;
@@ -245,15 +241,12 @@ module casinj_dtc_cal #(
             magnitude   <= '0;
             low_agreed  <= 1'b0;
             elapsed     <= '0;
-            window_age  <= '0;
             busy        <= 1'b0;
             done        <= 1'b0;
             converged   <= 1'b0;
             railed      <= 1'b0;
             timed_out   <= 1'b0;
         end else begin
-            if (window_age != 6'd32) window_age <= window_age + 1'b1;
-            if (following != follow_before) window_age <= '0;
             if (load) begin
                 center <= preset;
                 phase  <= ADAPT;
@@ -269,7 +262,6 @@ module casinj_dtc_cal #(
                 magnitude   <= '0;
                 low_agreed  <= 1'b0;
                 elapsed     <= '0;
-                window_age  <= '0;
                 busy        <= 1'b1;
                 done        <= 1'b0;
                 converged   <= 1'b0;
@@ -277,7 +269,6 @@ module casinj_dtc_cal #(
                 timed_out   <= 1'b0;
             end else if (busy && !enable) begin
                 settle_left <= SETTLE_BITS'(SETTLE);
-                window_age  <= '0;
             end else if (active) begin
                 elapsed <= elapsed + 1'b1;
                 if (elapsed == TIME_BITS'(TIMEOUT)) begin

@@ -15,6 +15,7 @@ module casinj_seq #(
     parameter int          PAUSE          = 4,
     parameter int          COMPANION_REACH = 192,
     parameter int          NEAR_MOVE      = 8,
+    parameter int          LIVE_MOVE      = 1,
     parameter logic [1:0]  CAL_DITHER     = 2'd0
 ) (
     input  logic        clk,
@@ -60,6 +61,7 @@ module casinj_seq #(
     output logic        skew_release,
     output logic        skew_allowed,
     output logic        cal_abort,
+    output logic        lock_clear,
     output logic        follow,
     output logic        gain_load,
     output logic [15:0] gain_value,
@@ -260,6 +262,7 @@ module casinj_seq #(
     logic [16:0] remainder_shifted;
     logic [32:0] quotient;
     logic [5:0]  division_left;
+    logic        dividing;
 
     assign remainder_shifted = {remainder[15:0], dividend[32]};
 
@@ -328,17 +331,20 @@ module casinj_seq #(
             dtc_cal_start    <= 1'b0;
             skew_start       <= 1'b0;
             cal_abort        <= 1'b0;
+            lock_clear       <= 1'b0;
             gain_load        <= 1'b0;
             gain_value       <= '0;
             dividend         <= '0;
             remainder        <= '0;
             quotient         <= '0;
             division_left    <= '0;
+            dividing         <= 1'b0;
         end else begin
             restart          <= 1'b0;
             dtc_cal_start    <= 1'b0;
             skew_start       <= 1'b0;
             cal_abort        <= 1'b0;
+            lock_clear       <= 1'b0;
             gain_load        <= 1'b0;
             companion_search <= 1'b0;
             snap_before      <= snap;
@@ -440,7 +446,8 @@ module casinj_seq #(
                         fine_load <= 1'b1;
                         cal_abort <= 1'b1;
                         state     <= CHOOSING;
-                    end else if (locked) begin
+                    end else if (locked && waited >= WAIT_BITS'(4)) begin
+                        // a lock from before a move of the word clears two cycles late
                         waited <= '0;
                         if (calibrated) state <= RUNNING;
                         else begin
@@ -490,45 +497,41 @@ module casinj_seq #(
                         remainder     <= '0;
                         quotient      <= '0;
                         division_left <= 6'd33;
+                        dividing      <= 1'b1;
                     end
                 end
 
+                // the move starts at once and the division finishes beside it; a companion that is
+                // the channel waits for the scaled gain
                 SCALING: begin
-                    if (division_left != '0) begin
-                        division_left <= division_left - 1'b1;
-                        dividend      <= dividend << 1;
-                        if (remainder_shifted >= {1'b0, channel}) begin
-                            remainder <= remainder_shifted - {1'b0, channel};
-                            quotient  <= {quotient[31:0], 1'b1};
+                    calibrated <= 1'b1;
+                    if (companion != channel && distance <= 16'(LIVE_MOVE)) begin
+                        // the tracking loop follows a step of a word by itself, so the word moves
+                        // under it and only its lock is confirmed afresh
+                        fcw_live   <= channel;
+                        lock_clear <= 1'b1;
+                        waited     <= '0;
+                        state      <= LOCKING;
+                    end else if (companion != channel) begin
+                        // the companion's integral is kept: the last gear for a near channel,
+                        // every gear for a far one
+                        fcw_live  <= channel;
+                        restart   <= 1'b1;
+                        track     <= 1'b0;
+                        fine_load <= 1'b1;
+                        fine_word <= fine_live;
+                        integral  <= 24'(fine_live);
+                        rail_run  <= '0;
+                        if (distance <= 16'(NEAR_MOVE)) begin
+                            gear      <= 2'd3;
+                            gear_left <= 8'd128;
                         end else begin
-                            remainder <= remainder_shifted;
-                            quotient  <= {quotient[31:0], 1'b0};
+                            gear      <= 2'd0;
+                            gear_left <= 8'(QUIET);
                         end
-                    end else begin
-                        gain_value <= quotient > 33'(GAIN_MAX) ? GAIN_MAX : quotient[15:0];
-                        gain_load  <= 1'b1;
-                        calibrated <= 1'b1;
-                        if (companion == channel) begin
-                            state <= RUNNING;
-                        end else begin
-                            // the companion's integral is kept: the last gear for a near channel,
-                            // every gear for a far one
-                            fcw_live  <= channel;
-                            restart   <= 1'b1;
-                            track     <= 1'b0;
-                            fine_load <= 1'b1;
-                            fine_word <= fine_live;
-                            integral  <= 24'(fine_live);
-                            rail_run  <= '0;
-                            if (distance <= 16'(NEAR_MOVE)) begin
-                                gear      <= 2'd3;
-                                gear_left <= 8'd128;
-                            end else begin
-                                gear      <= 2'd0;
-                                gear_left <= 8'(QUIET);
-                            end
-                            state <= ACQUIRING;
-                        end
+                        state <= ACQUIRING;
+                    end else if (!dividing) begin
+                        state <= RUNNING;
                     end
                 end
 
@@ -568,6 +571,23 @@ module casinj_seq #(
                 end
             end
 
+            // gain scaled by the companion word over the channel
+            if (division_left != '0) begin
+                division_left <= division_left - 1'b1;
+                dividend      <= dividend << 1;
+                if (remainder_shifted >= {1'b0, channel}) begin
+                    remainder <= remainder_shifted - {1'b0, channel};
+                    quotient  <= {quotient[31:0], 1'b1};
+                end else begin
+                    remainder <= remainder_shifted;
+                    quotient  <= {quotient[31:0], 1'b0};
+                end
+            end else if (dividing) begin
+                gain_value <= quotient > 33'(GAIN_MAX) ? GAIN_MAX : quotient[15:0];
+                gain_load  <= 1'b1;
+                dividing   <= 1'b0;
+            end
+
             // each step of the skew search preloads the loop with the step's expected kick
             if (skew_kick_valid && (state == GAIN_CAL || state == SKEW_CAL)) begin
                 if (preloaded < 0) fine_word <= '0;
@@ -587,6 +607,8 @@ module casinj_seq #(
                 fine_word        <= FINE_MID;
                 gain_value       <= gain_preset;
                 gain_load        <= 1'b1;
+                dividing         <= 1'b0;
+                division_left    <= '0;
                 // a word written while the supplies settle waits for them
                 state            <= state == SETTLING ? SETTLING : SEARCHING;
                 band             <= 5'd15;

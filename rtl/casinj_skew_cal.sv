@@ -119,23 +119,17 @@ module casinj_skew_cal #(
         end
     end
 
-    // balance of the last 32 decisions, early counted
-    logic [31:0] history;
-    logic [5:0]  earlies;
-    logic [5:0]  window_age;
-    logic        balanced;
+    // balance of the last 32 decisions; the window restarts at every change of the trims
+    logic balanced;
+    logic window_clear;
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            history <= '0;
-            earlies <= '0;
-        end else begin
-            history <= {history[30:0], early};
-            earlies <= earlies + 6'(early) - 6'(history[31]);
-        end
-    end
-
-    assign balanced = window_age == 6'd32 && earlies >= 6'(16 - BALANCE / 2) && earlies <= 6'(16 + BALANCE / 2);
+    casinj_balance #(.BAND(BALANCE)) balance (
+        .clk      (clk),
+        .rst_n    (rst_n),
+        .early    (early),
+        .clear    (window_clear),
+        .balanced (balanced)
+    );
 
     // visits in the pipe: the one in flight, then the two before it
     logic [2:0][1:0] visit_stage;
@@ -181,6 +175,7 @@ module casinj_skew_cal #(
     int                         below;
     int                         above;
     int                         offset_code;
+    int                         beyond;
 
     assign preset = {preset2, preset1, preset0};
 
@@ -227,11 +222,17 @@ module casinj_skew_cal #(
                 if (16 * below >= (2 * k - 1) * (below + above)) offset_code++;
             placed[s] = saturate(int'(center[s]) - 4 + offset_code);
 
-            // a stage that fails is checked once more, moved toward the side its differences give
+            // a stage that fails is checked once more, moved toward the side its differences give;
+            // differences that agree put the null beyond c - 4 or c + 4, so the round is centred 4 to
+            // 8 codes over by extrapolation, and a search that ended far off is still bracketed
+            beyond = 0;
+            for (int k = 1; k <= 4; k++)
+                if (below > 0 ? 16 * -above >= (2 * k - 1) * (below + above) :
+                                16 * -below >= (2 * k - 1) * (below + above)) beyond++;
             if (bracketed[s]) next_center[s] = center[s];
             else if (below > 0 && above > 0) next_center[s] = placed[s];
-            else if (below > 0) next_center[s] = saturate(int'(center[s]) + 4);
-            else if (above > 0) next_center[s] = saturate(int'(center[s]) - 4);
+            else if (below > 0) next_center[s] = saturate(int'(center[s]) + 4 + beyond);
+            else if (above > 0) next_center[s] = saturate(int'(center[s]) - 4 - beyond);
             else next_center[s] = center[s];
 
             if (busy && checking && !bracketed[s]) trim[s] = saturate(int'(center[s]) + (side ? 4 : -4));
@@ -248,6 +249,7 @@ module casinj_skew_cal #(
     end
 
     assign advance = active && counting && &ready;
+    assign window_clear = !load && !abort && ((start && enable) || (busy && !enable) || advance);
     assign coarse  = busy && phase < 3'd2;
     assign {trim2, trim1, trim0} = trim;
 
@@ -283,7 +285,6 @@ module casinj_skew_cal #(
             phase          <= '0;
             bracketed      <= '0;
             counting       <= 1'b0;
-            window_age     <= '0;
             failed         <= '0;
             injected_count <= '0;
             high_count     <= '0;
@@ -300,7 +301,6 @@ module casinj_skew_cal #(
             timed_out      <= 1'b0;
         end else begin
             kick_valid <= 1'b0;
-            if (window_age != 6'd32) window_age <= window_age + 1'b1;
             if (load) begin
                 center <= preset;
                 phase  <= '0;
@@ -314,7 +314,6 @@ module casinj_skew_cal #(
                 phase          <= '0;
                 bracketed      <= '0;
                 counting       <= 1'b0;
-                window_age     <= '0;
                 failed         <= '0;
                 injected_count <= '0;
                 high_count     <= '0;
@@ -328,8 +327,7 @@ module casinj_skew_cal #(
                 cal_fail       <= 1'b0;
                 timed_out      <= 1'b0;
             end else if (busy && !enable) begin
-                counting   <= 1'b0;
-                window_age <= '0;
+                counting <= 1'b0;
             end else if (active) begin
                 elapsed <= elapsed + 1'b1;
                 // tallies start once a whole window after the last change is balanced
@@ -342,7 +340,6 @@ module casinj_skew_cal #(
                     high_sum       <= '0;
                     skipped_sum    <= '0;
                     counting       <= 1'b0;
-                    window_age     <= '0;
                     kick           <= 16'(-((moved * KICK_GAIN) >>> 8));
                     kick_valid     <= !(checking && (found == 3'b111 || last_round));
                     if (!checking) begin

@@ -131,6 +131,7 @@ EXPECTED = {
         "seq_cal_fail_keeps_fallback",
         "seq_dead_pulse_keeps_fallback",
         "seq_word_write_in_each_state",
+        "seq_one_word_move_holds_injection",
     ] + OUTPUT_CHECKS,
     "tb_ctrl_reset": [
         "ctrl_reset_values",
@@ -155,32 +156,33 @@ KNOWN_MISSES = {
         "as set 1, over 24 runs at 15.25: no cal_fail, but 16 of 72 trims more than 1 LSB off "
         "(worst 2.69 LSB); 192 visits a side still leave 10 off (worst 1.86 LSB) and end 5 runs in cal_fail.",
     "skew_cal_false_fail_15_1_1024":
-        "at 15 + 1/1024 each stage is visited in runs of about 340 cycles, so the two decisions after a "
-        "visit mostly follow the same stage and the tallies drift with the loop: the search ends up to 20 "
-        "codes from the null before the check (seed 15: stage 0 at 50 against 30.2), and 9 of seeds 11 to "
-        "30 end in a false cal_fail (8 with 40 visits a side, 11 with 192; 0 at 15 + 255/1024, the word "
-        "the sequencer calibrates at for 15.25).",
+        "at 15 + 1/1024 each stage is visited in runs of about 340 cycles, so its injected visits hold the "
+        "edge near their own zero-correction point and the decisions after a visit read the same way "
+        "whether it was injected or not: the search can end beyond the recentred round's reach (seed 15: "
+        "stage 0 last checked at 46 against a null at 30.2), and 9 of seeds 11 to 30 end in a false "
+        "cal_fail (8 with 40 visits a side, 11 with 192; 0 at 15 + 255/1024, the word the sequencer "
+        "calibrates at for 15.25).",
     "ctrl_trims_calibrate_in_fallback":
         "the fixed ring of tb_ctrl_loop holds its landing error, so the detector reads one way on every "
         "edge, no 32-decision window is balanced, and the gated search never takes a step in the "
         "1,000-cycle fallback run at 15.25 (trims stay at 32).",
     "seq_cold_start_15_256_1024":
-        "worst 5,805 cycles, median 4,417 (limit 3,600): 402 of settling for the regulators, and the "
-        "check's 96 visits a side take the skew calibration to 2,131 cycles on average (1,520 with 40); "
-        "one seed needed the recentred round.",
+        "worst 4,321 cycles, median 4,253 (limit 3,600): 402 of settling for the regulators, 293 of lock at "
+        "the companion, and a skew calibration of 2,060 on average, about 1,380 of them the check's 96 "
+        "injected visits a side.",
     "seq_cold_start_15_1_1024":
-        "5 of seeds 11 to 30 end in a false cal_fail (stage 1 at the companion 15 + 86/1024 ends at trim 42 "
-        "against a null at 36 and fails its check twice, as it does with 40 visits a side); median 4,640, "
-        "the worst of the rest 5,888 cycles: 402 of settling, a skew calibration of 2,107 on average, and "
-        "the companion 85 words away, so the move takes every gear (379 cycles) and a lock (249).",
+        "worst 5,988 cycles, median 4,649: no start ends in cal_fail, but at the companion 15 + 86/1024 the "
+        "stages are visited in runs of four, a stage's coarse step can read the pull of the stage before it, "
+        "and 7 of seeds 11 to 30 need the recentred check round (about 1,300 cycles); the companion is 85 "
+        "words away, so the move takes every gear (380 cycles) and a lock (271).",
     "seq_cold_start_15_341_1024":
-        "worst 4,991 cycles, median 4,866: 402 of settling, a skew calibration of 2,054 on average with the "
-        "check's 96 visits a side, and the companion 86 words away, so the move takes every gear (383 "
-        "cycles) and a lock (322).",
+        "worst 4,895 cycles, median 4,824.5: 402 of settling, a skew calibration of 2,060 on average with the "
+        "check's 96 visits a side, and the companion 86 words away, so the move takes every gear (379 "
+        "cycles) and a lock (325).",
     "seq_cold_start_15_512_1024":
-        "worst 4,720 cycles, median 4,537: 402 of settling, a skew calibration of 1,978 on average, and the "
-        "companion 18 words away, beyond the last gear's reach, so the move takes every gear (340 cycles) "
-        "and a lock (306).",
+        "worst 5,990 cycles, median 4,504: 402 of settling, a skew calibration of 2,051 on average (one seed "
+        "needs the recentred round), and the companion 18 words away, beyond the last gear's reach, so the "
+        "move takes every gear (340 cycles) and a lock (296).",
 }
 
 # cold start from reset to injection over seeds 11 to 30, one run of tb_seq a channel word

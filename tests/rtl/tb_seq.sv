@@ -267,7 +267,10 @@ module tb_seq;
         det   = 3'b000;
         cnt   = 6'd0;
         snap  = 6'd0;
+        // the phase is taken from now, so that a seed's start does not depend on how long the seed
+        // before it ran
         phase_at = $dist_uniform(seed, 0, 999) / 1000.0;
+        time_at  = $realtime;
         offset   = $dist_uniform(seed, 0, 63);
         period   = period_of(5'd16, 8'd128, 4'd0);
         #25000;
@@ -600,6 +603,29 @@ module tb_seq;
             if (stale != 0 || dut.fcw_live !== 16'd15701 || waited >= 20000) failures++;
         end
         report("seq_word_write_in_each_state", failures);
+
+        // 15.25 calibrates at 15 + 255/1024, one word away: the word moves under the tracking loop
+        // with no new acquisition, the gain is scaled beside it, lock is reported afresh, and
+        // injection holds
+        failures = 0;
+        cold_start(15616);
+        wait_state(4'd7, 20000, waited);
+        gain_cal = dut.dtc_gain_live;
+        waited = 0;
+        stale  = 0;
+        while (dut.sequence_state !== RUNNING && waited < 2000) begin
+            @(negedge clk);
+            waited++;
+            if (dut.sequence_state === ACQUIRING || dut.restart !== 1'b0) stale++;
+        end
+        repeat (4) @(negedge clk);
+        want_gain = (int'(gain_cal) * 15615 + 15616 / 2) / 15616;
+        $display("  companion %0d, running at %0d after %0d cycles, %0d cycles acquiring or restarted, gain %0d (%0d by N_cal/N), cal_fail %b",
+                 dut.companion, dut.fcw_live, waited, stale, dut.dtc_gain_live, want_gain, dut.cal_fail);
+        if (dut.companion !== 16'd15615 || dut.fcw_live !== 16'd15616 || waited >= 2000 || stale != 0 ||
+            dut.cal_fail !== 1'b0 || dut.dtc_gain_live !== 16'(want_gain)) failures++;
+        hold_injection(600, failures);
+        report("seq_one_word_move_holds_injection", failures);
 
         checks.summary();
         $display("DONE tb_seq errors=%0d", errors);
