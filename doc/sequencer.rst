@@ -46,7 +46,8 @@ Normal operation
      - fine word driven by the count error and the detector's sign, in four gears
    * - locking
      - 4
-     - bang-bang fallback loop from the acquired word until lock is reported
+     - bang-bang fallback loop from the acquired word, or after a one-word move, until lock is
+       reported
    * - gain calibration
      - 5
      - ``casinj_dtc_cal`` at the companion word, with the 16- and 8-code steps of
@@ -56,8 +57,9 @@ Normal operation
      - the 4-code steps and the interleaved check of ``casinj_skew_cal``
    * - scaling
      - 7
-     - gain multiplied by N_cal/N by long division (33 cycles), then the move to the channel
-       through acquiring and locking, or straight to running when the companion is the channel
+     - gain multiplied by N_cal/N by long division (33 cycles) beside the move to the channel,
+       which starts at once through locking or acquiring; a companion that is the channel waits
+       for the division and goes to running
    * - running
      - 8
      - injection on if the mode bit is set and no calibration failed
@@ -113,12 +115,18 @@ more than the 85 pairs the last bits need. A stage passes when the two differenc
 signs and together reach three eighths of the skipped visits, so that the differences of a dead
 pulse generator, which are noise alone, seldom pass. It keeps the nearest code to
 c - 4 + 8·below/(below + above). A stage that fails is checked once more, recentred on its
-interpolated null or 4 codes toward the side its differences give. A stage that fails again sets
-its bit in ``failed`` and raises ``cal_fail``.
+interpolated null. Where both differences give the same side, the null lies beyond it, and the
+round is centred 4 codes plus an extrapolated distance toward that side: 8 times the nearer
+difference over the difference between the two, rounded and limited to 4 codes. A search that
+ended up to about 12 codes off is then still bracketed. A stage that fails again sets its bit in
+``failed`` and raises ``cal_fail``.
 
-When the companion is the channel, the sequencer goes from scaling straight to running. Otherwise
-the modulator moves to the channel with the companion's integral kept as the fine word: a move
-of 8 words or less takes the last acquisition gear alone, a longer one every gear from that
+When the companion is the channel, the sequencer goes from scaling to running once the gain is
+scaled. Otherwise the modulator moves to the channel while the division runs. A move of one word
+(15.25 calibrates at 15 + 255/1024) changes the word under the tracking loop, which follows a step
+of 64 ppm by itself, and clears the lock detector, so that lock is reported afresh from two passing
+windows before injection turns on. A longer move keeps the companion's integral as the fine word:
+a move of 8 words or less takes the last acquisition gear alone, a longer one every gear from that
 integral. In injection mode the gain calibration keeps following the DTC: it records each
 stage's mean decision over 128 informative edges after injection turns on, then steps by
 (512 - r)/64 units times each decision less its stage's mean, so fixed detector offsets cancel
@@ -132,7 +140,7 @@ one (toward a faster band at the bottom rail) with injection off, and the fine w
 again from mid-range. A count error held for 16 cycles after the hand-over, or a lock loss
 whose window also failed on frequency, starts a new acquisition at the same band. A loss on
 phase balance alone is left to the loop, because the count still holds. Lock not reported
-within 2048 cycles of the hand-over restarts the band search.
+within 2048 cycles of the hand-over or of a one-word move restarts the band search.
 
 ``cal_fail`` is raised when the gain calibration ends without converging (which covers a
 railed gain and its time-out), when the skew calibration times out, when a stage fails its check
@@ -179,17 +187,19 @@ this ring spans about 490 to 1180 MHz, wider than the transistor ring's 665 to 9
 that the overlap and fine step match the transistor ring's.
 
 The testbench also writes a new word in each state, after which no visit of the old search is
-injected and the new word reaches running, and it plants a dead pulse generator on stage 1,
-which ends in ``cal_fail`` with fallback mode kept.
+injected and the new word reaches running, plants a dead pulse generator on stage 1, which ends
+in ``cal_fail`` with fallback mode kept, and holds injection for 600 cycles after the one-word
+move at 15.25.
 
-The cold start was timed by the same testbench (commit 0e63e87, RTL against the behavioural
+Cold start
+----------
+
+The cold start is timed by the same testbench (``+sweep=word``, RTL against the behavioural
 ring above with beta 0.575, 2 ps of detector dither a code, 1 ps of detector noise and 0.5 ps of
 walk a cycle, the trims' nulls at 29, 36 and 33) from the release of reset to the first injected
-launch in running, over seeds 11 to 30. Each state's cycles are the mean over the seeds, and the
-states at the channel after the calibration are listed as the move. At 15 + 1/1024 five seeds
-ended in ``cal_fail`` (stage 1 at the companion ended at trim 42 and failed its check twice), so
-injection never turned on. The median there is taken over all 20 seeds, and the worst case and
-the state means over the other 15.
+launch in running, over seeds 11 to 30. Each seed's ring phase is taken at its own reset. Each
+state's cycles are the mean over the seeds, and the states at the channel after the calibration
+are listed as the move. The table gives the figures of commit f82f3f4, where no start ends in ``cal_fail``.
 
 .. list-table::
    :header-rows: 1
@@ -198,7 +208,7 @@ the state means over the other 15.
      - companion (distance)
      - median
      - worst
-     - false ``cal_fail``
+     - trims more than 1 code off (worst)
      - settling
      - searching
      - acquiring
@@ -210,69 +220,132 @@ the state means over the other 15.
      - move: locking
    * - 15 + 256/1024
      - 15 + 255/1024 (1 word)
-     - 4,417
-     - 5,805
-     - 0 of 20
+     - 4,253
+     - 4,321
+     - 2 of 60 (2 codes)
      - 402
      - 190
      - 398
      - 293
-     - 781
-     - 2,131
-     - 34
-     - 132
-     - 130
+     - 785
+     - 2,060
+     - 1
+     - 0
+     - 131
    * - 15 + 1/1024
      - 15 + 86/1024 (85 words)
-     - 4,640
-     - 5,888
-     - 5 of 20
+     - 4,649
+     - 5,988
+     - 7 of 60 (3 codes)
      - 402
      - 190
-     - 445
-     - 139
-     - 743
-     - 2,107
-     - 34
-     - 379
-     - 249
+     - 443
+     - 152
+     - 751
+     - 2,445
+     - 1
+     - 380
+     - 271
    * - 15 + 341/1024
      - 15 + 255/1024 (86 words)
-     - 4,866
-     - 4,991
-     - 0 of 20
+     - 4,824.5
+     - 4,895
+     - 2 of 60 (2 codes)
      - 402
      - 190
-     - 397
-     - 309
-     - 783
-     - 2,054
-     - 34
-     - 383
-     - 322
+     - 398
+     - 293
+     - 785
+     - 2,060
+     - 1
+     - 379
+     - 325
    * - 15 + 512/1024
      - 15 + 494/1024 (18 words)
-     - 4,537
-     - 4,720
-     - 0 of 20
+     - 4,504
+     - 5,990
+     - 0 of 60 (1 code)
      - 402
      - 190
-     - 417
-     - 140
-     - 758
-     - 1,978
-     - 34
+     - 416
+     - 152
+     - 760
+     - 2,051
+     - 1
      - 340
-     - 306
+     - 296
 
-The specification allows 80 us (4,000 cycles), and no channel meets it. The settle of 400
-cycles adds 300 to every start, and the check's 96 visits a side add about 600 more: with 40
-visits a side and the same settle the skew calibration takes 1,520 cycles on average at 15.25,
-1,490 at 15 + 341/1024 and 1,433 at 15.5. The check's placement still scatters. The trims end more
-than 1 code from the planted nulls in 2, 1 and 1 of the 20 starts at those channels, 2 codes at
-worst, where 40 visits a side leave 3, 6 and 7, 3 codes at worst. A companion more than 8 words
-away costs a move through every gear and a second lock, about 650 cycles, and a stage that needs
-the recentred check round about 1,400 more (one start at 15.25).
+The specification allows 80 us (4,000 cycles), and no channel meets it. The calibrations take
+2,810 to 3,200 cycles on average at the companions. The skew calibration's check alone takes
+about 1,380 of them at 15 + 255/1024, since it waits for 96 injected visits at each side and 192
+skipped ones on all three stages, and each stage is visited once in three cycles. The 4-, 4- and
+2-code steps take about 650 more, each with a balanced 32-cycle window before its tallies. The
+gain calibration runs beside the coarse steps, and about 235 cycles of it (its last 32 updates
+and its two checks) follow them. A stage that needs the recentred round adds about 1,300 cycles,
+which happens in 7 of the 20 starts at 15 + 1/1024, whose companion visits the stages in runs
+of four (``doc/notes/skew_search_at_run_words.rst``), and in one at 15.5. A companion more than
+8 words away costs a move through every gear and a second lock, 640 to 700 cycles.
+
+Three schedules have been timed so far, each over seeds 11 to 30. The first (commit 383c8ec)
+settled 100 cycles and checked on 40 injected visits a side. The second (commit 0e63e87) settled
+400 cycles for the redesigned regulators and checked on 96 visits a side, which cut the trims
+more than 1 code off from 16 to 4 of the 60 starts at 15.25, 15 + 341/1024 and 15.5. Until
+commit f82f3f4 a seed's ring phase depended on how long the seed before it had run, so the second
+schedule is also given as rerun with the phase taken at each reset. The third (commit f82f3f4)
+recentres a failed check by extrapolation, which removes the false ``cal_fail`` at
+15 + 1/1024, scales the gain beside the move, and leaves a one-word move to the tracking loop.
+Each entry gives the median and the worst start in cycles, and the false ``cal_fail`` among the
+20 starts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - schedule
+     - 15 + 256/1024
+     - 15 + 1/1024
+     - 15 + 341/1024
+     - 15 + 512/1024
+   * - first (383c8ec)
+     - 3,359, 3,423, 0
+     - 3,612, 4,215, 2
+     - 3,816, 4,420, 0
+     - 3,706, 4,345, 0
+   * - second (0e63e87)
+     - 4,417, 5,805, 0
+     - 4,640, 5,888, 5
+     - 4,866, 4,991, 0
+     - 4,537, 4,720, 0
+   * - second, phase at each reset
+     - 4,417, 4,485, 0
+     - 4,628, 5,888, 5
+     - 4,853.5, 4,991, 0
+     - 4,537, 5,959, 0
+   * - third (f82f3f4)
+     - 4,253, 4,321, 0
+     - 4,649, 5,988, 0
+     - 4,824.5, 4,895, 0
+     - 4,504, 5,990, 0
+
+The worst case of a schedule with false ``cal_fail`` is taken over the other starts. The first
+schedule met 3,600 cycles at 15.25 alone, with trims up to 3 codes off in the sequencer's starts
+and 2.85 codes in the skew bench. Three more changes were tried for the third and dropped. A
+window of 16 decisions after a step in place of 32 ended 3 of the 20 starts at 15.25 in
+``cal_fail`` and left 5 trims more than 1 code off. Counting the gain calibration's last 32
+updates while the coarse steps tallied, to start its checks as soon as those steps ended, ended 2
+of the 20 starts at 15 + 1/1024 in a failed gain check. The check at c - 4 and c + 4 straight after
+the 4-code steps, without the 2-code step, saved about 200 cycles a start but needed the
+recentred round in 8 of the first 15 starts at 15.25 and left 50 of the 60 trims at
+15 + 1/1024 more than 1 code off. Taking 86 visits a side, the least above 85, would save about
+125 cycles at 15 + 255/1024 with the trims as close in this testbench, at about 6 % more
+placement noise, and was not taken.
+
+What remains is the skew calibration. Its check is bound by the visits that 85 pairs or more
+need, about 1,100 cycles with the wait for the last of its nine tallies, and its steps by their
+balanced windows and tallies. The settle of 400 cycles, the search, the acquisition and the locks
+do not depend on the calibration. Adding the states above with such a check gives about 3,970
+cycles at 15.25 and 4,350 to 4,550 where the companion is far, so 80 us needs more pairs a cycle
+(each stage is visited once in three), a shorter settle from the regulators, or a lock that is
+reported sooner.
 
 After injection is turned on the lock detector's phase balance can fail for two windows while
 the integral takes up the proportional step that injection mode drops, so ``locked`` falls for

@@ -27,4 +27,5 @@ seeds 11 to 30, with 40 visits a side as with 96. The trim is the same in every 
 the search steps before the check are misled the same way each time, most likely by the four-visit
 runs of one stage at that word, which let a visit's kick reach the next visit of the same stage.
 The same mechanism at 15 + 1/1024 itself, where the runs last about 340 cycles, leaves the search
-up to 20 codes off in the skew bench. It is not fixed yet.
+up to 20 codes off in the skew bench. The mechanism and the recentred round that now brackets
+the sequencer's case are described in ``skew_search_at_run_words.rst``.
