@@ -328,11 +328,16 @@ Each entry gives the median and the worst start in cycles, and the false ``cal_f
 
 The worst case of a schedule with false ``cal_fail`` is taken over the other starts. The first
 schedule met 3,600 cycles at 15.25 alone, with trims up to 3 codes off in the sequencer's starts
-and 2.85 codes in the skew bench. Three more changes were tried for the third and dropped. A
+and 2.85 codes in the skew bench. Four more changes were tried for the third and dropped. A
 window of 16 decisions after a step in place of 32 ended 3 of the 20 starts at 15.25 in
 ``cal_fail`` and left 5 trims more than 1 code off. Counting the gain calibration's last 32
 updates while the coarse steps tallied, to start its checks as soon as those steps ended, ended 2
-of the 20 starts at 15 + 1/1024 in a failed gain check. The check at c - 4 and c + 4 straight after
+of the 20 starts at 15 + 1/1024 in a failed gain check. Ending the last acquisition gear only on a
+balanced window of 32 decisions, for up to 128 cycles more, cut the lock at 15 + 255/1024 from
+293 to 268 cycles on average (in seed 11 the gear's slow integral had overshot by about two thirds
+of a fine code when it handed over, and the loop read late for some 170 cycles), but the acquisition
+grew by 12 cycles, 4 of the 20 starts at 15.25 then needed the recentred round (worst 5,697)
+and one at 15 + 1/1024 ended in ``cal_fail``. The check at c - 4 and c + 4 straight after
 the 4-code steps, without the 2-code step, saved about 200 cycles a start but needed the
 recentred round in 8 of the first 15 starts at 15.25 and left 50 of the 60 trims at
 15 + 1/1024 more than 1 code off. Taking 86 visits a side, the least above 85, would save about
