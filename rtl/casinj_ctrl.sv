@@ -91,6 +91,7 @@ module casinj_ctrl #(
     logic        dtc_cal_timed_out;
     logic        locked;
     logic        lock_lost;
+    logic        count_lost;
     logic        frequency_ok;
     logic        phase_ok;
     logic [7:0]  frequency_error;
@@ -174,7 +175,7 @@ module casinj_ctrl #(
         .dtc_cal_railed    (dtc_cal_railed),
         .dtc_cal_timed_out (dtc_cal_timed_out),
         .locked            (locked),
-        .lock_lost         (lock_lost),
+        .lock_lost         (lock_lost || count_lost),
         .frequency_ok      (frequency_ok),
         .phase_ok          (phase_ok),
         .frequency_error   (frequency_error),
@@ -396,6 +397,7 @@ module casinj_ctrl #(
             assign gain_value             = 16'd0;
             assign sequence_state         = 4'hf;
             assign cal_fail               = 1'b0;
+            assign count_lost             = 1'b0;
             assign companion              = fcw;
         end else begin : cold_start
             casinj_seq #(
@@ -448,6 +450,7 @@ module casinj_ctrl #(
                 .gain_value        (gain_value),
                 .state             (sequence_state),
                 .cal_fail          (cal_fail),
+                .count_lost        (count_lost),
                 .companion         (companion)
             );
         end

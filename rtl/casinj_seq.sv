@@ -67,6 +67,7 @@ module casinj_seq #(
     output logic [15:0] gain_value,
     output logic [3:0]  state,
     output logic        cal_fail,
+    output logic        count_lost,
     output logic [15:0] companion
 );
 
@@ -328,6 +329,7 @@ module casinj_seq #(
             gear_left        <= '0;
             rail_run         <= '0;
             slip_run         <= '0;
+            count_lost       <= 1'b0;
             dtc_cal_start    <= 1'b0;
             skew_start       <= 1'b0;
             cal_abort        <= 1'b0;
@@ -551,6 +553,10 @@ module casinj_seq #(
 
                 default: state <= SETTLING;
             endcase
+
+            // a slipped count after lock was reported is a loss of lock, which the lock detector
+            // does not flag, since the restart stops its tracking first
+            count_lost <= slipped && (state == RUNNING || (state == LOCKING && locked));
 
             // the bang-bang loop has lost the count: acquire again
             slip_run <= (state == LOCKING || state == RUNNING) && count_signed != 7'sd0 && !slipped ?

@@ -141,7 +141,8 @@ uses the two-run form of the specification. At each corner it runs:
    takes the next band, as the sequencer's band hop does. The bench's windows follow the
    slowest detector clock.
 4. **Injection characteristic** (`model/injection.py`), on the loop's own ring with cntwin,
-   clkdrv and all three paths attached, the windows driven through kit buffers: the shift that
+   clkdrv and all three paths attached, the windows driven through kit buffers and the static
+   codes by levels behind a buffer's output resistance of 1.5 kohm: the shift that
    one injection gives a ring edge, and the detector's decision, against the edge's natural
    offset from its detector clock. A coarse sweep finds the zero-correction point and the
    detector's balance point. The fine sweep then puts every stage at the same two offsets 20 ps
@@ -158,8 +159,9 @@ uses the two-run form of the specification. At each corner it runs:
    and drive are scaled together, which keeps the frequency and sets the injection's strength,
    and its ratio of pull-down to pull-up current, as a share of the leaf's measured ratio of
    rise to fall time, moves the zero-correction point; at each shape the drive and fine
-   capacitance are fitted to the transistor ring's frequency at two fine codes and the
-   injection is characterised as in step 4. Newton steps on beta and D follow from a first shape
+   capacitance are fitted to the transistor ring's frequency at two fine codes, beside step 4,
+   and the injection is characterised as in step 4 but with its sweep centred on the leaf's
+   zero and balance points, without the coarse sweep (11 runs in place of 15). Newton steps on beta and D follow from a first shape
    found at tt, up to the number of shapes that `--fit-points` allows. The bench prints
    `fitted_beta`, `fitted_d_ps`, `leaf_beta`, `leaf_d_ps` and their differences, and
    `ring_fit_held`, which is 1 where beta lies within 0.05 of the leaf's and D within one trim
@@ -174,7 +176,7 @@ uses the two-run form of the specification. At each corner it runs:
    its reset synchroniser and first hold cycle, with the counter released, as the reset ends
    (`START_ALIGNING` in `benches/loop_top.sv`): the count captured after the first reference
    edge is aligned on the second and the third is injected, where the reset start injected the
-   sixth. Each run starts with a probe of its own deck over two reference cycles, its logic in
+   sixth. Each run starts with a probe of its own deck over one reference cycle, its logic in
    fallback mode so that nothing is injected, which gives the ring's first edges and its
    frequency as the loop loads it; the fine word is moved by the ratio of that frequency to the
    characterised one, and the crystal source is placed so that the first injected edge comes
