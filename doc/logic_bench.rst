@@ -88,10 +88,11 @@ end, a check does not report or a line does not parse.
 Results
 -------
 
-Run of commit 4373e77, bench ``logic``, RTL against the plant model (no process corner bears on
-it): 28 checks, 3 failed, ``reset_unknown_outputs`` 0. The bench took 41 s of wall time on one
-core (35 s under ``signoff sim``). The failed checks remain in the bench and hold the row
-``logic_bench`` open.
+Run of commit 4409f1f, bench ``logic``, RTL against the plant model (no process corner bears on
+it): 28 checks, 2 failed, ``reset_unknown_outputs`` 0. The closed-loop cases took 43 s of wall
+time on one core. The failed checks remain in the bench and hold the row ``logic_bench`` open.
+The first run of the bench (commit 4373e77) also failed the loss beyond the hold range, where the
+sticky loss bit was never set (``doc/notes/slipped_count_not_flagged.rst``).
 
 .. list-table::
    :header-rows: 1
@@ -100,7 +101,7 @@ core (35 s under ``signoff sim``). The failed checks remain in the bench and hol
      - figure
      - result
    * - cold start at 15 + 256/1024
-     - injection on at 4,477 cycles, residual skews +3.8, -1.9 and +1.9 ps, lock flagged
+     - injection on at 4,377 cycles, residual skews +3.8, -1.9 and +1.9 ps, lock flagged
      - pass
    * - refused writes, mode round trip
      - old values kept, injection back 7 cycles after the write
@@ -109,9 +110,9 @@ core (35 s under ``signoff sim``). The failed checks remain in the bench and hol
      - loss flagged after 155 cycles, lock again at 3,610 cycles with injection throughout
      - pass
    * - loss beyond the hold range
-     - the count slipped and the sequencer acquired again, injection back at 660 cycles, but the
-       sticky loss flag was never raised
-     - **fail**
+     - the count slipped, loss flagged after 24 cycles, the sequencer acquired again and
+       injection was back at 715 cycles
+     - pass
    * - offset past code 0
      - ``cal_fail`` from the gain calibration's check (no stage flagged), trims 40, 8 and 24
      - pass
@@ -129,11 +130,11 @@ core (35 s under ``signoff sim``). The failed checks remain in the bench and hol
      - trims 18, 15 and 17, residual skews +3.4, -2.3 and +1.5 ps
      - pass
    * - cold start at 15 + 1/1024
-     - injection on at 4,501 cycles; stage 0 left at +5.7 ps, every decision of the last
+     - injection on at 4,454 cycles; stage 0 left at +5.7 ps, every decision of the last
        window early, lock lost
      - **fail** (lock)
    * - cold start at 15 + 341/1024 and 15.5
-     - injection on at 4,798 and 4,428 cycles, lock flagged
+     - injection on at 4,764 and 4,395 cycles, lock flagged
      - pass
 
 Running
