@@ -39,6 +39,11 @@ RING_START = 0.2e-9
 RESET_RELEASE = 2.3e-9
 # the reference meets the ring an eighth of a period from its edges, moving a quarter a cycle
 FIRST_REF = RING_START + 3.125 * T_DCO
+# The bench's reference cycle is 4.25 ring periods, which leaves REFD high for two periods and low
+# for two before the next, and the count settled before the next REFD. The last cycle keeps the
+# full reference period, so that one capture is held as long as the logic holds it.
+CYCLE = 4.25 * T_DCO
+REFD_HIGH = 2 * T_DCO
 INSERTION = 2e-9
 LAUNCH_AFTER_FALL = 0.3e-9
 READ_BEFORE_REF = 0.3e-9
@@ -49,6 +54,8 @@ SETUP = 200e-12
 AMBIGUOUS = 60e-12
 # a window is open at least this long on either side of its edge, and shut a period away from it
 WINDOW_HOLD = 150e-12
+
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 WIRE_FF = {"ck": 10, "refd": 14, "ref": 20, "code": 10, "win": 15, "word": 5}
 
@@ -83,19 +90,37 @@ def held_count(capture):
 
 
 def schedule(steps, start=-T_DCO / 2, stop=T_DCO / 2, stages=STAGE_ORDER):
-    """Cycle 0 selects no stage; then each stage at `steps` positions of REFD against its target
-    edge, centred in equal parts of [start, stop). PCW is the count two rising edges of stage 0
-    before the target: the window opens one ring period before its edge."""
+    """Cycle 0 selects no stage and sends REFD; then each stage in turn at `steps` positions of
+    REFD against its target edge, centred in equal parts of [start, stop) and in rising order.
+    A cycle without REFD precedes each stage, since codes launch on the falling edge of REF
+    while a capture may still be in flight. PCW is the count two rising edges of stage 0 before
+    the target: the window opens one ring period before its edge. CNT is read as the next REFD
+    rises, and SNAP just before the next REF."""
     if steps < 1 or not start < stop or not stages or any(stage not in STAGE_PHASE for stage in stages):
         raise BenchError(f"no schedule for {steps} steps over [{start}, {stop}) at stages {stages}")
-    cycles = [{"stage": 3, "offset": 0.0, "ref": FIRST_REF, "refd": FIRST_REF + INSERTION, "pcw": 0}]
-    for index in range(len(stages) * steps):
-        stage = stages[index % len(stages)]
-        offset = start + (index // len(stages) + 0.5) * (stop - start) / steps
-        ref = FIRST_REF + (index + 1) * T_REF
-        target = ring_rises(stage, ref + INSERTION, ref + INSERTION + 2 * T_DCO)[0]
-        cycles.append({"stage": stage, "offset": offset, "ref": ref, "refd": target + offset,
-                       "target": target, "pcw": (count_at(target) - 2) % 64})
+    plan = [(3, 0.0, True)]
+    for stage in stages:
+        plan.append((plan[-1][0], 0.0, False))
+        plan += [(stage, start + (step + 0.5) * (stop - start) / steps, True) for step in range(steps)]
+    cycles = []
+    for index, (stage, offset, sends) in enumerate(plan):
+        ref = FIRST_REF + index * CYCLE
+        final = index + 1 == len(plan)
+        cycle = {"stage": stage, "offset": offset, "ref": ref, "fall": ref + (T_REF if final else CYCLE) / 2,
+                 "refd": None, "pcw": cycles[-1]["pcw"] if cycles else 0}
+        if sends and stage == 3:
+            cycle["refd"] = ref + INSERTION
+        elif sends:
+            target = ring_rises(stage, ref + INSERTION, ref + INSERTION + 2 * T_DCO)[0]
+            cycle.update({"refd": target + offset, "target": target, "pcw": (count_at(target) - 2) % 64})
+        if sends:
+            cycle["refd_fall"] = cycle["refd"] + (T_REF / 2 if final else REFD_HIGH)
+        cycles.append(cycle)
+    last = cycles[-1]["ref"] + T_REF - READ_BEFORE_REF
+    for index, cycle in enumerate(cycles):
+        later = [other["refd"] for other in cycles[index + 1:] if other["refd"] is not None]
+        cycle["cnt_read"] = later[0] if later else last
+        cycle["snap_read"] = cycles[index + 1]["ref"] - READ_BEFORE_REF if index + 1 < len(cycles) else last
     return cycles
 
 
@@ -145,7 +170,7 @@ def pwl(name, node, changes, level, start):
 def deck(setup, cycles, max_step, raw):
     """The deck for one corner: models, temperature and parameters come from the setup's header."""
     vdd = setup["vdd"]
-    stop = cycles[-1]["ref"] + T_REF - READ_BEFORE_REF + 0.1e-9
+    stop = cycles[-1]["cnt_read"] + 0.1e-9
     text = f"* cntwin: count captures over one DCO period of insertion delay, {setup['corner']}\n"
     text += f".include {setup['header']}\n.include kit_cells.spice\n.include {setup['netlist']}\n"
     text += ".option method=trap bypass=1\n.options klu\n\n"
@@ -162,15 +187,17 @@ def deck(setup, cycles, max_step, raw):
                  f"cwck{stage} ck{stage} 0 {WIRE_FF['ck']}f\n")
 
     text += "\n* reference, its delayed copy, codes launched after each falling edge of the reference\n"
-    ref = [(c["ref"], 1) for c in cycles] + [(c["ref"] + T_REF / 2, 0) for c in cycles]
+    ref = [(c["ref"], 1) for c in cycles] + [(c["fall"], 0) for c in cycles]
     text += pwl("vref", "refi", sorted(ref), vdd, 0)
     text += f"xbref refi 0 0 vbuf vbuf ref sky130_fd_sc_hd__buf_2\ncwref ref 0 {WIRE_FF['ref']}f\n"
-    refd = [(c["refd"], 1) for c in cycles] + [(c["refd"] + T_REF / 2, 0) for c in cycles]
+    refd = [(c["refd"], 1) for c in cycles if c["refd"] is not None]
+    refd += [(c["refd_fall"], 0) for c in cycles if c["refd"] is not None]
     text += pwl("vrefd", "refdi", sorted(refd), VREG, 0)
     text += f"xbrefd refdi 0 0 vreg vreg refd sky130_fd_sc_hd__buf_2\ncwrefd refd 0 {WIRE_FF['refd']}f\n"
     for name, width, key in (("pcw", 6, "pcw"), ("stg", 2, "stage")):
         for bit in range(width):
-            changes = [(c["ref"] - T_REF / 2 + LAUNCH_AFTER_FALL, (c[key] >> bit) & 1) for c in cycles[1:]]
+            changes = [(before["fall"] + LAUNCH_AFTER_FALL, (c[key] >> bit) & 1)
+                       for before, c in zip(cycles, cycles[1:])]
             text += pwl(f"v{name}{bit}", f"{name}i{bit}", changes, vdd, (cycles[0][key] >> bit) & 1)
             text += (f"xb{name}{bit} {name}i{bit} 0 0 vbuf vbuf {name}{bit} sky130_fd_sc_hd__buf_2\n"
                      f"cw{name}{bit} {name}{bit} 0 {WIRE_FF['code']}f\n")
@@ -189,7 +216,7 @@ def deck(setup, cycles, max_step, raw):
     text += "\n.control\nset num_threads=1\n"
     text += "save " + " ".join(f"v({net})" for net in saved) + " i(vdut)\n"
     text += f"tran 1p {stop * 1e9:.4f}n 0 {max_step * 1e12:g}p\n"
-    text += f"write {raw}\nquit 0\n.endc\n.end\n"
+    text += f"rusage all\nwrite {raw}\nquit 0\n.endc\n.end\n"
     return text
 
 
@@ -310,11 +337,9 @@ def analyse(data, cycles, vdd):
                                       for bit in range(6) for edge in ("rise", "fall")]))
     increments = np.sort(np.concatenate([crossings(data, f"xdut.q{bit}", vdd / 2, edge)
                                          for bit in range(6) for edge in ("rise", "fall")]))
-    reads = np.array([c["ref"] + T_REF - READ_BEFORE_REF for c in cycles])
-    captured = word(data, "cnt", reads, vdd)
-    snapped = word(data, "snap", reads, vdd)
-    # a stage selected while REFD is still high takes a count, so the hold is read before that
-    held = word(data, "cnt", np.array([cycles[0]["ref"], cycles[0]["ref"] + T_REF / 2]), vdd)
+    captured = word(data, "cnt", [c["cnt_read"] for c in cycles], vdd)
+    snapped = word(data, "snap", [c["snap_read"] for c in cycles], vdd)
+    held = word(data, "cnt", [cycles[0]["ref"]], vdd)
     # windows: WIN at mid-supply against the ring node's rising edge at mid-swing, each reference
     # cycle from its REF edge to the next (the first from the reset's release)
     ring = {stage: crossings(data, f"n{stage}", VREG / 2, "rise") for stage in (0, 1, 2)}
@@ -328,28 +353,33 @@ def analyse(data, cycles, vdd):
     for index, cycle in enumerate(cycles):
         row = {"stage": cycle["stage"], "offset_ps": cycle["offset"] * 1e12,
                "cnt": int(captured[index]), "snap": int(snapped[index])}
-        refd = next_after(refd_rises, cycle["ref"])
         ref = next_after(ref_rises, cycle["ref"])
         row["snap_expected"] = [held_count(ideal_fall(0, edge)) for edge in accepted_edges(falls[0], ref)]
         start, stop = spans[index], spans[index + 1]
+        shut = [span_start_levels[win][index] < vdd / 2
+                and not np.any((win_rises[win] >= start) & (win_rises[win] < stop)) for win in range(3)]
         # no pulse on a stage this cycle does not select
-        quiet = all(span_start_levels[win][index] < vdd / 2
-                    and not np.any((win_rises[win] >= start) & (win_rises[win] < stop))
-                    for win in range(3) if win != cycle["stage"])
+        quiet = all(shut[win] for win in range(3) if win != cycle["stage"])
         row["lead_window_ps"] = row["lag_window_ps"] = None
-        if cycle["stage"] == 3:
-            row["cnt"] = int(held[1])
+        if cycle["refd"] is None:
+            row["cnt_expected"] = None
+            row["margin_ps"] = row["increment_ps"] = None
+            row["window_ok"] = all(shut)
+        elif cycle["stage"] == 3:
+            # held from this REF until the first capture's REFD, after the stage has changed
             row["cnt_expected"] = [int(held[0])]
             row["margin_ps"] = row["increment_ps"] = None
             row["window_ok"] = quiet
         else:
             stage = cycle["stage"]
+            refd = next_after(refd_rises, cycle["ref"])
             take = next_after(takes, refd)
             taken = last_before(falls[stage], take)
             first = next_after(falls[stage], refd)
             row["lead_ps"] = (first - refd) * 1e12
-            # the count follows the edge that took it, which must be one that REFD allows
-            allowed = taken <= first + 1e-12 or (first - refd < SETUP and taken < first + T_DCO * 1.01)
+            # the count follows the edge that took it, which must be one that REFD allows, before the read
+            allowed = take < cycle["cnt_read"] and (
+                taken <= first + 1e-12 or (first - refd < SETUP and taken < first + T_DCO * 1.01))
             row["cnt_expected"] = [held_count(ideal_fall(stage, taken))] if allowed else []
             row["next_edge"] = taken > first + 1e-12
             row["margin_ps"] = capture_margin(take, changes) * 1e12
@@ -368,7 +398,7 @@ def analyse(data, cycles, vdd):
 
 
 def summary(rows):
-    counts = sum(1 for row in rows if row["cnt"] not in row["cnt_expected"])
+    counts = sum(1 for row in rows if row["cnt_expected"] is not None and row["cnt"] not in row["cnt_expected"])
     snaps = sum(1 for row in rows if row["snap"] not in row["snap_expected"])
     windows = sum(1 for row in rows if not row["window_ok"])
     captures = [row for row in rows if row["margin_ps"] is not None]
@@ -402,6 +432,8 @@ def kit_setup(corner, run_dir):
     """A corner by hand: the kit's models and the corner's temperature in a header of signoff's shape."""
     process, vdd, temp, resistors, capacitors = CORNERS[corner]
     run_dir.mkdir(parents=True, exist_ok=True)
+    # signoff starts ngspice with this file; without it the figures by hand differ from sign-off's
+    (run_dir / ".spiceinit").write_text(SPICEINIT)
     header = run_dir.resolve() / f"header_{corner}.spice"
     header.write_text(kit_models(process, resistors, capacitors) + f".temp {temp}\n")
     return {"corner": corner, "header": header, "netlist": NETLIST, "vdd": vdd, "dir": run_dir.resolve()}
@@ -457,7 +489,7 @@ def finish(setup, code, path, raw, cycles):
     if code != 0 or not raw.exists() or FAILED_RUN.search(log):
         raise BenchError(f"{corner}: ngspice failed (exit {code}), see {path.with_suffix('.log')}")
     data = read_raw(raw)
-    if data["time"][-1] < cycles[-1]["ref"] + T_REF - READ_BEFORE_REF:
+    if data["time"][-1] < cycles[-1]["cnt_read"]:
         raise BenchError(f"{corner}: the transient stopped early")
     rows = analyse(data, cycles, setup["vdd"])
     return rows, summary(rows)

@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 import pytest
 
@@ -62,17 +64,26 @@ def test_ideal_fall_of_no_stage_fails():
         ideal_fall(0, np.nan)
 
 
-def test_schedule_sweeps_each_stage_over_the_span():
+def test_schedule_sweeps_each_stage_in_turn_over_the_span():
     cycles = schedule(4)
-    assert len(cycles) == 13
-    assert cycles[0]["stage"] == 3 and cycles[0]["ref"] == FIRST_REF
-    assert [cycle["stage"] for cycle in cycles[1:]] == [0, 2, 1] * 4
-    for stage in (0, 1, 2):
-        offsets = [cycle["offset"] for cycle in cycles[1:] if cycle["stage"] == stage]
+    assert len(cycles) == 16
+    assert [cycle["stage"] for cycle in cycles] == [3, 3] + [0] * 5 + [2] * 5 + [1] * 4
+    # no REFD in the cycle before each stage, whose codes are launched while a capture may be in flight
+    assert [index for index, cycle in enumerate(cycles) if cycle["refd"] is None] == [1, 6, 11]
+    assert cycles[0]["refd"] == pytest.approx(FIRST_REF + INSERTION)
+    for stage, first in ((0, 2), (2, 7), (1, 12)):
+        offsets = [cycle["offset"] for cycle in cycles[first:first + 4]]
         assert offsets == pytest.approx(np.array([-3, -1, 1, 3]) * T_DCO / 8)
+        assert all(cycle["stage"] == stage for cycle in cycles[first:first + 4])
     phase = {0: 0.0, 2: 1 / 3, 1: 2 / 3}
-    for index, cycle in enumerate(cycles[1:], start=1):
-        assert cycle["ref"] == pytest.approx(FIRST_REF + index * T_REF)
+    for index, cycle in enumerate(cycles):
+        assert cycle["ref"] == pytest.approx(FIRST_REF + index * 4.25 * T_DCO)
+        if cycle["refd"] is None:
+            assert cycle["pcw"] == cycles[index - 1]["pcw"]
+            continue
+        if cycle["stage"] == 3:
+            assert cycle["pcw"] == 0
+            continue
         assert cycle["refd"] - cycle["target"] == pytest.approx(cycle["offset"])
         turns = (cycle["target"] - RING_START) / T_DCO - phase[cycle["stage"]]
         assert turns == pytest.approx(round(turns), abs=1e-6)
@@ -81,6 +92,34 @@ def test_schedule_sweeps_each_stage_over_the_span():
         # two rising edges of stage 0 before the target, since the window opens a period early
         rises = int(np.floor((cycle["target"] - RING_START) / T_DCO + 1e-6)) - 1
         assert cycle["pcw"] == (rises - 2) % 64
+
+
+def test_schedule_first_capture_by_hand():
+    cycle = schedule(16)[2]
+    # REF at 11.625 periods after the ring's start; 2 ns later the ring is 13.15 periods in
+    assert cycle["ref"] == pytest.approx(RING_START + 11.625 * T_DCO)
+    assert cycle["target"] == pytest.approx(RING_START + 14 * T_DCO)
+    assert cycle["refd"] == pytest.approx(RING_START + (14 - 15 / 32) * T_DCO)
+    # the counter's first rise after the reset is the ring's third, so it reads 13 at the target
+    assert cycle["pcw"] == 11
+
+
+def test_schedule_reads_each_count_before_the_next_refd_and_keeps_one_full_cycle():
+    cycles = schedule(16)
+    sent = [cycle for cycle in cycles if cycle["refd"] is not None]
+    for before, after in zip(sent, sent[1:]):
+        assert before["cnt_read"] == after["refd"]
+        assert after["refd"] - before["refd"] >= 4 * T_DCO
+        assert before["refd_fall"] - before["refd"] == pytest.approx(2 * T_DCO)
+    for before, after in zip(cycles, cycles[1:]):
+        assert before["snap_read"] == pytest.approx(after["ref"] - 0.3 * NS)
+        assert before["fall"] - before["ref"] == pytest.approx(4.25 * T_DCO / 2)
+    # the boundary cycle before stage 0 reads the same word as the stage 3 cycle
+    assert cycles[1]["cnt_read"] == cycles[0]["cnt_read"] == cycles[2]["refd"]
+    last = cycles[-1]
+    assert last["cnt_read"] == last["snap_read"] == pytest.approx(last["ref"] + T_REF - 0.3 * NS)
+    assert last["fall"] - last["ref"] == pytest.approx(T_REF / 2)
+    assert last["refd_fall"] - last["refd"] == pytest.approx(T_REF / 2)
 
 
 def test_schedule_of_nothing_fails():
@@ -228,6 +267,15 @@ def test_summary_counts_errors_and_picks_the_worst_margins_in_either_order():
         assert result["window_lag_min_ps"] == 290.0 and result["window_lag_max_ps"] == 330.0
 
 
+def test_summary_counts_no_capture_in_a_cycle_without_refd():
+    rows = [row(3), row(0, 300.0, 90.0), row(0, cnt=9, cnt_expected=(5,)), row(2, 150.0, 120.0)]
+    rows[2]["cnt_expected"] = None
+    for order in (rows, rows[::-1]):
+        assert summary(order)["count_errors"] == 0
+    rows[2]["cnt_expected"] = [5]
+    assert summary(rows)["count_errors"] == 1
+
+
 def test_summary_of_one_stage_leaves_the_others_unmeasured():
     result = summary([row(3), row(2, 150.0, 120.0)])
     assert np.isnan(result["margin_stage0_ps"]) and result["margin_stage2_ps"] == 150.0
@@ -279,8 +327,35 @@ def test_the_deck_takes_models_and_temperature_from_the_header_alone(tmp_path):
     assert ".temp" not in text and ".lib" not in text and "sky130.lib.spice" not in text
 
 
+def pwl_points(text, source):
+    line = next(line for line in text.splitlines() if line.startswith(f"{source} "))
+    values = line[line.index("PWL(") + 4:line.rindex(")")].split()
+    return [(float(at.rstrip("n")) * NS, float(value)) for at, value in zip(values[::2], values[1::2])]
+
+
+def test_the_deck_sends_refd_in_each_cycle_but_the_boundaries_and_launches_codes_after_ref_falls(tmp_path):
+    setup = signoff_setup(signoff_environment(tmp_path))
+    cycles = schedule(16)
+    text = deck(setup, cycles, 50 * PS, "cntwin.raw")
+    refd = pwl_points(text, "vrefd")
+    rises = [at for (at, value), (_, before) in zip(refd[1:], refd) if value > before]
+    assert len(rises) == 49
+    sent = [cycle["refd"] for cycle in cycles if cycle["refd"] is not None]
+    assert np.array(rises) - 60 * PS == pytest.approx(np.array(sent), abs=0.1 * PS)
+    # STG[1] reads 1, 0, 1, 0 for stages 3, 0, 2, 1 and moves 300 ps after REF falls in each
+    # boundary cycle
+    stage_bit1 = pwl_points(text, "vstg1")
+    changes = [at - 60 * PS for (at, value), (_, before) in zip(stage_bit1[1:], stage_bit1) if value != before]
+    assert changes == pytest.approx([cycles[index]["fall"] + 0.3 * NS for index in (1, 18, 35)], abs=0.1 * PS)
+    assert [cycles[index]["refd"] for index in (1, 18, 35)] == [None] * 3
+    stop = float(re.search(r"^tran 1p (\S+)n", text, re.M).group(1)) * NS
+    assert stop > cycles[-1]["cnt_read"]
+
+
 def test_a_corner_by_hand_writes_the_kit_section_and_temperature(tmp_path):
     setup = kit_setup("ss_cold", tmp_path)
     header = setup["header"].read_text()
     assert "parameters_fet_ss.spice" in header and "res_high__cap_high.spice" in header
     assert header.endswith(".temp -40\n") and setup["vdd"] == 1.71
+    # signoff's start-up settings, so that a run by hand gives sign-off's figures
+    assert "set ngbehavior=hsa\n" in (tmp_path / ".spiceinit").read_text()
