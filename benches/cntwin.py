@@ -40,8 +40,8 @@ RESET_RELEASE = 2.3e-9
 # the reference meets the ring an eighth of a period from its edges, moving a quarter a cycle
 FIRST_REF = RING_START + 3.125 * T_DCO
 # The bench's reference cycle is 4.25 ring periods, which leaves REFD high for two periods and low
-# for two before the next, and the count settled before the next REFD. The last cycle keeps the
-# full reference period, so that one capture is held as long as the logic holds it.
+# for two before the next, and the count settled before the next REFD. The reference still moves
+# a quarter period a cycle.
 CYCLE = 4.25 * T_DCO
 REFD_HIGH = 2 * T_DCO
 INSERTION = 2e-9
@@ -95,7 +95,8 @@ def schedule(steps, start=-T_DCO / 2, stop=T_DCO / 2, stages=STAGE_ORDER):
     A cycle without REFD precedes each stage, since codes launch on the falling edge of REF
     while a capture may still be in flight. PCW is the count two rising edges of stage 0 before
     the target: the window opens one ring period before its edge. CNT is read as the next REFD
-    rises, and SNAP just before the next REF."""
+    rises, and SNAP just before the next REF. The last cycle is twice as long, so that its count
+    settles before it is read."""
     if steps < 1 or not start < stop or not stages or any(stage not in STAGE_PHASE for stage in stages):
         raise BenchError(f"no schedule for {steps} steps over [{start}, {stop}) at stages {stages}")
     plan = [(3, 0.0, True)]
@@ -103,20 +104,28 @@ def schedule(steps, start=-T_DCO / 2, stop=T_DCO / 2, stages=STAGE_ORDER):
         plan.append((plan[-1][0], 0.0, False))
         plan += [(stage, start + (step + 0.5) * (stop - start) / steps, True) for step in range(steps)]
     cycles = []
+    ref = FIRST_REF
+    held_zeros = False
     for index, (stage, offset, sends) in enumerate(plan):
-        ref = FIRST_REF + index * CYCLE
         final = index + 1 == len(plan)
-        cycle = {"stage": stage, "offset": offset, "ref": ref, "fall": ref + (T_REF if final else CYCLE) / 2,
-                 "refd": None, "pcw": cycles[-1]["pcw"] if cycles else 0}
+        cycle = {"stage": stage, "offset": offset, "ref": ref, "refd": None,
+                 "pcw": cycles[-1]["pcw"] if cycles else 0, "length": 2 * CYCLE if final else CYCLE}
         if sends and stage == 3:
             cycle["refd"] = ref + INSERTION
         elif sends:
             target = ring_rises(stage, ref + INSERTION, ref + INSERTION + 2 * T_DCO)[0]
             cycle.update({"refd": target + offset, "target": target, "pcw": (count_at(target) - 2) % 64})
+            # CNT keeps a zero on a floating node while its load clock is low, so the first word
+            # of zeros is held for a whole reference period, as the logic holds it
+            if not held_zeros and held_count(ideal_fall(stage, cycle["refd"] + T_DCO)) == 0:
+                cycle["length"] = T_REF
+                held_zeros = True
+        cycle["fall"] = ref + cycle["length"] / 2
         if sends:
-            cycle["refd_fall"] = cycle["refd"] + (T_REF / 2 if final else REFD_HIGH)
+            cycle["refd_fall"] = cycle["refd"] + (T_REF / 2 if cycle["length"] == T_REF else REFD_HIGH)
         cycles.append(cycle)
-    last = cycles[-1]["ref"] + T_REF - READ_BEFORE_REF
+        ref += cycle["length"]
+    last = cycles[-1]["ref"] + cycles[-1]["length"] - READ_BEFORE_REF
     for index, cycle in enumerate(cycles):
         later = [other["refd"] for other in cycles[index + 1:] if other["refd"] is not None]
         cycle["cnt_read"] = later[0] if later else last

@@ -104,22 +104,40 @@ def test_schedule_first_capture_by_hand():
     assert cycle["pcw"] == 11
 
 
-def test_schedule_reads_each_count_before_the_next_refd_and_keeps_one_full_cycle():
+def test_schedule_reads_each_count_before_the_next_refd():
     cycles = schedule(16)
     sent = [cycle for cycle in cycles if cycle["refd"] is not None]
     for before, after in zip(sent, sent[1:]):
         assert before["cnt_read"] == after["refd"]
         assert after["refd"] - before["refd"] >= 4 * T_DCO
-        assert before["refd_fall"] - before["refd"] == pytest.approx(2 * T_DCO)
     for before, after in zip(cycles, cycles[1:]):
+        assert after["ref"] - before["ref"] == pytest.approx(before["length"])
         assert before["snap_read"] == pytest.approx(after["ref"] - 0.3 * NS)
-        assert before["fall"] - before["ref"] == pytest.approx(4.25 * T_DCO / 2)
+        assert before["fall"] - before["ref"] == pytest.approx(before["length"] / 2)
     # the boundary cycle before stage 0 reads the same word as the stage 3 cycle
     assert cycles[1]["cnt_read"] == cycles[0]["cnt_read"] == cycles[2]["refd"]
     last = cycles[-1]
-    assert last["cnt_read"] == last["snap_read"] == pytest.approx(last["ref"] + T_REF - 0.3 * NS)
-    assert last["fall"] - last["ref"] == pytest.approx(T_REF / 2)
-    assert last["refd_fall"] - last["refd"] == pytest.approx(T_REF / 2)
+    assert last["length"] == pytest.approx(8.5 * T_DCO)
+    assert last["cnt_read"] == last["snap_read"] == pytest.approx(last["ref"] + 8.5 * T_DCO - 0.3 * NS)
+
+
+def test_schedule_holds_the_first_word_of_zeros_for_a_whole_reference_period():
+    cycles = schedule(16)
+    held = [index for index, cycle in enumerate(cycles) if cycle["length"] == T_REF]
+    assert held == [14]
+    cycle = cycles[14]
+    # stage 0, 369 ps after its edge in the counter's cycle 0: the next falling edge loads 0
+    assert cycle["stage"] == 0 and cycle["offset"] == pytest.approx(9 * T_DCO / 32)
+    assert cycle["pcw"] == 62
+    assert cycle["fall"] - cycle["ref"] == pytest.approx(T_REF / 2)
+    assert cycle["refd_fall"] - cycle["refd"] == pytest.approx(T_REF / 2)
+    assert cycle["cnt_read"] - cycle["refd"] > 15 * NS
+    for other in cycles[:-1]:
+        if other["refd"] is not None and other is not cycle:
+            assert other["refd_fall"] - other["refd"] == pytest.approx(2 * T_DCO)
+            assert other["length"] == pytest.approx(4.25 * T_DCO)
+    # a stage alone reaches no word of zeros in 16 captures and has no long cycle
+    assert all(other["length"] != T_REF for other in schedule(16, stages=(1,)))
 
 
 def test_schedule_of_nothing_fails():
