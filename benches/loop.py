@@ -985,12 +985,19 @@ def print_trim(characteristic, measured):
     print(f"calibrated_trim_railed = {int(railed)}")
 
 
+def stage_balance_text(characteristic):
+    """Each stage's own balance point; the rounds are centred on the three stages' common one."""
+    return " ".join("unbracketed" if value is None else f"{value:.1f}"
+                    for value in injection.stage_balances(characteristic["points"]))
+
+
 def print_characteristic(characteristic):
     """The injection characteristic on the loop's ring, with corrections of both signs."""
     for key in ("beta", "hold_range_ppm", "d_ps", "zero_ps", "balance_ps", "sampling_ps",
                 "correction_max_ps", "correction_min_ps"):
         print(f"{key} = {characteristic[key]:.3f}")
     print(f"injection_misread_points = {characteristic['misread']}")
+    print(f"stage_balance_ps = {stage_balance_text(characteristic)}")
     print(f"injection_runs = {characteristic['runs']}")
     print(f"injection_minutes = {characteristic['minutes']:.2f}")
     print("injection_points = " + " ".join(f"{offset:.0f}:{correction:+.1f}:{'E' if early else 'L'}"
@@ -1266,6 +1273,7 @@ def print_fit(ring_fit, fitted, leaf, measured):
     print(f"leaf_d_ps = {leaf['d_ps']:.2f}")
     print(f"fitted_d_difference_ps = {d_difference:+.2f}")
     print(f"fitted_sampling_ps = {fitted['sampling_ps']:.2f}")
+    print(f"fitted_stage_balance_ps = {stage_balance_text(fitted)}")
     print(f"fitted_trim = {calibrated_trim(fitted, measured['trim_lsb'])[0]}")
     print(f"ring_fit_held = {int(held)}")
     shape = ring_fit.points[-1]["shape"]

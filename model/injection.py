@@ -223,6 +223,25 @@ def decision_threshold(offsets, early):
     return float(candidates[best]), int(misread[best])
 
 
+def stage_balances(points):
+    """Each stage's own decision threshold in ps, from the characteristic's points.
+
+    points are (offset ps, correction ps, early, stage). A stage whose points all read one way
+    has no threshold in the sweep and gives None.
+    """
+    thresholds = []
+    for stage in range(3):
+        own = [(offset, early) for offset, _, early, chosen in points if chosen == stage]
+        if not own:
+            raise InjectionError(f"the sweep holds no point of stage {stage}")
+        offsets, early = zip(*own)
+        try:
+            thresholds.append(decision_threshold(offsets, early)[0])
+        except InjectionError:
+            thresholds.append(None)
+    return thresholds
+
+
 def sampling_instant(offsets, corrections, balance):
     """Where the detector samples the node, against its clock.
 

@@ -146,3 +146,29 @@ def test_stage_zeros_without_a_stage_fail(tmp_path):
     sweep.records = [record for record in sweep.records if record["stage"] != 2]
     with pytest.raises(injection.InjectionError):
         injection.stage_zeros(sweep)
+
+
+def test_stage_balances_are_found_stage_by_stage():
+    # stage 1 turns late 40 ps after stages 0 and 2; a common threshold would hide it
+    points = []
+    for stage, turn in ((0, 137.0), (1, 179.0), (2, 139.0)):
+        for offset in (100.0, 120.0, 130.0, turn - 2.0, turn + 2.0, 190.0, 220.0):
+            points.append((offset, 0.0, offset < turn, stage))
+    found = injection.stage_balances(points)
+    assert found == pytest.approx([137.0, 179.0, 139.0])
+
+
+def test_stage_balance_of_a_one_sided_stage_is_none():
+    points = [(offset, 0.0, offset < 150.0, 0) for offset in (100.0, 140.0, 160.0)]
+    points += [(offset, 0.0, True, 1) for offset in (100.0, 140.0, 160.0)]
+    points += [(offset, 0.0, offset < 150.0, 2) for offset in (100.0, 140.0, 160.0)]
+    found = injection.stage_balances(points)
+    assert found[1] is None
+    assert found[0] == pytest.approx(150.0)
+
+
+def test_stage_balance_without_a_stage_fails():
+    points = [(offset, 0.0, offset < 150.0, stage) for stage in (0, 2)
+              for offset in (100.0, 200.0)]
+    with pytest.raises(injection.InjectionError):
+        injection.stage_balances(points)
