@@ -21,8 +21,9 @@ FINE_FULL = 2 ** FINE_BITS - 1
 DSM_FULL = 2 ** DSM_CELLS - 1
 START_CYCLES = 14
 SETTLE_CYCLES = 1
-BAND_CYCLES = 2
+BAND_CYCLES = 1
 STEP_CYCLES = 4
+STOP_MARGIN = 0.05
 STEP_WAIT_CYCLES = 6
 RELEASE_CYCLES = 6
 ALTERNATIONS = 3
@@ -80,10 +81,17 @@ def deck(paths, vdd, supply, control):
              'xbias vdd 0 en vbn vbp vref bias',
              'xldo vdd 0 en vref vbn vreg ldo']
     lines += supply
-    lines += ['', '* codes through kit buffers, one a bit for all three stages']
+    # the codes hold still while a period is measured, so the band and fine bits are ideal levels,
+    # one a bit for all three stages: kit buffers there, a fifth of the deck's transistors, moved no
+    # settled band frequency by more than 0.06 MHz at tt. the delta-sigma bits keep their buffers,
+    # because ideal levels there made a cell's step about 7 % smaller at tt and -40 C.
+    lines.append('')
     for bit in bits:
-        lines.append('v%s %s_in 0 0' % (bit, bit))
-        lines.append('xb%s %s_in 0 0 vdd vdd %s sky130_fd_sc_hd__buf_2' % (bit, bit, bit))
+        if bit.startswith('d'):
+            lines.append('v%s %s_in 0 0' % (bit, bit))
+            lines.append('xb%s %s_in 0 0 vdd vdd %s sky130_fd_sc_hd__buf_2' % (bit, bit, bit))
+        else:
+            lines.append('v%s %s 0 0' % (bit, bit))
     lines += ['',
               'xring vreg_ring 0 vdd n0 n1 n2 tapc0 tapc1 tapc2 tapd0 tapd1 tapd2',
               '+ ' + ' '.join(bits) + ' ring',
@@ -276,19 +284,22 @@ def print_noise(spectra):
 
 
 def segment(tag, cycles, settle, power=False, slower=1.12):
-    # resume for one code, measure its last cycles and keep the period as the next guess. slower
-    # bounds how much longer this code's period may be than the last one. the period comes from
-    # trig and targ, because a when result keeps only seven digits of absolute time.
+    # resume for one code and measure whole cycles after its first settle + 1 rising edges, the first
+    # of which ends the cycle in which the code changed. the run stops just after the last measured
+    # edge, so the next code also changes early in a cycle. slower bounds how much longer this code's
+    # period may be than the last one. the period comes from trig and targ, because a when result
+    # keeps only seven digits of absolute time.
+    first = settle + 1
     lines = ['let tnow = time[length(time) - 1]',
-             'let tnext = tnow + %g * period' % (slower * (settle + cycles + 1)),
+             'meas tran tlast when v(n0)=$&vth rise=last',
+             'let tnext = tlast + %g * period' % (slower * (first + cycles) + STOP_MARGIN),
              'delete all',
              'stop when time > $&tnext',
              'resume',
-             'let tsettle = tnow + %g * period' % settle,
-             'meas tran ta when v(n0)=$&vth rise=1 td=$&tsettle',
-             'meas tran tb when v(n0)=$&vth rise=%d td=$&tsettle' % (cycles + 1),
-             'meas tran span trig v(n0) val=$&vth rise=1 td=$&tsettle targ v(n0) val=$&vth rise=%d td=$&tsettle'
-             % (cycles + 1),
+             'meas tran ta when v(n0)=$&vth rise=%d td=$&tnow' % first,
+             'meas tran tb when v(n0)=$&vth rise=%d td=$&tnow' % (first + cycles),
+             'meas tran span trig v(n0) val=$&vth rise=%d td=$&tnow targ v(n0) val=$&vth rise=%d td=$&tnow'
+             % (first, first + cycles),
              'let period = span / %d' % cycles]
     if power:
         lines += ['let pw = v(vreg_ring) * i(vring)',
@@ -313,8 +324,9 @@ def start(period, resolution=STEPS_PER_CYCLE):
 def sweep(vdd, bands):
     lines = []
     for band in bands:
+        # a transient's first band runs on a guessed period
         lines += set_code(vdd, band, 0, 0)
-        lines += segment('lo', BAND_CYCLES, SETTLE_CYCLES, slower=1.04)
+        lines += segment('lo', BAND_CYCLES, SETTLE_CYCLES, slower=1.12 if band == bands[0] else 1.04)
         lines.append('let flo[%d] = 1 / period' % band)
         lines += set_code(vdd, band, FINE_FULL, DSM_FULL)
         lines += segment('hi', BAND_CYCLES, SETTLE_CYCLES)
@@ -357,16 +369,17 @@ def main_control(vdd, period):
     for turn in range(ALTERNATIONS + 1):
         tags.append('ref%d' % turn)
         lines += ['alter vd%d dc = 0' % k for k in range(DSM_CELLS)]
-        lines += segment(tags[-1], STEP_CYCLES, STEP_WAIT_CYCLES if turn == 0 else RELEASE_CYCLES, power=True)
+        lines += segment(tags[-1], STEP_CYCLES, STEP_WAIT_CYCLES if turn == 0 else RELEASE_CYCLES, power=True,
+                         slower=1.12 if turn == 0 else 1.03)
         if turn < ALTERNATIONS:
             tags.append('dsm%d' % turn)
             lines += ['alter vd%d dc = %g' % (k, vdd) for k in range(DSM_CELLS)]
-            lines += segment(tags[-1], STEP_CYCLES, SETTLE_CYCLES)
+            lines += segment(tags[-1], STEP_CYCLES, SETTLE_CYCLES, slower=1.03)
     lines += ['alter vf%d dc = %g' % (k, vdd) for k in range(FINE_BITS)]
-    lines += segment('fine', STEP_CYCLES, SETTLE_CYCLES)
+    lines += segment('fine', STEP_CYCLES, SETTLE_CYCLES, slower=1.08)
     # the ring's supply gain: the ammeter's source lowers the ring's supply by SUPPLY_STEP
     lines += ['alter vring dc = %g' % SUPPLY_STEP]
-    lines += segment('supply', STEP_CYCLES, SETTLE_CYCLES)
+    lines += segment('supply', STEP_CYCLES, SETTLE_CYCLES, slower=1.05)
     lines += ['echo "best = $band"']
     lines += ['print period_%s time_%s' % (tag, tag) for tag in tags + ['fine', 'supply']]
     lines += ['print power_ref%d' % turn for turn in range(ALTERNATIONS + 1)]
@@ -460,13 +473,14 @@ def main():
     print('ring_current_ma = %.4f' % (ring_load * 1e3))
 
     # the regulators' noise is a typical-corner figure of the jitter budget. Their loads come from
-    # the ring and the reference path running at the channel's band, as in the loop bench.
+    # the ring and the reference path running at the channel's band, as in the loop bench, the
+    # path's over the period after a single reference edge.
     if os.environ.get('SIGNOFF_CORNER') == 'tt':
         fine = fine_word(f_top[best], f_bottom[best])
         includes = ['.include %s' % header, '.include %s' % netlist]
         (rundir / 'supplies').mkdir(exist_ok=True)
         try:
-            loads = supplies.regulator_loads(rundir / 'supplies', includes, vdd, best, fine)
+            loads = supplies.regulator_loads(rundir / 'supplies', includes, vdd, best, fine, edges=1)
         except decks.DeckError as error:
             fail('regulator loads: %s' % error)
         print('noise_ring_load_ma = %.4f' % (loads[0] * 1e3))

@@ -7,11 +7,10 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from model import decks  # noqa: E402
 
-# the reference edges come at REF_FIRST and one period later; the ring's current is averaged
-# over its last RING_AVERAGE, the reference path's over the whole second period
+# the reference edges come at REF_FIRST and a period apart; the ring's current is averaged over
+# the run's last RING_AVERAGE, the reference path's over the whole period after the last edge
 REF_FIRST = 4e-9
 REF_PERIOD = 20e-9
-RING_RUN = REF_FIRST + REF_PERIOD + 20e-9
 RING_AVERAGE = 12e-9
 DTC_CODE = 128
 TRIM = 32
@@ -36,16 +35,22 @@ def code_nets(value, width, high):
     return " ".join(high if (value >> index) & 1 else "0" for index in range(width - 1, -1, -1))
 
 
-def regulator_loads(run_dir, includes, vdd, band, fine):
+def regulator_loads(run_dir, includes, vdd, band, fine, edges=2):
     """Mean currents that the running ring and the reference path draw from their regulators.
 
     The ring, both regulators and the bias, the DTC and the three injection paths run with their
     real loads; ammeters of the bench sit between each regulator and its load. The reference
-    path sees two reference edges with the injection off, its trims at mid-code, so its current
-    holds the DTC, the lines, the pulse generators and the detectors switching once a cycle.
+    path sees `edges` reference edges with the injection off, its trims at mid-code, so its
+    current holds the DTC, the lines, the pulse generators and the detectors switching once a
+    cycle. A single edge gives a path current under 1 % above that of the second, at tt.
     """
+    if edges < 1:
+        raise SupplyError("the reference path needs at least one edge")
+    last = REF_FIRST + (edges - 1) * REF_PERIOD
+    stop = last + REF_PERIOD
     names, levels = static_codes(band, fine, vdd)
-    crystal = decks.pulses([REF_FIRST, REF_FIRST + REF_PERIOD], REF_PERIOD / 2, vdd, 200e-12)
+    starts = [REF_FIRST + index * REF_PERIOD for index in range(edges)]
+    crystal = decks.pulses(starts, REF_PERIOD / 2, vdd, 200e-12)
     deck = ["* casinj regulator loads: the running ring and the reference path"] + includes + [
         f".include {ROOT / 'spice/ring.spice'}",
         f".include {ROOT / 'spice/injpath.spice'}",
@@ -70,7 +75,7 @@ def regulator_loads(run_dir, includes, vdd, band, fine):
              "cw_refd refd 0 25f",
              ".ic v(n0)=0 v(n1)=1.5 v(n2)=0",
              decks.OPTIONS,
-             f".tran 1p {RING_RUN:.4e} 0 20p",
+             f".tran 1p {stop:.4e} 0 20p",
              ".control",
              "set filetype=binary",
              "run",
@@ -78,9 +83,8 @@ def regulator_loads(run_dir, includes, vdd, band, fine):
              ".endc",
              ".end"]
     data = decks.run(run_dir / "regulator_loads.sp", deck)
-    ring = mean_current(data, "i(vring)", RING_RUN - RING_AVERAGE, RING_RUN)
-    path = mean_current(data, "i(vpath)", REF_FIRST + REF_PERIOD - 1e-9,
-                        REF_FIRST + 2 * REF_PERIOD - 1e-9)
+    ring = mean_current(data, "i(vring)", stop - RING_AVERAGE, stop)
+    path = mean_current(data, "i(vpath)", last - 1e-9, stop - 1e-9)
     if ring <= 0 or path <= 0:
         raise SupplyError("a regulator's load draws no current")
     return ring, path

@@ -7,9 +7,16 @@ from model import injection
 from model import loop_model_noise as noise
 
 FIT_BAND = (10e3, 25e6)
-# two coarse runs of three events, then one fine run about the zero point
-COARSE_POINTS = 6
-FINE_POINTS = 3
+# the characteristic flattens into its early plateau about 60 ps before the zero point and runs
+# on straight for longer after it, so the points reach half as far again on the late side
+SWEEP_POINTS = (-56e-12, 0.0, 84e-12)
+# at tt the zero point lies 127 to 132 ps short of the detector clock's lead over the trigger,
+# at -40 C and at 125 C. the guess only places the first run.
+ZERO_SHORT_OF_LEAD = 130e-12
+ZERO_TOLERANCE = 5e-12
+SEARCH_STEP = 168e-12
+NOMINAL_BETA = 0.6
+MAX_RUNS = 4
 
 
 class SupplyNoiseError(ValueError):
@@ -95,27 +102,43 @@ def spectrum_jitter(frequencies, densities, supply_gain, beta, f_out, f_ref, ban
 
 def injection_strength(run_dir, includes, vdd, band, fine, trims=(32, 32, 32), workers=1,
                        title="strength"):
-    """Injection strength beta on the loop's ring, from a reduced sweep of the characteristic.
+    """Injection strength beta on the loop's ring, from one run of three events about the zero point.
 
-    The sweep of model.injection.characterise is cut to what beta needs: the probe, six coarse
-    offsets over the same span to find the zero-correction point, and three fine ones about it.
-    Beta is then minus the slope of the correction through the points near that zero, as in the
-    full characteristic; the detector's balance and D are not measured.
+    After the probe, each run places its three events at SWEEP_POINTS about a centre, the first
+    about the zero point guessed from the probe's delays. A run whose points do not bracket the
+    zero-correction point is followed by one a SEARCH_STEP further on; once they do, a zero more
+    than ZERO_TOLERANCE from the centre takes one more run about it. At most MAX_RUNS follow the
+    probe. Beta is minus the slope of the correction through the last run's points, which the
+    curvature of the characteristic makes depend on where they sit; the detector's balance and D
+    are not measured.
     """
     sweep = injection.Sweep(run_dir, includes, vdd, band, fine, trims, workers, title)
     sweep.probe()
-    span = injection.COARSE_SPAN
-    sweep.sweep(np.linspace(-span, span, COARSE_POINTS))
-    offsets, corrections, _ = sweep.table()
-    beta, zero = injection.zero_correction(offsets, corrections, least=2)
+    centre = zero_guess(sweep.delays, sweep.trigger_delays)
+    refined = False
+    for _ in range(MAX_RUNS):
+        first = len(sweep.records)
 
-    def predicted(offset):
-        return -beta * (offset - zero)
+        def predicted(offset, centre=centre):
+            return -NOMINAL_BETA * (offset - centre)
 
-    half = span / (COARSE_POINTS - 1)
-    sweep.sweep(np.linspace(zero - half, zero + half, FINE_POINTS), predicted)
-    offsets, corrections, _ = sweep.table()
-    beta, zero = injection.zero_correction(offsets, corrections)
+        sweep.sweep(centre + np.array(SWEEP_POINTS), predicted)
+        records = sweep.records[first:]
+        offsets = np.array([record["offset"] for record in records])
+        corrections = np.array([record["correction"] for record in records])
+        guess = bracketed_zero(offsets, corrections)
+        if guess is None:
+            # a late edge that is still pulled later puts the zero further on
+            centre += SEARCH_STEP if corrections[np.argmax(offsets)] > 0 else -SEARCH_STEP
+            continue
+        if refined or abs(guess - centre) <= ZERO_TOLERANCE:
+            break
+        centre = guess
+        refined = True
+    else:
+        raise injection.InjectionError(
+            f"no run of {MAX_RUNS} placed its points about the zero-correction point")
+    beta, zero = line_through(offsets, corrections)
     return {
         "beta": beta,
         "zero_ps": zero * 1e12,
@@ -125,3 +148,38 @@ def injection_strength(run_dir, includes, vdd, band, fine, trims=(32, 32, 32), w
         "runs": sweep.count,
         "minutes": sweep.seconds / 60,
     }
+
+
+def zero_guess(clock_delays, trigger_delays):
+    """First centre of the sweep: the detector clock's mean lead over the trigger, less
+    ZERO_SHORT_OF_LEAD."""
+    stages = sorted(clock_delays)
+    if not stages or sorted(trigger_delays) != stages:
+        raise injection.InjectionError("the probe gave no delays of the paths")
+    lead = np.mean([clock_delays[stage] - trigger_delays[stage] for stage in stages])
+    return float(lead - ZERO_SHORT_OF_LEAD)
+
+
+def bracketed_zero(offsets, corrections):
+    """Offset at which the correction changes sign from later to earlier, interpolated between
+    the two points either side, or None where the points do not bracket it."""
+    order = np.argsort(offsets)
+    offsets, corrections = np.asarray(offsets, float)[order], np.asarray(corrections, float)[order]
+    change = np.nonzero((corrections[:-1] > 0) & (corrections[1:] <= 0))[0]
+    if change.size != 1:
+        return None
+    index = change[0]
+    share = corrections[index] / (corrections[index] - corrections[index + 1])
+    return float(offsets[index] + share * (offsets[index + 1] - offsets[index]))
+
+
+def line_through(offsets, corrections):
+    """Strength and zero point of the straight line through the points, least squares."""
+    offsets = np.asarray(offsets, float)
+    corrections = np.asarray(corrections, float)
+    if offsets.size < 3 or offsets.size != corrections.size or np.ptp(offsets) <= 0:
+        raise injection.InjectionError("a strength needs three points at distinct offsets")
+    slope, intercept = np.polyfit(offsets, corrections, 1)
+    if slope >= 0:
+        raise injection.InjectionError("the injection does not pull the edge toward its zero point")
+    return float(-slope), float(-intercept / slope)

@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from dco import drift_free_step, figure, fine_word, overlaps, print_noise, read_spectrum, results_of
+from dco import (STOP_MARGIN, drift_free_step, figure, fine_word, overlaps, print_noise, read_spectrum, results_of,
+                 segment)
 
 
 def test_overlap_of_known_bands():
@@ -101,3 +102,17 @@ def test_fine_word_of_the_channel():
     assert fine_word(770.0, 730.0) == pytest.approx(255 * 7.5 / 40)
     with pytest.raises(SystemExit):
         fine_word(740.0, 780.0)
+
+
+def test_a_segment_measures_after_its_settling_edges_and_stops_after_the_last():
+    lines = segment("lo", 1, 1, slower=1.04)
+    assert "meas tran ta when v(n0)=$&vth rise=2 td=$&tnow" in lines
+    assert "meas tran tb when v(n0)=$&vth rise=3 td=$&tnow" in lines
+    assert any(line.startswith("meas tran span trig v(n0) val=$&vth rise=2 td=$&tnow targ")
+               and line.endswith("rise=3 td=$&tnow") for line in lines)
+    assert "let tnext = tlast + %g * period" % (1.04 * 3 + STOP_MARGIN) in lines
+    assert "let period = span / 1" in lines
+    longer = segment("ref1", 4, 6, power=True, slower=1.03)
+    assert "meas tran tb when v(n0)=$&vth rise=11 td=$&tnow" in longer
+    assert "let tnext = tlast + %g * period" % (1.03 * 11 + STOP_MARGIN) in longer
+    assert "let power_ref1 = pavg" in longer
