@@ -1,0 +1,27 @@
+Detector balance points that differ between stages
+==================================================
+
+Found in the loop bench's injection characteristic at ss_cold (schematic, run of commit
+4409f1f), by reading each record's decision stage by stage rather than against the three
+stages' common threshold.
+
+On the transistor ring the detector of stage 1 turns from early to late at 179.1 ps after its
+clock, those of stages 0 and 2 at 137.1 and 139.1 ps, while the three stages' zero-correction
+points lie within 4 ps of each other (185.2, 188.6 and 184.7 ps in the CI run of 65aee56). The
+fitted behavioural ring shows the same order at a third of the spread: 116.9, 128.1 and
+120.6 ps. Stage 1 reads early up to 174 ps whether it is visited first or last in a run, so the
+difference is not the run's position effect that the swapped stage order cancels.
+
+The bench gives each stage its trim from its own zero point against the common sampling
+instant, whereas skew calibration nulls each stage's own D. Stage 1 therefore runs in the
+transistor and settling runs some 40 ps from where the calibration would put it, which fits the
+loop's missing balance (``early_share`` 0.00) and part of the four-cycle pattern. The common
+threshold is also what makes the fitted ring's D move with the sweep: the fewest-misread cut
+lands between the stages' own thresholds, at +40.4 ps after the whole sweep (CI run of
+65aee56, tt) and +15.4 ps after the sweep centred on the leaf's points (run of commit 7441447,
+tt).
+
+Which part of stage 1's path sets it apart is not yet found: the ring, the three injection paths
+and their loads are drawn alike, and the counter loads stage 0's trigger, not stage 1's. The
+bench now prints ``stage_balance_ps`` and ``fitted_stage_balance_ps`` at each corner; the
+stage-by-stage trims that the calibration would reach, and the cause, are open.
