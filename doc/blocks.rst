@@ -138,8 +138,9 @@ cntwin
      the stage ``s = STG`` on the next rising edge of ``CK[s]``, for one period. The window so
      opens one ring period before the targeted edge, the rising edge of stage ``s`` in the
      counter cycle ``PCW + 2``, and shuts on it, each plus the flip-flop and output delay
-     (in the cntwin bench 790 to 1005 ps ahead of the edge and 380 to 613 ps after it over
-     the three corners): the line's trigger comes about 415 ps before an edge on the
+     (in the cntwin bench of commit 33bc92c, schematic, 788 to 1005 ps ahead of the edge and
+     378 to 613 ps after it over the three corners, at its 50 ps time step, which carries up to
+     about 11 ps of step error): the line's trigger comes about 415 ps before an edge on the
      detector's sampling instant, and has to find the window open
      (``doc/notes/window_opens_after_trigger.rst``).
    * ``CNT``: the counter value at the first falling edge of ``CK[STG]`` after the rising

@@ -16,7 +16,8 @@ injection showed (shift +4 to +6 ps, of the wrong sign, in all ten cycles; fitte
 isolated: the detectors and the switches on each ring node run from it.
 
 Fix: the supply deck (``model/supplies.py``, ``regulator_loads``) now runs the ring and the
-reference path together, the path seeing two reference edges with the DTC at mid-code and
+reference path together, the path seeing two reference edges (one in the dco bench since
+commit b55936b, whose path load then reads 0.6 to 0.9 % higher) with the DTC at mid-code and
 the lines at trim 32, and measures each regulator's mean current with an ammeter of the
 bench (at tt: 1.473 mA for the ring, 0.628 mA for the reference path). Both regulators are
 solved under those currents as direct-current loads and held; at tt VREG_R then starts at

@@ -95,6 +95,9 @@ output noise at 1 MHz                  69.3 nV       10.7 nV
 The regulator now settles 4 us later after EN than before, since VREF must first charge the
 bias's 85 pF through the reference diode.
 
-The bench takes the injection strength from a reduced sweep (a probe, six coarse offsets, three
-fine ones) rather than the full characteristic, so it reads a few hundredths away from the loop
-bench's figure.
+The bench takes the injection strength from a reduced sweep rather than the full
+characteristic, so it reads a few hundredths away from the loop bench's figure. Since commit
+b55936b that sweep is a probe and one run of three events at -56, 0 and +84 ps about the zero
+point, with a further run only where the zero is not bracketed or lies over 5 ps from the
+centre; at tt it read 0.633 at -40 C and 0.581 at 125 C (``signoff sim`` of b55936b, schematic),
+against 0.634 and 0.584 from the probe with six coarse and three fine offsets before it.
