@@ -45,8 +45,11 @@ START_ERROR = 50e-12
 STRENGTH_SHARE = 0.25
 # the start probe runs this long past its second reference edge, past the detectors' decisions
 PROBE_TAIL = 3e-9
-# runs side by side in the leaf's injection characterisation, which the transistor run waits on
-LEAF_WORKERS = 6
+# runs side by side in the leaf's injection characterisation and in the fitted ring's; a run of
+# the transistor deck holds about 1.3 to 1.6 GB, one model card an instance, so that the three
+# corners run together inside the machine's 23 GB
+LEAF_WORKERS = 2
+FITTED_WORKERS = 3
 MAX_STEP = 20e-12
 CLOCK_PIN_CAPACITANCE = 1.794e-15
 TRIGGER_LEAD = 50e-12
@@ -1202,7 +1205,7 @@ class RingFit:
         trim_lsb = self.measured["trim_lsb"]
         target = np.array([leaf["beta"], leaf["d_ps"]])
         # beside the transistor run alone from here on
-        self.workers = 4
+        self.workers = FITTED_WORKERS
         if not self.points:
             self.step(around=(leaf["beta"], leaf["zero_ps"] * 1e-12,
                               leaf["balance_ps"] * 1e-12))

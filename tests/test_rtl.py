@@ -246,9 +246,11 @@ def compile_bench(bench, tmp_path):
     return image
 
 
+# every bench ends on its own cycle counts, so no wall-clock limit is set: a machine under load
+# would turn one into a failure
 def simulate(image, plusargs=()):
     result = subprocess.run(["vvp", "-n", str(image)] + list(plusargs),
-                            capture_output=True, text=True, timeout=900)
+                            capture_output=True, text=True)
     return result.returncode, result.stdout + result.stderr
 
 

@@ -107,8 +107,13 @@ ring's supply gain at the band for 762.5 MHz is 1946 and 1150 MHz/V at tt (-40 a
 and 1217 MHz/V at ss_cold, 1876 and 1073 MHz/V at ff_hot.
 
 The cold start in the sequencer's RTL bench and its cycles by state are in
-[doc/sequencer.rst](doc/sequencer.rst); at worst 5,805 reference cycles at 15 + 256/1024 against
-the 4,000 of the 80 us row.
+[doc/sequencer.rst](doc/sequencer.rst): at worst 4,321 reference cycles at 15 + 256/1024 and
+5,988 at 15 + 1/1024 (commit f82f3f4, seeds 11 to 30), against the 4,000 of the 80 us row.
+
+The logic bench ([doc/logic_bench.rst](doc/logic_bench.rst)) closes casinj_ctrl's loops under
+cocotb around a plant model whose parameters are set for one part at tt; of its 28 checks, 2
+fail at commit 4409f1f (the gain 1.2 % short after a planted 10 % DTC error, and lock lost at
+15 + 1/1024 with a stage 5.7 ps off).
 
 ![lock transient](doc/lock_transient.png)
 
