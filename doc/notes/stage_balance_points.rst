@@ -21,7 +21,14 @@ lands between the stages' own thresholds, at +40.4 ps after the whole sweep (CI 
 65aee56, tt) and +15.4 ps after the sweep centred on the leaf's points (run of commit 7441447,
 tt).
 
-Which part of stage 1's path sets it apart is not yet found: the ring, the three injection paths
+The CI run of commit 9d16d14 prints the stage balances at each corner: 155.5, 146.2 and
+145.3 ps at tt, 137.1, 179.1 and 139.1 ps at ss_cold, 140.3, 157.3 and 141.9 ps at ff_hot (the
+fitted ring: 136.8, 147.8 and 137.1; 116.9, 128.1 and 120.6; stage 0 unbracketed, 100.6 and
+141.4). Each comes from the few points of that stage near the common threshold, so a stage's
+figure is good to the spacing of those points, some 5 to 20 ps. The odd stage is stage 1 at
+ss_cold and ff_hot but stage 0 at tt.
+
+Which part of a stage's path sets it apart is not yet found: the ring, the three injection paths
 and their loads are drawn alike, and the counter loads stage 0's trigger, not stage 1's. The
 bench now prints ``stage_balance_ps`` and ``fitted_stage_balance_ps`` at each corner; the
 stage-by-stage trims that the calibration would reach, and the cause, are open.

@@ -30,30 +30,26 @@ states and registers, and the parameter that keeps the preset start are in
 ## Results
 
 All figures are from the schematic (no layout is drawn yet), from one run of `.ci/run`
-(`signoff run signoff/casinj.toml`) on a clean clone of commit 65aee56 on 2026-12-21, unless a
-line names another run. That run ended SIGNOFF FAIL on the row lock at ff_hot, where the loop
-bench stopped before its settling run (its first trial ring ran at 340 MHz and left one edge in
-a 5 ns window); commit aeaa88c reads such a trial over its whole steps, and the loop bench at
-ff_hot was run again by hand on it (`signoff sim`, below). The commits after 65aee56 change the
-skew calibration's check (96 pairs a side), the sequencer's settle (400 cycles), that fix and
-documents; `make test` passed on the last of them (258 passed, 10 listed misses). Each figure is the worst
-over the corners and temperatures that its row names. Rows not met, and the parts not built
-yet, are on [signoff/pending](signoff/pending) with their reasons.
+(`signoff run signoff/casinj.toml`) on a clean clone of commit 9d16d14 on 2026-12-22, unless a
+line names another run. Each figure is the worst over the corners and temperatures that its row
+names. Rows not met, and the parts not built yet, are on [signoff/pending](signoff/pending) with
+their reasons.
 
 | row | limit | figure | source | status |
 |---|---|---|---|---|
-| tuning_low: lowest frequency | at most 700 MHz | 660.5 MHz (ff_hot, 125 C) | dco bench, schematic, 3 corners x 2 temperatures | met |
-| tuning_high: highest frequency | at least 800 MHz | 893.5 MHz (ss_cold, -40 C) | dco bench, schematic, 3 corners x 2 temperatures | met |
-| band_overlap | at least 20 % | 28.95 % (ss_cold, -40 C) | dco bench, schematic, 3 corners x 2 temperatures | met |
+| tuning_low: lowest frequency | at most 700 MHz | 660.4 MHz (ff_hot, 125 C) | dco bench, schematic, 3 corners x 2 temperatures | met |
+| tuning_high: highest frequency | at least 800 MHz | 893.4 MHz (ss_cold, -40 C) | dco bench, schematic, 3 corners x 2 temperatures | met |
+| band_overlap | at least 20 % | 29.26 % (ss_cold, -40 C) | dco bench, schematic, 3 corners x 2 temperatures | met |
 | dtc_range | at least 540 ps | 577.1 ps (ff_hot) | dtc bench, schematic, 3 corners | met |
 | dtc_inl | at most 4 ps | 2.09 ps (ff_hot) | dtc bench, schematic, 3 corners | met |
 | dtc_inl_mismatch | at most 4 ps | 1.65 ps (tt, sample 10) | dtc bench, schematic, 12 mismatch samples | met |
-| count_capture (the project's own row): wrong counts | 0 | 0 at every corner; least margin from the load to the word's change 532.7 ps (ss_cold) | cntwin bench, schematic, 3 corners, 16 insertion delays a stage | met |
+| count_capture (the project's own row): wrong counts | 0 | 0 at every corner; least margin from the load to the word's change 531.7 ps (ff_hot) | cntwin bench, schematic, 3 corners, 16 insertion delays a stage | met |
 | logic_reset: unknown outputs after reset | 0 | 0 | logic bench, Icarus | met |
-| lock_tt: frequency error, last 20 cycles | at most 100 ppm | 2.95 ppm | loop bench at tt: settling run (behavioural ring and counter), with the transistor run showing the right count and the correction | met |
+| logic_bench: failed checks of the logic bench | 0 | 2 of 28 | logic bench, cocotb on Icarus around the plant model | **unmet** |
+| lock_tt: frequency error, last 20 cycles | at most 100 ppm | 2.46 ppm | loop bench at tt: settling run (behavioural ring and counter), with the transistor run showing the right count and the correction | met |
 | power_inj: analog power, locked, injection | at most 20 mW | 6.16 mW | loop bench at tt, transistor run | met |
-| lock: the same at every corner | at most 100 ppm | 2.95 ppm (tt), 2.93 ppm (ss_cold); ff_hot not measured in that run (see above) | loop bench, 3 corners, as lock_tt | met at tt and ss_cold; ff_hot open |
-| skew_residual, jitter_inj, jitter_fallback, fallback_bandwidth, spur, coldstart, model_agreement, logic_bench, flow_violations, slack_slow, slack_fast | | not measured | skew bench, model bench, logic bench and flow not built yet | **unmet** |
+| lock: the same at every corner | at most 100 ppm | 2.46 ppm (tt), 1.11 ppm (ss_cold), 2.62 ppm (ff_hot) | loop bench, 3 corners, as lock_tt | met |
+| skew_residual, jitter_inj, jitter_fallback, fallback_bandwidth, spur, coldstart, model_agreement, flow_violations, slack_slow, slack_fast | | not measured | skew bench, model bench and flow not built yet | **unmet** |
 | goal total_power_mw; stretch rows logic_power, jitter_inj_stretch, ripple_jitter | | not measured | flow, model and ripple bench not built yet | goal open; stretch rows gate nothing |
 
 Both runs of the loop bench now run at the logic's reset loop gain (integral step 1/256 fine
@@ -64,33 +60,34 @@ injected edge and a correction of the right sign:
 
 | corner | settling run: lock error | early_share, fine_motion (codes a cycle) | distance to balance, kick a cycle there | transistor run: start error | fitted strength (share of beta) | drift over ten cycles | decisions early/late | power |
 |---|---|---|---|---|---|---|---|---|
-| tt | +2.95 ppm | 0.00, -0.0020 | -7.5 codes, +22.9 ps | -4.6 ps | 0.535 (0.89) | +7.7 ppm | 3/7 | 6.16 mW |
-| ss_cold | +2.93 ppm | 0.00, -0.0055 | -4.8 codes, +16.7 ps | -3.0 ps | 0.465 (0.78) | -47.8 ppm | 8/2 | 5.21 mW |
-| ff_hot | the bench stopped before its settling run in the CI run; the run by hand on aeaa88c had not ended when this was written | | | | | | | |
+| tt | +2.46 ppm | 0.00, -0.0058 | -2.6 codes, +8.2 ps | +1.4 ps | 0.571 (0.96) | +9.1 ppm | 2/8 | 6.16 mW |
+| ss_cold | +1.11 ppm | 0.00, -0.0068 | -5.4 codes, +18.6 ps | -3.5 ps | 0.550 (0.92) | -49.1 ppm | 8/2 | 5.21 mW |
+| ff_hot | +2.62 ppm | 0.00, -0.0046 | -8.4 codes, +21.0 ps | +2.4 ps | 0.741 (1.43) | -4.9 ppm | 6/4 | 7.92 mW |
 
 Neither settling run reaches the detector's balance within its 29 cycles: every decision over
-the last 20 is late, and the fine word walks at the 1/256 step. From the fitted ring's
-characteristic the balance lies 7.5 fine codes away at tt, where the injection would give a
-steady kick of 22.9 ps a cycle, so the lock figure is the injection's hold, not the loop's
-balance. The fitted ring does not match the leaf's offset D:
+the last 20 is late, and the fine word walks at the 1/256 step, so the lock figure is the
+injection's hold, not the loop's balance. The fitted ring does not match the leaf's offset D:
 
-| corner | leaf beta | leaf D at trim 32 | leaf stage trims | fitted ring beta | fitted ring D | fit held |
-|---|---|---|---|---|---|---|
-| tt | 0.598 | -3.7 ps | 33, 32, 32 | 0.613 | +40.4 ps | no (D 44.1 ps off, one trim step 1.94 ps) |
-| ss_cold | 0.599 | +49.0 ps | 23, 21, 23 | 0.585 | +81.9 ps | no (D 32.9 ps off) |
-| ff_hot | not measured (as above) | | | | | |
+| corner | leaf beta | leaf D at trim 32 | leaf stage trims | stage balance points | fitted ring beta | fitted ring D | fit held |
+|---|---|---|---|---|---|---|---|
+| tt | 0.598 | -3.6 ps | 33, 32, 32 | 155.5, 146.2, 145.3 ps | 0.631 | +15.4 ps | no (D 19.0 ps off, one trim step 1.94 ps) |
+| ss_cold | 0.598 | +50.8 ps | 23, 21, 23 | 137.1, 179.1, 139.1 ps | 0.635 | +81.0 ps | no (D 30.1 ps off) |
+| ff_hot | 0.520 | -48.7 ps | 42, 43, 47 | 140.3, 157.3, 141.9 ps | 0.608 | -19.0 ps | no (D 29.7 ps off) |
 
-The leaf's hold range is 2775 ppm at tt and 2773 ppm at ss_cold, and its sampling instant lies
-145.4 and 170.4 ps after the detector clock. The fitted ring's strength now lies within 0.03 of
-the leaf's, but its D does not, since the detector reads the behavioural node earlier than the
-leaf's ([doc/notes/fitted_ring_injection.rst](doc/notes/fitted_ring_injection.rst)).
+The leaf's hold range is 2775 ppm at tt, 2774 ppm at ss_cold and 1611 ppm at ff_hot. The
+fitted ring's sweep is now centred on the leaf's points; at tt its D read +40.4 ps after the
+whole sweep (CI run of 65aee56) and +15.4 ps now, since the detectors' own balance points differ
+between stages by 10 to 42 ps and the common threshold falls between them
+([doc/notes/stage_balance_points.rst](doc/notes/stage_balance_points.rst),
+[doc/notes/fitted_ring_injection.rst](doc/notes/fitted_ring_injection.rst)).
 
 The four-cycle pattern of the settling run at 15.25 was 5.5 ps at 12.5 MHz (-37.5 dBc) in the
 CI run of d3eed2a. It came from unequal zero-correction points under one trim, 4.9 ps of it
 from the behavioural counter's missing load on line 0
 ([doc/notes/four_cycle_pattern.rst](doc/notes/four_cycle_pattern.rst)). With a trim a line and
-that load, `pattern_ps` is 3.61 ps (-41.3 dBc) at tt and 3.16 ps (-42.4 dBc) at ss_cold, and
-the part that does not repeat is 0.48 and 0.41 ps rms; what remains follows the fitted ring's
+that load, `pattern_ps` was 3.61 ps (-41.3 dBc) at tt and 3.16 ps (-42.4 dBc) at ss_cold in
+the CI run of 65aee56; in the CI run of 9d16d14 it is 3.87 ps (-40.7 dBc) at tt, 3.63 ps
+(-41.2 dBc) at ss_cold and 3.50 ps (-41.5 dBc) at ff_hot. What remains follows the fitted ring's
 residual offset, whose steady kick the run carries.
 
 The quieter ring regulator ([doc/notes/ring_regulator_noise.rst](doc/notes/ring_regulator_noise.rst))
@@ -99,12 +96,12 @@ measured in the same run:
 
 | temperature | VREG_O white | 1/f corner | at 10 kHz, 100 kHz, 1 MHz, 10 MHz | supply gain | beta | `vrego_jitter_ps` |
 |---|---|---|---|---|---|---|
-| -40 C | 7.92 nV/sqrt(Hz) | 558 kHz | 66.7, 23.2, 9.2, 9.1 | 1946 MHz/V | 0.634 | 1.62 ps |
-| 125 C | 10.45 nV/sqrt(Hz) | 587 kHz | 87.4, 30.5, 13.0, 12.2 | 1150 MHz/V | 0.584 | 1.37 ps |
+| -40 C | 7.92 nV/sqrt(Hz) | 558 kHz | 66.7, 23.2, 9.2, 9.1 | 1947 MHz/V | 0.634 | 1.62 ps |
+| 125 C | 10.46 nV/sqrt(Hz) | 586 kHz | 87.4, 30.5, 13.0, 12.2 | 1146 MHz/V | 0.582 | 1.37 ps |
 
 The leaf as it was gave 58 nV/sqrt(Hz) at 10 MHz and about 10 ps by the same equations. The
-ring's supply gain at the band for 762.5 MHz is 1946 and 1150 MHz/V at tt (-40 and 125 C), 2019
-and 1217 MHz/V at ss_cold, 1876 and 1073 MHz/V at ff_hot.
+ring's supply gain at the band for 762.5 MHz is 1947 and 1146 MHz/V at tt (-40 and 125 C), 2017
+MHz/V at ss_cold (-40 C) and 1068 MHz/V at ff_hot (125 C).
 
 The cold start in the sequencer's RTL bench and its cycles by state are in
 [doc/sequencer.rst](doc/sequencer.rst): at worst 4,321 reference cycles at 15 + 256/1024 and
@@ -117,7 +114,8 @@ fail at commit 4409f1f (the gain 1.2 % short after a planted 10 % DTC error, and
 
 ![lock transient](doc/lock_transient.png)
 
-The plot is the lock transient at tt of the CI run of 65aee56: DCO frequency a reference cycle,
+The plot is the lock transient at tt of the CI run of 65aee56 (the run of 9d16d14 gives the same
+picture, at 2.46 ppm): DCO frequency a reference cycle,
 the selected detector's decision and the fine word, for the settling run (left) and the
 transistor run (right); the red line is the first injected edge, and the shaded cycles are the
 last 20, over which the lock error is taken.
@@ -197,37 +195,38 @@ uses the two-run form of the specification. At each corner it runs:
    ten cycles after the first injected edge, the fitted injection strength, its drift and
    `power_mw`. `lock_error_ppm` is printed only where the transistor run shows no count error and a
    fitted strength of at least a quarter of the characterised beta.
-   The bench prints each stage's wall minutes (first start to last end) and core-minutes.
+   The bench prints each stage's wall minutes (first start to last end) and core-minutes, the
+   processor time that the kernel gives for each of its ngspice runs.
 
-Wall times of the CI run of 65aee56 on this eight-core machine, with signoff running up to
-eight simulations at a time and `make test` beside it. The machine ran up to about eleven
-processes at once (each loop corner runs up to five ngspice processes), so every wall time
-below is stretched by that contention. The single-process benches used at most their wall
-time in core-minutes; the loop bench prints its own.
+Wall times of the CI run of 9d16d14 on this eight-core machine. Sign-off starts every run at
+once (`-j 32`); the dco, dtc and cntwin benches and `make test` run at nice 10 and fill the cores
+that the loop leaves, so their wall times say little of their cost. Each loop corner runs up to
+four ngspice processes at a time, since a run of the transistor deck holds 1.3 to 1.6 GB
+([doc/notes/loop_bench_out_of_memory.rst](doc/notes/loop_bench_out_of_memory.rst)). The
+processor times of the single-process benches are from `signoff sim` runs of the same code
+with the machine otherwise lightly loaded.
 
-| bench | runs | wall time a run | core-minutes |
+| bench | runs | wall time a run in CI | core-minutes |
 |---|---|---|---|
-| dco | 3 corners x 2 temperatures | 669 to 714 s at ss_cold and ff_hot; 1211 and 1374 s at tt, with the regulator's noise and the injection strength | about 1 to 2 processes a run |
-| dtc | 3 corners and 12 mismatch samples | 162 to 301 s | at most the wall time |
-| cntwin | 3 corners | 621 to 651 s | at most the wall time |
-| logic | 1 | 1 s | |
-| loop | tt, ss_cold, ff_hot | 71.0 and 71.3 min at tt and ss_cold (ff_hot stopped after its transistor run) | 162 and 161 a corner |
-| faults | 2, each on its row's corners | 368 s in all, both caught | |
-| `make test` | 269 tests (256 passed, 13 listed misses at 65aee56) | 545 s on two workers beside sign-off | about 13 |
+| dco | 3 corners x 2 temperatures | about 45 minutes, niced beside the loop | 3.5 to 3.9 a run at ss_cold and ff_hot, 7.6 and 8.8 at tt |
+| dtc | 3 corners and 12 mismatch samples | 14 to 20 minutes, niced | at most 3 a run |
+| cntwin | 3 corners | 21 to 24 minutes, niced | about 3 a corner |
+| logic | 1 | about 1 minute | about 1 |
+| loop | tt, ss_cold, ff_hot | 57.2, 51.5 and 54.2 minutes | 104.2, 97.3 and 100.5 (the bench's own sum over its ngspice runs) |
+| faults | 2, each on its row's corners | 230 s in all, both caught | |
+| `make test` | 305 tests (295 passed, 10 listed misses) | 38.7 minutes, niced beside sign-off | |
 
-At tt the loop bench's stages took (wall, then core-minutes): regulator state 7.2 and 3.9,
-band 3.3 and 3.3, characterisation 4.0 and 4.0, the leaf's and the fitted ring's injection
-characteristics 20.7 and 56.6, the ring fit 7.2 and 7.2, the start probes 23.0 and 10.4, the
-settling run 36.7 and 36.7, and the transistor run 39.7 and 39.7. The transistor run now
-injects from its third reference cycle, not its sixth, and counts twelve cycles, but the
-characterisation of each stage's own zero point (15 runs a ring in place of 9) and the fitted
-ring's characterisation cost more than that saved.
+At tt the loop bench's stages took (core-minutes): regulator state 2.9, band 2.1,
+characterisation 3.4, the leaf's and the fitted ring's injection characteristics 38.4, the ring
+fit 4.9, the start probes 4.5, the settling run 21.9 and the transistor run 26.2. Against the CI
+run of 65aee56, the start probes cover one reference cycle in place of two, the fitted ring's
+sweep is centred on the leaf's points without its coarse sweep, and the static codes of the
+injection decks are levels behind a buffer's output resistance.
 
-The whole `.ci/run` took 5562 s (93 minutes) with 458.6 core-minutes of its child processes
-(`.ci/run` prints both), against 64 minutes for f4f5784, the 50 minutes that the benches still
-to come need, and 8 x 50 core-minutes; signoff/pending carries it. The loop bench is the
-critical path, and its three corners alone take about 480 core-minutes, more than the
-machine's eight cores give in an hour.
+The whole `.ci/run` took 3699 s (61.7 minutes) with 405.1 core-minutes of its child processes
+(`.ci/run` prints both), against 5562 s and 458.6 core-minutes for 65aee56, the 50 minutes
+that the benches still to come need, and 8 x 50 core-minutes; signoff/pending carries it. The
+loop's three corners take about 300 core-minutes, three quarters of the whole.
 
 The loop was first closed with every leaf behavioural (`benches/behavioural/`, with the logic in
 d_cosim), and the leaves were then swapped for their transistors one at a time with
