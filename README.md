@@ -208,9 +208,9 @@ with the machine otherwise lightly loaded.
 
 | bench | runs | wall time a run in CI | core-minutes |
 |---|---|---|---|
-| dco | 3 corners x 2 temperatures | about 45 minutes, niced beside the loop | 3.5 to 3.9 a run at ss_cold and ff_hot, 7.6 and 8.8 at tt |
-| dtc | 3 corners and 12 mismatch samples | 14 to 20 minutes, niced | at most 3 a run |
-| cntwin | 3 corners | 21 to 24 minutes, niced | about 3 a corner |
+| dco | 3 corners x 2 temperatures | 35 to 41 minutes, niced beside the loop | 3.5 to 3.9 a run at ss_cold and ff_hot, 7.6 and 8.8 at tt |
+| dtc | 3 corners and 12 mismatch samples | 20 to 23 minutes, niced | at most 3 a run |
+| cntwin | 3 corners | 25 to 29 minutes, niced | about 3 a corner |
 | logic | 1 | about 1 minute | about 1 |
 | loop | tt, ss_cold, ff_hot | 57.2, 51.5 and 54.2 minutes | 104.2, 97.3 and 100.5 (the bench's own sum over its ngspice runs) |
 | faults | 2, each on its row's corners | 230 s in all, both caught | |
