@@ -64,7 +64,7 @@ injected edge and a correction of the right sign:
 | ss_cold | +1.11 ppm | 0.00, -0.0068 | -5.4 codes, +18.6 ps | -3.5 ps | 0.550 (0.92) | -49.1 ppm | 8/2 | 5.21 mW |
 | ff_hot | +2.62 ppm | 0.00, -0.0046 | -8.4 codes, +21.0 ps | +2.4 ps | 0.741 (1.43) | -4.9 ppm | 6/4 | 7.92 mW |
 
-Neither settling run reaches the detector's balance within its 29 cycles: every decision over
+No settling run reaches the detector's balance within its 29 cycles: every decision over
 the last 20 is late, and the fine word walks at the 1/256 step, so the lock figure is the
 injection's hold, not the loop's balance. The fitted ring does not match the leaf's offset D:
 
