@@ -3,6 +3,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -17,6 +18,12 @@ STEP_PS = 10
 SETTLE_CODES = [0, 511, 0, 256, 255, 511, 256, 0]
 # codes swept past the fit's predicted end
 FIT_MARGIN = 2
+# each code's transient starts from its own operating point, so a sweep can split into ngspice
+# runs side by side, each over every third code, with the same delays. The first sweep, which
+# every run makes, stays whole, so that the many runs of a mismatch set each hold one process;
+# a further sweep comes only where the fit reaches past the codes that the full-scale step
+# predicts, as a DTC whose steps are far from even does, and it splits
+SWEEP_PARTS = 3
 
 
 def deck_head(header, netlist, vdd, title):
@@ -112,6 +119,25 @@ def run(folder, name, text):
     return result.stdout
 
 
+def sweep_parts(codes, parts=SWEEP_PARTS):
+    """The codes dealt out in turn to at most parts runs, none of them empty."""
+    return [part for part in (list(codes)[index::parts] for index in range(parts)) if part]
+
+
+def sweep(header, netlist, vdd, folder, name, codes, parts=1):
+    """Delays in ps of the codes, from parts runs side by side, in the order of codes."""
+    parts = sweep_parts(codes, parts)
+    names = [name] if len(parts) == 1 else [f"{name}_{index}" for index in range(len(parts))]
+    with ThreadPoolExecutor(len(parts)) as pool:
+        outputs = list(pool.map(lambda job: run(folder, job[0], sweep_deck(header, netlist, vdd,
+                                                                            job[1])),
+                                zip(names, parts)))
+    found = {}
+    for part, output in zip(parts, outputs):
+        found.update(zip(part, parse_codes(output, "delay", part) * 1e12))
+    return np.array([found[code] for code in codes])
+
+
 def parse_codes(output, label, codes):
     return parse(output, label, len(codes), codes)
 
@@ -203,8 +229,8 @@ def main():
             wanted = set(range(1, upto + 1)) | set(SETTLE_CODES)
             missing = [code for code in sorted(wanted) if np.isnan(delay[code])]
             if missing:
-                text = sweep_deck(header, netlist, vdd, missing)
-                delay[missing] = parse_codes(run(folder, f"sweep{run_index}", text), "delay", missing) * 1e12
+                delay[missing] = sweep(header, netlist, vdd, folder, f"sweep{run_index}", missing,
+                                       1 if run_index == 1 else SWEEP_PARTS)
             try:
                 if np.all(np.isfinite(delay)):
                     lsb, last, inl = gain_fit(delay)

@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+import dtc
 from dtc import THIRD_700MHZ_PS, MoreCodes, gain_fit, parse, parse_codes
 
 
@@ -65,3 +66,15 @@ def test_parse_reads_the_codes_asked_for():
     assert parse_codes(text, "delay", [511, 3]).tolist() == [2.0e-9, 1.2e-9]
     with pytest.raises(RuntimeError):
         parse_codes(text, "delay", [511, 4])
+
+
+def test_sweep_parts_deal_every_code_once():
+    codes = list(range(1, 12))
+    parts = dtc.sweep_parts(codes)
+    assert len(parts) == dtc.SWEEP_PARTS
+    assert sorted(code for part in parts for code in part) == codes
+    assert parts[0] == [1, 4, 7, 10]
+
+
+def test_sweep_parts_of_few_codes_leave_no_empty_run():
+    assert dtc.sweep_parts([5, 9]) == [[5], [9]]
