@@ -47,9 +47,11 @@ STRENGTH_SHARE = 0.25
 PROBE_TAIL = 3e-9
 # runs side by side in the leaf's injection characterisation and in the fitted ring's; a run of
 # the transistor deck holds about 1.3 to 1.6 GB, one model card an instance, so that the three
-# corners run together inside the machine's 23 GB
+# corners run together inside the machine's 23 GB. The fitted ring's runs go one at a time
+# beside the settling and transistor runs, so that a corner holds about three processes and
+# three corners do not outnumber the eight cores by much
 LEAF_WORKERS = 2
-FITTED_WORKERS = 3
+FITTED_WORKERS = 1
 MAX_STEP = 20e-12
 CLOCK_PIN_CAPACITANCE = 1.794e-15
 TRIGGER_LEAD = 50e-12
@@ -124,13 +126,52 @@ def loop_logic(run_dir, name, presets, behavioural_counter):
     return compile_logic(run_dir, name, "loop_top", rtl_sources(), presets)
 
 
-def char_logic(run_dir, name, schedule, trims):
-    path = run_dir / f"{name}.schedule"
-    path.write_text("".join(f"{at} {band} {fine} {code}\n" for at, band, fine, code in schedule))
-    parameters = {"SCHEDULE": f'"{path}"', "TRIM0_RESET": trims[0], "TRIM1_RESET": trims[1],
-                  "TRIM2_RESET": trims[2]}
-    return compile_logic(run_dir, name, "loop_char", rtl_sources() + [ROOT / "benches/loop_char.sv"],
-                         parameters)
+# A characterisation run holds its codes still but for a few steps, so sources stand in for the
+# logic there: any event-driven instance in a deck makes ngspice take about a third more time
+# points and reject about a fifth of them (15 ns of the transistor deck at tt: 1021 accepted and
+# 300 rejected with one adc_bridge on a constant level, 793 and 13 without it, 87 s against
+# 60 s). Injection and windows stay off, the stage select reads none, the dither sits at mid
+# code. Each step (transitions, band, fine word, DTC code) comes once the reference has made
+# that many transitions, CODE_LAG after the crystal source's edge starts, as the logic's clock
+# input sees it after the clock input buffer (0.27 to 0.38 ns at the three corners).
+CODE_LAG = 0.3e-9
+CHAR_LEVELS = {"en": 1, "cnt_rstn": 0, "inj_en": 0, "dsm": 0, "pcw": 0, "stg": 3,
+               "dith0": 4, "dith1": 4, "dith2": 4}
+CHAR_STEPPED = {"coarse": 1, "fine": 2, "dtc_code": 3}
+
+
+def char_run(title, schedule, trims, stop, **options):
+    """A characterisation run: (transitions, band, fine word, DTC code) steps, line trims."""
+    if not schedule or schedule[0][0] != 0 or len(trims) != 3:
+        raise BenchError("a characterisation run needs its codes from the start and three trims")
+    return Run(title, None, stop, schedule=tuple(tuple(step) for step in schedule),
+               char_trims=tuple(trims), **options)
+
+
+def char_sources(run, vdd):
+    """Sources on the logic's output nets of a characterisation run, one a bit."""
+    values = dict(CHAR_LEVELS, trim0=run.char_trims[0], trim1=run.char_trims[1],
+                  trim2=run.char_trims[2])
+    lines = []
+    for name, width, pin in LOGIC_OUTPUTS:
+        if pin is None:
+            continue
+        for index, net in enumerate(bits(name, width)):
+            bit = width - 1 - index
+
+            def level(value):
+                return vdd if (value >> bit) & 1 else 0.0
+
+            if name in CHAR_STEPPED:
+                column = CHAR_STEPPED[name]
+                points = [(0.0, level(run.schedule[0][column]))]
+                for before, step in zip(run.schedule, run.schedule[1:]):
+                    at = run.ref_delay + (step[0] - 1) * T_REF / 2 + CODE_LAG
+                    points += [(at, level(before[column])), (at + 50e-12, level(step[column]))]
+                lines.append(f"vc_{net} a_{net} 0 {decks.pwl(points)}")
+            else:
+                lines.append(f"vc_{net} a_{net} 0 {level(values[name])}")
+    return lines
 
 
 def logic_presets(band, fine_word, gain, trims, dither, integral_shift, aligning=True,
@@ -208,6 +249,12 @@ class Run:
     fitted_ring: Path = None
     kit_drivers: bool = True
     state: tuple = ()
+    # codes that the logic holds at their reset values through the run, (pin, value): levels
+    # behind a kit buffer's output resistance in place of the buffers
+    held: tuple = ()
+    # a characterisation run's steps and trims, from sources in place of the logic
+    schedule: tuple = ()
+    char_trims: tuple = ()
 
 
 def leaf_netlists(env, run, run_dir):
@@ -276,27 +323,39 @@ def write_deck(env, run_dir, run):
 
     logic_out = []
     analog_out = []
+    held = dict(run.held) if run.kit_drivers else {}
     for name, width, pin in LOGIC_OUTPUTS:
         for index, net in enumerate(bits(name, width)):
             logic_out.append("d_" + net)
             analog_out.append("a_" + net)
-            if pin is not None:
+            if pin in held:
+                bit = width - 1 - index
+                deck += injection.static_level(bits(pin, width)[index],
+                                               vdd if (held[pin] >> bit) & 1 else 0.0)
+            elif pin is not None:
                 deck.append(driver(run, vdd, net, "a_" + net, bits(pin, width)[index]))
     if counter_in_logic:
         for stage in (2, 1, 0):
             logic_out.append(f"d_win{stage}")
             analog_out.append(f"cw_win{stage}")
 
-    deck += ["",
-             "* the logic in d_cosim, its inputs read at mid-supply",
-             f"ain [{' '.join(analog_in)}] [{' '.join(logic_in)}] logic_in",
-             f".model logic_in adc_bridge(in_low={vdd / 2 - 0.05:.3f} in_high={vdd / 2 + 0.05:.3f}"
-             " rise_delay=1p fall_delay=1p)",
-             f"alogic [{' '.join(logic_in)}] [{' '.join(logic_out)}] null logic",
-             f".model logic d_cosim simulation=\"ivlng\" sim_args=[\"{run.vvp}\"] delay=1e-12",
-             f"aout [{' '.join(logic_out)}] [{' '.join(analog_out)}] logic_out",
-             f".model logic_out dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)",
-             ""]
+    if run.schedule:
+        if counter_in_logic:
+            raise BenchError("a characterisation run keeps the counter on transistors")
+        deck += ["", "* the characterisation's codes, stepped with the reference"]
+        deck += char_sources(run, vdd) + [""]
+    else:
+        deck += ["",
+                 "* the logic in d_cosim, its inputs read at mid-supply",
+                 f"ain [{' '.join(analog_in)}] [{' '.join(logic_in)}] logic_in",
+                 f".model logic_in adc_bridge(in_low={vdd / 2 - 0.05:.3f} "
+                 f"in_high={vdd / 2 + 0.05:.3f} rise_delay=1p fall_delay=1p)",
+                 f"alogic [{' '.join(logic_in)}] [{' '.join(logic_out)}] null logic",
+                 f".model logic d_cosim simulation=\"ivlng\" sim_args=[\"{run.vvp}\"] "
+                 "delay=1e-12",
+                 f"aout [{' '.join(logic_out)}] [{' '.join(analog_out)}] logic_out",
+                 f".model logic_out dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)",
+                 ""]
 
     pins = ["vdda", "0", "en", "ref", "clkout"]
     for name, width, pin in LOGIC_OUTPUTS:
@@ -329,6 +388,9 @@ def write_deck(env, run_dir, run):
     saved += [f"v(xana.win{stage})" for stage in range(3)]
     if not counter_in_logic:
         saved += [f"v(l_{net.lower()})" for net in bits("CNT", 6)]
+    for name, width, pin in LOGIC_OUTPUTS:
+        if pin in held:
+            saved += [f"v(a_{net.lower()})" for net in bits(name, width)]
     deck += ["",
              "* start the ring from a legal state",
              ".ic v(xana.xcore.n0)=0 v(xana.xcore.n1)=1.5 v(xana.xcore.n2)=0",
@@ -658,8 +720,8 @@ def band_search(env, run_dir, trims, behavioural=(), state=()):
     """Two coarse bands at mid fine code; the band is then read off 1/f, which is linear in C."""
     probe = [8, 20]
     schedule = [(0, probe[0], 128, 0), (2, probe[1], 128, 0)]
-    run = Run("char_bands", char_logic(run_dir, "char_bands", schedule, trims),
-              stop=REF_DELAY + T_REF, behavioural=behavioural, state=state)
+    run = char_run("char_bands", schedule, trims, REF_DELAY + T_REF, behavioural=behavioural,
+                   state=state)
     data = simulate(env, run_dir, run)
     periods = [1 / frequency for frequency in segment_frequencies(data, run.stop)]
     slope = (periods[1] - periods[0]) / (probe[1] - probe[0])
@@ -678,8 +740,8 @@ def transistor_characterisation(env, run_dir, band, behavioural=(), state=()):
     """
     low, high = 64, 192
     schedule = [(0, band, low, 0), (2, band, high, 256)]
-    run = Run("char_fine", char_logic(run_dir, "char_fine", schedule, TRIM_PROBE),
-              stop=REF_DELAY + T_REF + CHAR_WINDOW, behavioural=behavioural, state=state)
+    run = char_run("char_fine", schedule, TRIM_PROBE, REF_DELAY + T_REF + CHAR_WINDOW,
+                   behavioural=behavioural, state=state)
     data = simulate(env, run_dir, run)
     vdd = env["vdd"]
     f_low, f_high = segment_frequencies(data, run.stop)
@@ -758,9 +820,8 @@ def fit_behavioural_ring(env, run_dir, band, trims, measured, current, shape=Non
     drive, fine = guess or (RING_DRIVE * shape.scale, RING_FINE * shape.scale)
     for attempt in range(1 if guess else 2):
         trial = write_ring(run_dir, f"ring_trial{attempt}", drive, ratio, fine, current, shape)
-        run = Run(f"fit_ring{attempt}", char_logic(run_dir, f"fit_ring{attempt}", schedule, trims),
-                  stop=REF_DELAY + T_REF, behavioural=("dco_stage",), fitted_ring=trial,
-                  kit_drivers=False)
+        run = char_run(f"fit_ring{attempt}", schedule, trims, REF_DELAY + T_REF,
+                       behavioural=("dco_stage",), fitted_ring=trial, kit_drivers=False)
         data = simulate(env, run_dir, run)
         try:
             f_low, f_high = segment_frequencies(data, run.stop)
@@ -1015,7 +1076,8 @@ def bring_up(env, args, trims):
     unknown = set(behavioural) - set(LEAVES)
     if unknown:
         raise BenchError("no such leaf: " + ", ".join(sorted(unknown)))
-    # characterised with the counter as transistors: the schedule logic has no counter model
+    # characterised with the counter as transistors: the characterisation's sources have no
+    # counter model
     static = tuple(leaf for leaf in behavioural if leaf != "cntwin")
     band = band_search(env, run_dir, trims, static)
     measured = transistor_characterisation(env, run_dir, band, static)
@@ -1070,6 +1132,7 @@ def started(env, run_dir, run, presets, measured, target, probed):
     check_fine_margin(fine, "the loaded ring")
     presets["FINE_RESET"] = round(fine * 256)
     run.vvp = loop_logic(run_dir, run.title, presets, "cntwin" in run.behavioural)
+    run.held = held_codes(presets)
     frequency = interpolate_frequency(measured, presets["FINE_RESET"] / 256) * ratio
     delay, _ = extrapolate_reference(sequence, measured, starts, frequency, target)
     run.ref_delay = delay
@@ -1084,7 +1147,32 @@ def settling_run(run_dir, presets, fitted, state):
 
 def transistor_run(run_dir, presets, state):
     return Run("transistor", loop_logic(run_dir, "transistor", presets, False), stop=0.0,
-               state=state)
+               state=state, held=held_codes(presets))
+
+
+# codes that nothing in an injection-mode run writes: the band (a hop needs a fine word at its
+# rail) and the trims (skew calibration runs in fallback mode)
+HELD_CODES = (("coarse", 5, "C", "COARSE_RESET"), ("trim0", 6, "TRIM0", "TRIM0_RESET"),
+              ("trim1", 6, "TRIM1", "TRIM1_RESET"), ("trim2", 6, "TRIM2", "TRIM2_RESET"))
+
+
+def held_codes(presets):
+    return tuple((pin, presets[key]) for _, _, pin, key in HELD_CODES)
+
+
+def check_held(data, run, vdd):
+    """The logic's own outputs for the held codes stay at the levels the deck holds, from the
+    first reference edge to the end; a code that moved would have reached no switch."""
+    held = dict(run.held)
+    instants = np.linspace(run.ref_delay, data["time"][-1], 400)
+    for name, width, pin, _ in HELD_CODES:
+        if pin not in held:
+            continue
+        values = word(data, f"a_{name}", width, instants, vdd)
+        if np.any(values != held[pin]):
+            moved = sorted(set(int(value) for value in values) - {held[pin]})
+            raise BenchError(f"the logic moved {name} from {held[pin]} to {moved} during the run, "
+                             "where the deck holds it")
 
 
 def settling(env, run_dir, run, presets, measured, target, probed):
@@ -1109,6 +1197,7 @@ def transistor(env, run_dir, run, presets, measured, target, probed):
     first, loaded_ppm = started(env, run_dir, run, presets, measured, target, probed)
     run.stop = run.ref_delay + (first + TRANSISTOR_CYCLES) * T_REF + window + 2e-9
     data = simulate(env, run_dir, run)
+    check_held(data, run, env["vdd"])
     result = analyse(data, env["vdd"], TRANSISTOR_CYCLES - 1, window)
     if result["first_injected"] != first:
         raise BenchError("the transistor run injected first at another edge than expected")
@@ -1142,8 +1231,8 @@ class RingFit:
     Jacobian is corrected by each step taken (Broyden).
     """
 
-    def __init__(self, env, run_dir, band, trims, measured, current, state, workers=2,
-                 points=FIT_POINTS):
+    def __init__(self, env, run_dir, band, trims, measured, current, state,
+                 workers=FITTED_WORKERS, points=FIT_POINTS):
         self.env, self.run_dir, self.band, self.trims = env, run_dir, band, trims
         self.limit = points
         self.measured, self.current, self.state, self.workers = measured, current, state, workers
@@ -1152,6 +1241,7 @@ class RingFit:
         self.points = []
         self.path = None
         self.fitted = None
+        self.rounds = None
 
     def fit(self):
         """The present shape's drive and fine capacitance, fitted to the leaf's frequencies.
@@ -1168,47 +1258,78 @@ class RingFit:
                                                        self.measured, self.current, self.shape,
                                                        guess)
 
-    def step(self, around=None):
-        """The present shape's injection characteristic, its frequency fit first if not made.
-
-        Around gives the strength, zero point and balance point in seconds that its fine sweep
-        is centred on; a fine sweep that fails is followed by the whole sweep.
-        """
+    def start(self):
+        """The present shape's injection characterisation up to its probe, its frequency fit
+        first if not made. The probe needs nothing of the leaf's injection."""
         if self.fitted is None:
             self.fit()
         folder, path, drive, fine = self.fitted
         self.fitted = None
         lines = includes(self.env, folder, "injection_fitted", ("dco_stage",), path) + \
             supplies.initial_conditions(self.state, "xcore.")
-        arguments = (folder / "injection", lines, self.env["vdd"], self.band,
-                     self.measured["fine"], (32, 32, 32), self.workers, "fitted")
+        self.arguments = (folder / "injection", lines, self.env["vdd"], self.band,
+                          self.measured["fine"], (32, 32, 32), self.workers)
+        self.pending = {"shape": self.shape, "drive": drive, "fine": fine, "path": path}
+        self.rounds = injection.Characterisation(*self.arguments, "fitted")
+        self.rounds.probe()
+        self.around = None
+
+    def whole(self, error):
+        print(f"ring fit point {len(self.points)}: the fine sweep alone failed ({error}); "
+              "the whole sweep follows", file=sys.stderr)
+        self.rounds = injection.Characterisation(*self.arguments, "fitted_whole")
+        self.rounds.probe()
+        self.around = None
+
+    def stages(self, around=None):
+        """Each stage's zero point on the present shape, in ps, its sweep centred on around (the
+        strength, zero point and balance point in seconds); a fine sweep that fails is
+        followed by the whole sweep."""
+        self.around = around
         try:
-            characteristic = injection.characterise(*arguments, around=around)
+            return self.rounds.stages(around)
         except injection.InjectionError as error:
             if around is None:
                 raise
-            print(f"ring fit point {len(self.points)}: the fine sweep alone failed ({error}); "
-                  "the whole sweep follows", file=sys.stderr)
-            characteristic = injection.characterise(*arguments[:-1], "fitted_whole")
-        self.points.append({"shape": self.shape, "characteristic": characteristic,
-                            "drive": drive, "fine": fine})
-        self.path = path
+            self.whole(error)
+            return self.rounds.stages()
+
+    def finish(self):
+        """The present shape's characteristic, taken as the fit's next point."""
+        try:
+            characteristic = self.rounds.finish()
+        except injection.InjectionError as error:
+            if self.around is None:
+                raise
+            self.whole(error)
+            self.rounds.stages()
+            characteristic = self.rounds.finish()
+        pending = self.pending
+        self.points.append({"shape": pending["shape"], "characteristic": characteristic,
+                            "drive": pending["drive"], "fine": pending["fine"]})
+        self.path = pending["path"]
+        self.rounds = None
         return characteristic
+
+    def step(self, around=None):
+        self.start()
+        self.stages(around)
+        return self.finish()
 
     def to(self, leaf):
         """Steps until beta and D hold their tolerance or the points run out.
 
         The first shape's sweep is centred on the leaf's points: the fitted ring's lie within
         the fine sweep's reach of them (zero points 10 to 13 ps apart, balance points 20 to
-        35 ps, at tt and ss_cold), so the coarse sweep is not run.
+        35 ps, at tt and ss_cold), so the coarse sweep is not run. A first shape whose rounds a
+        bench has begun is finished.
         """
         trim_lsb = self.measured["trim_lsb"]
         target = np.array([leaf["beta"], leaf["d_ps"]])
-        # beside the transistor run alone from here on
-        self.workers = FITTED_WORKERS
-        if not self.points:
-            self.step(around=(leaf["beta"], leaf["zero_ps"] * 1e-12,
-                              leaf["balance_ps"] * 1e-12))
+        if self.rounds is not None:
+            self.finish()
+        elif not self.points:
+            self.step(around=leaf_points(leaf))
         while True:
             characteristic = self.points[-1]["characteristic"]
             _, _, held = fit_differences(characteristic, leaf, trim_lsb)
@@ -1225,6 +1346,12 @@ class RingFit:
             shift = leaf["d_ps"] - characteristic["d_ps"]
             self.step(around=(leaf["beta"], (characteristic["zero_ps"] + shift / 2) * 1e-12,
                               (characteristic["balance_ps"] - shift / 2) * 1e-12))
+
+
+def leaf_points(leaf):
+    """The leaf's strength, zero point and balance point in seconds, which a fitted ring's
+    sweep is centred on."""
+    return leaf["beta"], leaf["zero_ps"] * 1e-12, leaf["balance_ps"] * 1e-12
 
 
 def figures(characteristic):
@@ -1404,12 +1531,15 @@ def main():
 
     supply_includes = includes(env, run_dir, "supplies")
 
-    def settle(band):
-        loads = supplies.regulator_loads(run_dir / "supplies", supply_includes, vdd, band, 128)
+    def settle(band, edges=2):
+        loads = supplies.regulator_loads(run_dir / "supplies", supply_includes, vdd, band, 128,
+                                         edges)
         state = supplies.settled_state(run_dir / "supplies", supply_includes, vdd, *loads)
         return loads, state, tuple(supplies.initial_conditions(state, "xana.xcore."))
 
-    _, _, search_state = settle(SEARCH_STATE_BAND)
+    # the band search needs the regulators only near their state: one reference edge gives a
+    # path current under 1 % above that of two, at tt
+    _, _, search_state = settle(SEARCH_STATE_BAND, edges=1)
     band = band_search(env, run_dir, trims, state=search_state)
     loads, state, loop_state = settle(band)
     measured = transistor_characterisation(env, run_dir, band, state=loop_state)
@@ -1450,10 +1580,10 @@ def main():
 
     # Both runs start from the trim that calibration reaches on the transistor ring. The
     # behavioural ring is fitted to that ring's frequencies beside the transistor ring's
-    # injection characterisation, and its own injection is characterised around the leaf's
-    # points beside the transistor run. The transistor run's start probe runs beside the
-    # leaf's characterisation, since before injection starts the line's trim bears on
-    # nothing the ring sees.
+    # injection characterisation, and the probes of its own characterisation and of both runs
+    # come beside it too, since before injection starts the line's trim bears on nothing the
+    # ring sees. The fitted ring's stage zero points, from the round that follows, set the
+    # settling run's stage trims; its round about the balance point runs beside both runs.
     def presets_with(values, injection_mode=True):
         return logic_presets(band, measured["fine"], gain, values, args.dither,
                              args.integral_shift, injection_mode=injection_mode)
@@ -1462,13 +1592,26 @@ def main():
     ring_fit = RingFit(env, run_dir, band, trims, measured, current, state,
                        points=args.fit_points)
 
-    with ThreadPoolExecutor(4) as pool:
+    def settling_start(path):
+        run = settling_run(run_dir, probe_presets, path, loop_state)
+        return run, probe(env, run_dir, run, probe_presets, measured, SETTLING_SEQUENCE)
+
+    def fitted_start():
+        ring_fit.start()
+        return settling_start(ring_fit.pending["path"])
+
+    # a single shape is the one that the settling run takes, so that run starts once its stage
+    # zero points are known; further shapes are all tried first
+    early_start = args.fit_points == 1
+    # beside the leaf's two runs at a time, one chain: the transistor run's probe, which that
+    # run needs first, then the ring fit and the fitted ring's and settling run's probes
+    with ThreadPoolExecutor(4) as pool, ThreadPoolExecutor(1) as chain:
         leaf_job = pool.submit(injection_on, "transistor", includes(env, run_dir, "injection"),
                                LEAF_WORKERS)
         transistor_deck = transistor_run(run_dir, probe_presets, loop_state)
-        probe_job = pool.submit(probe, env, run_dir, transistor_deck, probe_presets, measured,
-                                TRANSISTOR_SEQUENCE)
-        fit_job = pool.submit(ring_fit.fit)
+        probe_job = chain.submit(probe, env, run_dir, transistor_deck, probe_presets, measured,
+                                 TRANSISTOR_SEQUENCE)
+        fit_job = chain.submit(fitted_start if early_start else ring_fit.fit)
         characteristic = leaf_job.result()
         checked_trim(characteristic, measured)
         leaf_trims = checked_stage_trims(characteristic, measured)
@@ -1477,16 +1620,27 @@ def main():
         transistor_job = pool.submit(transistor, env, run_dir, transistor_deck, dict(presets),
                                      measured, characteristic["sampling_ps"] * 1e-12,
                                      probe_job.result())
-        fit_job.result()
-        fitted_characteristic, held = ring_fit.to(characteristic)
+        started_run = fit_job.result()
+        if early_start:
+            zeros = ring_fit.stages(leaf_points(characteristic))
+            settling_trims = checked_stage_trims(characteristic, measured,
+                                                 {"stage_zero_ps": zeros})
+            # a 50 ps phase error against the sampling instant that the fitted ring's rounds
+            # so far give
+            target = ring_fit.rounds.sampling_ps() * 1e-12 + START_ERROR
+            settling_job = pool.submit(settling, env, run_dir, started_run[0],
+                                       presets_with(settling_trims), measured, target,
+                                       started_run[1])
         # a ring outside its tolerance still runs, so that its figures are seen, but the bench
         # then fails and gives no lock error
-        settling_trims = checked_stage_trims(characteristic, measured, fitted_characteristic)
-        run = settling_run(run_dir, probe_presets, ring_fit.path, loop_state)
-        probed = probe(env, run_dir, run, probe_presets, measured, SETTLING_SEQUENCE)
-        target = fitted_characteristic["sampling_ps"] * 1e-12 + START_ERROR
-        settled, first = settling(env, run_dir, run, presets_with(settling_trims), measured,
-                                  target, probed)
+        fitted_characteristic, held = ring_fit.to(characteristic)
+        if not early_start:
+            settling_trims = checked_stage_trims(characteristic, measured, fitted_characteristic)
+            run, probed = settling_start(ring_fit.path)
+            target = fitted_characteristic["sampling_ps"] * 1e-12 + START_ERROR
+            settling_job = pool.submit(settling, env, run_dir, run, presets_with(settling_trims),
+                                       measured, target, probed)
+        settled, first = settling_job.result()
         locked, transistor_first = transistor_job.result()
 
     print_characteristic(characteristic)

@@ -28,9 +28,9 @@ STAGE_ORDER = (0, 2, 1)
 SWAPPED_ORDER = (1, 2, 0)
 # offsets of the stage-by-stage sweep from the zero-correction point
 STAGE_SPAN = (-20e-12, 20e-12)
-# half-widths of the rounds that bracket the detector's balance point after the fine sweep,
-# whose points lie about 20 ps apart
-BALANCE_STEPS = (6e-12, 2.5e-12)
+# offsets of the round that brackets the detector's balance point after the fine sweep, whose
+# points lie about 20 ps apart: 4 ps apart, two either side
+BALANCE_SPAN = (-6e-12, -2e-12, 2e-12, 6e-12)
 DTC_CODE = 128
 DITHER = 4
 COARSE_SPAN = 280e-12
@@ -173,6 +173,22 @@ def free_edges(data, stage):
     return rising(data, f"v(xcore.n{stage})", "vreg_o")
 
 
+def extended_edges(edges, until, periods=3):
+    """Free edges carried on at the mean of the last periods, up to until.
+
+    A packed run's later events lie past the probe's end. An error in the carried edges moves
+    only where an event lands; its record holds the offset measured in its own run.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < periods + 1:
+        raise InjectionError("too few free edges to carry the ring on")
+    period = float(np.mean(np.diff(edges[-periods - 1:])))
+    count = int(np.floor((until - edges[-1]) / period))
+    if count <= 0:
+        return edges
+    return np.concatenate([edges, edges[-1] + period * np.arange(1, count + 1)])
+
+
 # the characteristic from the records
 
 def zero_correction(offsets, corrections, least=3):
@@ -300,7 +316,9 @@ class Sweep:
         started = time.time()
         data = self.run(events, inject=False)
         self.seconds += time.time() - started
-        self.free = {stage: free_edges(data, stage) for stage in range(3)}
+        # the longest run, of stage_and_fine_runs, holds nine events
+        until = FIRST_EVENT + 8 * EVENT_SPACING + AFTER_LAST
+        self.free = {stage: extended_edges(free_edges(data, stage), until) for stage in range(3)}
         records = [event_record(data, stage, at) for stage, at in events]
         self.delays = {record["stage"]: record["clock_delay"] for record in records}
         self.trigger_delays = {record["stage"]: record["trigger_delay"] for record in records}
@@ -336,16 +354,23 @@ class Sweep:
         return [self.place(offsets[index::runs], predicted, order) for index in range(runs)]
 
     def run_jobs(self, jobs, parts):
-        """Runs side by side, each run's records tagged with the part of the sweep it serves."""
+        """Runs side by side, each event's record tagged with the part of the sweep it serves.
+
+        A run's part is one name for all of its events or a list of one name an event.
+        """
         if len(parts) != len(jobs):
             raise InjectionError("every run of a sweep needs its part")
+        parts = [[part] * len(events) if isinstance(part, str) else list(part)
+                 for events, part in zip(jobs, parts)]
+        if any(len(part) != len(events) for events, part in zip(jobs, parts)):
+            raise InjectionError("every event of a run needs its part")
         started = time.time()
         with ThreadPoolExecutor(self.workers) as pool:
             results = list(pool.map(self.run, jobs))
         self.seconds += time.time() - started
         for events, data, part in zip(jobs, results, parts):
-            for stage, at in events:
-                self.records.append(dict(event_record(data, stage, at), part=part))
+            for (stage, at), name in zip(events, part):
+                self.records.append(dict(event_record(data, stage, at), part=name))
 
     def sweep(self, offsets, predicted=lambda offset: 0.0, order=STAGE_ORDER, part="sweep"):
         jobs = self.jobs(offsets, predicted, order)
@@ -376,64 +401,123 @@ def stage_zeros(sweep):
     return zeros
 
 
+def stage_and_fine_runs(sweep, zero, balance, step, predicted):
+    """Two runs, each with every stage at one offset from the zero point in both stage orders and
+    three points of the fine sweep about the balance point between them.
+
+    Each stage then sits as early in the run at either offset, so the few ps that an edge read
+    late in a run sits later bear alike on both sides of its zero point.
+    """
+    fine = np.linspace(balance - step, balance + step, 3 * FINE_RUNS)
+    runs = len(STAGE_SPAN)
+    jobs = []
+    for index, offset in enumerate(STAGE_SPAN):
+        points = list(fine[index::runs])
+        targets = [zero + offset] * 3 + points + [zero + offset] * 3
+        order = STAGE_ORDER + STAGE_ORDER[:len(points)] + SWAPPED_ORDER
+        jobs.append(sweep.place(targets, predicted, order))
+    parts = [["stages"] * 3 + ["fine"] * (len(events) - 6) + ["stages"] * 3 for events in jobs]
+    return jobs, parts
+
+
+def balance_runs(sweep, balance, predicted):
+    """Two runs with every stage at the four offsets of BALANCE_SPAN about the balance point.
+
+    The outer pair is read early in the run in one stage order and the inner pair late in the
+    swapped one, so both sides of the balance point sit alike in the run.
+    """
+    outer, inner = (BALANCE_SPAN[0], BALANCE_SPAN[-1]), (BALANCE_SPAN[1], BALANCE_SPAN[-2])
+    jobs = [sweep.place([balance + first] * 3 + [balance + second] * 3, predicted,
+                        STAGE_ORDER + SWAPPED_ORDER)
+            for first, second in zip(outer, inner)]
+    return jobs, ["balance"] * len(jobs)
+
+
+class Characterisation:
+    """The characterisation's rounds one at a time, so that a bench can act between them.
+
+    probe() needs nothing of another ring; stages() gives each stage's zero point, from which
+    a run's trims follow, and finish() the whole characteristic.
+    """
+
+    def __init__(self, run_dir, includes, vdd, band, fine, trims, workers=4, title="inj"):
+        self.sweep = Sweep(run_dir, includes, vdd, band, fine, trims, workers, title)
+        self.beta = self.zero = self.balance = None
+        self.misread = None
+
+    def probe(self):
+        self.sweep.probe()
+
+    def predicted(self, offset):
+        return -self.beta * (offset - self.zero)
+
+    def stages(self, around=None):
+        """The coarse sweep (none given around) and the fine round; each stage's zero point in ps.
+
+        around is the strength, zero point and balance point in seconds, from a ring close to
+        this one.
+        """
+        sweep = self.sweep
+        if around is None:
+            sweep.sweep(np.linspace(-COARSE_SPAN, COARSE_SPAN, 3 * COARSE_RUNS), part="coarse")
+            offsets, corrections, early = sweep.table()
+            # a strong injection throws the later events of each coarse run off their targets,
+            # so the two points either side of the zero may be all there is to aim the fine
+            # sweep with
+            self.beta, self.zero = zero_correction(offsets, corrections, least=2)
+            self.balance, _ = decision_threshold(offsets, early)
+        else:
+            self.beta, self.zero, self.balance = around
+        step = 2 * COARSE_SPAN / (3 * COARSE_RUNS - 1)
+        sweep.run_jobs(*stage_and_fine_runs(sweep, self.zero, self.balance, step, self.predicted))
+        offsets, corrections, early = sweep.table()
+        self.beta, self.zero = zero_correction(offsets, corrections)
+        self.balance, self.misread = decision_threshold(offsets, early)
+        return [value * 1e12 for value in stage_zeros(sweep)]
+
+    def sampling_ps(self):
+        """The sampling instant as the rounds so far place it."""
+        offsets, corrections, _ = self.sweep.table()
+        return sampling_instant(offsets, corrections, self.balance) * 1e12
+
+    def finish(self):
+        """The round about the balance point, then the characteristic."""
+        sweep = self.sweep
+        sweep.run_jobs(*balance_runs(sweep, self.balance, self.predicted))
+        offsets, corrections, early = sweep.table()
+        balance, misread = decision_threshold(offsets, early)
+        sampling = sampling_instant(offsets, corrections, balance)
+        return {
+            "stage_zero_ps": [value * 1e12 for value in stage_zeros(sweep)],
+            "beta": self.beta,
+            "zero_ps": self.zero * 1e12,
+            "balance_ps": balance * 1e12,
+            "sampling_ps": sampling * 1e12,
+            "d_ps": (self.zero - balance) * 1e12,
+            "misread": misread,
+            "hold_range_ppm": hold_range_ppm(corrections),
+            "correction_max_ps": float(corrections.max() * 1e12),
+            "correction_min_ps": float(corrections.min() * 1e12),
+            "period_ps": sweep.period * 1e12,
+            "clock_delay_ps": [sweep.delays[stage] * 1e12 for stage in range(3)],
+            "trigger_delay_ps": [sweep.trigger_delays[stage] * 1e12 for stage in range(3)],
+            "points": sorted((record["offset"] * 1e12, record["correction"] * 1e12,
+                              record["early"], record["stage"]) for record in sweep.records),
+            "runs": sweep.count,
+            "minutes": sweep.seconds / 60,
+        }
+
+
 def characterise(run_dir, includes, vdd, band, fine, trims, workers=4, title="inj", around=None):
     """Injection characteristic on the loop's ring: strength, zero point, detector balance, D.
 
     A coarse sweep over the ring edge's offset from its detector clock finds both points; a
-    fine sweep around each, then two rounds either side of the balance point, fix them to a few
-    ps. Given around (strength, zero point and
-    balance point in seconds, from a ring close to this one), only the fine sweep is run.
+    fine sweep around each, then a round of four offsets about the balance point, fix them to a
+    few ps. Given around (strength, zero point and balance point in seconds, from a ring close
+    to this one), the coarse sweep is not run. The rounds after the coarse sweep place their
+    events with the predicted corrections, so they pack both stage orders into one run.
     """
-    sweep = Sweep(run_dir, includes, vdd, band, fine, trims, workers, title)
-    sweep.probe()
-    if around is None:
-        sweep.sweep(np.linspace(-COARSE_SPAN, COARSE_SPAN, 3 * COARSE_RUNS), part="coarse")
-        offsets, corrections, early = sweep.table()
-        # a strong injection throws the later events of each coarse run off their targets, so
-        # the two points either side of the zero may be all there is to aim the fine sweep with
-        beta, zero = zero_correction(offsets, corrections, least=2)
-        balance, _ = decision_threshold(offsets, early)
-    else:
-        beta, zero, balance = around
-
-    def predicted(offset):
-        return -beta * (offset - zero)
-
-    # every stage at the same offsets either side of the zero point, in both stage orders,
-    # beside the fine sweep around the balance point
-    step = 2 * COARSE_SPAN / (3 * COARSE_RUNS - 1)
-    stages = [sweep.place([zero + offset] * 3, predicted, order)
-              for order in (STAGE_ORDER, SWAPPED_ORDER) for offset in STAGE_SPAN]
-    fine = sweep.jobs(np.linspace(balance - step, balance + step, 3 * FINE_RUNS), predicted)
-    sweep.run_jobs(stages + fine, ["stages"] * len(stages) + ["fine"] * len(fine))
-    offsets, corrections, early = sweep.table()
-    beta, zero = zero_correction(offsets, corrections)
-    balance, misread = decision_threshold(offsets, early)
-
-    # every stage either side of the balance point, in both stage orders, narrowing
-    for half in BALANCE_STEPS:
-        jobs = [sweep.place([balance + sign * half] * 3, predicted, order)
-                for sign, order in ((-1, STAGE_ORDER), (1, SWAPPED_ORDER))]
-        sweep.run_jobs(jobs, ["balance"] * len(jobs))
-        offsets, corrections, early = sweep.table()
-        balance, misread = decision_threshold(offsets, early)
-    sampling = sampling_instant(offsets, corrections, balance)
-    return {
-        "stage_zero_ps": [value * 1e12 for value in stage_zeros(sweep)],
-        "beta": beta,
-        "zero_ps": zero * 1e12,
-        "balance_ps": balance * 1e12,
-        "sampling_ps": sampling * 1e12,
-        "d_ps": (zero - balance) * 1e12,
-        "misread": misread,
-        "hold_range_ppm": hold_range_ppm(corrections),
-        "correction_max_ps": float(corrections.max() * 1e12),
-        "correction_min_ps": float(corrections.min() * 1e12),
-        "period_ps": sweep.period * 1e12,
-        "clock_delay_ps": [sweep.delays[stage] * 1e12 for stage in range(3)],
-        "trigger_delay_ps": [sweep.trigger_delays[stage] * 1e12 for stage in range(3)],
-        "points": sorted((record["offset"] * 1e12, record["correction"] * 1e12, record["early"],
-                          record["stage"]) for record in sweep.records),
-        "runs": sweep.count,
-        "minutes": sweep.seconds / 60,
-    }
+    rounds = Characterisation(run_dir, includes, vdd, band, fine, trims, workers, title)
+    rounds.probe()
+    rounds.stages(around)
+    return rounds.finish()

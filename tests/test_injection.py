@@ -172,3 +172,67 @@ def test_stage_balance_without_a_stage_fails():
               for offset in (100.0, 200.0)]
     with pytest.raises(injection.InjectionError):
         injection.stage_balances(points)
+
+
+def test_extended_edges_carry_the_last_period():
+    edges = np.array([1.0, 2.3, 3.6, 4.9, 6.2]) * 1e-9
+    carried = injection.extended_edges(edges, 10e-9)
+    assert carried[:5] == pytest.approx(edges)
+    assert carried[5:] == pytest.approx(np.array([7.5, 8.8]) * 1e-9)
+
+
+def test_extended_edges_need_a_few_periods():
+    with pytest.raises(injection.InjectionError):
+        injection.extended_edges(np.array([1.0, 2.3]) * 1e-9, 10e-9)
+
+
+def packed_sweep(tmp_path):
+    sweep = injection.Sweep(tmp_path, [], 1.8, 9, 200.0, (32, 32, 32))
+    period = 1.31e-9
+    sweep.free = {stage: np.arange(0.2e-9, 60e-9, period) + stage * period / 3
+                  for stage in range(3)}
+    sweep.delays = {stage: 1.1e-9 + stage * 10e-12 for stage in range(3)}
+    return sweep
+
+
+def positions(events, parts, part):
+    """Each stage's places in a run among the events of one part."""
+    found = {}
+    for index, ((stage, _), name) in enumerate(zip(events, parts)):
+        if name == part:
+            found.setdefault(stage, []).append(index)
+    return found
+
+
+def test_packed_stage_runs_read_each_stage_alike_at_both_offsets(tmp_path):
+    sweep = packed_sweep(tmp_path)
+    jobs, parts = injection.stage_and_fine_runs(sweep, 150e-12, 140e-12, 51e-12,
+                                                lambda offset: 0.0)
+    assert len(jobs) == len(injection.STAGE_SPAN) == 2
+    assert [len(events) for events in jobs] == [9, 9]
+    assert [part.count("fine") for part in parts] == [3, 3]
+    first, second = (positions(events, part, "stages") for events, part in zip(jobs, parts))
+    assert first == second
+    assert sorted(first) == [0, 1, 2]
+    # events follow one another in time, one event spacing apart
+    for events in jobs:
+        times = np.array([at for _, at in events])
+        assert np.all(np.diff(times) > 0)
+
+
+def test_balance_runs_read_both_sides_alike(tmp_path):
+    sweep = packed_sweep(tmp_path)
+    jobs, parts = injection.balance_runs(sweep, 140e-12, lambda offset: 0.0)
+    assert parts == ["balance", "balance"]
+    assert [len(events) for events in jobs] == [6, 6]
+    orders = [tuple(stage for stage, _ in events) for events in jobs]
+    assert orders[0] == orders[1] == injection.STAGE_ORDER + injection.SWAPPED_ORDER
+    # one sign a run, the outer offset in its first stage order and the inner in the second
+    assert injection.BALANCE_SPAN[0] == -injection.BALANCE_SPAN[-1]
+    assert injection.BALANCE_SPAN[1] == -injection.BALANCE_SPAN[-2]
+
+
+def test_run_jobs_needs_a_part_an_event(tmp_path):
+    sweep = packed_sweep(tmp_path)
+    with pytest.raises(injection.InjectionError):
+        sweep.run_jobs([[(0, 4e-9), (2, 9e-9)]], [["stages"]])

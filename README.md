@@ -134,15 +134,19 @@ uses the two-run form of the specification. At each corner it runs:
    and both regulators' operating point under those mean currents as direct-current loads.
    Every later run holds those nodes at the start, since the ring moves 0.3 to 0.5 % for 2 mV
    of its regulator and the regulators' own loops take about 300 ns to settle.
-2. **Band**, transistors, static codes, from the state at band 14: the ring's frequency at
-   two coarse bands gives the band for 762.5 MHz; the regulator state is then taken again at
-   that band.
+2. **Band**, transistors, static codes, from the state at band 14 (its path current from one
+   reference edge): the ring's frequency at two coarse bands gives the band for 762.5 MHz; the
+   regulator state is then taken again at that band, with two edges.
 3. **Characterisation**, transistors, static codes, regulators settled: the fine word for
    762.5 MHz, the DTC's gain (codes in a third of the period), the delay from the crystal
    source to REF (the clock input buffer) and from REF to each detector clock, and the lines'
    trim step (the three lines carry trims 0, 63 and 32). A fine word within 4 codes of a rail
    takes the next band, as the sequencer's band hop does. The bench's windows follow the
-   slowest detector clock.
+   slowest detector clock. Steps 2 and 3 and the ring fit of step 5 step their codes from
+   sources that follow the reference, through the same kit buffers, in place of the logic:
+   any event-driven instance in a deck makes ngspice take about a third more time points and
+   reject about a fifth of them (15 ns of the transistor deck at tt: 1021 accepted and 300
+   rejected with one adc_bridge on a constant level, 793 and 13 without it).
 4. **Injection characteristic** (`model/injection.py`), on the loop's own ring with cntwin,
    clkdrv and all three paths attached, the windows driven through kit buffers and the static
    codes by levels behind a buffer's output resistance of 1.5 kohm: the shift that
@@ -151,8 +155,12 @@ uses the two-run form of the specification. At each corner it runs:
    detector's balance point. The fine sweep then puts every stage at the same two offsets 20 ps
    either side of the zero point, in the stage orders 0, 2, 1 and 1, 2, 0 (an edge read late in
    a run sits a few ps later than one read early), which gives each stage's own zero point,
-   beside six offsets around the balance point; two rounds with every stage 6 and 2.5 ps either
-   side of the balance point follow. It prints `beta`, `hold_range_ppm`, `d_ps` (at trim 32),
+   beside six offsets around the balance point; a round with every stage 6 and 2 ps either
+   side of the balance point follows. The coarse sweep runs three events a run; the later
+   rounds, whose events are placed with the predicted corrections, pack both stage orders into
+   one run (nine events, then six), so that each stage sits as early in its run at either
+   offset: nine runs in all, five one after another at two side by side. It prints `beta`,
+   `hold_range_ppm`, `d_ps` (at trim 32),
    the sampling instant, the largest corrections of both signs and every point. Each stage's
    trim is set so that the three trims' mean puts the zero point on the sampling instant, as
    skew calibration does, and each stage moves by its own zero point's offset from the three's
@@ -164,13 +172,15 @@ uses the two-run form of the specification. At each corner it runs:
    rise to fall time, moves the zero-correction point; at each shape the drive and fine
    capacitance are fitted to the transistor ring's frequency at two fine codes, beside step 4,
    and the injection is characterised as in step 4 but with its sweep centred on the leaf's
-   zero and balance points, without the coarse sweep (11 runs in place of 15). Newton steps on beta and D follow from a first shape
+   zero and balance points, without the coarse sweep (five runs in place of nine). Newton
+   steps on beta and D follow from a first shape
    found at tt, up to the number of shapes that `--fit-points` allows. The bench prints
    `fitted_beta`, `fitted_d_ps`, `leaf_beta`, `leaf_d_ps` and their differences, and
    `ring_fit_held`, which is 1 where beta lies within 0.05 of the leaf's and D within one trim
-   step. One shape is tried by default (`--fit-points 1`), since each further shape adds a
-   characterisation to the settling run's critical path and the Newton steps have not brought
-   D within tolerance.
+   step. One shape is tried by default (`--fit-points 1`). Its probe runs beside step 4, its
+   round about the zero points once the leaf's points are known, and its round about the
+   balance point beside both runs of step 6. Each further shape puts a whole characterisation
+   before the settling run, and the Newton steps have not brought D within tolerance.
 6. **Settling run** (behavioural ring and counter, every other block transistors) and
    **transistor run** (every block transistors), side by side. The logic runs at its reset
    loop gain and dither registers (integral step 1/256 fine code, dither amplitude 2); in place
@@ -183,9 +193,12 @@ uses the two-run form of the specification. At each corner it runs:
    fallback mode so that nothing is injected, which gives the ring's first edges and its
    frequency as the loop loads it; the fine word is moved by the ratio of that frequency to the
    characterised one, and the crystal source is placed so that the first injected edge comes
-   50 ps after the sampling instant in the settling run and on it in the transistor run. The
-   settling run's trims are the transistor ring's mean with the fitted ring's own stage
-   offsets. The settling run gives the mean frequency error over its last 20 cycles and, over
+   50 ps after the sampling instant in the settling run (as the fitted ring's rounds up to its
+   stage zero points give it) and on it in the transistor run. The settling run's trims are the
+   transistor ring's mean with the fitted ring's own stage offsets. In the transistor run the
+   band and the trims, which nothing writes in injection mode, reach the core as levels behind
+   a buffer's output resistance, as in step 4, and the run fails if the logic's own outputs for
+   them move; every code that the loop moves goes through a kit buffer. The settling run gives the mean frequency error over its last 20 cycles and, over
    the same cycles, `early_share` (the share of early decisions), `fine_motion` (the slope of
    the fine word, in codes a cycle), whether the decisions took both signs, and from the fitted
    ring's characteristic the kick a cycle at the detector's balance (`balance_kick_ps`) and the
