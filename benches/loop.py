@@ -47,11 +47,9 @@ STRENGTH_SHARE = 0.25
 PROBE_TAIL = 3e-9
 # runs side by side in the leaf's injection characterisation and in the fitted ring's; a run of
 # the transistor deck holds about 1.3 to 1.6 GB, one model card an instance, so that the three
-# corners run together inside the machine's 23 GB. The fitted ring's runs go one at a time
-# beside the settling and transistor runs, so that a corner holds about three processes and
-# three corners do not outnumber the eight cores by much
+# corners run together inside the machine's 23 GB
 LEAF_WORKERS = 2
-FITTED_WORKERS = 1
+FITTED_WORKERS = 2
 MAX_STEP = 20e-12
 CLOCK_PIN_CAPACITANCE = 1.794e-15
 TRIGGER_LEAD = 50e-12

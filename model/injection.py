@@ -420,6 +420,11 @@ def stage_and_fine_runs(sweep, zero, balance, step, predicted):
     return jobs, parts
 
 
+def fine_order(count):
+    """The stages of count events in turn, in the first stage order."""
+    return tuple(STAGE_ORDER[index % 3] for index in range(count))
+
+
 def balance_runs(sweep, balance, predicted):
     """Two runs with every stage at the four offsets of BALANCE_SPAN about the balance point.
 
@@ -472,6 +477,16 @@ class Characterisation:
         sweep.run_jobs(*stage_and_fine_runs(sweep, self.zero, self.balance, step, self.predicted))
         offsets, corrections, early = sweep.table()
         self.beta, self.zero = zero_correction(offsets, corrections)
+        if early.all() or not early.any():
+            # the balance point lies beyond the fine sweep, which a ring's balance point can,
+            # some 50 ps from the one the sweep is centred on: one run of the fine sweep's
+            # points a sweep's width further on the side that the decisions give
+            shift = 2 * step if early.all() else -2 * step
+            points = np.linspace(self.balance + shift - step, self.balance + shift + step,
+                                 3 * FINE_RUNS)
+            sweep.run_jobs([sweep.place(list(points), self.predicted, fine_order(points.size))],
+                           ["fine"])
+            offsets, corrections, early = sweep.table()
         self.balance, self.misread = decision_threshold(offsets, early)
         return [value * 1e12 for value in stage_zeros(sweep)]
 

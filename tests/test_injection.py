@@ -236,3 +236,59 @@ def test_run_jobs_needs_a_part_an_event(tmp_path):
     sweep = packed_sweep(tmp_path)
     with pytest.raises(injection.InjectionError):
         sweep.run_jobs([[(0, 4e-9), (2, 9e-9)]], [["stages"]])
+
+
+class FakeSweep:
+    """A sweep whose runs read a known characteristic: correction -beta (offset - zero), early
+    before balance."""
+
+    def __init__(self, beta, zero, balance):
+        self.beta, self.zero, self.balance = beta, zero, balance
+        self.records = []
+        self.runs = []
+
+    def place(self, targets, predicted, order):
+        return list(zip(order, targets))
+
+    def run_jobs(self, jobs, parts):
+        self.runs.append(len(jobs))
+        parts = [[part] * len(events) if isinstance(part, str) else part
+                 for events, part in zip(jobs, parts)]
+        for events, part in zip(jobs, parts):
+            for (stage, offset), name in zip(events, part):
+                self.records.append({"stage": stage, "offset": offset,
+                                     "correction": -self.beta * (offset - self.zero),
+                                     "early": offset < self.balance, "part": name})
+
+    def table(self, stage=None, part=None):
+        chosen = [record for record in self.records
+                  if (stage is None or record["stage"] == stage) and
+                  (part is None or record["part"] == part)]
+        return (np.array([record["offset"] for record in chosen]),
+                np.array([record["correction"] for record in chosen]),
+                np.array([record["early"] for record in chosen]))
+
+
+def rounds_on(fake):
+    rounds = injection.Characterisation.__new__(injection.Characterisation)
+    rounds.sweep = fake
+    rounds.beta = rounds.zero = rounds.balance = rounds.misread = None
+    return rounds
+
+
+def test_a_balance_point_beyond_the_fine_sweep_takes_one_more_run():
+    # centred 70 ps late of the ring's balance point: every point of the fine sweep reads late
+    fake = FakeSweep(0.6, 150e-12, 80e-12)
+    rounds = rounds_on(fake)
+    zeros = rounds.stages(around=(0.6, 150e-12, 150e-12))
+    assert fake.runs == [2, 1]
+    assert zeros == pytest.approx([150.0, 150.0, 150.0], abs=1e-6)
+    assert abs(rounds.balance - 80e-12) < 10e-12
+
+
+def test_a_balance_point_inside_the_fine_sweep_takes_no_more_runs():
+    fake = FakeSweep(0.6, 150e-12, 140e-12)
+    rounds = rounds_on(fake)
+    rounds.stages(around=(0.6, 150e-12, 150e-12))
+    assert fake.runs == [2]
+    assert abs(rounds.balance - 140e-12) < 10e-12

@@ -159,7 +159,9 @@ uses the two-run form of the specification. At each corner it runs:
    side of the balance point follows. The coarse sweep runs three events a run; the later
    rounds, whose events are placed with the predicted corrections, pack both stage orders into
    one run (nine events, then six), so that each stage sits as early in its run at either
-   offset: nine runs in all, five one after another at two side by side. It prints `beta`,
+   offset: nine runs in all, five one after another at two side by side. Where every point
+   of the fine sweep reads one way, one run of its points a sweep's width further on that side
+   follows. It prints `beta`,
    `hold_range_ppm`, `d_ps` (at trim 32),
    the sampling instant, the largest corrections of both signs and every point. Each stage's
    trim is set so that the three trims' mean puts the zero point on the sampling instant, as
