@@ -55,3 +55,14 @@ node, whose sampling instant falls 6.6 ps before the leaf's and scatters by stag
 run is made at the leaf's trims all the same, so it carries the fitted ring's residual offset
 (14.5 ps there) as a steady kick, and ``ring_fit_held`` stays 0 until a stage model that
 reproduces the detector's view of the node is found.
+
+In the CI run of commit 478bea1, whose characterisation packs its rounds into fewer runs, the
+leaf's balance point at ss_cold read 167.9 ps where the fitted ring's lies near 126 ps (its
+zero point less its D): every
+point of the fitted ring's fine sweep, centred on the leaf's, read late. One run of the fine
+sweep's six points a sweep's width earlier now follows in that case, in place of the whole
+sweep; it found the point there. The fitted ring gave beta 0.605, 0.536 and 0.589 and D +0.6,
++76.9 and -18.0 ps against the leaf's 0.599, 0.592 and 0.516 and +16.1, +23.9 and -51.1 ps at
+tt, ss_cold and ff_hot. The fitted ring's probe and its round about the zero points now run
+before the settling run, whose trims they set, and its round about the balance point beside
+the settling and transistor runs.

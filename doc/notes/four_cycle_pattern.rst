@@ -94,3 +94,9 @@ so unequal zero points no longer explain what remains. The fitted ring's D misse
 by 44 ps, and the settling run, made at the leaf's trims, carries a residual offset of about
 14.5 ps as a steady kick. That kick is the likeliest remaining source, which the model has not
 yet been run on.
+
+In the CI run of commit 478bea1, whose characterisation packs its rounds into fewer runs and
+moved the leaf's common balance point by 18 to 30 ps, the pattern is 3.15 ps (-42.4 dBc) at
+tt, 4.42 ps (-39.5 dBc) at ss_cold and 3.94 ps (-40.5 dBc) at ff_hot, with residual offsets of
+-4.7, +17.2 and +15.9 ps: the corners with the larger residual offset carry the larger
+pattern, as the kick explanation has it.

@@ -32,3 +32,15 @@ Which part of a stage's path sets it apart is not yet found: the ring, the three
 and their loads are drawn alike, and the counter loads stage 0's trigger, not stage 1's. The
 bench now prints ``stage_balance_ps`` and ``fitted_stage_balance_ps`` at each corner; the
 stage-by-stage trims that the calibration would reach, and the cause, are open.
+
+The characterisation of commit 478bea1 packs its rounds after the coarse sweep into fewer runs:
+each stage is read at the zero point's two offsets in one run, in both stage orders, with the
+fine sweep's points between, and the round about the balance point holds four offsets in two
+runs. In its CI run the stage balances read 165.1, 126.4 and 141.4 ps at tt, 168.3, 188.3 and
+142.6 ps at ss_cold and 120.5, 145.9 and 145.3 ps at ff_hot, while the zero points moved by 2 to
+3 ps. The common threshold moved with them, from 148.7 to 130.9 ps at tt and from 137.7 to
+167.9 ps at ss_cold, and the leaf's D from -3.6 to +16.1 ps and from +50.8 to +23.9 ps. A stage's
+balance point, and the common threshold most of all, depends on where in its runs and at which
+offsets the sweep reads it; the odd stage is now stage 1 at tt and ss_cold and stage 0 at
+ff_hot. Each stage's own balance, found from points placed about it alike in every run, is the
+measure that the trims need.

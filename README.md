@@ -30,7 +30,7 @@ states and registers, and the parameter that keeps the preset start are in
 ## Results
 
 All figures are from the schematic (no layout is drawn yet), from one run of `.ci/run`
-(`signoff run signoff/casinj.toml`) on a clean clone of commit 9d16d14 on 2026-12-22, unless a
+(`signoff run signoff/casinj.toml`) on a clean clone of commit 478bea1 on 2026-12-22, unless a
 line names another run. Each figure is the worst over the corners and temperatures that its row
 names. Rows not met, and the parts not built yet, are on [signoff/pending](signoff/pending) with
 their reasons.
@@ -46,23 +46,23 @@ their reasons.
 | count_capture (the project's own row): wrong counts | 0 | 0 at every corner; least margin from the load to the word's change 531.7 ps (ff_hot) | cntwin bench, schematic, 3 corners, 16 insertion delays a stage | met |
 | logic_reset: unknown outputs after reset | 0 | 0 | logic bench, Icarus | met |
 | logic_bench: failed checks of the logic bench | 0 | 2 of 28 | logic bench, cocotb on Icarus around the plant model | **unmet** |
-| lock_tt: frequency error, last 20 cycles | at most 100 ppm | 2.46 ppm | loop bench at tt: settling run (behavioural ring and counter), with the transistor run showing the right count and the correction | met |
+| lock_tt: frequency error, last 20 cycles | at most 100 ppm | 4.81 ppm | loop bench at tt: settling run (behavioural ring and counter), with the transistor run showing the right count and the correction | met |
 | power_inj: analog power, locked, injection | at most 20 mW | 6.16 mW | loop bench at tt, transistor run | met |
-| lock: the same at every corner | at most 100 ppm | 2.46 ppm (tt), 1.11 ppm (ss_cold), 2.62 ppm (ff_hot) | loop bench, 3 corners, as lock_tt | met |
+| lock: the same at every corner | at most 100 ppm | 4.81 ppm (tt), 5.33 ppm (ss_cold), 0.99 ppm (ff_hot) | loop bench, 3 corners, as lock_tt | met |
 | skew_residual, jitter_inj, jitter_fallback, fallback_bandwidth, spur, coldstart, model_agreement, flow_violations, slack_slow, slack_fast | | not measured | skew bench, model bench and flow not built yet | **unmet** |
 | goal total_power_mw; stretch rows logic_power, jitter_inj_stretch, ripple_jitter | | not measured | flow, model and ripple bench not built yet | goal open; stretch rows gate nothing |
 
-Both runs of the loop bench now run at the logic's reset loop gain (integral step 1/256 fine
-code) and dither amplitude 2, and each line has its own trim from its own zero-correction
-point. Each settling run starts 50 ps past the fitted ring's sampling instant; each transistor
-run starts in lock on the leaf's and shows the count right in all ten cycles after its first
-injected edge and a correction of the right sign:
+Both runs of the loop bench run at the logic's reset loop gain (integral step 1/256 fine code)
+and dither amplitude 2, and each line has its own trim from its own zero-correction point.
+Each settling run starts 50 ps past the fitted ring's sampling instant as its rounds up to its
+stage zero points give it; each transistor run starts in lock on the leaf's and shows the count
+right in all ten cycles after its first injected edge and a correction of the right sign:
 
 | corner | settling run: lock error | early_share, fine_motion (codes a cycle) | distance to balance, kick a cycle there | transistor run: start error | fitted strength (share of beta) | drift over ten cycles | decisions early/late | power |
 |---|---|---|---|---|---|---|---|---|
-| tt | +2.46 ppm | 0.00, -0.0058 | -2.6 codes, +8.2 ps | +1.4 ps | 0.571 (0.96) | +9.1 ppm | 2/8 | 6.16 mW |
-| ss_cold | +1.11 ppm | 0.00, -0.0068 | -5.4 codes, +18.6 ps | -3.5 ps | 0.550 (0.92) | -49.1 ppm | 8/2 | 5.21 mW |
-| ff_hot | +2.62 ppm | 0.00, -0.0046 | -8.4 codes, +21.0 ps | +2.4 ps | 0.741 (1.43) | -4.9 ppm | 6/4 | 7.92 mW |
+| tt | +4.81 ppm | 0.00, -0.0052 | +2.5 codes, -7.2 ps | -1.8 ps | 0.681 (1.14) | +17.9 ppm | 8/2 | 6.16 mW |
+| ss_cold | +5.33 ppm | 0.00, -0.0039 | -5.8 codes, +19.9 ps | -0.1 ps | 0.475 (0.80) | -69.9 ppm | 6/4 | 5.21 mW |
+| ff_hot | +0.99 ppm | 0.00, -0.0036 | -9.2 codes, +22.8 ps | +4.5 ps | 0.584 (1.13) | -1.4 ppm | 2/8 | 7.92 mW |
 
 No settling run reaches the detector's balance within its 29 cycles: every decision over
 the last 20 is late, and the fine word walks at the 1/256 step, so the lock figure is the
@@ -70,25 +70,30 @@ injection's hold, not the loop's balance. The fitted ring does not match the lea
 
 | corner | leaf beta | leaf D at trim 32 | leaf stage trims | stage balance points | fitted ring beta | fitted ring D | fit held |
 |---|---|---|---|---|---|---|---|
-| tt | 0.598 | -3.6 ps | 33, 32, 32 | 155.5, 146.2, 145.3 ps | 0.631 | +15.4 ps | no (D 19.0 ps off, one trim step 1.94 ps) |
-| ss_cold | 0.598 | +50.8 ps | 23, 21, 23 | 137.1, 179.1, 139.1 ps | 0.635 | +81.0 ps | no (D 30.1 ps off) |
-| ff_hot | 0.520 | -48.7 ps | 42, 43, 47 | 140.3, 157.3, 141.9 ps | 0.608 | -19.0 ps | no (D 29.7 ps off) |
+| tt | 0.599 | +16.1 ps | 30, 29, 30 | 165.1, 126.4, 141.4 ps | 0.605 | +0.6 ps | no (D 15.5 ps off, one trim step 1.93 ps) |
+| ss_cold | 0.592 | +23.9 ps | 27, 26, 27 | 168.3, 188.3, 142.6 ps | 0.536 | +76.9 ps | no (D 53.0 ps off, beta 0.056) |
+| ff_hot | 0.516 | -51.1 ps | 45, 45, 45 | 120.5, 145.9, 145.3 ps | 0.589 | -18.0 ps | no (D 33.1 ps off, beta 0.074) |
 
 The leaf's hold range is 2775 ppm at tt, 2774 ppm at ss_cold and 1611 ppm at ff_hot. The
-fitted ring's sweep is now centred on the leaf's points; at tt its D read +40.4 ps after the
-whole sweep (CI run of 65aee56) and +15.4 ps now, since the detectors' own balance points differ
-between stages by 10 to 42 ps and the common threshold falls between them
+characterisation now packs its rounds after the coarse sweep into fewer runs, and the common
+balance point moved with it: at tt from 148.7 to 130.9 ps (D from -3.6 to +16.1 ps) and at
+ss_cold from 137.7 to 167.9 ps against the CI run of 9d16d14, while the zero points moved by 2
+to 3 ps. The detectors' own balance points differ between stages by 25 to 46 ps, and the
+common threshold falls between them where the points happen to lie
 ([doc/notes/stage_balance_points.rst](doc/notes/stage_balance_points.rst),
-[doc/notes/fitted_ring_injection.rst](doc/notes/fitted_ring_injection.rst)).
+[doc/notes/fitted_ring_injection.rst](doc/notes/fitted_ring_injection.rst)). At ss_cold the
+fitted ring's balance point lay beyond its fine sweep about the leaf's, and the one run more
+a sweep's width further found it.
 
 The four-cycle pattern of the settling run at 15.25 was 5.5 ps at 12.5 MHz (-37.5 dBc) in the
 CI run of d3eed2a. It came from unequal zero-correction points under one trim, 4.9 ps of it
 from the behavioural counter's missing load on line 0
 ([doc/notes/four_cycle_pattern.rst](doc/notes/four_cycle_pattern.rst)). With a trim a line and
-that load, `pattern_ps` was 3.61 ps (-41.3 dBc) at tt and 3.16 ps (-42.4 dBc) at ss_cold in
-the CI run of 65aee56; in the CI run of 9d16d14 it is 3.87 ps (-40.7 dBc) at tt, 3.63 ps
-(-41.2 dBc) at ss_cold and 3.50 ps (-41.5 dBc) at ff_hot. What remains follows the fitted ring's
-residual offset, whose steady kick the run carries.
+that load, `pattern_ps` was 3.87 ps (-40.7 dBc) at tt, 3.63 ps (-41.2 dBc) at ss_cold and
+3.50 ps (-41.5 dBc) at ff_hot in the CI run of 9d16d14; in the CI run of 478bea1 it is 3.15 ps
+(-42.4 dBc) at tt, 4.42 ps (-39.5 dBc) at ss_cold and 3.94 ps (-40.5 dBc) at ff_hot. What
+remains follows the fitted ring's residual offset, whose steady kick the run carries (+17.2 ps
+at ss_cold, +15.9 ps at ff_hot, -4.7 ps at tt).
 
 The quieter ring regulator ([doc/notes/ring_regulator_noise.rst](doc/notes/ring_regulator_noise.rst))
 gives these figures in the dco bench at tt, with the supply gain and the injection strength
@@ -114,19 +119,20 @@ fail at commit 4409f1f (the gain 1.2 % short after a planted 10 % DTC error, and
 
 ![lock transient](doc/lock_transient.png)
 
-The plot is the lock transient at tt of the CI run of 65aee56 (the run of 9d16d14 gives the same
-picture, at 2.46 ppm): DCO frequency a reference cycle,
+The plot is the lock transient at tt of the CI run of 478bea1 (4.81 ppm): DCO frequency a
+reference cycle,
 the selected detector's decision and the fine word, for the settling run (left) and the
 transistor run (right); the red line is the first injected edge, and the shaded cycles are the
 last 20, over which the lock error is taken.
 
 ### How the closed loop is run
 
-The transistor loop has 2044 MOS transistors (the nine leaves, the kit buffers between the
-logic and the analog pins, the clock input buffer and the clock load's eight kit flip-flops).
-At about 6 s of wall time a nanosecond (the transistor run: 310 ns in 32 minutes), a direct
-settling run from preset codes (about 32 reference cycles) would take over 60 minutes a corner, so the loop bench (`benches/loop.py`)
-uses the two-run form of the specification. At each corner it runs:
+The transistor loop has 1936 MOS transistors (the nine leaves, the kit buffers between the
+logic and the analog pins for every code that the loop moves and for the logic's inputs, the
+clock input buffer and the clock load's eight kit flip-flops). At about 5.5 s of wall time a
+nanosecond (the transistor run at tt: 250 ns in 22.8 minutes in CI), a direct settling run from
+preset codes (about 32 reference cycles) would take about an hour a corner, so the loop bench
+(`benches/loop.py`) uses the two-run form of the specification. At each corner it runs:
 
 1. **Regulator state**: the running ring and the reference path together (ring, both
    regulators, bias, the DTC and the three injection paths, the path seeing two reference
@@ -213,35 +219,42 @@ uses the two-run form of the specification. At each corner it runs:
    The bench prints each stage's wall minutes (first start to last end) and core-minutes, the
    processor time that the kernel gives for each of its ngspice runs.
 
-Wall times of the CI run of 9d16d14 on this eight-core machine. Sign-off starts every run at
+Wall times of the CI run of 478bea1 on this eight-core machine. Sign-off starts every run at
 once (`-j 32`); the dco, dtc and cntwin benches and `make test` run at nice 10 and fill the cores
-that the loop leaves, so their wall times say little of their cost. Each loop corner runs up to
-four ngspice processes at a time, since a run of the transistor deck holds 1.3 to 1.6 GB
-([doc/notes/loop_bench_out_of_memory.rst](doc/notes/loop_bench_out_of_memory.rst)). The
-processor times of the single-process benches are from `signoff sim` runs of the same code
-with the machine otherwise lightly loaded.
+that the loop leaves, so their wall times say little of their cost. Each loop corner runs about
+three ngspice processes at a time, since a run of the transistor deck holds 1.3 to 1.6 GB
+([doc/notes/loop_bench_out_of_memory.rst](doc/notes/loop_bench_out_of_memory.rst)); the
+machine's memory in use peaked at 17.8 GB of 23 GB in that run. The processor times of the
+single-process benches are from `signoff sim` runs of earlier code with the machine otherwise
+lightly loaded (the dtc bench's from commit 9d16d14; its sweep past the first, which the DTC
+with a planted fault needs, now runs three ways).
 
 | bench | runs | wall time a run in CI | core-minutes |
 |---|---|---|---|
-| dco | 3 corners x 2 temperatures | 35 to 41 minutes, niced beside the loop | 3.5 to 3.9 a run at ss_cold and ff_hot, 7.6 and 8.8 at tt |
-| dtc | 3 corners and 12 mismatch samples | 20 to 23 minutes, niced | at most 3 a run |
-| cntwin | 3 corners | 25 to 29 minutes, niced | about 3 a corner |
+| dco | 3 corners x 2 temperatures | 33 to 38 minutes, niced beside the loop | 3.5 to 3.9 a run at ss_cold and ff_hot, 7.6 and 8.8 at tt |
+| dtc | 3 corners and 12 mismatch samples | 20 to 28 minutes, niced | at most 3 a run |
+| cntwin | 3 corners | 29 to 30 minutes, niced | about 3 a corner |
 | logic | 1 | about 1 minute | about 1 |
-| loop | tt, ss_cold, ff_hot | 57.2, 51.5 and 54.2 minutes | 104.2, 97.3 and 100.5 (the bench's own sum over its ngspice runs) |
-| faults | 2, each on its row's corners | 230 s in all, both caught | |
-| `make test` | 305 tests (295 passed, 10 listed misses) | 38.7 minutes, niced beside sign-off | |
+| loop | tt, ss_cold, ff_hot | 44.3, 43.5 and 43.1 minutes | 79.8, 79.6 and 77.5 (the bench's own sum over its ngspice runs) |
+| faults | 2, each on its row's corners | 140 s in all, both caught | |
+| `make test` | 321 tests (311 passed, 10 listed misses) | 36.0 minutes, niced beside sign-off | |
 
-At tt the loop bench's stages took (core-minutes): regulator state 2.9, band 2.1,
-characterisation 3.4, the leaf's and the fitted ring's injection characteristics 38.4, the ring
-fit 4.9, the start probes 4.5, the settling run 21.9 and the transistor run 26.2. Against the CI
-run of 65aee56, the start probes cover one reference cycle in place of two, the fitted ring's
-sweep is centred on the leaf's points without its coarse sweep, and the static codes of the
-injection decks are levels behind a buffer's output resistance.
+At tt the loop bench's stages took (wall minutes / core-minutes): regulator state 5.2 / 2.9
+(its span holds the band search), band 2.1 / 2.1, characterisation 2.6 / 2.6, the leaf's and
+the fitted ring's injection characteristics 19.6 / 27.9, the ring fit 4.1 / 2.8, the start
+probes 11.2 / 4.2, the settling run 17.4 / 16.5 and the transistor run 22.8 / 20.9. Against
+the CI run of 9d16d14, the injection characteristics run nine runs and five in place of
+fifteen and eleven, the characterisation runs and the ring fit take their codes from sources
+in place of the logic ([doc/notes/event_instances_slow_the_transient.rst](doc/notes/event_instances_slow_the_transient.rst)),
+the transistor run holds the band and trims as levels (1936 transistors in place of 2074),
+and the settling run starts once the fitted ring's stage zero points are known, beside the
+round about its balance point.
 
-The whole `.ci/run` took 3699 s (61.7 minutes) with 405.1 core-minutes of its child processes
-(`.ci/run` prints both), against 5562 s and 458.6 core-minutes for 65aee56, the 50 minutes
-that the benches still to come need, and 8 x 50 core-minutes; signoff/pending carries it. The
-loop's three corners take about 300 core-minutes, three quarters of the whole.
+The whole `.ci/run` took 2834 s (47.2 minutes) with 338.2 core-minutes of its child processes
+(`.ci/run` prints both), against 3699 s and 405.1 core-minutes for 9d16d14, 50 minutes and
+8 x 50 core-minutes. The loop's three corners take about 237 core-minutes, seven tenths of the
+whole, and the model and skew benches still to come have about 60 core-minutes and 3 minutes
+of wall time before the 400 and the 50.
 
 The loop was first closed with every leaf behavioural (`benches/behavioural/`, with the logic in
 d_cosim), and the leaves were then swapped for their transistors one at a time with
