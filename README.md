@@ -167,9 +167,8 @@ preset codes (about 32 reference cycles) would take about an hour a corner, so t
    one run (nine events, then six), so that each stage sits as early in its run at either
    offset: nine runs in all, five one after another at two side by side. Where every point
    of the fine sweep reads one way, one run of its points a sweep's width further on that side
-   follows. It prints `beta`,
-   `hold_range_ppm`, `d_ps` (at trim 32),
-   the sampling instant, the largest corrections of both signs and every point. Each stage's
+   follows. It prints `beta`, `hold_range_ppm`, `d_ps` (at trim 32), the sampling instant,
+   the largest corrections of both signs and every point. Each stage's
    trim is set so that the three trims' mean puts the zero point on the sampling instant, as
    skew calibration does, and each stage moves by its own zero point's offset from the three's
    mean; a trim beyond the trim's reach stops the bench.
@@ -181,8 +180,8 @@ preset codes (about 32 reference cycles) would take about an hour a corner, so t
    capacitance are fitted to the transistor ring's frequency at two fine codes, beside step 4,
    and the injection is characterised as in step 4 but with its sweep centred on the leaf's
    zero and balance points, without the coarse sweep (five runs in place of nine). Newton
-   steps on beta and D follow from a first shape
-   found at tt, up to the number of shapes that `--fit-points` allows. The bench prints
+   steps on beta and D follow from a first shape found at tt, up to the number of shapes that
+   `--fit-points` allows. The bench prints
    `fitted_beta`, `fitted_d_ps`, `leaf_beta`, `leaf_d_ps` and their differences, and
    `ring_fit_held`, which is 1 where beta lies within 0.05 of the leaf's and D within one trim
    step. One shape is tried by default (`--fit-points 1`). Its probe runs beside step 4, its
@@ -206,7 +205,8 @@ preset codes (about 32 reference cycles) would take about an hour a corner, so t
    transistor ring's mean with the fitted ring's own stage offsets. In the transistor run the
    band and the trims, which nothing writes in injection mode, reach the core as levels behind
    a buffer's output resistance, as in step 4, and the run fails if the logic's own outputs for
-   them move; every code that the loop moves goes through a kit buffer. The settling run gives the mean frequency error over its last 20 cycles and, over
+   them move; every code that the loop moves goes through a kit buffer. The settling run gives
+   the mean frequency error over its last 20 cycles and, over
    the same cycles, `early_share` (the share of early decisions), `fine_motion` (the slope of
    the fine word, in codes a cycle), whether the decisions took both signs, and from the fitted
    ring's characteristic the kick a cycle at the detector's balance (`balance_kick_ps`) and the
