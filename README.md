@@ -235,7 +235,7 @@ with a planted fault needs, now runs three ways).
 | dtc | 3 corners and 12 mismatch samples | 20 to 28 minutes, niced | at most 3 a run |
 | cntwin | 3 corners | 29 to 30 minutes, niced | about 3 a corner |
 | logic | 1 | about 1 minute | about 1 |
-| loop | tt, ss_cold, ff_hot | 44.3, 43.5 and 43.1 minutes | 79.8, 79.6 and 77.5 (the bench's own sum over its ngspice runs) |
+| loop | tt, ss_cold, ff_hot | 44.3, 43.5 and 43.1 minutes (48.8, 48.4 and 46.8 in the run of 9740843) | 79.8, 79.6 and 77.5 (91.6, 89.6 and 88.0), the bench's own sum over its ngspice runs |
 | faults | 2, each on its row's corners | 140 s in all, both caught | |
 | `make test` | 321 tests (311 passed, 10 listed misses) | 36.0 minutes, niced beside sign-off | |
 
@@ -252,9 +252,12 @@ round about its balance point.
 
 The whole `.ci/run` took 2834 s (47.2 minutes) with 338.2 core-minutes of its child processes
 (`.ci/run` prints both), against 3699 s and 405.1 core-minutes for 9d16d14, 50 minutes and
-8 x 50 core-minutes. The loop's three corners take about 237 core-minutes, seven tenths of the
-whole, and the model and skew benches still to come have about 60 core-minutes and 3 minutes
-of wall time before the 400 and the 50.
+8 x 50 core-minutes. A second run on a clean clone of commit 9740843, which changes only this
+README, the pending list and notes, took 3108 s (51.8 minutes) and 370.7 core-minutes with the
+same figures: its transistor and settling runs at tt took 28.2 and 22.9 minutes against 22.8
+and 17.4, and `make test` 39.1 minutes against 36.0; the niced dco runs ended 35 to 41
+minutes in against 33 to 37, deeper into the loop's last runs. The 50 minutes are therefore not
+held run to run, and signoff/pending carries the row. The loop's three corners take 237 to 269 core-minutes, seven tenths of the whole.
 
 The loop was first closed with every leaf behavioural (`benches/behavioural/`, with the logic in
 d_cosim), and the leaves were then swapped for their transistors one at a time with
