@@ -448,7 +448,6 @@ class Characterisation:
     def __init__(self, run_dir, includes, vdd, band, fine, trims, workers=4, title="inj"):
         self.sweep = Sweep(run_dir, includes, vdd, band, fine, trims, workers, title)
         self.beta = self.zero = self.balance = None
-        self.misread = None
 
     def probe(self):
         self.sweep.probe()
@@ -487,7 +486,7 @@ class Characterisation:
             sweep.run_jobs([sweep.place(list(points), self.predicted, fine_order(points.size))],
                            ["fine"])
             offsets, corrections, early = sweep.table()
-        self.balance, self.misread = decision_threshold(offsets, early)
+        self.balance, _ = decision_threshold(offsets, early)
         return [value * 1e12 for value in stage_zeros(sweep)]
 
     def sampling_ps(self):

@@ -272,7 +272,7 @@ class FakeSweep:
 def rounds_on(fake):
     rounds = injection.Characterisation.__new__(injection.Characterisation)
     rounds.sweep = fake
-    rounds.beta = rounds.zero = rounds.balance = rounds.misread = None
+    rounds.beta = rounds.zero = rounds.balance = None
     return rounds
 
 
