@@ -2,11 +2,26 @@ Start-up sequencer
 ==================
 
 ``casinj_seq`` brings the loop from reset to the channel without software. It waits for the
-bias and regulators, searches the coarse band, acquires the fine word from the counts, hands
+regulators' ready, searches the coarse band, acquires the fine word from the counts, hands
 over to the bang-bang loop, calibrates the DTC gain and the stage skew at a companion word,
 moves to the channel and turns injection on when the mode bit asks for it. All of it runs on
 the rising edge of ``REF``, and the codes it sets are launched on the falling edge with the
 rest.
+
+Inputs
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - width
+     - content
+   * - ``reg_ready``
+     - 2
+     - the regulators' ready (VOUT within 2 mV of its final value), bit 0 from ``RDY_O`` (ring
+       regulator) and bit 1 from ``RDY_R`` (reference regulator). It is asynchronous to ``REF``,
+       and ``casinj_ctrl`` takes it through two flip-flops
 
 Start options
 -------------
@@ -32,8 +47,9 @@ Normal operation
      - action
    * - settling
      - 0
-     - 400 cycles (8 us) for bias and regulators, whose slowest start (ss_cold) reaches 2 mV of
-       its final value in 7.2 us; a word written now waits for the end
+     - until both ready bits are high, or until 1,000 cycles (20 us, parameter
+       ``READY_TIMEOUT``) after reset, when the time-out flag is set and the start goes on. A
+       word written now waits for the end
    * - searching
      - 1
      - four probes of 8 counted cycles, then two of 64 cycles over the two bands left; the
@@ -169,6 +185,11 @@ Registers
    * - address
      - name
      - content
+   * - 0x0a
+     - status
+     - bit 0 word refused, bit 1 amplitude refused, bit 2 count aligned, bit 3 tracking, bit 4
+       ready time-out, set when the settle ends on ``READY_TIMEOUT``. Bits 0, 1 and 4 are kept
+       until a one is written to them
    * - 0x15
      - sequence
      - bits 3:0 state (0xf with ``PRESET_START`` set), bit 4 ``cal_fail``, bits 12:8 band
@@ -186,6 +207,12 @@ trims and detector follow the closed loop of ``tb_ctrl_loop`` and ``tb_skew_cal`
 this ring spans about 490 to 1180 MHz, wider than the transistor ring's 665 to 900 MHz, so
 that the overlap and fine step match the transistor ring's.
 
+The testbench raises both ready bits 360 reference cycles after EN (parameter
+``READY_CYCLES``, 7.2 us, the slowest regulator start measured so far, at ss_cold). It also
+raises the reference regulator's bit at 300 cycles and the ring's at 600, after which the start
+waits for both with no time-out flagged, and holds both low, after which the time-out is flagged
+at 1,000 cycles and the start goes on.
+
 The testbench also writes a new word in each state, after which no visit of the old search is
 injected and the new word reaches running, plants a dead pulse generator on stage 1, which ends
 in ``cal_fail`` with fallback mode kept, and holds injection for 600 cycles after the one-word
@@ -199,7 +226,8 @@ ring above with beta 0.575, 2 ps of detector dither a code, 1 ps of detector noi
 walk a cycle, the trims' nulls at 29, 36 and 33) from the release of reset to the first injected
 launch in running, over seeds 11 to 30. Each seed's ring phase is taken at its own reset. Each
 state's cycles are the mean over the seeds, and the states at the channel after the calibration
-are listed as the move. The table gives the figures of commit f82f3f4, where no start ends in ``cal_fail``.
+are listed as the move. The table gives the figures of the working tree with both ready bits
+raised 360 cycles after EN, where no start ends in ``cal_fail``.
 
 .. list-table::
    :header-rows: 1
@@ -220,73 +248,74 @@ are listed as the move. The table gives the figures of commit f82f3f4, where no 
      - move: locking
    * - 15 + 256/1024
      - 15 + 255/1024 (1 word)
-     - 4,253
-     - 4,321
-     - 2 of 60 (2 codes)
-     - 402
+     - 4,290
+     - 5,708
+     - 3 of 60 (2 codes)
+     - 364
      - 190
-     - 398
-     - 293
-     - 785
-     - 2,060
+     - 395
+     - 319
+     - 750
+     - 2,181
      - 1
      - 0
      - 131
    * - 15 + 1/1024
      - 15 + 86/1024 (85 words)
-     - 4,649
-     - 5,988
-     - 7 of 60 (3 codes)
-     - 402
+     - 4,526
+     - 5,864
+     - 9 of 60 (2 codes)
+     - 364
      - 190
-     - 443
-     - 152
-     - 751
-     - 2,445
-     - 1
-     - 380
-     - 271
-   * - 15 + 341/1024
-     - 15 + 255/1024 (86 words)
-     - 4,824.5
-     - 4,895
-     - 2 of 60 (2 codes)
-     - 402
-     - 190
-     - 398
-     - 293
-     - 785
-     - 2,060
+     - 449
+     - 140
+     - 711
+     - 2,137
      - 1
      - 379
-     - 325
+     - 239
+   * - 15 + 341/1024
+     - 15 + 255/1024 (86 words)
+     - 4,868
+     - 6,281
+     - 3 of 60 (2 codes)
+     - 364
+     - 190
+     - 395
+     - 319
+     - 750
+     - 2,181
+     - 1
+     - 382
+     - 338
    * - 15 + 512/1024
      - 15 + 494/1024 (18 words)
-     - 4,504
-     - 5,990
-     - 0 of 60 (1 code)
-     - 402
+     - 4,416
+     - 5,754
+     - 1 of 60 (2 codes)
+     - 364
      - 190
-     - 416
-     - 152
-     - 760
-     - 2,051
+     - 433
+     - 130
+     - 712
+     - 2,000
      - 1
      - 340
-     - 296
+     - 290
 
 The specification allows 80 us (4,000 cycles), and no channel meets it. The calibrations take
-2,810 to 3,200 cycles on average at the companions. The skew calibration's check alone takes
+2,710 to 2,930 cycles on average at the companions. The skew calibration's check alone takes
 about 1,380 of them at 15 + 255/1024, since it waits for 96 injected visits at each side and 192
 skipped ones on all three stages, and each stage is visited once in three cycles. The 4-, 4- and
 2-code steps take about 650 more, each with a balanced 32-cycle window before its tallies. The
 gain calibration runs beside the coarse steps, and about 235 cycles of it (its last 32 updates
 and its two checks) follow them. A stage that needs the recentred round adds about 1,300 cycles,
-which happens in 7 of the 20 starts at 15 + 1/1024, whose companion visits the stages in runs
-of four (``doc/notes/skew_search_at_run_words.rst``), and in one at 15.5. A companion more than
-8 words away costs a move through every gear and a second lock, 640 to 700 cycles.
+which happens in 2 of the 20 starts at 15 + 1/1024, whose companion visits the stages in runs of
+four (``doc/notes/skew_tallies_at_revisiting_words.rst``), and in one at each of the other three
+channels, where it sets the worst case. A companion more than 8 words away costs a move through
+every gear and a second lock, 620 to 720 cycles.
 
-Three schedules have been timed so far, each over seeds 11 to 30. The first (commit 383c8ec)
+Four schedules have been timed so far, each over seeds 11 to 30. The first (commit 383c8ec)
 settled 100 cycles and checked on 40 injected visits a side. The second (commit 0e63e87) settled
 400 cycles for the redesigned regulators and checked on 96 visits a side, which cut the trims
 more than 1 code off from 16 to 4 of the 60 starts at 15.25, 15 + 341/1024 and 15.5. Until
@@ -294,7 +323,9 @@ commit f82f3f4 a seed's ring phase depended on how long the seed before it had r
 schedule is also given as rerun with the phase taken at each reset. The third (commit f82f3f4)
 recentres a failed check by extrapolation, which removes the false ``cal_fail`` at
 15 + 1/1024, scales the gain beside the move, and leaves a one-word move to the tracking loop.
-Each entry gives the median and the worst start in cycles, and the false ``cal_fail`` among the
+The fourth (working tree) waits for the regulators' ready, raised 360 cycles after EN, in place
+of the fixed settle, and leaves the second decision after a visit out of the coarse skew steps'
+tallies when the visit between was injected. Each entry gives the median and the worst start in cycles, and the false ``cal_fail`` among the
 20 starts.
 
 .. list-table::
@@ -325,6 +356,11 @@ Each entry gives the median and the worst start in cycles, and the false ``cal_f
      - 4,649, 5,988, 0
      - 4,824.5, 4,895, 0
      - 4,504, 5,990, 0
+   * - fourth (working tree)
+     - 4,290, 5,708, 0
+     - 4,526, 5,864, 0
+     - 4,868, 6,281, 0
+     - 4,416, 5,754, 0
 
 The worst case of a schedule with false ``cal_fail`` is taken over the other starts. The first
 schedule met 3,600 cycles at 15.25 alone, with trims up to 3 codes off in the sequencer's starts
@@ -344,13 +380,19 @@ recentred round in 8 of the first 15 starts at 15.25 and left 50 of the 60 trims
 125 cycles at 15 + 255/1024 with the trims as close in this testbench, at about 6 % more
 placement noise, and was not taken.
 
+The fourth schedule settles 38 cycles less, but the ring's phase and the noise at each later
+state move with it. With the ready wait alone and the earlier tallies, the medians were 4,290,
+4,533, 4,858.5 and 4,416 cycles and the worst cases the same as in the table but 6,217 at
+15 + 341/1024, with the recentred round in one start at each of 15.25, 15 + 341/1024 and 15.5
+and in 4 at 15 + 1/1024. The changed tallies cut the last to 2.
+
 What remains is the skew calibration. Its check is bound by the visits that 85 pairs or more
 need, about 1,100 cycles with the wait for the last of its nine tallies, and its steps by their
-balanced windows and tallies. The settle of 400 cycles, the search, the acquisition and the locks
-do not depend on the calibration. Adding the states above with such a check gives about 3,970
-cycles at 15.25 and 4,350 to 4,550 where the companion is far, so 80 us needs more pairs a cycle
-(each stage is visited once in three), a shorter settle from the regulators, or a lock that is
-reported sooner.
+balanced windows and tallies. The settle, which now lasts as long as the regulators take to
+start, the search, the acquisition and the locks do not depend on the calibration. Adding the
+states above with such a check gives about 3,930 cycles at 15.25 and 4,310 to 4,510 where the
+companion is far, so 80 us needs more pairs a cycle (each stage is visited once in three), a
+faster start of the regulators, or a lock that is reported sooner.
 
 After injection is turned on the lock detector's phase balance can fail for two windows while
 the integral takes up the proportional step that injection mode drops, so ``locked`` falls for

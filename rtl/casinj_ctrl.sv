@@ -15,6 +15,7 @@ module casinj_ctrl #(
 ) (
     input  logic        clk,
     input  logic        rstn,
+    input  logic [1:0]  reg_ready,
     input  logic [4:0]  addr,
     input  logic [15:0] wdata,
     input  logic        we,
@@ -49,6 +50,20 @@ module casinj_ctrl #(
     end
 
     assign rst_n = reset_pipe[1];
+
+    // regulators' ready (bit 0 ring, bit 1 reference), asynchronous to REF
+    logic [1:0] ready_meta;
+    logic [1:0] ready_sync;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            ready_meta <= 2'b00;
+            ready_sync <= 2'b00;
+        end else begin
+            ready_meta <= reg_ready;
+            ready_sync <= ready_meta;
+        end
+    end
 
     // registers
     logic [15:0] fcw;
@@ -120,6 +135,7 @@ module casinj_ctrl #(
     logic [15:0] gain_value;
     logic [3:0]  sequence_state;
     logic        cal_fail;
+    logic        ready_timeout;
     logic [15:0] companion;
 
     casinj_regs #(
@@ -187,6 +203,7 @@ module casinj_ctrl #(
         .tracking          (tracking),
         .sequence_state    (sequence_state),
         .cal_fail          (cal_fail),
+        .ready_timeout     (ready_timeout),
         .band              (band),
         .companion         (companion)
     );
@@ -398,6 +415,7 @@ module casinj_ctrl #(
             assign sequence_state         = 4'hf;
             assign cal_fail               = 1'b0;
             assign count_lost             = 1'b0;
+            assign ready_timeout          = 1'b0;
             assign companion              = fcw;
         end else begin : cold_start
             casinj_seq #(
@@ -406,6 +424,7 @@ module casinj_ctrl #(
             ) sequencer (
                 .clk               (clk),
                 .rst_n             (rst_n),
+                .supplies_ready    (&ready_sync),
                 .fcw               (fcw),
                 .fcw_write         (fcw_write),
                 .injection         (injection),
@@ -451,6 +470,7 @@ module casinj_ctrl #(
                 .state             (sequence_state),
                 .cal_fail          (cal_fail),
                 .count_lost        (count_lost),
+                .ready_timeout     (ready_timeout),
                 .companion         (companion)
             );
         end

@@ -67,6 +67,7 @@ module casinj_regs #(
     input  logic        tracking,
     input  logic [3:0]  sequence_state,
     input  logic        cal_fail,
+    input  logic        ready_timeout,
     input  logic [4:0]  band,
     input  logic [15:0] companion
 );
@@ -103,6 +104,7 @@ module casinj_regs #(
     logic        fcw_refused;
     logic        dither_refused;
     logic        lost_seen;
+    logic        ready_timeout_seen;
     logic [15:0] read_value;
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -129,6 +131,7 @@ module casinj_regs #(
             fcw_refused    <= 1'b0;
             dither_refused <= 1'b0;
             lost_seen      <= 1'b0;
+            ready_timeout_seen <= 1'b0;
             rdata          <= 16'd0;
         end else begin
             trim_write     <= 1'b0;
@@ -176,6 +179,7 @@ module casinj_regs #(
                     ADDR_STATUS: begin
                         if (wdata[0]) fcw_refused <= 1'b0;
                         if (wdata[1]) dither_refused <= 1'b0;
+                        if (wdata[4]) ready_timeout_seen <= 1'b0;
                     end
                     ADDR_SKEW_CAL:  skew_start <= wdata[0];
                     // lost is cleared by writing one: a read carries no strobe, as rdata follows addr
@@ -186,6 +190,7 @@ module casinj_regs #(
             end
             // a loss in the same cycle as the clearing write wins
             if (lock_lost) lost_seen <= 1'b1;
+            if (ready_timeout) ready_timeout_seen <= 1'b1;
             rdata <= read_value;
         end
     end
@@ -202,7 +207,7 @@ module casinj_regs #(
             ADDR_TRIM1:       read_value = {10'd0, trim1};
             ADDR_TRIM2:       read_value = {10'd0, trim2};
             ADDR_DITHER:      read_value = {14'd0, dither};
-            ADDR_STATUS:      read_value = {12'd0, tracking, aligned, dither_refused, fcw_refused};
+            ADDR_STATUS:      read_value = {11'd0, ready_timeout_seen, tracking, aligned, dither_refused, fcw_refused};
             ADDR_SKEW_CAL:    read_value = {9'd0, skew_timed_out, skew_failed, skew_fail, skew_done, skew_busy};
             ADDR_LOCK:        read_value = {12'd0, phase_ok, frequency_ok, lost_seen, locked};
             ADDR_LOCK_ERROR:  read_value = {balance, frequency_error};

@@ -3,8 +3,8 @@
 module casinj_seq #(
     parameter logic [15:0] FCW_RESET      = 16'd15616,
     parameter logic [4:0]  COARSE_RESET   = 5'd16,
-    // 8 us, since the regulators take up to 7.2 us (ss_cold) from enable to within 2 mV
-    parameter int          SETTLE         = 400,
+    // 20 us, the regulators' slowest start with margin
+    parameter int          READY_TIMEOUT  = 1000,
     parameter int          BAND_WAIT      = 4,
     parameter int          SHORT_COUNT    = 8,
     parameter int          LONG_COUNT     = 64,
@@ -20,6 +20,7 @@ module casinj_seq #(
 ) (
     input  logic        clk,
     input  logic        rst_n,
+    input  logic        supplies_ready,
 
     input  logic [15:0] fcw,
     input  logic        fcw_write,
@@ -68,6 +69,7 @@ module casinj_seq #(
     output logic [3:0]  state,
     output logic        cal_fail,
     output logic        count_lost,
+    output logic        ready_timeout,
     output logic [15:0] companion
 );
 
@@ -87,7 +89,7 @@ module casinj_seq #(
     localparam logic [15:0] GAIN_MAX = 16'hff80;
     localparam logic [15:0] FINE_MID = 16'h8000;
 
-    localparam int WAIT_BITS = $clog2(LOCK_TIMEOUT + 1);
+    localparam int WAIT_BITS = $clog2((LOCK_TIMEOUT > READY_TIMEOUT ? LOCK_TIMEOUT : READY_TIMEOUT) + 1);
 
     // thirds increment within 0.25..0.75 and at least 0.05 from 1/2, and a thirds pattern of 64
     // cycles or longer, since a short one ties each stage to one residue
@@ -330,6 +332,7 @@ module casinj_seq #(
             rail_run         <= '0;
             slip_run         <= '0;
             count_lost       <= 1'b0;
+            ready_timeout    <= 1'b0;
             dtc_cal_start    <= 1'b0;
             skew_start       <= 1'b0;
             cal_abort        <= 1'b0;
@@ -343,6 +346,7 @@ module casinj_seq #(
             dividing         <= 1'b0;
         end else begin
             restart          <= 1'b0;
+            ready_timeout    <= 1'b0;
             dtc_cal_start    <= 1'b0;
             skew_start       <= 1'b0;
             cal_abort        <= 1'b0;
@@ -353,8 +357,10 @@ module casinj_seq #(
             waited           <= waited + 1'b1;
 
             case (state)
+                // both regulators ready, or the time-out, which is flagged and lets the start go on
                 SETTLING: begin
-                    if (waited == WAIT_BITS'(SETTLE)) begin
+                    if (supplies_ready || waited == WAIT_BITS'(READY_TIMEOUT)) begin
+                        ready_timeout <= !supplies_ready;
                         state         <= SEARCHING;
                         band          <= 5'd15;
                         lowest        <= 5'd0;

@@ -139,8 +139,11 @@ module casinj_skew_cal #(
     logic            early_before;
     logic signed [1:0] vote;
 
-    // the two decisions after a visit, early +1 and late -1, halved
-    assign vote = $signed({1'b0, early_before}) + $signed({1'b0, early}) - 2'sd1;
+    // the two decisions after a visit, early +1 and late -1, halved. In the 16- and 8-code steps the
+    // trims lie far from their nulls, so an injected visit between moves the second decision by as
+    // much as the tallied visit moves it. The first decision then counts for both
+    assign vote = coarse && visit_injected[1] ? (early_before ? 2'sd1 : -2'sd1) :
+                  $signed({1'b0, early_before}) + $signed({1'b0, early}) - 2'sd1;
 
     // search state; the three stages step together, so that the kicks of the others, noise to a
     // stage's tallies, shrink as its own do

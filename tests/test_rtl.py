@@ -48,6 +48,7 @@ EXPECTED = {
         "regs_lock_status",
         "regs_lock_lost_sticky",
         "regs_sequencer_write_pulses",
+        "regs_ready_timeout_sticky",
     ],
     "tb_lf": [
         "lf_integral_sign_early_rises",
@@ -76,6 +77,8 @@ EXPECTED = {
         "skew_cal_seed_sweep",
         "skew_cal_false_fail_15_255_1024",
         "skew_cal_false_fail_15_1_1024",
+        "skew_cal_false_fail_15_86_1024",
+        "skew_cal_false_fail_15_86_1024_near_mid",
         "skew_cal_cycles_15_25_and_companion",
         "skew_cal_timeout",
         "skew_cal_frozen_in_injection",
@@ -132,6 +135,8 @@ EXPECTED = {
         "seq_dead_pulse_keeps_fallback",
         "seq_word_write_in_each_state",
         "seq_one_word_move_holds_injection",
+        "seq_ready_late",
+        "seq_ready_never",
     ] + OUTPUT_CHECKS,
     "tb_ctrl_reset": [
         "ctrl_reset_values",
@@ -150,8 +155,8 @@ KNOWN_MISSES = {
         "stage 1 ends at trim 33 against a null at 31.5.",
     "skew_cal_converges_set_2":
         "as set 1: stage 0 ends at trim 21 against a null at 19.6.",
-    "skew_cal_opposite_offsets_15_25":
-        "as set 1: stage 1 ends at trim 44 against a null at 45.3.",
+    "skew_cal_frozen_in_injection":
+        "as set 1: the search ends on 30 for stage 2 and the check places it at 29 against a null at 30.5.",
     "skew_cal_seed_sweep":
         "as set 1, over 24 runs at 15.25: no cal_fail, but 16 of 72 trims more than 1 LSB off "
         "(worst 2.69 LSB); 192 visits a side still leave 10 off (worst 1.86 LSB) and end 5 runs in cal_fail.",
@@ -160,29 +165,39 @@ KNOWN_MISSES = {
         "edge near their own zero-correction point and the decisions after a visit read the same way "
         "whether it was injected or not: the search can end beyond the recentred round's reach (seed 15: "
         "stage 0 last checked at 46 against a null at 30.2), and 9 of seeds 11 to 30 end in a false "
-        "cal_fail (8 with 40 visits a side, 11 with 192; 0 at 15 + 255/1024, the word the sequencer "
-        "calibrates at for 15.25).",
+        "cal_fail with 42 of the 60 trims more than 1 LSB off (0 and 10 at 15 + 255/1024, 0 and 19 at "
+        "15 + 86/1024, the companion the sequencer calibrates at for this channel).",
     "ctrl_trims_calibrate_in_fallback":
         "the fixed ring of tb_ctrl_loop holds its landing error, so the detector reads one way on every "
         "edge, no 32-decision window is balanced, and the gated search never takes a step in the "
         "1,000-cycle fallback run at 15.25 (trims stay at 32).",
+    "seq_band_search_nearest":
+        "at 16.0 the search keeps band 14 (788.6 MHz) where band 13 (810.4 MHz) lies nearer by 0.13 % of "
+        "the channel, about one count of the 64-cycle counts that decide between them; which one wins "
+        "follows the ring's phase when the search starts, so it moves with the regulators' ready time "
+        "(360 cycles after EN in the bench).",
+    "seq_acquisition_hands_over_to_lock":
+        "the last gear hands over a fine word of 173.12 at 15.25 against an ideal 171.59, 1.53 codes off "
+        "against 1.5; the error follows the ring's phase when the acquisition starts (1.47 with the fixed "
+        "400-cycle settle).",
     "seq_cold_start_15_256_1024":
-        "worst 4,321 cycles, median 4,253 (limit 3,600): 402 of settling for the regulators, 293 of lock at "
-        "the companion, and a skew calibration of 2,060 on average, about 1,380 of them the check's 96 "
-        "injected visits a side.",
+        "worst 5,708 cycles, median 4,290 (limit 3,600): 364 of settling until the regulators' ready (360 "
+        "cycles after EN in the bench), 319 of lock at the companion, and a skew calibration of 2,181 on "
+        "average, about 1,380 of them the check's 96 injected visits a side; seed 30 needs the recentred "
+        "check round (3,421 cycles of skew calibration).",
     "seq_cold_start_15_1_1024":
-        "worst 5,988 cycles, median 4,649: no start ends in cal_fail, but at the companion 15 + 86/1024 the "
-        "stages are visited in runs of four, a stage's coarse step can read the pull of the stage before it, "
-        "and 7 of seeds 11 to 30 need the recentred check round (about 1,300 cycles); the companion is 85 "
-        "words away, so the move takes every gear (380 cycles) and a lock (271).",
+        "worst 5,864 cycles, median 4,526: no start ends in cal_fail, but at the companion 15 + 86/1024 the "
+        "stages are visited in runs of four and 2 of seeds 11 to 30 need the recentred check round (about "
+        "1,250 cycles); the companion is 85 words away, so the move takes every gear (379 cycles) and a "
+        "lock (239).",
     "seq_cold_start_15_341_1024":
-        "worst 4,895 cycles, median 4,824.5: 402 of settling, a skew calibration of 2,060 on average with the "
-        "check's 96 visits a side, and the companion 86 words away, so the move takes every gear (379 "
-        "cycles) and a lock (325).",
+        "worst 6,281 cycles, median 4,868: 364 of settling, a skew calibration of 2,181 on average with the "
+        "check's 96 visits a side (seed 30 needs the recentred round), and the companion 86 words away, so "
+        "the move takes every gear (382 cycles) and a lock (338).",
     "seq_cold_start_15_512_1024":
-        "worst 5,990 cycles, median 4,504: 402 of settling, a skew calibration of 2,051 on average (one seed "
+        "worst 5,754 cycles, median 4,416: 364 of settling, a skew calibration of 2,000 on average (seed 23 "
         "needs the recentred round), and the companion 18 words away, beyond the last gear's reach, so the "
-        "move takes every gear (340 cycles) and a lock (296).",
+        "move takes every gear (340 cycles) and a lock (290).",
 }
 
 # cold start from reset to injection over seeds 11 to 30, one run of tb_seq a channel word

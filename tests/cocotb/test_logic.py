@@ -27,6 +27,8 @@ PS = 1e-12
 # specification is judged on the model, so this is only a time-out
 START_LIMIT = 12000
 SETTLED = 600
+# reference cycles from EN to the regulators' ready, the slowest start measured so far (ss_cold)
+READY_CYCLES = 360
 FALLBACK_HOLD = 300
 SKEW_LIMIT = 5e-12
 LOCK_LIMIT_PPM = 100
@@ -53,6 +55,7 @@ class Bench:
     async def start(self, fcw):
         dut = self.dut
         dut.rstn.value = 0
+        dut.reg_ready.value = 0
         dut.addr.value = 0
         dut.wdata.value = 0
         dut.we.value = 0
@@ -65,6 +68,7 @@ class Bench:
         await FallingEdge(dut.clk)
         dut.rstn.value = 1
         cocotb.start_soon(self.answer())
+        cocotb.start_soon(self.regulators())
         # the channel is written while the supplies settle
         for _ in range(4):
             await FallingEdge(dut.clk)
@@ -87,6 +91,15 @@ class Bench:
             dut.cnt.value = result.cnt
             dut.snap.value = result.snap
             dut.det.value = result.det
+
+    async def regulators(self):
+        """Both ready bits READY_CYCLES after EN rises, away from the clock edges."""
+        dut = self.dut
+        await RisingEdge(dut.en)
+        for _ in range(READY_CYCLES):
+            await RisingEdge(dut.clk)
+        await Timer(7300, unit="ps")
+        dut.reg_ready.value = 0b11
 
     @property
     def cycles(self):

@@ -26,6 +26,8 @@ module tb_ctrl_loop;
 
     logic        clk = 1'b0;
     logic        rstn;
+    // the preset start has no settle to wait for
+    logic [1:0]  reg_ready = 2'b11;
     logic [4:0]  addr;
     logic [15:0] wdata;
     logic        we;

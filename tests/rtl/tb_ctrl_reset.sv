@@ -4,6 +4,7 @@ module tb_ctrl_reset;
 
     logic        clk = 1'b0;
     logic        rstn;
+    logic [1:0]  reg_ready;
     logic [4:0]  addr;
     logic [15:0] wdata;
     logic        we;
@@ -37,7 +38,7 @@ module tb_ctrl_reset;
     logic [63:0] preset_rest;
 
     casinj_ctrl #(.PRESET_START(1'b1)) preset (
-        .clk (clk), .rstn (rstn), .addr (addr), .wdata (wdata), .we (we),
+        .clk (clk), .rstn (rstn), .reg_ready (reg_ready), .addr (addr), .wdata (wdata), .we (we),
         .rdata (), .det (det), .cnt (cnt), .snap (snap),
         .en (preset_en), .cnt_rstn (), .inj_en (preset_inj_en), .coarse (), .fine (), .dsm (),
         .dtc_code (), .pcw (), .stg (), .trim0 (), .trim1 (), .trim2 (), .dith0 (), .dith1 (),
@@ -78,6 +79,7 @@ module tb_ctrl_reset;
 
         // inputs unknown while reset is held
         rstn  = 1'b0;
+        reg_ready = 'x;
         addr  = 'x;
         wdata = 'x;
         we    = 'x;
@@ -91,7 +93,8 @@ module tb_ctrl_reset;
         if (analog !== RESET_OUTPUTS || rdata !== 16'd0) failures++;
         report("ctrl_reset_values", failures);
 
-        // release between edges with known inputs
+        // release between edges with known inputs, the regulators not yet ready
+        reg_ready = 2'b00;
         addr  = 5'd0;
         wdata = 16'd0;
         we    = 1'b0;
@@ -156,6 +159,8 @@ module tb_ctrl_reset;
             cnt  = 6'($urandom);
             snap = 6'($urandom);
             addr = 5'($urandom % 24);
+            // ready toggles away from the clock edges, as an asynchronous input may
+            reg_ready = 2'($urandom);
         end
         #4321;
         rstn = 1'b0;

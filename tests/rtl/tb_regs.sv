@@ -58,6 +58,7 @@ module tb_regs;
     logic        dtc_cal_timed_out;
     logic        locked;
     logic        lock_lost;
+    logic        ready_timeout;
     logic        frequency_ok;
     logic        phase_ok;
     logic [7:0]  frequency_error;
@@ -121,6 +122,7 @@ module tb_regs;
         .tracking          (1'b0),
         .sequence_state    (4'd8),
         .cal_fail          (1'b1),
+        .ready_timeout     (ready_timeout),
         .band              (5'd21),
         .companion         (16'h3c4d)
     );
@@ -173,6 +175,7 @@ module tb_regs;
         {dtc_cal_timed_out, dtc_cal_railed, dtc_cal_converged, dtc_cal_done, dtc_cal_busy} = 5'd0;
         dtc_gain_live = 16'h8000;
         {locked, lock_lost, frequency_ok, phase_ok} = 4'd0;
+        ready_timeout = 1'b0;
         frequency_error = 8'd0;
         balance = 8'd0;
         rst_n = 1'b0;
@@ -424,6 +427,22 @@ module tb_regs;
         write(ADDR_DITHER, 16'd4);
         if (dither_write !== 1'b0 || dither !== 2'd3) failures++;
         report("regs_sequencer_write_pulses", failures);
+
+        // the regulators' ready time-out: set by the sequencer's pulse, kept, cleared by writing one
+        // to bit 4 alone
+        failures = 0;
+        write(ADDR_STATUS, 16'h0003);
+        expect_read(ADDR_STATUS, 16'h0004, failures);
+        @(negedge clk);
+        ready_timeout = 1'b1;
+        @(negedge clk);
+        ready_timeout = 1'b0;
+        for (int n = 0; n < 4; n++) expect_read(ADDR_STATUS, 16'h0014, failures);
+        write(ADDR_STATUS, 16'hffef);
+        expect_read(ADDR_STATUS, 16'h0014, failures);
+        write(ADDR_STATUS, 16'h0010);
+        expect_read(ADDR_STATUS, 16'h0004, failures);
+        report("regs_ready_timeout_sticky", failures);
 
         $display("DONE tb_regs errors=%0d", errors);
         $finish;

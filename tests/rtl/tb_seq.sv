@@ -1,16 +1,21 @@
 `timescale 1ps/1ps
 
-module tb_seq;
+module tb_seq #(
+    // cycles from EN to the regulators' ready, the slowest start measured so far (7.2 us at ss_cold)
+    parameter int READY_CYCLES = 360
+);
 
     localparam logic [4:0] ADDR_FCW        = 5'h00;
     localparam logic [4:0] ADDR_MODE       = 5'h01;
     localparam logic [4:0] ADDR_DITHER     = 5'h09;
+    localparam logic [4:0] ADDR_STATUS     = 5'h0a;
     localparam logic [4:0] ADDR_DTC_CAL    = 5'h0e;
     localparam logic [4:0] ADDR_LOCK       = 5'h0c;
     localparam logic [4:0] ADDR_GAIN_LIVE  = 5'h0f;
     localparam logic [4:0] ADDR_SEQUENCE   = 5'h15;
     localparam logic [4:0] ADDR_COMPANION  = 5'h16;
 
+    localparam logic [3:0] SETTLING  = 4'd0;
     localparam logic [3:0] SEARCHING = 4'd1;
     localparam logic [3:0] ACQUIRING = 4'd3;
     localparam logic [3:0] LOCKING   = 4'd4;
@@ -39,6 +44,7 @@ module tb_seq;
 
     logic        clk = 1'b0;
     logic        rstn;
+    logic [1:0]  reg_ready = 2'b00;
     logic [4:0]  addr;
     logic [15:0] wdata;
     logic        we;
@@ -175,6 +181,18 @@ module tb_seq;
             default: return trim2;
         endcase
     endfunction
+
+    // regulators' ready, low while EN is low; each bit rises its own count of reference cycles after EN
+    // (-1 never), away from the clock edges, since it is asynchronous to REF
+    int ready_after[2] = '{READY_CYCLES, READY_CYCLES};
+    int since_enable = 0;
+
+    always @(posedge clk) begin
+        since_enable = en === 1'b1 ? since_enable + 1 : 0;
+        #7300;
+        for (int b = 0; b < 2; b++)
+            reg_ready[b] = en === 1'b1 && ready_after[b] >= 0 && since_enable >= ready_after[b];
+    end
 
     // new codes take effect on the falling edge that launches them
     always @(negedge clk) begin
@@ -327,6 +345,7 @@ module tb_seq;
         int          waited;
         int          band;
         int          hop_band;
+        int          left;
         real         handed;
         real         ideal;
         logic [15:0] gain_cal;
@@ -626,6 +645,41 @@ module tb_seq;
             dut.cal_fail !== 1'b0 || dut.dtc_gain_live !== 16'(want_gain)) failures++;
         hold_injection(600, failures);
         report("seq_one_word_move_holds_injection", failures);
+
+        // ready late, the reference regulator's at 300 cycles and the ring's at 600: the start waits for
+        // both and goes on, with no time-out flagged
+        failures = 0;
+        ready_after = '{600, 300};
+        cold_start(15616);
+        while (dut.sequence_state === SETTLING && since_enable < 2000) @(negedge clk);
+        left = since_enable;
+        read(ADDR_STATUS, value);
+        $display("  settling left %0d cycles after EN, time-out flag %b", left, value[4]);
+        if (left < 600 || left > 604 || value[4] !== 1'b0) failures++;
+        wait_state(RUNNING, 20000, waited);
+        read(ADDR_STATUS, value);
+        $display("  running after %0d cycles more, cal_fail %b, time-out flag %b", waited, dut.cal_fail, value[4]);
+        if (waited >= 20000 || dut.cal_fail !== 1'b0 || value[4] !== 1'b0) failures++;
+        report("seq_ready_late", failures);
+
+        // ready never: the time-out is flagged and the start goes on; a one written to the flag clears it
+        failures = 0;
+        ready_after = '{-1, -1};
+        cold_start(15616);
+        while (dut.sequence_state === SETTLING && since_enable < 2000) @(negedge clk);
+        left = since_enable;
+        read(ADDR_STATUS, value);
+        $display("  settling left %0d cycles after EN, time-out flag %b", left, value[4]);
+        if (left < 995 || left > 1005 || value[4] !== 1'b1) failures++;
+        wait_state(RUNNING, 20000, waited);
+        read(ADDR_STATUS, value);
+        $display("  running after %0d cycles more, cal_fail %b, time-out flag %b", waited, dut.cal_fail, value[4]);
+        if (waited >= 20000 || dut.cal_fail !== 1'b0 || value[4] !== 1'b1) failures++;
+        write(ADDR_STATUS, 16'h0010);
+        read(ADDR_STATUS, value);
+        if (value[4] !== 1'b0) failures++;
+        report("seq_ready_never", failures);
+        ready_after = '{READY_CYCLES, READY_CYCLES};
 
         checks.summary();
         $display("DONE tb_seq errors=%0d", errors);

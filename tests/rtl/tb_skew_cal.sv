@@ -314,6 +314,13 @@ module tb_skew_cal;
         return misses + wraps;
     endfunction
 
+    // words of the false cal_fail sweeps: 15 + 1/1024 and its companion, which visits each stage in
+    // runs of four
+    int    sweep_words[4]  = '{15 * 1024 + 255, 15 * 1024 + 1, 15 * 1024 + 86, 15 * 1024 + 86};
+    string sweep_labels[4] = '{"15 + 255/1024", "15 + 1/1024", "15 + 86/1024", "15 + 86/1024, nulls near 32"};
+    string sweep_cases[4]  = '{"skew_cal_false_fail_15_255_1024", "skew_cal_false_fail_15_1_1024",
+                               "skew_cal_false_fail_15_86_1024", "skew_cal_false_fail_15_86_1024_near_mid"};
+
     task automatic report(input string name, input int failures);
         if (failures == 0) $display("PASS %s", name);
         else $display("FAIL %s (%0d mismatches)", name, failures);
@@ -464,14 +471,17 @@ module tb_skew_cal;
                  false_fails, misses, within_half, worst);
         report("skew_cal_seed_sweep", false_fails + misses);
 
-        // false cal_fail over seeds 11 to 30 at 15 + 255/1024 and 15 + 1/1024, nulls spread over the range
-        for (int w = 0; w < 2; w++) begin
-            pattern_of(w == 0 ? 15 * 1024 + 255 : 15 * 1024 + 1);
+        // false cal_fail over seeds 11 to 30 at 15 + 255/1024, 15 + 1/1024 and its companion 15 + 86/1024,
+        // nulls spread over the range; the companion again with the nulls near mid-range, where the
+        // 16-code step takes every trim far off at once
+        for (int w = 0; w < 4; w++) begin
+            pattern_of(sweep_words[w]);
             false_fails = 0;
             misses = 0;
             for (int r = 0; r < 20; r++) begin
-                plant(8.0 + 47.0 * ((r * 0.618) - $floor(r * 0.618)), 8.0 + 47.0 * ((r * 0.382 + 0.3) - $floor(r * 0.382 + 0.3)),
-                      8.0 + 47.0 * ((r * 0.7549 + 0.6) - $floor(r * 0.7549 + 0.6)), 11 + r);
+                if (w < 3) plant(8.0 + 47.0 * ((r * 0.618) - $floor(r * 0.618)), 8.0 + 47.0 * ((r * 0.382 + 0.3) - $floor(r * 0.382 + 0.3)),
+                                 8.0 + 47.0 * ((r * 0.7549 + 0.6) - $floor(r * 0.7549 + 0.6)), 11 + r);
+                else plant(30.3, 33.6, 31.8, 11 + r);
                 restart(32, 32, 32);
                 calibrate(40000, cycles);
                 if (cal_fail !== 1'b0) begin
@@ -484,9 +494,9 @@ module tb_skew_cal;
                     if (error > 1.0 || error < -1.0) misses++;
                 end
             end
-            $display("  %s: %0d false cal_fail in 20 seeds, %0d trims more than 1 LSB off",
-                     w == 0 ? "15 + 255/1024" : "15 + 1/1024", false_fails, misses);
-            report(w == 0 ? "skew_cal_false_fail_15_255_1024" : "skew_cal_false_fail_15_1_1024", false_fails);
+            $display("  %s: %0d false cal_fail in 20 seeds, %0d trims more than 1 LSB off", sweep_labels[w], false_fails,
+                     misses);
+            report(sweep_cases[w], false_fails);
         end
         pattern_15_25();
 
