@@ -79,7 +79,7 @@ def deck(paths, vdd, supply, control):
              'ven en_in 0 %g' % vdd,
              'xben en_in 0 0 vdd vdd en sky130_fd_sc_hd__buf_2',
              'xbias vdd 0 en vbn vbp vref bias',
-             'xldo vdd 0 en vref vbn vreg ldo']
+             'xldo vdd 0 en vref vbn vreg rdy ldo']
     lines += supply
     # the codes hold still while a period is measured, so the band and fine bits are ideal levels,
     # one a bit for all three stages: kit buffers there, a fifth of the deck's transistors, moved no
@@ -183,8 +183,8 @@ def noise_deck(header, netlist, vdd, loads, output):
              'vdd vdd 0 %g ac 1' % vdd,
              'ven en 0 %g' % vdd,
              'xbias vdd 0 en vbn vbp vref bias',
-             'xldo_osc vdd 0 en vref vbn vreg_o ldo',
-             'xldo_ref vdd 0 en vref vbn vreg_r ldo',
+             'xldo_osc vdd 0 en vref vbn vreg_o rdy_o ldo',
+             'xldo_ref vdd 0 en vref vbn vreg_r rdy_r ldo',
              'iring vreg_o 0 %.6e' % loads[0],
              'ipath vreg_r 0 %.6e' % loads[1],
              '',

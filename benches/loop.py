@@ -364,7 +364,7 @@ def write_deck(env, run_dir, run):
     for prefix in ("DITH0", "DITH1", "DITH2"):
         pins += bits(prefix, 3)
     pins += bits("PCW", 6) + bits("STG", 2) + ["INJ_EN", "CNT_RSTN"]
-    pins += ["q_a2", "q_a1", "q_a0"] + bits("CNT", 6) + bits("SNAP", 6)
+    pins += ["q_a2", "q_a1", "q_a0"] + bits("CNT", 6) + bits("SNAP", 6) + ["rdy_o", "rdy_r"]
     deck.append("xana " + " ".join(pins) + " casinj_analog")
 
     deck += ["",

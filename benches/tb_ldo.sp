@@ -12,7 +12,7 @@ vddb vddb 0 {vdd} ac 1
 ven en_src 0 pwl(0 {vdd} 8u {vdd} 8.1u 0)
 xen en_src 0 0 vddb vddb en sky130_fd_sc_hd__buf_2
 xbias vddb 0 en vbn vbp vref bias
-xldo vdd 0 en vref vbn vout ldo
+xldo vdd 0 en vref vbn vout rdy ldo
 
 * load: dc part for op and ac, stepped part for the transient
 iload vout 0 dc 0.5m
@@ -23,8 +23,11 @@ vddc vddc 0 {vdd}
 ven2 en2_src 0 pwl(0 0 1u 0 1.01u {vdd})
 xen2 en2_src 0 0 vddc vddc en2 sky130_fd_sc_hd__buf_2
 xbias2 vddc 0 en2 vbn2 vbp2 vref2 bias
-xldo2 vddc 0 en2 vref2 vbn2 vout2 ldo
+xldo2 vddc 0 en2 vref2 vbn2 vout2 rdy2 ldo
 rload2 vout2 0 1k
+* the logic's input and its wire on each ready
+crdy rdy 0 30f
+crdy2 rdy2 0 30f
 
 .control
 set num_threads=1
@@ -112,6 +115,19 @@ let err_start = abs(v(vout2) - v_started)
 meas tran t_start when err_start=2m fall=last from=1u to=58u
 let start_us = (t_start - 1u)*1e6
 echo "start_settle_2mv_us = $&start_us"
+let t_ready = 1
+let v_ready = 9
+let rdy_early = 9
+meas tran rdy_early max v(rdy2) from=0 to=1u
+meas tran t_ready when v(rdy2)=0.9 rise=1
+meas tran v_ready find v(vout2) at=$&t_ready
+let ready_us = (t_ready - 1u)*1e6
+let ready_error = abs(v_ready - v_started)*1e3
+echo "ready_after_en_us = $&ready_us"
+echo "ready_error_mv = $&ready_error"
+if rdy_early > 0.1 or ready_us > 8 or ready_error > 2
+  set failed = 1
+end
 let undershoot = (v_low - v_min)*1e3
 let overshoot = (v_max - v_high)*1e3
 let settle_up = (t_up - 1u)*1e9

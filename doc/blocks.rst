@@ -50,7 +50,7 @@ Leaf cells
 leaf           ports
 =============  ==============================================================================
 bias           VDD VSS EN VBN VBP VREF
-ldo            VDD VSS EN VREF VBN VOUT
+ldo            VDD VSS EN VREF VBN VOUT RDY
 dco_stage      VREG VSS VDD IN OUT TAPC TAPD C[4:0] F[7:0] D[3:0]
 inj_switch     VREGR VSS TRIG WIN INJ_EN NODE
 dtc            VREGR VSS IN OUT CODE[8:0]
@@ -64,6 +64,12 @@ bias
    Beta multiplier with a kit poly resistor and a start-up branch. ``VBN`` and ``VBP`` are
    mirror gate voltages for the LDO amplifiers; ``VREF`` is about 0.75 V.
 
+   While ``EN`` is low the core is off, and ``VREF``'s 85 pF is held behind a switch in series
+   with its 1.25 Mohm filter resistor. On every rise of ``EN`` a one-shot shorts the filter
+   resistor for 3.6 to 6.1 us over the corners, so that a cold ``VREF`` charges from the
+   reference diode and a held one returns to it. The one-shot's capacitor is emptied while
+   ``EN`` is low, so it fires after any low, and the short stays open while ``EN`` is low.
+
 ldo
    PMOS pass device with a two-stage Miller error amplifier, poly feedback divider and an
    output capacitance of about 590 pF (MIM and MOS). ``VOUT`` is twice ``VREF``. One
@@ -74,11 +80,20 @@ ldo
    ``VREG_O``. ``VREF`` comes through the bias's 1.5 kHz filter, the input pair is 160/1 um
    on a 56 uA tail, ``VBN`` is filtered above 400 kHz inside the leaf, and 54 pF across the
    divider's upper resistor brings the noise gain to one above 160 kHz. The loop's unity
-   gain is 1.7 to 23 MHz with 49 to 67 degrees of phase margin over the three corners and
-   loads of 0.1 to 3 mA. The second stage sinks more than the tail, so that the tail's
-   current through the Miller capacitor cannot lift the pass gate during a load step.
-   For the first 6 us after ``EN`` a second divider of 18.5 kohm a side charges the
-   feed-forward capacitor, and while ``EN`` is low an NMOS empties ``VOUT``.
+   gain is 1.9 to 21 MHz with 47.5 to 59.6 degrees of phase margin by Tian's method over the
+   three corners at loads of 0.1 and 3 mA (regulators bench, schematic, working tree). The
+   second stage sinks more than the tail, so that the tail's current through the Miller
+   capacitor cannot lift the pass gate during a load step.
+   On every rise of ``EN``, for 3.6 to 6 us over the corners, a second divider of 9.25 kohm
+   a side charges the feed-forward capacitor through one switch at the feedback node, which
+   opens before the divider's own switches. While ``EN`` is low an NMOS empties ``VOUT``.
+
+   ``RDY`` is a CMOS output on ``VDD``. It is low while ``EN`` is low and falls within a gate
+   delay of ``EN``. It rises once a timer from ``EN`` has run and a comparator on 1.2 uA finds
+   the feedback node within 30 to 45 mV of ``VREF``, 5.7, 7.2 and 4.4 us after ``EN`` at tt,
+   ss_cold and ff_hot. Both outputs then lie within 0.78 mV of their settled values after a
+   cold start and after ``EN`` low for 0.3 to 30 us (regulators bench, schematic, working
+   tree). The restart and its fix are in ``doc/notes/regulator_restart.rst``.
 
    ==========================  ============  ============
    VREG_O noise (dco bench)    tt, -40 C     tt, 125 C
@@ -175,7 +190,8 @@ Levels above
    ``casinj_core`` (bias, both LDOs, the ring, the DTC, three injection paths and clkdrv) and
    cntwin, with the estimated wire loads of every net longer than one cell. The core brings
    the windows out, so the injection characterisation can drive them while cntwin stays
-   attached as the ring's load.
+   attached as the ring's load. Both carry the regulators' ready outputs out as their last
+   ports, ``RDY_O`` from ``ldo_osc`` and ``RDY_R`` from ``ldo_ref``.
 
 Timing of one reference cycle
 -----------------------------

@@ -100,7 +100,7 @@ def write_deck(path, includes, vdd, codes, events, stop, inject):
     deck += static_level("inj_en", vdd if inject else 0.0)
     deck += ["",
              "xcore vdda 0 en ref clkout " + " ".join(core_pins()) +
-             " inj_en win2 win1 win0 q2 q1 q0 tapc2 tapc1 tapc0 trig0 casinj_core",
+             " inj_en win2 win1 win0 q2 q1 q0 tapc2 tapc1 tapc0 trig0 rdy_o rdy_r casinj_core",
              "",
              "* the counter as the loop's load, its windows closed",
              *static_level("stg", vdd),

@@ -5,6 +5,7 @@
 + DITH0[2] DITH0[1] DITH0[0] DITH1[2] DITH1[1] DITH1[0] DITH2[2] DITH2[1] DITH2[0]
 + PCW[5] PCW[4] PCW[3] PCW[2] PCW[1] PCW[0] STG[1] STG[0] INJ_EN CNT_RSTN
 + Q[2] Q[1] Q[0] CNT[5] CNT[4] CNT[3] CNT[2] CNT[1] CNT[0] SNAP[5] SNAP[4] SNAP[3] SNAP[2] SNAP[1] SNAP[0]
++ RDY_O RDY_R
 
 * everything but the counter, whose windows a characterisation bench drives itself
 xcore VDD VSS EN REF CLKOUT
@@ -12,7 +13,7 @@ xcore VDD VSS EN REF CLKOUT
 + DTC[8] DTC[7] DTC[6] DTC[5] DTC[4] DTC[3] DTC[2] DTC[1] DTC[0]
 + TRIM0[5] TRIM0[4] TRIM0[3] TRIM0[2] TRIM0[1] TRIM0[0] TRIM1[5] TRIM1[4] TRIM1[3] TRIM1[2] TRIM1[1] TRIM1[0] TRIM2[5] TRIM2[4] TRIM2[3] TRIM2[2] TRIM2[1] TRIM2[0]
 + DITH0[2] DITH0[1] DITH0[0] DITH1[2] DITH1[1] DITH1[0] DITH2[2] DITH2[1] DITH2[0]
-+ INJ_EN WIN2 WIN1 WIN0 Q[2] Q[1] Q[0] TAPC2 TAPC1 TAPC0 TRIG0 casinj_core
++ INJ_EN WIN2 WIN1 WIN0 Q[2] Q[1] Q[0] TAPC2 TAPC1 TAPC0 TRIG0 RDY_O RDY_R casinj_core
 
 * counter and windows
 xcntwin VDD VSS TAPC2 TAPC1 TAPC0 REF TRIG0 PCW[5] PCW[4] PCW[3] PCW[2] PCW[1] PCW[0] STG[1] STG[0] CNT_RSTN WIN2 WIN1 WIN0
@@ -38,12 +39,12 @@ cw_cnt_rstn CNT_RSTN VSS 10f
 + DTC[8] DTC[7] DTC[6] DTC[5] DTC[4] DTC[3] DTC[2] DTC[1] DTC[0]
 + TRIM0[5] TRIM0[4] TRIM0[3] TRIM0[2] TRIM0[1] TRIM0[0] TRIM1[5] TRIM1[4] TRIM1[3] TRIM1[2] TRIM1[1] TRIM1[0] TRIM2[5] TRIM2[4] TRIM2[3] TRIM2[2] TRIM2[1] TRIM2[0]
 + DITH0[2] DITH0[1] DITH0[0] DITH1[2] DITH1[1] DITH1[0] DITH2[2] DITH2[1] DITH2[0]
-+ INJ_EN WIN2 WIN1 WIN0 Q[2] Q[1] Q[0] TAPC2 TAPC1 TAPC0 TRIG0
++ INJ_EN WIN2 WIN1 WIN0 Q[2] Q[1] Q[0] TAPC2 TAPC1 TAPC0 TRIG0 RDY_O RDY_R
 
 * supplies
 xbias VDD VSS EN VBN VBP VREF bias
-xldo_osc VDD VSS EN VREF VBN VREG_O ldo
-xldo_ref VDD VSS EN VREF VBN VREG_R ldo
+xldo_osc VDD VSS EN VREF VBN VREG_O RDY_O ldo
+xldo_ref VDD VSS EN VREF VBN VREG_R RDY_R ldo
 
 * ring
 xring VREG_O VSS VDD N0 N1 N2 TAPC0 TAPC1 TAPC2 TAPD0 TAPD1 TAPD2
@@ -60,6 +61,10 @@ xclkdrv VDD VSS TAPD0 CLKOUT clkdrv
 
 * wire estimates
 cw_ref REF VSS 20f
+* the enable runs to the bias and both regulators, each ready back to the logic's edge
+cw_en EN VSS 30f
+cw_rdy_o RDY_O VSS 20f
+cw_rdy_r RDY_R VSS 20f
 cw_refd REFD VSS 25f
 * the count is captured against line 0's output, whose lead on the ring edge stays well
 * inside half a period; lines 1 and 2 carry the same wire and input as a dummy

@@ -52,7 +52,7 @@ C {lab_pin.sym} 820 330 0 1 {name=p31 lab=VSS}
 C {lab_pin.sym} 820 300 0 1 {name=p32 lab=VSS}
 T {6 units set vref to 0.745 v} 760 345 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1200 0 0 0 {name=R2 L=170 mult=1 model=res_xhigh_po_0p35}
-C {lab_pin.sym} 1200 -30 0 1 {name=p33 lab=diode}
+C {lab_pin.sym} 1200 -30 0 1 {name=p33 lab=filter_in}
 C {lab_pin.sym} 1200 30 0 1 {name=p34 lab=VREF}
 C {lab_pin.sym} 1180 0 0 0 {name=p35 lab=VSS}
 T {1.25 mohm, pole near 1.5 khz for the ldo noise} 1160 45 0 0 0.2 0.2 {}
@@ -109,23 +109,23 @@ C {lab_pin.sym} 2780 300 0 0 {name=p67 lab=enable_n}
 C {lab_pin.sym} 2820 330 0 1 {name=p68 lab=VSS}
 C {lab_pin.sym} 2820 300 0 1 {name=p69 lab=VSS}
 T {vbn to vss when off} 2760 345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3200 0 0 0 {name=M16 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3200 0 0 0 {name=M16 W=4 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3220 -30 0 1 {name=p72 lab=diode}
 C {lab_pin.sym} 3180 0 0 0 {name=p73 lab=start}
 C {lab_pin.sym} 3220 30 0 1 {name=p74 lab=VREF}
 C {lab_pin.sym} 3220 0 0 1 {name=p75 lab=VSS}
-T {shorts r2 while starting, so m15 charges from the diode} 3160 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 3200 300 0 0 {name=R3 L=408 mult=1 model=res_xhigh_po_0p35}
+T {shorts r2 while starting, lvt and w 4 for ss_cold} 3160 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 3200 300 0 0 {name=R3 L=330 mult=1 model=res_xhigh_po_0p35}
 C {lab_pin.sym} 3200 270 0 1 {name=p76 lab=EN}
 C {lab_pin.sym} 3200 330 0 1 {name=p77 lab=enable_slow}
 C {lab_pin.sym} 3180 300 0 0 {name=p78 lab=VSS}
-T {3 mohm} 3160 345 0 0 0.2 0.2 {}
+T {2.4 mohm} 3160 345 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3600 0 0 0 {name=C2 W=30 L=33 MF=2 model=cap_mim_m3_1}
 C {lab_pin.sym} 3600 -30 0 1 {name=p79 lab=enable_slow}
 C {lab_pin.sym} 3600 30 0 1 {name=p80 lab=VSS}
-T {4 pf, start ends about 8 us after en, once the core has run} 3560 45 0 0 0.2 0.2 {}
+T {4 pf, start ends 3.6 to 6.1 us after en, once a cold vref has charged} 3560 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3600 300 0 0 {name=M17 W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3620 330 0 1 {name=p81 lab=start}
+C {lab_pin.sym} 3620 330 0 1 {name=p81 lab=start_pullup}
 C {lab_pin.sym} 3580 300 0 0 {name=p82 lab=enable_slow}
 C {lab_pin.sym} 3620 270 0 1 {name=p83 lab=VDD}
 C {lab_pin.sym} 3620 300 0 1 {name=p84 lab=VDD}
@@ -138,3 +138,27 @@ C {lab_pin.sym} 4020 300 0 1 {name=p88 lab=VSS}
 T {l 1 limits the current on the slow edge} 3960 345 0 0 0.2 0.2 {}
 T {mirror units at tt: nfet_01v8 W=2 L=2 on VBN gives 4.9 uA (Vds >= 0.2 V), pfet_01v8 W=20 L=1 on VBP gives 25 uA} -600 700 0 0 0.25 0.25 {}
 T {both follow the core current, about 0.7 x at ss_cold and 1.55 x at ff_hot} -600 740 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1000 0 0 {name=M19 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1030 0 1 {name=p89 lab=start}
+C {lab_pin.sym} -20 1000 0 0 {name=p90 lab=enable_n}
+C {lab_pin.sym} 20 970 0 1 {name=p91 lab=start_pullup}
+C {lab_pin.sym} 20 1000 0 1 {name=p92 lab=VDD}
+T {nor with m17, start only while en is high} -40 1045 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1000 0 0 {name=M20 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 970 0 1 {name=p93 lab=start}
+C {lab_pin.sym} 380 1000 0 0 {name=p94 lab=enable_n}
+C {lab_pin.sym} 420 1030 0 1 {name=p95 lab=VSS}
+C {lab_pin.sym} 420 1000 0 1 {name=p96 lab=VSS}
+T {holds start low while en is low} 360 1045 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1000 0 0 {name=M21 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 970 0 1 {name=p97 lab=enable_slow}
+C {lab_pin.sym} 780 1000 0 0 {name=p98 lab=enable_n}
+C {lab_pin.sym} 820 1030 0 1 {name=p99 lab=VSS}
+C {lab_pin.sym} 820 1000 0 1 {name=p100 lab=VSS}
+T {empties c2 while en is low} 760 1045 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 1000 0 0 {name=M22 W=4 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1220 970 0 1 {name=p101 lab=diode}
+C {lab_pin.sym} 1180 1000 0 0 {name=p102 lab=EN}
+C {lab_pin.sym} 1220 1030 0 1 {name=p103 lab=filter_in}
+C {lab_pin.sym} 1220 1000 0 1 {name=p104 lab=VSS}
+T {holds vref while en is low, wide so the filter is as it was} 1160 1045 0 0 0.2 0.2 {}
