@@ -88,11 +88,15 @@ end, a check does not report or a line does not parse.
 Results
 -------
 
-Run of commit 4409f1f, bench ``logic``, RTL against the plant model (no process corner bears on
-it): 28 checks, 2 failed, ``reset_unknown_outputs`` 0. The closed-loop cases took 43 s of wall
-time on one core. The failed checks remain in the bench and hold the row ``logic_bench`` open.
-The first run of the bench (commit 4373e77) also failed the loss beyond the hold range, where the
-sticky loss bit was never set (``doc/notes/slipped_count_not_flagged.rst``).
+Run of the working tree after commit 845cf2b, bench ``logic`` run by hand, RTL against the plant
+model (no process corner bears on it), both regulators' ready bits raised 362 reference cycles
+after EN (7.24 us, the slowest ready of the regulators bench, at ss_cold, schematic): 28 checks,
+1 failed, ``reset_unknown_outputs`` 0. The closed-loop cases took 24 s of wall time on one core.
+The failed check remains in the bench and holds the row ``logic_bench`` open. The first run of
+the bench (commit 4373e77) also failed the loss beyond the hold range, where the sticky loss bit
+was never set (``doc/notes/slipped_count_not_flagged.rst``). The run of commit 4409f1f, with the
+fixed 400-cycle settle, also failed the gain after a planted 10 % error (-1.2 %, -5.36 ps over a
+third).
 
 .. list-table::
    :header-rows: 1
@@ -101,40 +105,40 @@ sticky loss bit was never set (``doc/notes/slipped_count_not_flagged.rst``).
      - figure
      - result
    * - cold start at 15 + 256/1024
-     - injection on at 4,377 cycles, residual skews +3.8, -1.9 and +1.9 ps, lock flagged
+     - injection on at 4,386 cycles, residual skews +3.8, +0.0 and +1.9 ps, lock flagged
      - pass
    * - refused writes, mode round trip
      - old values kept, injection back 7 cycles after the write
      - pass
    * - loss within the hold range
-     - loss flagged after 155 cycles, lock again at 3,610 cycles with injection throughout
+     - loss flagged after 155 cycles, lock again at 3,482 cycles with injection throughout
      - pass
    * - loss beyond the hold range
      - the count slipped, loss flagged after 24 cycles, the sequencer acquired again and
-       injection was back at 715 cycles
+       injection was back at 725 cycles
      - pass
    * - offset past code 0
-     - ``cal_fail`` from the gain calibration's check (no stage flagged), trims 40, 8 and 24
+     - ``cal_fail`` with stage 1 flagged, trims 36, 0 and 35
      - pass
    * - offset past code 63
      - ``cal_fail`` with stage 2 flagged, trim 63
      - pass
    * - dead pulse
-     - ``cal_fail`` with stage 1 flagged, trims 34, 20 and 33
+     - ``cal_fail`` with stage 1 flagged, trims 34, 42 and 32
      - pass
    * - gain error and skews at 15.25
-     - gain word 29,424 against 29,789 (-1.2 %, -5.36 ps over a third); residual skews +1.9,
-       +1.0 and +3.3 ps
-     - **fail** (gain), pass (skews)
+     - gain word 29,600 against 29,789 (-2.77 ps over a third); residual skews +3.8, -0.9 and
+       +1.4 ps
+     - pass
    * - D at +30 ps
-     - trims 18, 15 and 17, residual skews +3.4, -2.3 and +1.5 ps
+     - trims 17, 15 and 16, residual skews +1.5, -2.3 and -0.4 ps
      - pass
    * - cold start at 15 + 1/1024
-     - injection on at 4,454 cycles; stage 0 left at +5.7 ps, every decision of the last
-       window early, lock lost
+     - injection on at 4,629 cycles; stage 0 left at +5.7 ps, the last window's balance 34,
+       lock lost
      - **fail** (lock)
    * - cold start at 15 + 341/1024 and 15.5
-     - injection on at 4,764 and 4,395 cycles, lock flagged
+     - injection on at 4,625 and 4,292 cycles, lock flagged
      - pass
 
 Running

@@ -207,8 +207,8 @@ trims and detector follow the closed loop of ``tb_ctrl_loop`` and ``tb_skew_cal`
 this ring spans about 490 to 1180 MHz, wider than the transistor ring's 665 to 900 MHz, so
 that the overlap and fine step match the transistor ring's.
 
-The testbench raises both ready bits 360 reference cycles after EN (parameter
-``READY_CYCLES``, 7.2 us, the slowest regulator start measured so far, at ss_cold). It also
+The testbench raises both ready bits 362 reference cycles after EN (parameter
+``READY_CYCLES``, 7.24 us, the slowest ready of the regulators bench, at ss_cold, schematic). It also
 raises the reference regulator's bit at 300 cycles and the ring's at 600, after which the start
 waits for both with no time-out flagged, and holds both low, after which the time-out is flagged
 at 1,000 cycles and the start goes on.
@@ -227,7 +227,7 @@ walk a cycle, the trims' nulls at 29, 36 and 33) from the release of reset to th
 launch in running, over seeds 11 to 30. Each seed's ring phase is taken at its own reset. Each
 state's cycles are the mean over the seeds, and the states at the channel after the calibration
 are listed as the move. The table gives the figures of the working tree with both ready bits
-raised 360 cycles after EN, where no start ends in ``cal_fail``.
+raised 362 cycles after EN, where no start ends in ``cal_fail``.
 
 .. list-table::
    :header-rows: 1
@@ -248,71 +248,72 @@ raised 360 cycles after EN, where no start ends in ``cal_fail``.
      - move: locking
    * - 15 + 256/1024
      - 15 + 255/1024 (1 word)
-     - 4,290
+     - 4,298
      - 5,708
-     - 3 of 60 (2 codes)
-     - 364
+     - 6 of 60 (2 codes)
+     - 366
      - 190
-     - 395
-     - 319
-     - 750
-     - 2,181
+     - 391
+     - 322
+     - 734
+     - 2,397
      - 1
      - 0
      - 131
    * - 15 + 1/1024
      - 15 + 86/1024 (85 words)
-     - 4,526
-     - 5,864
-     - 9 of 60 (2 codes)
-     - 364
+     - 4,567.5
+     - 5,908
+     - 7 of 60 (2 codes)
+     - 366
      - 190
      - 449
-     - 140
-     - 711
-     - 2,137
+     - 175
+     - 726
+     - 2,106
      - 1
-     - 379
-     - 239
+     - 377
+     - 258
    * - 15 + 341/1024
      - 15 + 255/1024 (86 words)
-     - 4,868
+     - 4,870
      - 6,281
-     - 3 of 60 (2 codes)
-     - 364
+     - 6 of 60 (2 codes)
+     - 366
      - 190
-     - 395
-     - 319
-     - 750
-     - 2,181
+     - 391
+     - 322
+     - 734
+     - 2,397
      - 1
-     - 382
-     - 338
+     - 381
+     - 322
    * - 15 + 512/1024
      - 15 + 494/1024 (18 words)
-     - 4,416
-     - 5,754
-     - 1 of 60 (2 codes)
-     - 364
+     - 4,514
+     - 4,569
+     - 0 of 60 (1 code)
+     - 366
      - 190
      - 433
-     - 130
-     - 712
-     - 2,000
+     - 149
+     - 709
+     - 2,003
      - 1
      - 340
-     - 290
+     - 312
 
 The specification allows 80 us (4,000 cycles), and no channel meets it. The calibrations take
-2,710 to 2,930 cycles on average at the companions. The skew calibration's check alone takes
+2,710 to 3,130 cycles on average at the companions. The skew calibration's check alone takes
 about 1,380 of them at 15 + 255/1024, since it waits for 96 injected visits at each side and 192
 skipped ones on all three stages, and each stage is visited once in three cycles. The 4-, 4- and
 2-code steps take about 650 more, each with a balanced 32-cycle window before its tallies. The
 gain calibration runs beside the coarse steps, and about 235 cycles of it (its last 32 updates
 and its two checks) follow them. A stage that needs the recentred round adds about 1,300 cycles,
 which happens in 2 of the 20 starts at 15 + 1/1024, whose companion visits the stages in runs of
-four (``doc/notes/skew_tallies_at_revisiting_words.rst``), and in one at each of the other three
-channels, where it sets the worst case. A companion more than 8 words away costs a move through
+four (``doc/notes/skew_tallies_at_revisiting_words.rst``), in 4 at 15.25 and 15 + 341/1024, which
+share the companion 15 + 255/1024, and in none at 15.5. It sets the worst case wherever it
+happens. A companion more than 8 words away costs a move through
 every gear and a second lock, 620 to 720 cycles.
 
 Four schedules have been timed so far, each over seeds 11 to 30. The first (commit 383c8ec)
@@ -323,7 +324,7 @@ commit f82f3f4 a seed's ring phase depended on how long the seed before it had r
 schedule is also given as rerun with the phase taken at each reset. The third (commit f82f3f4)
 recentres a failed check by extrapolation, which removes the false ``cal_fail`` at
 15 + 1/1024, scales the gain beside the move, and leaves a one-word move to the tracking loop.
-The fourth (working tree) waits for the regulators' ready, raised 360 cycles after EN, in place
+The fourth (working tree) waits for the regulators' ready, raised 362 cycles after EN, in place
 of the fixed settle, and leaves the second decision after a visit out of the coarse skew steps'
 tallies when the visit between was injected. Each entry gives the median and the worst start in cycles, and the false ``cal_fail`` among the
 20 starts.
@@ -357,10 +358,10 @@ tallies when the visit between was injected. Each entry gives the median and the
      - 4,824.5, 4,895, 0
      - 4,504, 5,990, 0
    * - fourth (working tree)
-     - 4,290, 5,708, 0
-     - 4,526, 5,864, 0
-     - 4,868, 6,281, 0
-     - 4,416, 5,754, 0
+     - 4,298, 5,708, 0
+     - 4,567.5, 5,908, 0
+     - 4,870, 6,281, 0
+     - 4,514, 4,569, 0
 
 The worst case of a schedule with false ``cal_fail`` is taken over the other starts. The first
 schedule met 3,600 cycles at 15.25 alone, with trims up to 3 codes off in the sequencer's starts
@@ -380,11 +381,13 @@ recentred round in 8 of the first 15 starts at 15.25 and left 50 of the 60 trims
 125 cycles at 15 + 255/1024 with the trims as close in this testbench, at about 6 % more
 placement noise, and was not taken.
 
-The fourth schedule settles 38 cycles less, but the ring's phase and the noise at each later
-state move with it. With the ready wait alone and the earlier tallies, the medians were 4,290,
-4,533, 4,858.5 and 4,416 cycles and the worst cases the same as in the table but 6,217 at
-15 + 341/1024, with the recentred round in one start at each of 15.25, 15 + 341/1024 and 15.5
-and in 4 at 15 + 1/1024. The changed tallies cut the last to 2.
+The fourth schedule settles 36 cycles less, but the ring's phase and the noise at each later
+state move with it, so a few cycles of ready time change which starts need the recentred round.
+With both bits raised at 360 cycles in place of 362 the medians were 4,290, 4,526, 4,868 and
+4,416 cycles and the worst 5,708, 5,864, 6,281 and 5,754. With the ready wait at 360 cycles and
+the earlier tallies, the medians were 4,290, 4,533, 4,858.5 and 4,416 cycles and the worst cases
+the same but 6,217 at 15 + 341/1024, with the recentred round in 4 starts at 15 + 1/1024. The
+changed tallies cut the last to 2.
 
 What remains is the skew calibration. Its check is bound by the visits that 85 pairs or more
 need, about 1,100 cycles with the wait for the last of its nine tallies, and its steps by their

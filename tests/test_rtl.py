@@ -171,33 +171,30 @@ KNOWN_MISSES = {
         "the fixed ring of tb_ctrl_loop holds its landing error, so the detector reads one way on every "
         "edge, no 32-decision window is balanced, and the gated search never takes a step in the "
         "1,000-cycle fallback run at 15.25 (trims stay at 32).",
-    "seq_band_search_nearest":
-        "at 16.0 the search keeps band 14 (788.6 MHz) where band 13 (810.4 MHz) lies nearer by 0.13 % of "
-        "the channel, about one count of the 64-cycle counts that decide between them; which one wins "
-        "follows the ring's phase when the search starts, so it moves with the regulators' ready time "
-        "(360 cycles after EN in the bench).",
-    "seq_acquisition_hands_over_to_lock":
-        "the last gear hands over a fine word of 173.12 at 15.25 against an ideal 171.59, 1.53 codes off "
-        "against 1.5; the error follows the ring's phase when the acquisition starts (1.47 with the fixed "
-        "400-cycle settle).",
+    "seq_calibration_order_and_injection_on":
+        "after the calibrations at 15.25 the trims end at 32, 35 and 33 against nulls at 29, 36 and 33, "
+        "so stage 0 sits 3 codes (about 6 ps) off and 222 of the 600 lock windows after injection turns on "
+        "fail on phase balance, with lock lost at the end; the trims follow the ring's phase when the "
+        "calibration starts, which moves with the regulators' ready time (362 cycles after EN in the "
+        "bench: at 360 cycles this case passed).",
     "seq_cold_start_15_256_1024":
-        "worst 5,708 cycles, median 4,290 (limit 3,600): 364 of settling until the regulators' ready (360 "
-        "cycles after EN in the bench), 319 of lock at the companion, and a skew calibration of 2,181 on "
-        "average, about 1,380 of them the check's 96 injected visits a side; seed 30 needs the recentred "
-        "check round (3,421 cycles of skew calibration).",
+        "worst 5,708 cycles, median 4,298 (limit 3,600): 366 of settling until the regulators' ready (362 "
+        "cycles after EN in the bench), 322 of lock at the companion, and a skew calibration of 2,397 on "
+        "average, about 1,380 of them the check's 96 injected visits a side; 4 of seeds 11 to 30 need the "
+        "recentred check round (3,220 to 3,590 cycles of skew calibration).",
     "seq_cold_start_15_1_1024":
-        "worst 5,864 cycles, median 4,526: no start ends in cal_fail, but at the companion 15 + 86/1024 the "
+        "worst 5,908 cycles, median 4,567.5: no start ends in cal_fail, but at the companion 15 + 86/1024 the "
         "stages are visited in runs of four and 2 of seeds 11 to 30 need the recentred check round (about "
-        "1,250 cycles); the companion is 85 words away, so the move takes every gear (379 cycles) and a "
-        "lock (239).",
+        "1,250 cycles); the companion is 85 words away, so the move takes every gear (377 cycles) and a "
+        "lock (258).",
     "seq_cold_start_15_341_1024":
-        "worst 6,281 cycles, median 4,868: 364 of settling, a skew calibration of 2,181 on average with the "
-        "check's 96 visits a side (seed 30 needs the recentred round), and the companion 86 words away, so "
-        "the move takes every gear (382 cycles) and a lock (338).",
+        "worst 6,281 cycles, median 4,870: 366 of settling, a skew calibration of 2,397 on average with the "
+        "check's 96 visits a side (4 of 20 seeds need the recentred round), and the companion 86 words "
+        "away, so the move takes every gear (381 cycles) and a lock (322).",
     "seq_cold_start_15_512_1024":
-        "worst 5,754 cycles, median 4,416: 364 of settling, a skew calibration of 2,000 on average (seed 23 "
-        "needs the recentred round), and the companion 18 words away, beyond the last gear's reach, so the "
-        "move takes every gear (340 cycles) and a lock (290).",
+        "worst 4,569 cycles, median 4,514: 366 of settling, a skew calibration of 2,003 on average with no "
+        "recentred round, and the companion 18 words away, beyond the last gear's reach, so the move takes "
+        "every gear (340 cycles) and a lock (312).",
 }
 
 # cold start from reset to injection over seeds 11 to 30, one run of tb_seq a channel word

@@ -28,7 +28,7 @@ PS = 1e-12
 START_LIMIT = 12000
 SETTLED = 600
 # reference cycles from EN to the regulators' ready, the slowest start measured so far (ss_cold)
-READY_CYCLES = 360
+READY_CYCLES = 362
 FALLBACK_HOLD = 300
 SKEW_LIMIT = 5e-12
 LOCK_LIMIT_PPM = 100

@@ -2,7 +2,7 @@
 
 module tb_seq #(
     // cycles from EN to the regulators' ready, the slowest start measured so far (7.2 us at ss_cold)
-    parameter int READY_CYCLES = 360
+    parameter int READY_CYCLES = 362
 );
 
     localparam logic [4:0] ADDR_FCW        = 5'h00;
