@@ -7,7 +7,9 @@ sequences, and the CPU time of the longest run. A second reading of the plan lat
 R15. A review of the first closed loop at tt added R16 to R21, and a review of R16's fix added
 R22 to R26. A review of the loop locked at three corners, with the sequencer, both calibrations
 and lock detection in RTL, added R27 to R34, and a reading of their fixes against the RTL's
-parameters added R35 to R39. Each fault below is one that held; its fix is in the design or in the plan. The last
+parameters added R35 to R39. A review of those repairs, which ran the regulators through a short
+reset and read the skew calibration, the injection characteristic and the settling run, added
+R40 to R44. Each fault below is one that held; its fix is in the design or in the plan. The last
 column names the test or run that covers it and says whether that exists yet.
 
 .. list-table::
@@ -376,3 +378,55 @@ column names the test or run that covers it and says whether that exists yet.
      - The small-step LMS keeps running in injection mode on each stage's decisions less that
        stage's mean at turn-on.
      - ``tb_dtc_cal`` with a DTC whose delay a code drifts 7 % over an injection-mode run (exists).
+   * - R40
+     - The regulators' start one-shot does not fire again after a short low on EN, and VREF's
+       filter sags while EN is low: after 3 or 10 us low both LDOs take 191 to 314 us to come
+       within 2 mV, so a reset of the logic hands band search a supply 31 to 76 mV short after
+       the fixed 400-cycle settle.
+     - high
+     - The one-shot is reset whenever EN is low, so it fires on every enable; VREF's filter
+       stays charged while EN is low; each LDO gives a ready output (VOUT within 2 mV) and the
+       sequencer waits on both, with a time-out that sets a status flag.
+     - The regulators bench (``benches/regulators.py``) re-enables both regulators after EN low for
+       0.3, 3, 10 and 30 us at three corners and prints ``ldo_restart_us``,
+       ``ldo_ready_error_mv`` and ``ldo_pm_deg``, judged by the project's rows ``ldo_restart``,
+       ``ldo_ready_error`` and ``ldo_pm``; ``tb_seq`` with ready late and ready never (exist).
+       ``doc/notes/regulator_restart.rst``.
+   * - R41
+     - The settling runs end 2.5 to 9.2 fine codes from the detector's balance with every
+       decision of one sign, so the lock rows show the injection's hold, not the loop.
+     - high
+     - The settling run starts from codes preset at the balance that its own ring's
+       characteristic gives, with a phase error only; the lock rows keep their definition.
+     - BALANCE_COVER
+   * - R42
+     - The injection characteristic hands each stage a different third of its sweep, reads the
+       detector after the pulse has moved the edge and fires events 5 ns apart, so the stages'
+       balance points and D move with the sweep's packing (D from -3.6 to +16.1 ps at tt).
+     - high
+     - The detector's balance swept with injection off against the node's measured crossing,
+       the zero point in its own sweep, every stage at the same offsets in both orders, one
+       event per 20 ns, and the balance from fits on six or more points within 10 ps of it.
+     - SWEEP_COVER
+   * - R43
+     - The skew tallies count decisions that the stage's own later injection has moved at words
+       that revisit a stage, so 9 of 20 seeds end in a false cal_fail at 15 + 1/1024.
+     - high
+     - In the 16- and 8-code steps, where the trims lie far from their nulls, the first decision
+       after a visit counts twice when the visit between was injected; near the null an
+       injected revisit does not move the difference's zero. Tallying only visits whose next
+       two visits were not injected timed out every start.
+     - ``tb_skew_cal`` at 15 + 86/1024 with nulls near mid-range (7 of 20 false ``cal_fail``
+       before, 0 after) and with spread nulls, and at 15 + 1/1024, seeds 11 to 30 (exist);
+       the false ``cal_fail`` at 15 + 1/1024 itself stays a listed miss.
+       ``doc/notes/skew_tallies_at_revisiting_words.rst``.
+   * - R44
+     - The cold start runs its states in series and cannot come under 80 us: 4,262 cycles on
+       average and 4,321 at worst at 15.25 against 4,000, after three recorded schedules.
+     - high
+     - Once the rest of the specification is built, the states overlap: the ready bit for the
+       settle, both calibrations from the first balanced window after acquisition, skew steps of
+       4, 4 and 2 codes from a start predicted by the characteristic with the check tallied in
+       injection mode, and the move from the predicted fine word (about 2,120 cycles).
+     - The cycles of each state in ``tb_seq`` over seeds 11 to 30 (exists); the model's cold
+       start (later). The row stays on the pending list.
