@@ -81,7 +81,7 @@ ldo
    on a 56 uA tail, ``VBN`` is filtered above 400 kHz inside the leaf, and 54 pF across the
    divider's upper resistor brings the noise gain to one above 160 kHz. The loop's unity
    gain is 1.9 to 21 MHz with 47.5 to 59.6 degrees of phase margin by Tian's method over the
-   three corners at loads of 0.1 and 3 mA (regulators bench, schematic, working tree). The
+   three corners at loads of 0.1 and 3 mA (regulators bench, schematic, commit 845cf2b). The
    second stage sinks more than the tail, so that the tail's current through the Miller
    capacitor cannot lift the pass gate during a load step.
    On every rise of ``EN``, for 3.6 to 6 us over the corners, a second divider of 9.25 kohm
@@ -91,9 +91,18 @@ ldo
    ``RDY`` is a CMOS output on ``VDD``. It is low while ``EN`` is low and falls within a gate
    delay of ``EN``. It rises once a timer from ``EN`` has run and a comparator on 1.2 uA finds
    the feedback node within 30 to 45 mV of ``VREF``, 5.7, 7.2 and 4.4 us after ``EN`` at tt,
-   ss_cold and ff_hot. Both outputs then lie within 0.78 mV of their settled values after a
-   cold start and after ``EN`` low for 0.3 to 30 us (regulators bench, schematic, working
-   tree). The restart and its fix are in ``doc/notes/regulator_restart.rst``.
+   ss_cold and ff_hot. With ``EN`` raised after ``VDD`` is up, both outputs then lie within
+   0.78 mV of their settled values, after a cold start and after ``EN`` low for 0.3 to 30 us
+   (regulators bench, schematic, commit 845cf2b). The restart and its fix are in
+   ``doc/notes/regulator_restart.rst``.
+
+   ``EN`` must rise after ``VDD`` is within its range, so it must not be tied to ``VDD`` or
+   taken from a reset that is released while the supply ramps. The comparator measures against
+   ``VREF`` itself, so ``RDY`` does not follow ``VREF``'s own settling. If ``EN`` rises with a
+   slowly ramping ``VDD``, the bias's one-shot ends before the reference diode is up, ``VREF``
+   then charges through its 1.25 Mohm filter (a time constant of about 100 us), and ``RDY``
+   rises long before ``VREF`` and both outputs have settled. No bench of the project ramps
+   ``VDD`` with ``EN`` high.
 
    ==========================  ============  ============
    VREG_O noise (dco bench)    tt, -40 C     tt, 125 C

@@ -19,9 +19,14 @@ Inputs
      - content
    * - ``reg_ready``
      - 2
-     - the regulators' ready (VOUT within 2 mV of its final value), bit 0 from ``RDY_O`` (ring
-       regulator) and bit 1 from ``RDY_R`` (reference regulator). It is asynchronous to ``REF``,
-       and ``casinj_ctrl`` takes it through two flip-flops
+     - the regulators' ready, bit 0 from ``RDY_O`` (ring regulator) and bit 1 from ``RDY_R``
+       (reference regulator). With ``EN`` raised after ``VDD`` is within its range, VOUT is
+       within 2 mV of its final value when a bit rises. ``casinj_ctrl`` raises ``EN`` two to
+       three cycles of ``REF`` after ``rstn`` is released, so that release must come after
+       ``VDD`` is within its range. With ``EN`` rising together with a slowly ramping ``VDD``,
+       a bit rises long before ``VREF`` and both outputs have settled (the ldo in
+       ``doc/blocks.rst``). It is asynchronous to ``REF``, and ``casinj_ctrl`` takes it through
+       two flip-flops
 
 Start options
 -------------

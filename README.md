@@ -40,9 +40,9 @@ their reasons.
 | tuning_low: lowest frequency | at most 700 MHz | 660.4 MHz (ff_hot, 125 C) | dco bench, schematic, 3 corners x 2 temperatures | met |
 | tuning_high: highest frequency | at least 800 MHz | 893.4 MHz (ss_cold, -40 C) | dco bench, schematic, 3 corners x 2 temperatures | met |
 | band_overlap | at least 20 % | 29.26 % (ss_cold, -40 C) | dco bench, schematic, 3 corners x 2 temperatures | met |
-| dtc_range | at least 540 ps | 577.1 ps (ff_hot) | dtc bench, schematic, 3 corners | met |
-| dtc_inl | at most 4 ps | 2.09 ps (ff_hot) | dtc bench, schematic, 3 corners | met |
-| dtc_inl_mismatch | at most 4 ps | 1.65 ps (tt, sample 10) | dtc bench, schematic, 12 mismatch samples | met |
+| dtc_range | at least 540 ps | 577.1 ps (ff_hot) | dtc bench, schematic, 3 corners, DTC on an ideal 1.5 V source through 10 ohm, 50 fF in place of the three delay lines | met |
+| dtc_inl | at most 4 ps | 2.09 ps (ff_hot) | dtc bench, schematic, 3 corners, DTC on an ideal 1.5 V source through 10 ohm, 50 fF in place of the three delay lines | met |
+| dtc_inl_mismatch | at most 4 ps | 1.65 ps (tt, sample 10) | dtc bench, schematic, 12 mismatch samples, DTC on an ideal 1.5 V source through 10 ohm, 50 fF in place of the three delay lines | met |
 | count_capture (the project's own row): wrong counts | 0 | 0 at every corner; least margin from the load to the word's change 531.7 ps (ff_hot) | cntwin bench, schematic, 3 corners, 16 insertion delays a stage | met |
 | logic_reset: unknown outputs after reset | 0 | 0 | logic bench, Icarus | met |
 | logic_bench: failed checks of the logic bench | 0 | 2 of 28 | logic bench, cocotb on Icarus around the plant model | **unmet** |
