@@ -398,7 +398,9 @@ column names the test or run that covers it and says whether that exists yet.
      - high
      - The settling run starts from codes preset at the balance that its own ring's
        characteristic gives, with a phase error only; the lock rows keep their definition.
-     - BALANCE_COVER
+     - The loop bench prints the settling run's ``early_share`` and ``fine_motion`` over its
+       last 20 cycles at every corner (exists). The preset at balance is not built, and the
+       figures stay on the pending list as ``loop_balance``.
    * - R42
      - The injection characteristic hands each stage a different third of its sweep, reads the
        detector after the pulse has moved the edge and fires events 5 ns apart, so the stages'
@@ -407,7 +409,9 @@ column names the test or run that covers it and says whether that exists yet.
      - The detector's balance swept with injection off against the node's measured crossing,
        the zero point in its own sweep, every stage at the same offsets in both orders, one
        event per 20 ns, and the balance from fits on six or more points within 10 ps of it.
-     - SWEEP_COVER
+     - A reversed and a repacked sweep at tt that agree within 2 ps (not built yet). The loop
+       bench prints each stage's balance point at every corner (exists), and the figures stay
+       on the pending list as ``stage_balance``.
    * - R43
      - The skew tallies count decisions that the stage's own later injection has moved at words
        that revisit a stage, so 9 of 20 seeds end in a false cal_fail at 15 + 1/1024.
