@@ -21,8 +21,8 @@ Inputs
      - 2
      - the regulators' ready, bit 0 from ``RDY_O`` (ring regulator) and bit 1 from ``RDY_R``
        (reference regulator). With ``EN`` raised after ``VDD`` is within its range, VOUT is
-       within 2 mV of its final value when a bit rises. ``casinj_ctrl`` raises ``EN`` two to
-       three cycles of ``REF`` after ``rstn`` is released, so that release must come after
+       within 2 mV of its final value when a bit rises. ``casinj_ctrl`` raises ``EN`` 1.5 to
+       2.5 cycles of ``REF`` after ``rstn`` is released, so that release must come after
        ``VDD`` is within its range. With ``EN`` rising together with a slowly ramping ``VDD``,
        a bit rises long before ``VREF`` and both outputs have settled (the ldo in
        ``doc/blocks.rst``). It is asynchronous to ``REF``, and ``casinj_ctrl`` takes it through
